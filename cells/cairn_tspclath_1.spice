@@ -1,0 +1,33 @@
+* cairn_tspclath_1 TSPC transparent-high latch
+
+.subckt cairn_tspclath_1 D CLK Q VDD VSS
+
+* stage 1
+* Stage devices and the first output inverter are narrowed so that one Metal1
+* track over each device row stays free for routing.
+XP0 Y D VDD VDD sg13_lv_pmos w=960.00n l=130.00n ng=1 m=1
+XN0 Y CLK stage1_foot VSS sg13_lv_nmos w=550.00n l=130.00n ng=1 m=1
+XN1 stage1_foot D VSS VSS sg13_lv_nmos w=550.00n l=130.00n ng=1 m=1
+
+* half latch
+* Three minimum-width gates in series on uncontacted diffusion give about one
+* tenth of the stage-1 pull-down current at Y = VDD/2. The 170 nm length weakens
+* them to match the narrowed pull-down.
+XP1 weak1 stage2 VDD VDD sg13_lv_pmos w=150.00n l=170.00n ng=1 m=1
+XP2 weak2 stage2 weak1 VDD sg13_lv_pmos w=150.00n l=170.00n ng=1 m=1
+XP3 Y stage2 weak2 VDD sg13_lv_pmos w=150.00n l=170.00n ng=1 m=1
+
+* stage 2
+XP4 stage2 Y VDD VDD sg13_lv_pmos w=960.00n l=130.00n ng=1 m=1
+XN2 stage2 CLK stage2_foot VSS sg13_lv_nmos w=550.00n l=130.00n ng=1 m=1
+XN3 stage2_foot Y VSS VSS sg13_lv_nmos w=550.00n l=130.00n ng=1 m=1
+
+* output inverters
+* The second inverter keeps the sg13g2_inv_1 sizes so that Q drives like the
+* kit's gates.
+XP5 output_b stage2 VDD VDD sg13_lv_pmos w=960.00n l=130.00n ng=1 m=1
+XN4 output_b stage2 VSS VSS sg13_lv_nmos w=550.00n l=130.00n ng=1 m=1
+XP6 Q output_b VDD VDD sg13_lv_pmos w=1.12u l=130.00n ng=1 m=1
+XN5 Q output_b VSS VSS sg13_lv_nmos w=740.00n l=130.00n ng=1 m=1
+
+.ends

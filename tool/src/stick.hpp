@@ -1,0 +1,52 @@
+// Stick description reader
+
+#pragma once
+
+#include <string>
+#include <vector>
+
+namespace cairn {
+
+enum class ColumnKind { Empty, Diffusion, Gate };
+
+struct StickColumn {
+    ColumnKind kind = ColumnKind::Empty;
+    std::string net;
+    int width = 0;   // nm, gates only
+    int length = 0;  // nm, gates only; 0 takes the kit's least gate length
+};
+
+// Rows from bottom to top
+enum RowIndex { BottomNmos = 0, BottomPmos = 1, TopPmos = 2, TopNmos = 3 };
+extern const char* const row_names[4];
+
+struct StickRow {
+    bool given = false;
+    int line = 0;
+    std::vector<StickColumn> columns;
+};
+
+struct StickPin {
+    std::string net;
+    std::string direction;  // input, output or inout
+    int column = 0;
+    int line = 0;
+};
+
+struct Stick {
+    std::string path;
+    std::string cell;
+    int sites = 0;
+    std::vector<StickPin> pins;
+    StickRow rows[4];
+};
+
+// Parses a .sym file; throws with the file and line on any error
+Stick read_stick(const std::string& path);
+Stick parse_stick(const std::string& text, const std::string& path);
+
+bool is_supply(const std::string& net);
+bool is_pmos_row(int row);
+bool is_top_row(int row);
+
+}  // namespace cairn
