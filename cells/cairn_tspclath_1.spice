@@ -10,9 +10,9 @@ XN0 Y CLK stage1_foot VSS sg13_lv_nmos w=550.00n l=130.00n ng=1 m=1
 XN1 stage1_foot D VSS VSS sg13_lv_nmos w=550.00n l=130.00n ng=1 m=1
 
 * half latch
-* Three minimum-width gates in series on uncontacted diffusion give about one
-* tenth of the stage-1 pull-down current at Y = VDD/2. The 170 nm length weakens
-* them to match the narrowed pull-down.
+* Three minimum-width gates in series on uncontacted diffusion, sized for about
+* one tenth of the stage-1 pull-down current with Y at VDD/2. The 170 nm length
+* weakens them to match the narrowed pull-down.
 XP1 weak1 stage2 VDD VDD sg13_lv_pmos w=150.00n l=170.00n ng=1 m=1
 XP2 weak2 stage2 weak1 VDD sg13_lv_pmos w=150.00n l=170.00n ng=1 m=1
 XP3 Y stage2 weak2 VDD sg13_lv_pmos w=150.00n l=170.00n ng=1 m=1

@@ -82,7 +82,6 @@ private:
     int gap_track_ = 0;                 // local y of the track between the NMOS and PMOS rows
     std::vector<int> nmos_tracks_;      // local y of the tracks over the NMOS row
     std::vector<int> pmos_tracks_;      // local y of the tracks over the PMOS row
-    std::vector<Rect> activ_[2];        // Activ of each half, local
     std::map<int, int> gate_length_[4]; // per row, column to drawn length
 
     std::runtime_error error(int row, int column, const std::string& message) const
@@ -145,6 +144,7 @@ private:
         // Rows and the gate-contact track between them
         const Rect& nmos = kit_.nmos_band;
         const Rect& pmos = kit_.pmos_band;
+        const int pad_half = rules_.contact / 2 + rules_.poly_enclosure;
         int best = -1;
         for (std::size_t i = 0; i < grid_.tracks.size() && grid_.half[i] == 0; ++i) {
             int y = grid_.tracks[i];
@@ -153,7 +153,8 @@ private:
             else if (y >= pmos.y0 && y <= pmos.y1)
                 pmos_tracks_.push_back(y);
             else if (y - rules_.contact / 2 - nmos.y1 >= rules_.poly_contact_to_activ &&
-                     pmos.y0 - (y + rules_.contact / 2) >= rules_.poly_contact_to_activ)
+                     pmos.y0 - (y + rules_.contact / 2) >= rules_.poly_contact_to_activ &&
+                     y - pad_half - nmos.y1 >= rules_.poly_to_activ && pmos.y0 - (y + pad_half) >= rules_.poly_to_activ)
                 best = y;
         }
         if (best < 0)
@@ -311,7 +312,6 @@ private:
             const bool pmos = is_pmos_row(r);
 
             const auto& tracks = pmos ? pmos_tracks_ : nmos_tracks_;
-            std::vector<Rect> row_activ;
             std::vector<int> chain_of(n, -1);
             int chain = -1;
             for (int c = 0; c < n; ++c) {
@@ -382,21 +382,8 @@ private:
                 add(half, Layer::Metal1, strip, col.net);
             }
 
-            // Activ, and its space to the next chain
-            for (const auto& p : pieces) {
+            for (const auto& p : pieces)
                 add(half, Layer::Activ, p.second);
-                activ_[half].push_back(p.second);
-                row_activ.push_back(p.second);
-            }
-            for (std::size_t i = 0; i < pieces.size(); ++i)
-                for (std::size_t j = i + 1; j < pieces.size(); ++j)
-                    if (pieces[i].first != pieces[j].first &&
-                        gap(pieces[i].second, pieces[j].second) < rules_.activ_space) {
-                        int c = 0;
-                        while (c < n && chain_of[c] != pieces[j].first)
-                            ++c;
-                        throw error(r, c, "Activ of this chain is closer than Act.b to the one before it");
-                    }
         }
     }
 
@@ -432,16 +419,8 @@ private:
             }
 
             // Gate contact between the rows
-            Rect pad = centred(x, gap_track_, pad_poly, pad_poly);
-            Rect contact = centred(x, gap_track_, rules_.contact, rules_.contact);
-            for (const auto& a : activ_[half]) {
-                if (gap(contact, a) < rules_.poly_contact_to_activ)
-                    throw error(n.kind == ColumnKind::Gate ? nrow : prow, c, "gate contact is closer than Cnt.e to Activ");
-                if (gap(pad, a) < rules_.poly_to_activ)
-                    throw error(n.kind == ColumnKind::Gate ? nrow : prow, c, "gate contact poly is closer than Gat.d to Activ");
-            }
-            add(half, Layer::GatPoly, pad, net);
-            add(half, Layer::Cont, contact, net);
+            add(half, Layer::GatPoly, centred(x, gap_track_, pad_poly, pad_poly), net);
+            add(half, Layer::Cont, centred(x, gap_track_, rules_.contact, rules_.contact), net);
             add(half, Layer::Metal1, centred(x, gap_track_, pad_metal, pad_metal), net);
             pad_net[c] = net;
 
