@@ -94,6 +94,25 @@ BOOST_AUTO_TEST_CASE(joins_a_three_gate_weak_stack)
     BOOST_TEST(weak == 3);
 }
 
+BOOST_AUTO_TEST_CASE(narrow_devices_free_the_inner_track)
+{
+    // The inner NMOS track is at 1.26 um. A 0.56 um NMOS strip keeps M1.b from it; a 0.57 um one reaches it.
+    auto strip_top = [](const std::string& width) {
+        GridCell grid = place(parse_stick(head + "row bottom-nmos VSS A:" + width + " Y\npin Y output column 2\n",
+                                          "case.sym"),
+                              cairn_test::kit());
+        int top = 0;
+        for (const auto& s : grid.shapes)
+            if (s.layer == Layer::Metal1 && s.net == "Y" && s.box.y1 < 3780)
+                top = std::max(top, s.box.y1);
+        return top;
+    };
+    const Kit& kit = cairn_test::kit();
+    int track_bottom = 1260 - kit.rule("M1_a") / 2;
+    BOOST_TEST(track_bottom - strip_top("0.56") >= kit.rule("M1_b"));
+    BOOST_TEST(strip_top("0.57") >= track_bottom);
+}
+
 BOOST_AUTO_TEST_CASE(gate_width_up_to_the_row)
 {
     // The NMOS row of the kit's template is 0.74 um.

@@ -38,7 +38,7 @@ A column is a contacted diffusion (its net), a gate (`NET:W` or `NET:W:L`, in um
 
 ## What the tool draws for you
 
-Each contacted diffusion gets a Metal1 strip over its contacts. A supply strip runs to its rail. A signal strip covers only the row tracks that it would crowd anyway, so narrow devices leave a track free for routing. An NMOS under 0.56 um frees the inner NMOS track, and a PMOS under 0.98 um frees the inner PMOS track.
+Each contacted diffusion gets a Metal1 strip over its contacts. A supply strip runs to its rail. A signal strip covers only the row tracks that it would crowd anyway, so narrow devices leave a track free for routing. An NMOS of 0.56 um or less frees the inner NMOS track, and a PMOS of 0.97 um or less frees the inner PMOS track.
 
 Each pin is a Metal1 bar over three columns on one track, 1.12 um long, so that two Metal2 tracks of a block cross it wherever the cell is placed. The placer puts the bar on the track nearest the pin's net, at the given column or the nearest column where it fits.
 
