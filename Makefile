@@ -17,10 +17,11 @@ tool:
 	    ! grep -qx 'CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)/tool' $(BUILD)/tool/CMakeCache.txt; then \
 	  echo "tool: build folder belongs to another checkout, configuring afresh"; rm -rf $(BUILD)/tool; fi
 	@cmake -S tool -B $(BUILD)/tool -DCMAKE_BUILD_TYPE=Release > /dev/null
-	cmake --build $(BUILD)/tool -j $(JOBS)
+	cmake --build $(BUILD)/tool -j $(JOBS) --target cairn
 
 test-tool: tool
-	$(BUILD)/tool/cairn_tests --log_level=test_suite
+	cmake --build $(BUILD)/tool -j $(JOBS) --target cairn_tests
+	$(BUILD)/tool/cairn_tests --log_level=test_suite --color_output=false
 
 # Layout and LEF of every cell
 layout: tool

@@ -3,6 +3,8 @@
 #include <boost/test/unit_test.hpp>
 
 #include <algorithm>
+#include <fstream>
+#include <iterator>
 
 #include "place.hpp"
 #include "support.hpp"
@@ -155,6 +157,56 @@ BOOST_AUTO_TEST_CASE(names_row_and_column_of_each_error)
 BOOST_AUTO_TEST_CASE(rejects_a_net_that_joins_nothing)
 {
     BOOST_TEST(place_error("row bottom-nmos VSS A:0.5 Y\n").find("net Y joins nothing") != std::string::npos);
+}
+
+BOOST_AUTO_TEST_SUITE_END()
+
+BOOST_AUTO_TEST_SUITE(grid_file)
+
+BOOST_AUTO_TEST_CASE(writes_and_reads_back)
+{
+    GridCell grid = place(read_stick(cairn_test::case_path("stick/weak_stack.sym")), cairn_test::kit());
+    std::string path = cairn_test::scratch("grid") + "/case.grid";
+    write_grid(grid, path, "weak_stack.sym");
+    GridCell back = read_grid(path);
+    BOOST_TEST(back.cell == grid.cell);
+    BOOST_TEST(back.width == grid.width);
+    BOOST_TEST(back.tracks == grid.tracks);
+    BOOST_TEST(back.half == grid.half);
+    BOOST_TEST(back.rails == grid.rails);
+    BOOST_REQUIRE(back.shapes.size() == grid.shapes.size());
+    for (std::size_t i = 0; i < grid.shapes.size(); ++i) {
+        BOOST_TEST((back.shapes[i].box == grid.shapes[i].box));
+        BOOST_TEST(back.shapes[i].net == grid.shapes[i].net);
+    }
+    BOOST_REQUIRE(back.nets.size() == grid.nets.size());
+    BOOST_TEST(back.nets[0].terminals.size() == grid.nets[0].terminals.size());
+    BOOST_REQUIRE(back.pins.size() == grid.pins.size());
+    BOOST_TEST((back.pins[0].bar == grid.pins[0].bar));
+}
+
+BOOST_AUTO_TEST_CASE(fails_on_a_garbled_or_cut_grid)
+{
+    GridCell grid = place(read_stick(cairn_test::case_path("stick/inverter.sym")), cairn_test::kit());
+    std::string folder = cairn_test::scratch("grid_garbled");
+    write_grid(grid, folder + "/whole.grid", "inverter.sym");
+    std::ifstream in(folder + "/whole.grid");
+    std::string text((std::istreambuf_iterator<char>(in)), std::istreambuf_iterator<char>());
+
+    std::string garbled = text;
+    garbled.replace(garbled.find("shape Metal1"), 12, "shape Metal9");
+    std::ofstream(folder + "/garbled.grid") << garbled;
+    BOOST_CHECK_THROW(read_grid(folder + "/garbled.grid"), std::runtime_error);
+
+    std::ofstream(folder + "/cut.grid") << text.substr(0, text.rfind("end"));
+    BOOST_CHECK_THROW(read_grid(folder + "/cut.grid"), std::runtime_error);
+
+    std::string off_grid = text;
+    off_grid.replace(off_grid.find("  terminal "), 11, "  terminal 99,0 ");
+    std::ofstream(folder + "/off.grid") << off_grid;
+    BOOST_CHECK_THROW(read_grid(folder + "/off.grid"), std::runtime_error);
+
+    BOOST_CHECK_THROW(read_grid(folder + "/missing.grid"), std::runtime_error);
 }
 
 BOOST_AUTO_TEST_SUITE_END()
