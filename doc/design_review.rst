@@ -20,7 +20,7 @@ The plan's design review found twelve faults. This table gives, for each, the te
      - the stick reader rejects a row longer than its cell, naming the row and line (``stick/rejects_a_row_longer_than_the_cell``). cairn_tspclath_1 is drawn in nine sites. Area goals are not locked yet (``plan:datasheets``).
    * - 4
      - a contact in an edge column breaks Act.b between abutted cells
-     - the placer test ``placer/keeps_edge_activ_off_the_cell_side``, and sign-off's abutment check on cairn_tspclath_1, which has contacts in both edge columns, beside itself and three kit cells in every flip
+     - the placer test ``placer/keeps_edge_activ_off_the_cell_side``, and sign-off's abutment check on cairn_tspclath_1, which has contacts in both edge columns, beside itself in every flip and beside the three kit cells that ``library.abuts`` names
    * - 5
      - the NFET half latch of the transparent-low latch is too strong
      - weak devices are series stacks in stick and schematic, with the placer case ``placer/joins_a_three_gate_weak_stack``. The ratio bench is pending (``plan:bench:halflatch_ratio``).

@@ -6,7 +6,7 @@ Cairn is a library of clocked dynamic latches and flip-flops for IHP SG13G2. Eve
 
 | Cell | Circuit | Pins | State |
 | --- | --- | --- | --- |
-| cairn_tspclath_1 | TSPC transparent-high latch with a weak PFET half latch on Y, two output inverters | D CLK Q | layout signed off in DRC, LVS, LEF, abutment and originality |
+| cairn_tspclath_1 | TSPC transparent-high latch with a weak PFET half latch on Y, two output inverters | D CLK Q | layout passes sign-off's drc, lvs, pex, lef, abutment and original checks; characterisation not yet done |
 
 The other cells of the plan, and everything not yet met, are listed in `signoff/pending`.
 
