@@ -310,26 +310,14 @@ private:
             const auto& columns = stick_.rows[r].columns;
             const int n = int(columns.size());
             const bool pmos = is_pmos_row(r);
-
             const auto& tracks = pmos ? pmos_tracks_ : nmos_tracks_;
-            std::vector<int> chain_of(n, -1);
-            int chain = -1;
-            for (int c = 0; c < n; ++c) {
-                if (columns[c].kind == ColumnKind::Empty)
-                    continue;
-                if (c == 0 || columns[c - 1].kind == ColumnKind::Empty)
-                    ++chain;
-                chain_of[c] = chain;
-            }
-            std::vector<std::pair<int, Rect>> pieces;
 
             for (int c = 0; c < n; ++c) {
                 const auto& col = columns[c];
                 const int x = grid_.columns[c];
                 if (col.kind == ColumnKind::Gate) {
                     auto range = band_range(r, col.width);
-                    Rect piece{grid_.columns[c - 1], range.first, grid_.columns[c + 1], range.second};
-                    pieces.push_back({chain_of[c], piece});
+                    add(half, Layer::Activ, {grid_.columns[c - 1], range.first, grid_.columns[c + 1], range.second});
                     continue;
                 }
                 if (col.kind != ColumnKind::Diffusion)
@@ -342,8 +330,7 @@ private:
                         height = std::max(height, columns[c + side].width);
                 int shift = contact_shift(r, c);
                 auto range = band_range(r, height);
-                Rect piece{x + shift - half_activ, range.first, x + shift + half_activ, range.second};
-                pieces.push_back({chain_of[c], piece});
+                add(half, Layer::Activ, {x + shift - half_activ, range.first, x + shift + half_activ, range.second});
 
                 // Contacts centred in the Activ
                 int count = (height - 2 * rules_.activ_enclosure - rules_.contact) /
@@ -381,9 +368,6 @@ private:
                     strip.y0 = std::min(strip.y0, rail_edge + rules_.metal1_space);
                 add(half, Layer::Metal1, strip, col.net);
             }
-
-            for (const auto& p : pieces)
-                add(half, Layer::Activ, p.second);
         }
     }
 

@@ -51,6 +51,38 @@ BOOST_AUTO_TEST_CASE(fails_on_a_garbled_rule_table)
     BOOST_CHECK_THROW(load_kit(root), std::runtime_error);
 }
 
+// A kit folder with the real rule table and the given layer map and technology LEF
+std::string partial_kit(const std::string& name, const std::string& layer_map, const std::string& tech_lef)
+{
+    namespace fs = std::filesystem;
+    const std::string real = cairn_test::kit().root;
+    std::string root = cairn_test::scratch(name);
+    const std::string table = "/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json";
+    fs::create_directories(fs::path(root + table).parent_path());
+    fs::copy_file(real + table, root + table);
+    std::ofstream(root + "/libs.tech/klayout/tech/sg13g2.lyp") << layer_map;
+    fs::create_directories(root + "/libs.ref/sg13g2_stdcell/lef");
+    std::ofstream(root + "/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef") << tech_lef;
+    return root;
+}
+
+BOOST_AUTO_TEST_CASE(fails_on_a_garbled_layer_map)
+{
+    std::string map = "<layer-properties><properties><name>Activ.drawing</name><source>1/x</source>"
+                      "</properties></layer-properties>";
+    BOOST_CHECK_THROW(load_kit(partial_kit("garbled_layers", map, "")), std::runtime_error);
+    BOOST_CHECK_THROW(load_kit(partial_kit("cut_layers", "<layer-properties><properties>", "")), std::runtime_error);
+}
+
+BOOST_AUTO_TEST_CASE(fails_on_a_garbled_or_missing_lef)
+{
+    std::string map = "<layer-properties><properties><name>Activ.drawing</name><source>1/0</source>"
+                      "</properties></layer-properties>";
+    BOOST_CHECK_THROW(load_kit(partial_kit("garbled_lef", map, "LAYER Metal1\n  PITCH zero ;\nEND Metal1\n")),
+                      std::runtime_error);
+    BOOST_CHECK_THROW(load_kit(partial_kit("no_pitch", map, "LAYER Metal1\nEND Metal1\n")), std::runtime_error);
+}
+
 BOOST_AUTO_TEST_CASE(fails_on_a_missing_rule_or_layer)
 {
     const Kit& kit = cairn_test::kit();
