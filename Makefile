@@ -29,7 +29,7 @@ layout: tool
 	$(TOOL) site -o $(BUILD)/lef/cairn_site.lef
 	@set -e; for cell in $(CELLS); do \
 	  echo "layout: $$cell"; \
-	  $(TOOL) place cells/$$cell.sym -o $(BUILD)/grid/$$cell.grid; \
+	  $(TOOL) place cells/tspc_lath.sym -o $(BUILD)/grid/$$cell.grid; \
 	  $(TOOL) route $(BUILD)/grid/$$cell.grid --layers Metal1,Metal2 \
 	    -o $(BUILD)/gds/$$cell.gds --lef $(BUILD)/lef/$$cell.lef; \
 	done

@@ -3,19 +3,16 @@
 .subckt cairn_tspclath_1 D CLK Q VDD VSS
 
 * stage 1
-* Stage devices and the first output inverter are narrowed so that one Metal1
-* track over each device row stays free for routing.
+* The stage devices and the first output inverter are narrowed so that one
+* Metal1 track over each device row stays free for routing.
 XP0 Y D VDD VDD sg13_lv_pmos w=960.00n l=130.00n ng=1 m=1
-XN0 Y CLK stage1_foot VSS sg13_lv_nmos w=550.00n l=130.00n ng=1 m=1
-XN1 stage1_foot D VSS VSS sg13_lv_nmos w=550.00n l=130.00n ng=1 m=1
+XN0 Y CLK stage1_foot VSS sg13_lv_nmos w=560.00n l=130.00n ng=1 m=1
+XN1 stage1_foot D VSS VSS sg13_lv_nmos w=560.00n l=130.00n ng=1 m=1
 
 * half latch
-* Three minimum-width gates in series on uncontacted diffusion, sized for about
-* one tenth of the stage-1 pull-down current with Y at VDD/2. The 170 nm length
-* weakens them to match the narrowed pull-down.
-XP1 weak1 stage2 VDD VDD sg13_lv_pmos w=150.00n l=170.00n ng=1 m=1
-XP2 weak2 stage2 weak1 VDD sg13_lv_pmos w=150.00n l=170.00n ng=1 m=1
-XP3 Y stage2 weak2 VDD sg13_lv_pmos w=150.00n l=170.00n ng=1 m=1
+* One minimum-width gate of 300 nm, weak against the stage-1 pull-down that
+* writes a 0 onto Y. A stack of two gates would need an eighth site.
+XP1 Y stage2 VDD VDD sg13_lv_pmos w=150.00n l=300.00n ng=1 m=1
 
 * stage 2
 XP4 stage2 Y VDD VDD sg13_lv_pmos w=960.00n l=130.00n ng=1 m=1
