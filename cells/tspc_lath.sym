@@ -11,9 +11,11 @@
 cell cairn_tspclath_1
 sites 7
 
-pin D input column 2
-pin CLK input column 5
-pin Q output column 1
+pin D input column 2 track 10
+pin CLK input column 5 track 10
+pin Q output column 1 track 0
+
+storage Y stage2
 
 row bottom-nmos  .         Q  output_b:0.74  VSS  Y:0.55  CLK:0.55  stage2
 row bottom-pmos  .         Q  output_b:1.12  VDD  Y:0.96  stage2    .

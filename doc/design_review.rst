@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan's design review found twelve faults. This table gives, for each, the test or run in this project that covers it, or the pending row that holds it open.
+The plan's design review found twelve faults, and its second part nine more about storage nodes. This table gives, for each, the test or run in this project that covers it, or the pending row that holds it open.
 
 .. list-table::
    :header-rows: 1
@@ -17,13 +17,13 @@ The plan's design review found twelve faults. This table gives, for each, the te
      - pending: ``plan:block``
    * - 3
      - six sites cannot hold a latch
-     - the stick reader rejects a row longer than its cell, naming the row and line (``stick/rejects_a_row_longer_than_the_cell``). cairn_tspclath_1 is drawn in nine sites. Area goals are not locked yet (``plan:datasheets``).
+     - the stick reader rejects a row longer than its cell, naming the row and line (``stick/rejects_a_row_longer_than_the_cell``). cairn_tspclath_1 is drawn in seven sites. Area goals are not locked yet (``plan:datasheets``).
    * - 4
      - a contact in an edge column breaks Act.b between abutted cells
      - the placer test ``placer/keeps_edge_activ_off_the_cell_side``, and sign-off's abutment check on cairn_tspclath_1, which has contacts in both edge columns, beside itself in every flip and beside the three kit cells that ``library.abuts`` names
    * - 5
      - the NFET half latch of the transparent-low latch is too strong
-     - weak devices are series stacks in stick and schematic, with the placer case ``placer/joins_a_three_gate_weak_stack``. The ratio bench is pending (``plan:bench:halflatch_ratio``).
+     - weak devices are minimum-width gates, or series stacks of them, alike in stick and schematic, with the placer case ``placer/joins_a_three_gate_weak_stack``. The half latch of cairn_tspclath_1 is one such gate, because a stack needs an eighth site (README, Width of cairn_tspclath_1). The ratio bench is pending (``plan:bench:halflatch_ratio``).
    * - 6
      - ff_hot has no Liberty
      - pending: ``plan:char:cairn_tspclath_1``
@@ -45,3 +45,30 @@ The plan's design review found twelve faults. This table gives, for each, the te
    * - 12
      - the first step was too large
      - this step builds the tool and cairn_tspclath_1's layout only
+   * - 13
+     - block wires may run over or beside a floating storage node
+     - the stick's ``storage`` line and the LEF's storage obstructions, with the hand-worked case ``layout/writes_storage_obstructions_as_worked_out_by_hand`` and ``layout/keeps_storage_obstructions_off_the_pins_of_the_latch``. The coupling that remains is pending (``cairn:spec:storage_coupling``, ``plan:bench:coupling``).
+   * - 14
+     - a search trial can leave a storage node half written
+     - pending: ``plan:char:cairn_tspclath_1``, whose searches judge every storage node against a quarter of its allowed droop
+   * - 15
+     - the TSPC flip-flop pulses Q at every rising edge while it stores 0
+     - pending: ``cairn:spec:tspcdff_q_glitch`` and the other q_glitch rows, with ``plan:bench:walks``
+   * - 16
+     - the race row passes while the slave node is a third of the way to the wrong level
+     - pending: ``cairn:spec:tgdff_race``, with ``plan:bench:race``
+   * - 17
+     - hold is never timed at the fast corner
+     - pending: ``plan:char:cairn_tspclath_1`` (Liberty at tt, ss and ff) and ``plan:block`` (hold at tt, ss and ff)
+   * - 18
+     - a race measured to a quarter of the allowed droop has no figure on a safe cell
+     - pending: ``cairn:spec:tgdff_race`` and ``cairn:spec:tgdff_race_residue``, with ``plan:bench:race``
+   * - 19
+     - a CLK edge at half the failing slew leaves a node past a quarter of its allowed droop
+     - pending: ``plan:char:cairn_tspclath_1`` (the CLK slew sweep) and ``cairn:spec:tspclath_walks``
+   * - 20
+     - a Q load of 5 fF hides the glitch that a one-gate load sees
+     - pending: the q_glitch rows, whose benches load Q with 1 fF (``plan:bench:walks``)
+   * - 21
+     - one wire at one track phase understates the coupling, and the droop ratio lets a reversed reducer pass
+     - pending: ``cairn:spec:storage_coupling`` and ``cairn:spec:retention_droop``, with ``plan:fault:least_hold_time_reducer``

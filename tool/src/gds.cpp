@@ -164,6 +164,8 @@ void encode_real8(double value, unsigned char bytes[8])
     int sign = value < 0 ? 1 : 0;
     double mantissa = std::fabs(value);
     int exponent = 64;
+
+    // Mantissa into [1/16, 1)
     while (mantissa >= 1) {
         mantissa /= 16;
         ++exponent;
@@ -172,11 +174,10 @@ void encode_real8(double value, unsigned char bytes[8])
         mantissa *= 16;
         --exponent;
     }
-    std::uint64_t fraction = std::uint64_t(std::llround(std::ldexp(mantissa, 56)));
-    if (fraction >> 56) {
-        fraction >>= 4;
-        ++exponent;
-    }
+
+    // The 53 bits of a double fit the 56-bit fraction even under three leading zero bits, so the
+    // fraction is exact and never rounds up to 1.
+    std::uint64_t fraction = std::uint64_t(std::ldexp(mantissa, 56));
     bytes[0] = (unsigned char)((sign << 7) | (exponent & 0x7F));
     for (int i = 1; i < 8; ++i)
         bytes[i] = (unsigned char)((fraction >> (8 * (7 - i))) & 0xFF);

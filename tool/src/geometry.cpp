@@ -15,7 +15,8 @@ namespace {
 const std::pair<Layer, const char*> layer_names[] = {
     {Layer::Activ, "Activ"},   {Layer::GatPoly, "GatPoly"}, {Layer::Cont, "Cont"},
     {Layer::NWell, "NWell"},   {Layer::pSD, "pSD"},         {Layer::Metal1, "Metal1"},
-    {Layer::Via1, "Via1"},     {Layer::Metal2, "Metal2"},   {Layer::prBoundary, "prBoundary"},
+    {Layer::Via1, "Via1"},     {Layer::Metal2, "Metal2"},   {Layer::Metal3, "Metal3"},
+    {Layer::prBoundary, "prBoundary"},
 };
 
 }  // namespace
@@ -48,6 +49,23 @@ double gap(const Rect& a, const Rect& b)
 Rect centred(int x, int y, int width, int height)
 {
     return {x - width / 2, y - height / 2, x - width / 2 + width, y - height / 2 + height};
+}
+
+std::vector<Rect> subtract(const Rect& a, const Rect& b)
+{
+    if (!a.overlaps(b))
+        return {a};
+    std::vector<Rect> parts;
+    if (b.y0 > a.y0)
+        parts.push_back({a.x0, a.y0, a.x1, b.y0});
+    if (b.y1 < a.y1)
+        parts.push_back({a.x0, b.y1, a.x1, a.y1});
+    int y0 = std::max(a.y0, b.y0), y1 = std::min(a.y1, b.y1);
+    if (b.x0 > a.x0)
+        parts.push_back({a.x0, y0, b.x0, y1});
+    if (b.x1 < a.x1)
+        parts.push_back({b.x1, y0, a.x1, y1});
+    return parts;
 }
 
 std::int64_t union_area(const std::vector<Rect>& rects)

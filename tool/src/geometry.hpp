@@ -10,7 +10,7 @@
 namespace cairn {
 
 // Layers that the tool draws, by the kit's names
-enum class Layer { Activ, GatPoly, Cont, NWell, pSD, Metal1, Via1, Metal2, prBoundary };
+enum class Layer { Activ, GatPoly, Cont, NWell, pSD, Metal1, Via1, Metal2, Metal3, prBoundary };
 
 const char* layer_name(Layer layer);
 bool parse_layer(const std::string& text, Layer& layer);
@@ -30,6 +30,7 @@ struct Rect {
     {
         return x0 <= other.x1 && other.x0 <= x1 && y0 <= other.y1 && other.y0 <= y1;
     }
+    Rect grown(int dx, int dy) const { return {x0 - dx, y0 - dy, x1 + dx, y1 + dy}; }
     Rect united(const Rect& other) const
     {
         return {std::min(x0, other.x0), std::min(y0, other.y0), std::max(x1, other.x1), std::max(y1, other.y1)};
@@ -51,6 +52,9 @@ struct Shape {
     Rect box;
     std::string net;  // empty for shapes on no net
 };
+
+// The parts of a that b does not cover, at most four
+std::vector<Rect> subtract(const Rect& a, const Rect& b);
 
 // Area of the union of rectangles
 std::int64_t union_area(const std::vector<Rect>& rects);

@@ -37,6 +37,12 @@ void write_grid(const GridCell& grid, const std::string& path, const std::string
     for (const auto& pin : grid.pins)
         out << "pin " << pin.net << " " << pin.direction << " " << pin.bar.x0 << " " << pin.bar.y0 << " "
             << pin.bar.x1 << " " << pin.bar.y1 << "\n";
+    if (!grid.storage.empty()) {
+        out << "storage";
+        for (const auto& net : grid.storage)
+            out << " " << net;
+        out << "\n";
+    }
     for (const auto& s : grid.shapes)
         out << "shape " << layer_name(s.layer) << " " << (s.net.empty() ? "-" : s.net) << " " << s.box.x0 << " "
             << s.box.y0 << " " << s.box.x1 << " " << s.box.y1 << "\n";
@@ -116,6 +122,8 @@ GridCell read_grid(const std::string& path)
             }
         } else if (key == "pin" && t.size() == 7) {
             grid.pins.push_back({t[1], t[2], {integer(t[3]), integer(t[4]), integer(t[5]), integer(t[6])}});
+        } else if (key == "storage" && t.size() >= 2) {
+            grid.storage.insert(grid.storage.end(), t.begin() + 1, t.end());
         } else if (key == "shape" && t.size() == 7) {
             Shape s;
             if (!parse_layer(t[1], s.layer))
@@ -156,6 +164,9 @@ GridCell read_grid(const std::string& path)
                 if (p.column < 0 || p.column >= int(grid.columns.size()) || p.track < 0 ||
                     p.track >= int(grid.tracks.size()))
                     throw std::runtime_error(path + ": net " + n.name + " has a point off the grid");
+    for (const auto& net : grid.storage)
+        if (!grid.find_net(net))
+            throw std::runtime_error(path + ": storage node " + net + " is not a signal net of the grid");
     return grid;
 }
 

@@ -46,6 +46,7 @@ struct GridCell {
     std::vector<Shape> shapes;
     std::vector<GridNet> nets;  // signal nets to route; supplies are drawn whole
     std::vector<GridPin> pins;
+    std::vector<std::string> storage;  // storage nodes, kept clear of block wires in the LEF
     std::vector<int> rails;     // y of each rail centre, VSS VDD VSS
     int rail_width = 0;
 

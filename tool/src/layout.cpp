@@ -91,6 +91,8 @@ CellLayout assemble(const GridCell& grid, const RouteResult& routes, const WireR
     layout.height = grid.height;
     layout.shapes = grid.shapes;
     layout.pins = grid.pins;
+    layout.storage = grid.storage;
+    layout.rules = rules;
     layout.rails = grid.rails;
     layout.rail_width = grid.rail_width;
     for (const auto& pin : grid.pins)

@@ -18,8 +18,10 @@ struct CellLayout {
     int height = 0;
     std::vector<Shape> shapes;  // every drawn shape, fixed and routed
     std::vector<GridPin> pins;  // signal pins
+    std::vector<std::string> storage;
     std::vector<int> rails;     // rail centres, VSS VDD VSS
     int rail_width = 0;
+    WireRules rules;            // the rules it was routed by, for the LEF's obstructions
 };
 
 // Joins the fixed geometry and the routes, and grows metal to the kit's minimum area.

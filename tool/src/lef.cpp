@@ -2,8 +2,13 @@
 
 #include "lef.hpp"
 
+#include <algorithm>
 #include <cstdlib>
+#include <set>
 #include <sstream>
+#include <stdexcept>
+
+#include "stick.hpp"
 
 namespace cairn {
 
@@ -17,7 +22,75 @@ std::string rect_line(const Rect& r)
            micrometres(r.y1) + " ;\n";
 }
 
+// Where block vias may land on a pin, with the spacing around them
+Rect landing_window(const CellLayout& layout, const GridPin& pin)
+{
+    const WireRules& rules = layout.rules;
+    int space = std::max(rules.metal2_space, rules.metal3_space);
+    Rect left = via_landing(pin, pin.bar.x0, rules, space);
+    Rect right = via_landing(pin, pin.bar.x1, rules, space);
+    return left.united(right);
+}
+
 }  // namespace
+
+std::vector<Obstruction> storage_obstructions(const CellLayout& layout)
+{
+    const WireRules& rules = layout.rules;
+    std::set<std::string> storage(layout.storage.begin(), layout.storage.end());
+    std::vector<Obstruction> grown;
+    for (const auto& s : layout.shapes) {
+        if (!storage.count(s.net))
+            continue;
+        if (s.layer == Layer::Metal1)
+            grown.push_back({Layer::Metal2, s.box.grown(rules.metal2_space, rules.metal2_space)});
+        if (s.layer == Layer::Metal2) {
+            grown.push_back({Layer::Metal2, s.box.grown(rules.metal2_pitch + rules.metal2_space, rules.metal2_space)});
+            grown.push_back({Layer::Metal3, s.box.grown(rules.metal3_space, rules.metal3_space)});
+        }
+    }
+
+    // Clipped to the cell, then opened at each pin
+    const Rect cell{0, 0, layout.width, layout.height};
+    std::vector<Obstruction> result;
+    for (const auto& o : grown) {
+        Rect clipped{std::max(o.box.x0, cell.x0), std::max(o.box.y0, cell.y0), std::min(o.box.x1, cell.x1),
+                     std::min(o.box.y1, cell.y1)};
+        std::vector<Rect> parts{clipped};
+        for (const auto& pin : layout.pins) {
+            std::vector<Rect> left;
+            for (const auto& part : parts)
+                for (const auto& piece : subtract(part, landing_window(layout, pin)))
+                    left.push_back(piece);
+            parts = left;
+        }
+        for (const auto& part : parts)
+            result.push_back({o.layer, part});
+    }
+    return result;
+}
+
+int open_landings(const CellLayout& layout, const std::vector<Obstruction>& obstructions, const GridPin& pin)
+{
+    const WireRules& rules = layout.rules;
+    int count = 0;
+    for (int x = rules.site_width / 2; x < layout.width; x += rules.site_width) {
+        if (x < pin.bar.x0 || x > pin.bar.x1)
+            continue;
+        Rect metal2 = via_landing(pin, x, rules, rules.metal2_space);
+        Rect metal3 = via_landing(pin, x, rules, rules.metal3_space);
+        bool open = true;
+        for (const auto& s : layout.shapes)
+            if (s.layer == Layer::Metal2 && s.net != pin.net && s.box.overlaps(metal2))
+                open = false;
+        for (const auto& o : obstructions)
+            if ((o.layer == Layer::Metal2 && o.box.overlaps(metal2)) || (o.layer == Layer::Metal3 && o.box.overlaps(metal3)))
+                open = false;
+        if (open)
+            ++count;
+    }
+    return count;
+}
 
 std::string micrometres(int nm)
 {
@@ -48,6 +121,15 @@ std::string lef_site(const Kit& kit)
 
 std::string lef_macro(const CellLayout& layout)
 {
+    // Two open landings on every pin
+    std::vector<Obstruction> storage = storage_obstructions(layout);
+    for (const auto& pin : layout.pins) {
+        int open = open_landings(layout, storage, pin);
+        if (open < 2)
+            throw std::runtime_error("pin " + pin.net + " of " + layout.cell + " has " + std::to_string(open) +
+                                     " open Metal2 landing(s); it needs two");
+    }
+
     std::ostringstream out;
     out << "# " << layout.cell << " abstract, written by cairn route\n" << header;
     out << "MACRO " << layout.cell << "\n";
@@ -58,13 +140,38 @@ std::string lef_macro(const CellLayout& layout)
     out << "  SYMMETRY X Y ;\n";
     out << "  SITE " << site_name << " ;\n";
 
-    // Signal pins
+    // Shapes of one layer that pass a test, less those inside another
+    auto layer_lines = [&](Layer layer, const std::vector<Rect>& boxes, const std::string& indent) {
+        std::string lines;
+        for (std::size_t i = 0; i < boxes.size(); ++i) {
+            bool inside = false;
+            for (std::size_t j = 0; j < boxes.size() && !inside; ++j)
+                inside = j != i && boxes[j].united(boxes[i]) == boxes[j] && (!(boxes[j] == boxes[i]) || j < i);
+            if (!inside)
+                lines += rect_line(boxes[i]);
+        }
+        return lines.empty() ? "" : indent + "LAYER " + layer_name(layer) + " ;\n" + lines;
+    };
+    auto net_boxes = [&](Layer layer, const std::string& net) {
+        std::vector<Rect> boxes;
+        for (const auto& s : layout.shapes)
+            if (s.layer == layer && s.net == net)
+                boxes.push_back(s.box);
+        return boxes;
+    };
+
+    // Signal pins, with all the metal of their nets
+    std::set<std::string> pin_nets;
     for (const auto& pin : layout.pins) {
+        pin_nets.insert(pin.net);
         std::string direction = pin.direction == "input" ? "INPUT" : pin.direction == "output" ? "OUTPUT" : "INOUT";
         out << "  PIN " << pin.net << "\n";
         out << "    DIRECTION " << direction << " ;\n";
         out << "    USE SIGNAL ;\n";
-        out << "    PORT\n      LAYER Metal1 ;\n" << rect_line(pin.bar) << "    END\n";
+        out << "    PORT\n";
+        for (Layer layer : {Layer::Metal1, Layer::Metal2})
+            out << layer_lines(layer, net_boxes(layer, pin.net), "      ");
+        out << "    END\n";
         out << "  END " << pin.net << "\n";
     }
 
@@ -74,32 +181,23 @@ std::string lef_macro(const CellLayout& layout)
         out << "    DIRECTION INOUT ;\n";
         out << "    USE " << (supply == "VDD" ? "POWER" : "GROUND") << " ;\n";
         out << "    SHAPE ABUTMENT ;\n";
-        out << "    PORT\n      LAYER Metal1 ;\n";
-        for (const auto& s : layout.shapes)
-            if (s.layer == Layer::Metal1 && s.net == supply)
-                out << rect_line(s.box);
+        out << "    PORT\n";
+        out << layer_lines(Layer::Metal1, net_boxes(Layer::Metal1, supply), "      ");
         out << "    END\n";
         out << "  END " << supply << "\n";
     }
 
-    // Everything else
+    // Everything else, then the storage obstructions
     out << "  OBS\n";
-    for (Layer layer : {Layer::Metal1, Layer::Metal2}) {
-        bool any = false;
-        for (const auto& s : layout.shapes) {
-            if (s.layer != layer || s.net == "VDD" || s.net == "VSS")
-                continue;
-            bool is_pin = false;
-            for (const auto& pin : layout.pins)
-                if (pin.net == s.net && pin.bar == s.box)
-                    is_pin = true;
-            if (is_pin)
-                continue;
-            if (!any)
-                out << "    LAYER " << layer_name(layer) << " ;\n";
-            any = true;
-            out << rect_line(s.box);
-        }
+    for (Layer layer : {Layer::Metal1, Layer::Metal2, Layer::Metal3}) {
+        std::vector<Rect> boxes;
+        for (const auto& s : layout.shapes)
+            if (s.layer == layer && !pin_nets.count(s.net) && !is_supply(s.net))
+                boxes.push_back(s.box);
+        for (const auto& o : storage)
+            if (o.layer == layer)
+                boxes.push_back(o.box);
+        out << layer_lines(layer, boxes, "    ");
     }
     out << "  END\n";
     out << "END " << layout.cell << "\n\nEND LIBRARY\n";

@@ -7,6 +7,8 @@
 #include <set>
 #include <stdexcept>
 
+#include "template.hpp"
+
 namespace cairn {
 
 namespace {
@@ -26,7 +28,7 @@ struct Rules {
     int activ_width, activ_space;
     int gate_length, gate_space, endcap, poly_to_activ;
     int psd_enclosure;
-    int contact, contact_space, activ_enclosure, poly_enclosure, poly_contact_to_activ, contact_to_gate;
+    int contact, contact_space, activ_enclosure, poly_enclosure, contact_to_gate;
     int metal1_width, metal1_space, metal1_endcap, metal1_pad;
 
     explicit Rules(const Kit& kit)
@@ -42,7 +44,6 @@ struct Rules {
         contact_space = kit.rule("Cnt_b");
         activ_enclosure = kit.rule("Cnt_c");
         poly_enclosure = kit.rule("Cnt_d");
-        poly_contact_to_activ = kit.rule("Cnt_e");
         contact_to_gate = kit.rule("Cnt_f");
         metal1_width = kit.rule("M1_a");
         metal1_space = kit.rule("M1_b");
@@ -70,6 +71,7 @@ public:
         place_pins();
         collect_terminals();
         check_nets();
+        grid_.storage = stick_.storage;
         return grid_;
     }
 
@@ -119,49 +121,20 @@ private:
 
     void setup()
     {
+        const CellTemplate cell = make_template(kit_);
         grid_.cell = stick_.cell;
-        half_height_ = kit_.site_height;
-        grid_.width = stick_.sites * kit_.site_width;
-        grid_.height = 2 * half_height_;
-        grid_.rail_width = kit_.rail_width;
-        grid_.rails = {0, half_height_, grid_.height};
+        half_height_ = cell.rails[1];
+        grid_.width = stick_.sites * cell.column_pitch;
+        grid_.height = cell.site_height;
+        grid_.rail_width = cell.rail_width;
+        grid_.rails = cell.rails;
         for (int k = 0; k < stick_.sites; ++k)
-            grid_.columns.push_back(kit_.site_width / 2 + k * kit_.site_width);
-
-        // Metal1 tracks clear of the rails
-        int clearance = kit_.rail_width / 2 + rules_.metal1_space + rules_.metal1_width / 2;
-        for (int y = kit_.metal1_pitch; y < grid_.height; y += kit_.metal1_pitch) {
-            bool clear = true;
-            for (int rail : grid_.rails)
-                if (std::abs(y - rail) < clearance)
-                    clear = false;
-            if (clear) {
-                grid_.tracks.push_back(y);
-                grid_.half.push_back(y < half_height_ ? 0 : 1);
-            }
-        }
-
-        // Rows and the gate-contact track between them
-        const Rect& nmos = kit_.nmos_band;
-        const Rect& pmos = kit_.pmos_band;
-        const int pad_half = rules_.contact / 2 + rules_.poly_enclosure;
-        int best = -1;
-        for (std::size_t i = 0; i < grid_.tracks.size() && grid_.half[i] == 0; ++i) {
-            int y = grid_.tracks[i];
-            if (y >= nmos.y0 && y <= nmos.y1)
-                nmos_tracks_.push_back(y);
-            else if (y >= pmos.y0 && y <= pmos.y1)
-                pmos_tracks_.push_back(y);
-            else if (y - rules_.contact / 2 - nmos.y1 >= rules_.poly_contact_to_activ &&
-                     pmos.y0 - (y + rules_.contact / 2) >= rules_.poly_contact_to_activ &&
-                     y - pad_half - nmos.y1 >= rules_.poly_to_activ && pmos.y0 - (y + pad_half) >= rules_.poly_to_activ)
-                best = y;
-        }
-        if (best < 0)
-            throw error("the kit's rows leave no Metal1 track for gate contacts between NMOS and PMOS");
-        if (nmos_tracks_.empty() || pmos_tracks_.empty())
-            throw error("a device row of the kit has no Metal1 track over it");
-        gap_track_ = best;
+            grid_.columns.push_back(cell.column_offset + k * cell.column_pitch);
+        grid_.tracks = cell.tracks;
+        grid_.half = cell.track_half;
+        nmos_tracks_ = cell.nmos_tracks;
+        pmos_tracks_ = cell.pmos_tracks;
+        gap_track_ = cell.gate_track;
     }
 
     // Sideways shift of a contact in an edge column: Activ keeps half of Act.b from each
@@ -182,6 +155,19 @@ private:
             shift = grid_.width - edge - (x + half_activ);
         }
         return shift;
+    }
+
+    // Activ height of a contacted diffusion column: its contacts, or the wider gate beside it
+    int contact_height(int row, int column) const
+    {
+        const auto& columns = stick_.rows[row].columns;
+        int height = rules_.contact + 2 * rules_.activ_enclosure;
+        for (int side : {-1, 1}) {
+            int next = column + side;
+            if (next >= 0 && next < int(columns.size()) && columns[std::size_t(next)].kind == ColumnKind::Gate)
+                height = std::max(height, columns[std::size_t(next)].width);
+        }
+        return height;
     }
 
     int band_height(int row) const
@@ -235,11 +221,18 @@ private:
                     throw error(r, c, "gate length " + std::to_string(length) + " nm is under Gat.a");
                 for (int side : {-1, 1}) {
                     const auto& next = columns[c + side];
-                    if (next.kind == ColumnKind::Diffusion &&
-                        kit_.site_width - rules_.contact / 2 - length / 2 - std::abs(contact_shift(r, c + side)) <
-                            rules_.contact_to_gate)
-                        throw error(r, c, "gate length " + std::to_string(length) +
-                                              " nm leaves too little room for the contact beside it");
+                    if (next.kind == ColumnKind::Diffusion) {
+                        int room = kit_.site_width - rules_.contact / 2 - length / 2 - std::abs(contact_shift(r, c + side));
+                        if (room < rules_.contact_to_gate)
+                            throw error(r, c, "gate length " + std::to_string(length) +
+                                                  " nm leaves too little room for the contact beside it");
+
+                        // Beyond a narrow gate's own Activ, its poly faces the contact's taller Activ
+                        if (contact_height(r, c + side) > col.width &&
+                            room - rules_.activ_enclosure < rules_.poly_to_activ)
+                            throw error(r, c, "gate length " + std::to_string(length) +
+                                                  " nm brings its poly within Gat.d of the taller contact diffusion beside it");
+                    }
                     if (next.kind == ColumnKind::Gate) {
                         int other = next.length ? next.length : rules_.gate_length;
                         if (kit_.site_width - length / 2 - other / 2 < rules_.gate_space)
@@ -252,6 +245,34 @@ private:
                 gate_length_[r][c] = length;
             }
         }
+
+        // Poly of neighbouring gate columns in each half, which all reach the gate-contact track
+        const int pad_poly = rules_.contact + 2 * rules_.poly_enclosure;
+        for (int half = 0; half < 2; ++half)
+            for (int c = 0; c + 1 < stick_.sites; ++c) {
+                int widest[2] = {0, 0};
+                std::string net[2];
+                int row_of_widest[2] = {0, 0};
+                for (int k = 0; k < 2; ++k)
+                    for (int r : {half ? TopNmos : BottomNmos, half ? TopPmos : BottomPmos}) {
+                        auto found = gate_length_[r].find(c + k);
+                        if (found == gate_length_[r].end())
+                            continue;
+                        net[k] = stick_.rows[r].columns[std::size_t(c + k)].net;
+                        if (std::max(found->second, pad_poly) > widest[k]) {
+                            widest[k] = std::max(found->second, pad_poly);
+                            row_of_widest[k] = r;
+                        }
+                    }
+                if (!widest[0] || !widest[1] || net[0] == net[1])
+                    continue;
+                if (kit_.site_width - widest[0] / 2 - widest[1] / 2 < rules_.gate_space) {
+                    int k = widest[0] >= widest[1] ? 0 : 1;
+                    throw error(row_of_widest[k], c + k, "gate length " + std::to_string(widest[k]) +
+                                                             " nm leaves too little poly space to gate " +
+                                                             net[1 - k] + " in the next column");
+                }
+            }
 
         // One gate net per column in each half
         for (int half = 0; half < 2; ++half) {
@@ -324,10 +345,7 @@ private:
                     continue;
 
                 // Contact column
-                int height = rules_.contact + 2 * rules_.activ_enclosure;
-                for (int side : {-1, 1})
-                    if (c + side >= 0 && c + side < n && columns[c + side].kind == ColumnKind::Gate)
-                        height = std::max(height, columns[c + side].width);
+                int height = contact_height(r, c);
                 int shift = contact_shift(r, c);
                 auto range = band_range(r, height);
                 add(half, Layer::Activ, {x + shift - half_activ, range.first, x + shift + half_activ, range.second});
@@ -476,6 +494,8 @@ private:
     }
 
     // Each pin is a Metal1 bar over three columns on one track, so that two block Metal2 tracks cross it.
+    // Of the free bars, the one whose centre is nearest the pin's column wins, then the one nearest the
+    // net's terminals. A tie goes to the right-hand centre and then to the lower track.
     void place_pins()
     {
         std::set<std::string> used;
@@ -493,47 +513,49 @@ private:
                                          " column " + std::to_string(pin.column) + " is outside the cell");
             if (stick_.sites < 3)
                 throw std::runtime_error(stick_.path + ": a pin bar needs at least three sites");
+            if (pin.track >= int(grid_.tracks.size()))
+                throw std::runtime_error(stick_.path + ":" + std::to_string(pin.line) + ": pin " + pin.net +
+                                         " track " + std::to_string(pin.track) + " is outside the cell's " +
+                                         std::to_string(grid_.tracks.size()) + " tracks");
             const GridNet* net = grid_.find_net(pin.net);
 
+            // Free bars, right-hand centres first
             bool placed = false;
-            for (int offset = 0; offset < stick_.sites && !placed; ++offset) {
-                int best_cost = -1;
-                Rect best_bar;
-                for (int sign : {1, -1}) {
-                    int centre = std::clamp(pin.column + sign * offset, 1, stick_.sites - 2);
-                    if (std::abs(centre - pin.column) != offset && !(offset == 0))
+            std::pair<int, int> best_rank;  // distance from the pin's column, cost
+            Rect best_bar;
+            for (int centre = stick_.sites - 2; centre >= 1; --centre)
+                for (int t = 0; t < int(grid_.tracks.size()); ++t) {
+                    Rect bar{grid_.columns.at(std::size_t(centre - 1)) - rules_.metal1_width / 2,
+                             grid_.tracks.at(std::size_t(t)) - rules_.metal1_width / 2,
+                             grid_.columns.at(std::size_t(centre + 1)) + rules_.metal1_width / 2,
+                             grid_.tracks.at(std::size_t(t)) + rules_.metal1_width / 2};
+                    if ((pin.track >= 0 && t != pin.track) || !metal1_clear(bar, pin.net))
                         continue;
-                    for (int t = 0; t < int(grid_.tracks.size()); ++t) {
-                        Rect bar{grid_.columns[centre - 1] - rules_.metal1_width / 2,
-                                 grid_.tracks[t] - rules_.metal1_width / 2,
-                                 grid_.columns[centre + 1] + rules_.metal1_width / 2,
-                                 grid_.tracks[t] + rules_.metal1_width / 2};
-                        if (!metal1_clear(bar, pin.net))
-                            continue;
-                        int cost = 1 << 20;
-                        if (net)
-                            for (const auto& term : net->terminals)
-                                for (const auto& p : term.points) {
-                                    int dc = std::max({0, p.column - (centre + 1), (centre - 1) - p.column});
-                                    int dt = std::abs(p.track - t);
-                                    if (grid_.half[std::size_t(p.track)] != grid_.half[std::size_t(t)])
-                                        dt += 4;
-                                    cost = std::min(cost, dc + dt);
-                                }
-                        if (best_cost < 0 || cost < best_cost) {
-                            best_cost = cost;
-                            best_bar = bar;
-                        }
+
+                    // Steps to the nearest terminal point, four more across the middle rail
+                    int cost = 1 << 20;
+                    if (net)
+                        for (const auto& term : net->terminals)
+                            for (const auto& p : term.points) {
+                                int dc = std::max({0, p.column - (centre + 1), (centre - 1) - p.column});
+                                int dt = std::abs(p.track - t);
+                                if (grid_.half[std::size_t(p.track)] != grid_.half[std::size_t(t)])
+                                    dt += 4;
+                                cost = std::min(cost, dc + dt);
+                            }
+
+                    std::pair<int, int> rank{std::abs(centre - pin.column), cost};
+                    if (!placed || rank < best_rank) {
+                        best_rank = rank;
+                        best_bar = bar;
+                        placed = true;
                     }
                 }
-                if (best_cost >= 0) {
-                    grid_.pins.push_back({pin.net, pin.direction, best_bar});
-                    placed = true;
-                }
-            }
             if (!placed)
-                throw std::runtime_error(stick_.path + ":" + std::to_string(pin.line) + ": no free track for pin " +
-                                         pin.net);
+                throw std::runtime_error(stick_.path + ":" + std::to_string(pin.line) + ": no free " +
+                                         (pin.track >= 0 ? "bar on track " + std::to_string(pin.track) : "track") +
+                                         " for pin " + pin.net);
+            grid_.pins.push_back({pin.net, pin.direction, best_bar});
         }
     }
 

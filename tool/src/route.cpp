@@ -27,6 +27,9 @@ WireRules WireRules::from_kit(const Kit& kit)
     r.metal2_via_end = kit.rule("Vn_c1");
     r.metal1_area = kit.area_rule("M1_d");
     r.metal2_area = kit.area_rule("Mn_d");
+    r.metal3_space = kit.rule("Mn_b");
+    r.metal2_pitch = kit.metal2_pitch;
+    r.site_width = kit.site_width;
     return r;
 }
 
@@ -48,6 +51,13 @@ bool crowds(const Feature& a, const Feature& b, const WireRules& rules)
     if (a.net != b.net)
         return d < rules.space(a.layer);
     return d > 0 && d < rules.space(a.layer);
+}
+
+Rect via_landing(const GridPin& pin, int x, const WireRules& rules, int space)
+{
+    int across = std::max(rules.via + 2 * rules.metal2_via_side, rules.metal2_width);
+    int along = rules.via + 2 * rules.metal2_via_end;
+    return centred(x, (pin.bar.y0 + pin.bar.y1) / 2, across + 2 * space, along + 2 * space);
 }
 
 Rect Geometry::point_box(const RoutePoint& p) const

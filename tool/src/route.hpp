@@ -18,6 +18,9 @@ struct WireRules {
     int metal1_via_side = 0, metal1_via_end = 0;
     int metal2_via_side = 0, metal2_via_end = 0;
     double metal1_area = 0, metal2_area = 0;  // um2
+    int metal3_space = 0;
+    int metal2_pitch = 0;  // the kit's Metal2 track pitch
+    int site_width = 0;    // the step of legal placements
 
     static WireRules from_kit(const Kit& kit);
     int width(Layer layer) const;
@@ -77,6 +80,9 @@ private:
     const GridCell& grid_;
     const WireRules& rules_;
 };
+
+// The Metal2 pad of a block via on a pin at x, long along its vertical track, grown by a spacing
+Rect via_landing(const GridPin& pin, int x, const WireRules& rules, int space);
 
 // Routes every net of the grid; fails with the nets left unrouted after max_passes.
 RouteResult route(const GridCell& grid, const WireRules& rules, int max_passes = 60);

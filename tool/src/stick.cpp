@@ -137,8 +137,8 @@ Stick parse_stick(const std::string& text, const std::string& path)
             if (stick.sites < 1)
                 throw error_at(path, line, "a cell needs at least one site");
         } else if (keyword == "pin") {
-            if (tokens.size() != 5 || tokens[3] != "column")
-                throw error_at(path, line, "expected 'pin NET DIRECTION column N'");
+            if (!(tokens.size() == 5 || (tokens.size() == 7 && tokens[5] == "track")) || tokens[3] != "column")
+                throw error_at(path, line, "expected 'pin NET DIRECTION column N [track T]'");
             StickPin pin;
             pin.net = tokens[1];
             pin.direction = tokens[2];
@@ -147,17 +147,41 @@ Stick parse_stick(const std::string& text, const std::string& path)
                 throw error_at(path, line, "pin '" + pin.net + "' is not a signal net");
             if (pin.direction != "input" && pin.direction != "output" && pin.direction != "inout")
                 throw error_at(path, line, "pin direction '" + pin.direction + "' is not input, output or inout");
-            try {
-                std::size_t used = 0;
-                pin.column = std::stoi(tokens[4], &used);
-                if (used != tokens[4].size())
-                    throw std::invalid_argument(tokens[4]);
-            } catch (const std::exception&) {
-                throw error_at(path, line, "pin column '" + tokens[4] + "' is not a whole number");
+            auto whole = [&](const std::string& text, const std::string& what) {
+                try {
+                    std::size_t used = 0;
+                    int value = std::stoi(text, &used);
+                    if (used != text.size())
+                        throw std::invalid_argument(text);
+                    return value;
+                } catch (const std::exception&) {
+                    throw error_at(path, line, "pin " + what + " '" + text + "' is not a whole number");
+                }
+            };
+            pin.column = whole(tokens[4], "column");
+            if (tokens.size() == 7) {
+                pin.track = whole(tokens[6], "track");
+                if (pin.track < 0)
+                    throw error_at(path, line, "pin track " + tokens[6] + " is below the cell");
             }
             if (!pin_nets.insert(pin.net).second)
                 throw error_at(path, line, "second pin on net " + pin.net);
             stick.pins.push_back(pin);
+        } else if (keyword == "storage") {
+            if (tokens.size() < 2)
+                throw error_at(path, line, "expected 'storage NET...'");
+            if (stick.storage_line)
+                throw error_at(path, line, "second storage line");
+            stick.storage_line = line;
+            for (std::size_t i = 1; i < tokens.size(); ++i) {
+                const std::string& net = tokens[i];
+                if (!valid_net(net) || is_supply(net))
+                    throw error_at(path, line, "storage node '" + net + "' is not a signal net");
+                for (const auto& other : stick.storage)
+                    if (other == net)
+                        throw error_at(path, line, "storage node " + net + " named twice");
+                stick.storage.push_back(net);
+            }
         } else if (keyword == "row") {
             if (tokens.size() < 2)
                 throw error_at(path, line, "expected 'row NAME COLUMN...'");
@@ -190,6 +214,20 @@ Stick parse_stick(const std::string& text, const std::string& path)
                            std::string("row ") + row_names[r] + " has " + std::to_string(row.columns.size()) +
                                " columns in a cell of " + std::to_string(stick.sites) + " sites");
         row.columns.resize(std::size_t(stick.sites));
+    }
+
+    // Storage nodes: on a device, and never a pin
+    std::set<std::string> used;
+    for (const auto& row : stick.rows)
+        for (const auto& column : row.columns)
+            if (column.kind != ColumnKind::Empty)
+                used.insert(column.net);
+    for (const auto& net : stick.storage) {
+        if (!used.count(net))
+            throw error_at(path, stick.storage_line, "storage node " + net + " is on no device");
+        if (pin_nets.count(net))
+            throw error_at(path, stick.storage_line,
+                           "storage node " + net + " is also a pin; a storage node must stay off the block's wires");
     }
     return stick;
 }

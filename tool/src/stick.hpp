@@ -30,6 +30,7 @@ struct StickPin {
     std::string net;
     std::string direction;  // input, output or inout
     int column = 0;
+    int track = -1;  // Metal1 track from the bottom, or -1 for the placer's choice
     int line = 0;
 };
 
@@ -38,6 +39,8 @@ struct Stick {
     std::string cell;
     int sites = 0;
     std::vector<StickPin> pins;
+    std::vector<std::string> storage;  // dynamic storage nodes, never pins
+    int storage_line = 0;
     StickRow rows[4];
 };
 

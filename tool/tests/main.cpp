@@ -18,7 +18,12 @@ const cairn::Kit& kit()
 
 std::string case_path(const std::string& name)
 {
-    return std::string(CAIRN_CASES) + "/" + name;
+    return std::string(CAIRN_ROOT) + "/tests/cases/" + name;
+}
+
+std::string root_path(const std::string& name)
+{
+    return std::string(CAIRN_ROOT) + "/" + name;
 }
 
 std::string scratch(const std::string& name)

@@ -2,6 +2,8 @@
 
 #include <boost/test/unit_test.hpp>
 
+#include <fstream>
+#include <iterator>
 #include <set>
 
 #include "gds.hpp"
@@ -126,6 +128,108 @@ BOOST_AUTO_TEST_CASE(writes_the_abstract)
 
     std::string site = lef_site(cairn_test::kit());
     BOOST_TEST(site.find("SIZE 0.48 BY 7.56 ;") != std::string::npos);
+}
+
+// The storage case routed and assembled, with extra fixed shapes
+CellLayout storage_layout(const std::vector<Shape>& extra = {})
+{
+    WireRules rules = WireRules::from_kit(cairn_test::kit());
+    GridCell grid = read_grid(cairn_test::case_path("lef/storage.grid"));
+    grid.shapes.insert(grid.shapes.end(), extra.begin(), extra.end());
+    RouteResult result = route(grid, rules);
+    BOOST_REQUIRE(result.routed);
+    return assemble(grid, result, rules);
+}
+
+BOOST_AUTO_TEST_CASE(writes_storage_obstructions_as_worked_out_by_hand)
+{
+    // Metal2 over the Metal1 node, cut open round pin A; Metal2 a track pitch beside the
+    // Metal2 node and Metal3 over it, each widened by Mn.b and clipped to the cell.
+    std::ifstream in(cairn_test::case_path("lef/storage.lef"));
+    BOOST_REQUIRE(in);
+    std::string expected((std::istreambuf_iterator<char>(in)), std::istreambuf_iterator<char>());
+    BOOST_TEST(lef_macro(storage_layout()) == expected);
+}
+
+BOOST_AUTO_TEST_CASE(needs_two_open_landings_on_each_pin)
+{
+    // Pin A crosses site columns 0, 1 and 2. A Metal2 wire of another net above column 0
+    // closes one landing; a second above column 1 leaves only one.
+    Shape over_column_0{Layer::Metal2, {140, 2400, 340, 3200}, "other"};
+    Shape over_column_1{Layer::Metal2, {620, 2400, 820, 3200}, "other"};
+    CellLayout one_closed = storage_layout({over_column_0});
+    BOOST_TEST(open_landings(one_closed, storage_obstructions(one_closed), one_closed.pins[0]) == 2);
+    BOOST_CHECK_NO_THROW(lef_macro(one_closed));
+
+    CellLayout two_closed = storage_layout({over_column_0, over_column_1});
+    BOOST_TEST(open_landings(two_closed, storage_obstructions(two_closed), two_closed.pins[0]) == 1);
+    try {
+        lef_macro(two_closed);
+        BOOST_ERROR("a pin with one open landing was written");
+    } catch (const std::runtime_error& e) {
+        BOOST_TEST(std::string(e.what()).find("pin A of case_storage has 1 open Metal2 landing(s)") == 0u);
+    }
+
+    // The pin's own Metal2 closes nothing
+    CellLayout own = storage_layout({{Layer::Metal2, {140, 2400, 340, 3200}, "A"}});
+    BOOST_TEST(open_landings(own, storage_obstructions(own), own.pins[0]) == 3);
+}
+
+BOOST_AUTO_TEST_CASE(keeps_storage_obstructions_off_the_pins_of_the_latch)
+{
+    const Kit& kit = cairn_test::kit();
+    WireRules rules = WireRules::from_kit(kit);
+    GridCell grid = place(read_stick(cairn_test::root_path("cells/tspc_lath.sym")), kit);
+    RouteResult result = route(grid, rules);
+    BOOST_REQUIRE(result.routed);
+    CellLayout layout = assemble(grid, result, rules);
+    BOOST_TEST(layout.storage == (std::vector<std::string>{"Y", "stage2"}));
+
+    std::vector<Obstruction> storage = storage_obstructions(layout);
+    BOOST_TEST(!storage.empty());
+    for (const auto& pin : layout.pins) {
+        BOOST_TEST_MESSAGE("pin " << pin.net << ": " << open_landings(layout, storage, pin) << " open landings");
+        BOOST_TEST(open_landings(layout, storage, pin) >= 2);
+        for (const auto& o : storage)
+            BOOST_TEST(!o.box.overlaps(pin.bar));
+    }
+}
+
+// A listed miss: the latch's own Metal2 crosses the end of pin D (signoff/pending), so one of
+// the three checks below fails until the cell is redrawn.
+BOOST_AUTO_TEST_CASE(no_obstruction_over_a_pin_of_the_latch, *boost::unit_test::expected_failures(1))
+{
+    const Kit& kit = cairn_test::kit();
+    WireRules rules = WireRules::from_kit(kit);
+    GridCell grid = place(read_stick(cairn_test::root_path("cells/tspc_lath.sym")), kit);
+    RouteResult result = route(grid, rules);
+    BOOST_REQUIRE(result.routed);
+    CellLayout layout = assemble(grid, result, rules);
+    std::vector<Obstruction> storage = storage_obstructions(layout);
+    for (const auto& pin : layout.pins) {
+        bool covered = false;
+        for (const auto& s : layout.shapes)
+            covered = covered || (s.layer == Layer::Metal2 && s.net != pin.net && s.box.overlaps(pin.bar));
+        for (const auto& o : storage)
+            covered = covered || o.box.overlaps(pin.bar);
+        BOOST_TEST(!covered, "an obstruction covers pin " << pin.net);
+    }
+}
+
+BOOST_AUTO_TEST_CASE(subtracts_rectangles)
+{
+    Rect a{0, 0, 100, 100};
+    BOOST_TEST(subtract(a, {200, 0, 300, 100}).size() == 1u);
+    BOOST_TEST(subtract(a, {-10, -10, 110, 110}).empty());
+    std::vector<Rect> ring = subtract(a, {40, 40, 60, 60});
+    BOOST_TEST(ring.size() == 4u);
+    std::int64_t area = 0;
+    for (const auto& r : ring)
+        area += r.area();
+    BOOST_TEST(area == 10000 - 400);
+    std::vector<Rect> side = subtract(a, {50, -10, 110, 110});
+    BOOST_REQUIRE(side.size() == 1u);
+    BOOST_TEST((side[0] == Rect{0, 0, 50, 100}));
 }
 
 BOOST_AUTO_TEST_CASE(prints_micrometres)

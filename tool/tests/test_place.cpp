@@ -34,6 +34,41 @@ std::vector<Rect> boxes(const GridCell& grid, Layer layer)
     return out;
 }
 
+// Seven sites packed with devices in both halves. Each gate net finds a free bar only over its own
+// gate column, on the gate-contact track of either half, and Z finds none.
+const std::string packed_rows = "row bottom-nmos VSS A:0.74 Y B:0.74 VSS C:0.74 Z\n"
+                                "row bottom-pmos VDD A:1.12 Y B:1.12 VDD C:1.12 Z\n"
+                                "row top-pmos    VDD A:1.12 Y B:1.12 VDD C:1.12 Z\n"
+                                "row top-nmos    VSS A:0.74 Y B:0.74 VSS C:0.74 Z\n";
+
+GridCell place_packed(const std::string& pins)
+{
+    return place(parse_stick("cell c\nsites 7\n" + pins + packed_rows, "case.sym"), cairn_test::kit());
+}
+
+// Centre column and track of a net's pin bar; -1 where the bar matches no grid place
+struct BarPlace {
+    int centre = -1;
+    int track = -1;
+};
+
+BarPlace pin_place(const GridCell& grid, const std::string& net)
+{
+    const int half_width = cairn_test::kit().rule("M1_a") / 2;
+    BarPlace found;
+    for (const auto& pin : grid.pins) {
+        if (pin.net != net)
+            continue;
+        for (std::size_t c = 1; c + 1 < grid.columns.size(); ++c)
+            if (pin.bar.x0 == grid.columns[c - 1] - half_width && pin.bar.x1 == grid.columns[c + 1] + half_width)
+                found.centre = int(c);
+        for (std::size_t t = 0; t < grid.tracks.size(); ++t)
+            if (pin.bar.y0 == grid.tracks[t] - half_width && pin.bar.y1 == grid.tracks[t] + half_width)
+                found.track = int(t);
+    }
+    return found;
+}
+
 }  // namespace
 
 BOOST_AUTO_TEST_SUITE(placer)
@@ -138,6 +173,38 @@ BOOST_AUTO_TEST_CASE(gate_length_up_to_the_contact_space)
                    .find("row bottom-nmos column 1: gate length 560 nm") != std::string::npos);
 }
 
+BOOST_AUTO_TEST_CASE(long_gate_poly_keeps_gat_b_from_the_next_gate_column)
+{
+    // The NMOS gate A at column 1 reaches the gate-contact track, where its 0.3 um pad sits.
+    // A PMOS gate at column 2 leaves Gat.b (0.18 um) for 0.3 um and not for 0.31 um.
+    const std::string nmos = "row bottom-nmos VSS A:0.5 Y . .\n";
+    BOOST_TEST(place_error(nmos + "row bottom-pmos . VDD Y:0.15:0.3 Y .\n").empty());
+    BOOST_TEST(place_error(nmos + "row bottom-pmos . VDD Y:0.15:0.31 Y .\n")
+                   .find("row bottom-pmos column 2: gate length 310 nm leaves too little poly space to gate A in the next column") !=
+               std::string::npos);
+}
+
+BOOST_AUTO_TEST_CASE(narrow_long_gate_keeps_gat_d_from_a_taller_contact)
+{
+    // A 0.15 um gate beside the 0.3 um Activ of the edge contact, which moves inward by 15 nm:
+    // 0.48 - 0.08 - L/2 - 0.015 - Cnt.c (0.07) must reach Gat.d (0.07), so 0.49 um fits and 0.5 does not.
+    BOOST_TEST(place_error("row bottom-nmos VSS A:0.15:0.49 Y A:0.5 VSS\npin Y output column 2\n").empty());
+    BOOST_TEST(place_error("row bottom-nmos VSS A:0.15:0.5 Y A:0.5 VSS\npin Y output column 2\n")
+                   .find("row bottom-nmos column 1: gate length 500 nm brings its poly within Gat.d") != std::string::npos);
+}
+
+BOOST_AUTO_TEST_CASE(puts_a_pin_on_its_given_track)
+{
+    GridCell grid = place(parse_stick(head + "pin Y output column 2 track 1\nrow bottom-nmos VSS A:0.5 Y . .\n"
+                                             "row bottom-pmos VDD A:0.5 Y . .\n",
+                                      "case.sym"),
+                          cairn_test::kit());
+    BOOST_REQUIRE(grid.pins.size() == 2u);
+    BOOST_TEST((grid.pins[1].bar.y0 + grid.pins[1].bar.y1) / 2 == grid.tracks[1]);
+    BOOST_TEST(place_error("pin Y output column 2 track 12\nrow bottom-nmos VSS A:0.5 Y . .\n")
+                   .find("pin Y track 12 is outside the cell's 12 tracks") != std::string::npos);
+}
+
 BOOST_AUTO_TEST_CASE(names_row_and_column_of_each_error)
 {
     BOOST_TEST(place_error("row bottom-nmos VSS A:0.5 B:0.4 Y\n").find("row bottom-nmos column 1: series gates of unequal width") !=
@@ -152,6 +219,66 @@ BOOST_AUTO_TEST_CASE(names_row_and_column_of_each_error)
                std::string::npos);
     BOOST_TEST(place_error("row bottom-nmos VSS Y:0.5 Y\n").find("pin A is on a net that no device uses") !=
                std::string::npos);
+}
+
+BOOST_AUTO_TEST_CASE(moves_a_blocked_pin_to_the_nearest_free_column)
+{
+    // The gate-contact track of the bottom half is track 2, of the top half track 9. Both are
+    // equally near the gate, and the lower wins.
+    GridCell grid = place_packed("pin A input column 2\npin C input column 4\n");
+    BarPlace a = pin_place(grid, "A");
+    BOOST_TEST(a.centre == 1);
+    BOOST_TEST(a.track == 2);
+    BarPlace c = pin_place(grid, "C");
+    BOOST_TEST(c.centre == 5);
+    BOOST_TEST(c.track == 2);
+
+    // Three columns away, past blocked centres on both sides
+    BarPlace far = pin_place(place_packed("pin A input column 4\n"), "A");
+    BOOST_TEST(far.centre == 1);
+    BOOST_TEST(far.track == 2);
+}
+
+BOOST_AUTO_TEST_CASE(clamps_a_pin_in_an_edge_column_inward)
+{
+    GridCell grid = place_packed("pin A input column 0\npin C input column 6\n");
+    BarPlace a = pin_place(grid, "A");
+    BOOST_TEST(a.centre == 1);
+    BOOST_TEST(a.track == 2);
+    BarPlace c = pin_place(grid, "C");
+    BOOST_TEST(c.centre == 5);
+    BOOST_TEST(c.track == 2);
+}
+
+BOOST_AUTO_TEST_CASE(takes_the_right_hand_column_on_a_tie)
+{
+    // The top half mirrors the bottom half. Column 3 is blocked. X finds a free bar on track 2 over
+    // column 4 and on track 9 over column 2, each three steps from an X contact.
+    GridCell grid = place(parse_stick("cell c\nsites 7\npin X input column 3\n"
+                                      "row bottom-nmos . X A:0.74 Y . . .\n"
+                                      "row bottom-pmos . X A:1.12 Y . . .\n"
+                                      "row top-pmos    . . . Y A:1.12 X .\n"
+                                      "row top-nmos    . . . Y A:0.74 X .\n",
+                                      "case.sym"),
+                          cairn_test::kit());
+    BarPlace x = pin_place(grid, "X");
+    BOOST_TEST(x.centre == 4);
+    BOOST_TEST(x.track == 2);
+}
+
+BOOST_AUTO_TEST_CASE(names_a_pin_that_cannot_be_placed)
+{
+    auto packed_error = [](const std::string& pins) {
+        try {
+            place_packed(pins);
+        } catch (const std::runtime_error& e) {
+            return std::string(e.what());
+        }
+        return std::string();
+    };
+    BOOST_TEST(packed_error("pin Z output column 6\n") == "case.sym:3: no free track for pin Z");
+    BOOST_TEST(packed_error("pin A input column 7\n") == "case.sym:3: pin A column 7 is outside the cell");
+    BOOST_TEST(packed_error("pin A input column -1\n") == "case.sym:3: pin A column -1 is outside the cell");
 }
 
 BOOST_AUTO_TEST_CASE(rejects_a_net_that_joins_nothing)
@@ -183,6 +310,22 @@ BOOST_AUTO_TEST_CASE(writes_and_reads_back)
     BOOST_TEST(back.nets[0].terminals.size() == grid.nets[0].terminals.size());
     BOOST_REQUIRE(back.pins.size() == grid.pins.size());
     BOOST_TEST((back.pins[0].bar == grid.pins[0].bar));
+}
+
+BOOST_AUTO_TEST_CASE(carries_the_storage_nodes)
+{
+    GridCell grid = place(read_stick(cairn_test::root_path("cells/tspc_lath.sym")), cairn_test::kit());
+    BOOST_TEST(grid.storage == (std::vector<std::string>{"Y", "stage2"}));
+    std::string folder = cairn_test::scratch("grid_storage");
+    write_grid(grid, folder + "/latch.grid", "tspc_lath.sym");
+    BOOST_TEST(read_grid(folder + "/latch.grid").storage == grid.storage);
+
+    // A storage node that is no net of the grid
+    std::ifstream in(folder + "/latch.grid");
+    std::string text((std::istreambuf_iterator<char>(in)), std::istreambuf_iterator<char>());
+    text.replace(text.find("storage Y stage2"), 16, "storage Y stage3");
+    std::ofstream(folder + "/wrong.grid") << text;
+    BOOST_CHECK_THROW(read_grid(folder + "/wrong.grid"), std::runtime_error);
 }
 
 BOOST_AUTO_TEST_CASE(fails_on_a_garbled_or_cut_grid)

@@ -71,6 +71,46 @@ BOOST_AUTO_TEST_CASE(rejects_a_row_longer_than_the_cell)
                0u);
 }
 
+BOOST_AUTO_TEST_CASE(rejects_a_gate_of_no_width)
+{
+    BOOST_TEST(parse_error(head + "row bottom-nmos VSS A:0 Y\n").find("case.sym:3: gate width 0 um is not a positive multiple") ==
+               0u);
+    BOOST_TEST(parse_error(head + "row bottom-nmos VSS A:0.005 Y\n").empty());
+}
+
+BOOST_AUTO_TEST_CASE(reads_a_pin_track)
+{
+    Stick s = parse_stick(head + "pin A input column 1 track 7\npin B input column 1\nrow bottom-nmos VSS A:0.5 B\n",
+                          "case.sym");
+    BOOST_TEST(s.pins[0].track == 7);
+    BOOST_TEST(s.pins[1].track == -1);
+    BOOST_TEST(parse_error(head + "pin A input column 1 track -1\n").find("case.sym:3: pin track -1 is below the cell") ==
+               0u);
+    BOOST_TEST(parse_error(head + "pin A input column 1 track x\n").find("case.sym:3: pin track 'x'") == 0u);
+    BOOST_TEST(parse_error(head + "pin A input column 1 rail 2\n").find("case.sym:3: expected 'pin NET") == 0u);
+}
+
+BOOST_AUTO_TEST_CASE(reads_the_storage_nodes)
+{
+    Stick s = parse_stick(head + "storage Y Z\nrow bottom-nmos VSS Y:0.5 Z\n", "case.sym");
+    BOOST_REQUIRE(s.storage.size() == 2u);
+    BOOST_TEST(s.storage[0] == "Y");
+    BOOST_TEST(s.storage[1] == "Z");
+    BOOST_TEST(s.storage_line == 3);
+}
+
+BOOST_AUTO_TEST_CASE(rejects_a_storage_node_on_no_device_or_on_a_pin)
+{
+    const std::string row = "row bottom-nmos VSS A:0.5 Y\n";
+    BOOST_TEST(parse_error(head + "storage Y W\n" + row).find("case.sym:3: storage node W is on no device") == 0u);
+    BOOST_TEST(parse_error(head + "pin Y output column 1\nstorage Y\n" + row)
+                   .find("case.sym:4: storage node Y is also a pin") == 0u);
+    BOOST_TEST(parse_error(head + "storage Y\nstorage A\n" + row).find("case.sym:4: second storage line") == 0u);
+    BOOST_TEST(parse_error(head + "storage Y Y\n" + row).find("case.sym:3: storage node Y named twice") == 0u);
+    BOOST_TEST(parse_error(head + "storage VDD\n" + row).find("case.sym:3: storage node 'VDD' is not a signal net") == 0u);
+    BOOST_TEST(parse_error(head + "storage\n" + row).find("case.sym:3: expected 'storage NET...'") == 0u);
+}
+
 BOOST_AUTO_TEST_CASE(fails_on_a_missing_file)
 {
     BOOST_CHECK_THROW(read_stick(cairn_test::case_path("stick/missing.sym")), std::runtime_error);

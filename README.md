@@ -4,11 +4,69 @@ Cairn is a library of clocked dynamic latches and flip-flops for IHP SG13G2. Eve
 
 ## Cells
 
-| Cell | Circuit | Pins | State |
-| --- | --- | --- | --- |
-| cairn_tspclath_1 | TSPC transparent-high latch with a weak PFET half latch on Y, two output inverters | D CLK Q | layout passes sign-off's drc, lvs, pex, lef, abutment and original checks; characterisation not yet done |
+| Cell | Stick | Circuit | Pins | Storage nodes | Sites | Area |
+| --- | --- | --- | --- | --- | --- | --- |
+| cairn_tspclath_1 | `cells/tspc_lath.sym` | TSPC transparent-high latch with a weak PFET half latch on Y, two output inverters | D CLK Q | Y, stage2 | 7 | 25.40 um² |
 
-The other cells of the plan, and everything not yet met, are listed in `signoff/pending`.
+cairn_tspclath_1 passes sign-off's drc, lvs, pex, lef, abutment and original checks. It is not characterised yet. The other cells of the plan, and everything not yet met, are listed in `signoff/pending`.
+
+### Width of cairn_tspclath_1
+
+The latch is seven sites wide, the plan's aim. Its bottom half holds stage 2 and the output inverter that drives Q. Its top half holds stage 1, the half latch and the first output inverter. Four nets cross the VDD rail on Metal2 (CLK, Y, stage2 and output_b).
+
+The PMOS limits the width. Five PMOS devices have a VDD terminal, and each half has one PMOS row, so one row must hold three of them with the half latch. Three devices make one chain of shared contacts only if two of them share their other terminal too, and only stage 1's PMOS and the half latch share one (Y). So the shorter layout puts those two and one more device in one row: seven columns with a one-gate half latch, eight with a stack of two gates, nine with a stack of three. The half latch is therefore one minimum-width PMOS, 0.3 um long. A longer gate would crowd the CLK gate contact in the next column (Gat.b). Its strength against the stage-1 pull-down is judged by the halflatch_ratio row once the half-latch bench exists.
+
+The stick gives each pin its track, so that every pin keeps two landings for a block via. The cell's own Metal2 still crosses the right-hand end of pin D, which is listed in `signoff/pending`.
+
+## Cell template
+
+Every cell is drawn on one template, which `cairn` reads from the kit each time it runs, and `cairn template` prints it. Lengths are in um from the cell's lower left corner. Heights are those of the bottom half, and the top half mirrors them about the VDD rail. A layer's reach past the left or right edge is measured from the cell's side, which in the kit cell is the edge of its VSS tap Activ. The tool finds the kit cell's layers by the numbers in the kit's layer map, and rule names are those of the kit's rule table. `doc/template.md` shows you how to draw a stick on this template.
+
+| Item | Value | Read from |
+| --- | --- | --- |
+| Site | CairnSite | named by cairn |
+| Site width | 0.48 | kit cell LEF, CoreSite width |
+| Site height | 7.56 | derived, twice the CoreSite height |
+| Kit site | CoreSite | kit cell LEF |
+| Kit site height | 3.78 | kit cell LEF |
+| First column | 0.24 | derived, half the site width |
+| Column pitch | 0.48 | derived, the site width |
+| Rail width | 0.44 | kit cell LEF, VDD rail of sg13g2_inv_1 |
+| Lower VSS rail centre | 0 | derived, the cell's lower edge |
+| VDD rail centre | 3.78 | derived, the CoreSite height |
+| Upper VSS rail centre | 7.56 | derived, the site height |
+| NWell bottom edge | 1.75 | sg13g2_inv_1 in the kit GDS |
+| NWell top edge | 5.81 | derived, the bottom edge mirrored about the VDD rail |
+| NWell past the left edge | 0.24 | sg13g2_inv_1 in the kit GDS |
+| NWell past the right edge | 0.24 | sg13g2_inv_1 in the kit GDS |
+| pSD over the VSS tap, bottom edge | -0.18 | sg13g2_inv_1 in the kit GDS |
+| pSD over the VSS tap, top edge | 0.18 | sg13g2_inv_1 in the kit GDS |
+| pSD over the VSS tap, past the left edge | 0.07 | sg13g2_inv_1 in the kit GDS |
+| pSD over the VSS tap, past the right edge | 0.07 | sg13g2_inv_1 in the kit GDS |
+| pSD over the PMOS row, bottom edge | 1.76 | sg13g2_inv_1 in the kit GDS |
+| pSD over the PMOS row, top edge | 3.6 | sg13g2_inv_1 in the kit GDS |
+| pSD over the PMOS row, past the left edge | 0.07 | sg13g2_inv_1 in the kit GDS |
+| pSD over the PMOS row, past the right edge | 0.07 | sg13g2_inv_1 in the kit GDS |
+| ptap Activ, bottom edge | -0.15 | sg13g2_inv_1 in the kit GDS |
+| ptap Activ, top edge | 0.15 | sg13g2_inv_1 in the kit GDS |
+| ntap Activ, bottom edge | 3.63 | sg13g2_inv_1 in the kit GDS |
+| ntap Activ, top edge | 3.93 | sg13g2_inv_1 in the kit GDS |
+| Tap contact size | 0.16 | sg13g2_inv_1 in the kit GDS |
+| NMOS row Activ, bottom edge | 0.59 | sg13g2_inv_1 in the kit GDS |
+| NMOS row Activ, top edge | 1.33 | sg13g2_inv_1 in the kit GDS |
+| PMOS row Activ, bottom edge | 2.075 | sg13g2_inv_1 in the kit GDS |
+| PMOS row Activ, top edge | 3.195 | sg13g2_inv_1 in the kit GDS |
+| Metal1 pitch | 0.42 | kit tech LEF |
+| Metal1 tracks, bottom half | 0.84 1.26 1.68 2.1 2.52 2.94 | derived from the pitch, the rails and M1.a and M1.b |
+| Metal1 tracks, top half | 4.62 5.04 5.46 5.88 6.3 6.72 | derived from the pitch, the rails and M1.a and M1.b |
+| Gate-contact track, bottom half | 1.68 | derived from the tracks, the rows and Cnt.a, Cnt.d, Cnt.e and Gat.d |
+| Gate-contact track, top half | 5.88 | derived, the bottom half's track mirrored about the VDD rail |
+| Metal2 pitch | 0.48 | kit tech LEF |
+| Metal2 offset | 0.24 | derived, the first column |
+| Pin bar length | 1.12 | derived, two column pitches and M1.a |
+| Pin bar width | 0.16 | kit rule table, M1.a |
+
+A unit test fails when this table differs from the output of `cairn template`. After a kit update, you paste the new output here.
 
 ## Folders
 
@@ -23,23 +81,56 @@ The other cells of the plan, and everything not yet met, are listed in `signoff/
 
 ## Building
 
-You need cmake, g++, Boost Graph, LEMON, KLayout, Magic, netgen, ngspice and the kit under `$PDK_ROOT/ihp-sg13g2`. `.ci/run` installs the packages.
+You need cmake, g++, Boost Graph, LEMON, KLayout, Magic, netgen, ngspice and the kit under `$PDK_ROOT/ihp-sg13g2`. `.ci/run` installs the packages. You run every command from the top folder of your clone.
+
+| Command | What it does |
+| --- | --- |
+| `make` | builds the tool and every cell's GDS and LEF |
+| `make cells lvs drc pex` | rebuilds every cell from its stick, then runs sign-off's lvs and drc checks and `signoff extract` |
+| `make test` | the test command: every stage in order with its wall time, then the pending list |
+
+`make` writes `build/tool/cairn`, the site in `build/lef/cairn_site.lef`, and for each stick `cells/STICK.sym` the files `build/gds/CELL.gds` and `build/lef/CELL.lef`, named after the stick's `cell` line. The goals below also run alone.
 
 | Command | What it does |
 | --- | --- |
 | `make tool` | builds `build/tool/cairn` |
 | `make test-tool` | builds and runs the tool's unit tests |
-| `make layout` | places and routes every cell into `build/gds/` and `build/lef/` |
-| `make lef` | copies the rebuilt LEF into `lef/` after a layout change |
-| `make signoff` | runs sign-off |
-| `make check` | the test command: every stage in order, then the pending list |
+| `make cells` | rebuilds every cell from its stick |
+| `make lvs` | runs `signoff run signoff/cairn.toml --only lvs` |
+| `make drc` | runs `signoff run signoff/cairn.toml --only drc` |
+| `make pex` | runs `signoff extract signoff/cairn.toml`, which writes `build/extracted/CELL.spice` |
+| `make lef` | rebuilds every cell and copies its LEF into `lef/` after a layout change |
+| `make signoff` | runs the whole sign-off |
+| `make clean` | removes `build/` |
+
+The plan's `make lib`, `make upset` and `make block` come with the characteriser, the upset study and the routed block, which are on the pending list.
+
+## Running cairn
+
+After `make`, you put `cairn` on your PATH and run it on a stick.
+
+```
+export PATH=$PWD/build/tool:$PATH
+cairn place cells/tspc_lath.sym -o build/tspc_lath.grid
+cairn route build/tspc_lath.grid --layers Metal1,Metal2 -o build/gds/cairn_tspclath_1.gds --lef build/lef/cairn_tspclath_1.lef
+cairn template
+```
+
+| Command | What it does |
+| --- | --- |
+| `cairn place STICK.sym -o CELL.grid` | places the stick and writes the fixed geometry and the terminals of each net |
+| `cairn route CELL.grid --layers Metal1,Metal2 -o CELL.gds` | routes the cell and writes its GDS, and its LEF beside the GDS or where `--lef CELL.lef` says |
+| `cairn site -o SITE.lef` | writes the site LEF |
+| `cairn template` | prints the cell template table |
+
+Every command takes `--kit DIR` for the kit's `ihp-sg13g2` folder, which is `$PDK_ROOT/ihp-sg13g2` unless you give it. `cairn route` takes `--passes N` for its most rip-up passes, 60 unless you give it. A command writes its files under temporary names in their own folders and renames them into place only when all are written, so a failure leaves no new or partial file. A path that cannot be written stops the command with the path and the reason.
 
 ## Sign-off
 
-The project needs the `signoff` command installed on the machine. `make signoff` runs `signoff run signoff/cairn.toml`, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list. The specification is the locked `signoff/cairn.limits.toml`, copied from the shared lock.
+The project needs the `signoff` command installed on the machine. `make signoff` runs `signoff run signoff/cairn.toml`, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list. `make lvs` and `make drc` run one check each, and a passing run of one check ends in `SIGNOFF PARTIAL`. The specification is the locked `signoff/cairn.limits.toml`, copied from the shared lock.
 
 ## Test command
 
 ```
-make check
+make test
 ```

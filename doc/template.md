@@ -1,46 +1,46 @@
 # Cell template and stick descriptions
 
-You draw a Cairn cell as a stick description, `cells/NAME.sym`, and `cairn` turns it into GDS and LEF. This note tells you what the tool draws around your devices and how to write the stick.
+You draw a Cairn cell as a stick description, `cells/CIRCUIT.sym`, and `cairn` turns it into GDS and LEF. This note tells you what the tool draws around your devices and how to write the stick. The numbers of the template are in the README's Cell template table, which `cairn template` prints.
 
 ## The template
 
-Every value comes from the kit when the tool runs: rule values from the KLayout rule table, layer numbers from the layer properties, the site, rail width and Metal1 pitch from the kit's LEF, and the well, implant, tap and device-row edges from sg13g2_inv_1 in the kit's GDS.
-
 | Item | As drawn |
 | --- | --- |
-| Site | `CairnSite`, 0.48 by 7.56 um, in `lef/cairn_site.lef` |
-| Columns | one per site, at 0.24 + 0.48 k um |
-| Rails | VSS at y = 0 and 7.56 um, VDD at 3.78 um, Metal1, as wide as the kit's |
-| Halves | the top half is the bottom half mirrored about y = 3.78 um |
+| Site | `CairnSite`, one site column wide and two kit rows high, in `lef/cairn_site.lef` |
+| Halves | the top half is the bottom half mirrored about the VDD rail |
 | Device rows | NMOS and PMOS Activ where sg13g2_inv_1 has them, NMOS growing up from the row's lower edge and PMOS down from its upper edge |
 | Wells and taps | the kit cell's NWell, pSD and tap strips, with a tap contact on every column |
-| Metal1 tracks | every 0.42 um, less the tracks that would crowd a rail, six in each half |
+| Metal1 tracks | on the Metal1 pitch, less the tracks that would crowd a rail |
 | Gate contacts | on the one track between the NMOS and PMOS rows of each half |
-| Metal2 | vertical, on the columns |
+| Metal2 | vertical, on the site columns |
 
 ## Writing a stick
 
 ```
 cell cairn_tspclath_1
-sites 9
-pin D input column 1
-row bottom-nmos  VSS  D:0.55  CLK:0.55  Y  ...
+sites 7
+pin D input column 2 track 10
+storage Y stage2
+row top-nmos  output_b  stage2:0.55  VSS  D:0.56  CLK:0.56  Y  .
 ```
 
 | Line | Meaning |
 | --- | --- |
-| `cell NAME` | the cell's name |
+| `cell NAME` | the cell's name, which names its GDS, LEF and schematic |
 | `sites N` | the width in sites |
-| `pin NET DIRECTION column C` | a signal pin, `input`, `output` or `inout`, near column C |
+| `pin NET DIRECTION column C [track T]` | a signal pin, `input`, `output` or `inout`, near column C, and on Metal1 track T (0 at the bottom) if you give one |
+| `storage NET...` | the cell's dynamic storage nodes, which are never pins |
 | `row NAME COLUMN...` | the columns of `bottom-nmos`, `bottom-pmos`, `top-pmos` or `top-nmos`, from the left |
 
 A column is a contacted diffusion (its net), a gate (`NET:W` or `NET:W:L`, in um) or a break (`.`). Gates in adjacent columns are in series on uncontacted diffusion and must have one width. A chain of columns starts and ends with a contacted diffusion. VSS diffusion belongs in NMOS rows and VDD diffusion in PMOS rows. Each half holds one gate net per column, and gates of one net in one column share a poly line. Neighbouring gate contacts of one net are joined in poly and Metal1.
+
+A weak device, such as a half latch, is a minimum-width gate, or a series stack of them. Its length is bounded by the columns beside it. The placer rejects a gate whose poly would come within Gat.b of the poly or gate contact of another net in the next column of its half, or within Gat.d of a contact's Activ that is taller than the gate.
 
 ## What the tool draws for you
 
 Each contacted diffusion gets a Metal1 strip over its contacts. A supply strip runs to its rail. A signal strip covers only the row tracks that it would crowd anyway, so narrow devices leave a track free for routing. An NMOS of 0.56 um or less frees the inner NMOS track, and a PMOS of 0.97 um or less frees the inner PMOS track.
 
-Each pin is a Metal1 bar over three columns on one track, 1.12 um long, so that two Metal2 tracks of a block cross it wherever the cell is placed. The placer puts the bar on the track nearest the pin's net, at the given column or the nearest column where it fits.
+Each pin is a Metal1 bar over three columns on one track, so that two Metal2 tracks of a block cross it wherever the cell is placed. The placer puts the bar at the given column or the nearest column where it fits, on the given track or else on the track nearest the pin's net.
 
 In an edge column a contact moves inward so that Activ keeps half of Act.b from the cell's side, and PMOS Activ keeps pSD.c inside the kit's pSD overhang. Two cells then abut in every flip.
 
@@ -49,3 +49,16 @@ In an edge column a contact moves inward so that Activ keeps half of Act.b from 
 The router joins each net's terminals on a grid of Metal1 and Metal2 points with LEMON's Dijkstra search, and reroutes with rising history costs until no two nets crowd each other, for at most 60 passes. Crowding is judged on the drawn shapes with the kit's spacing rules, so a via pad or a wire end that sits too close to another net's point blocks that point. A via pad is long across its Metal2 track, except in an edge column, where it turns along the track to keep clear of the next cell. Metal2 costs more than Metal1, so routes stay on Metal1 where they can. A piece of metal under the kit's minimum area grows along its track.
 
 The router stops with the names of the nets left unrouted and writes nothing when it fails.
+
+## The abstract
+
+The LEF gives each pin all the Metal1 and Metal2 of its net, so that the block router may land on any of it. VDD and VSS are the rails and the Metal1 joined to them. All other metal is obstruction.
+
+A block wire that runs over or beside a storage node couples onto it, and nothing restores the node. So the LEF also obstructs these, each widened by the layer's spacing and clipped to the cell.
+
+| Storage node shape | Obstruction |
+| --- | --- |
+| Metal1 | Metal2 over it |
+| Metal2 | Metal2 one Metal2 pitch to each side of it, and Metal3 over it |
+
+The obstructions stay open around each pin, wherever a block via's Metal2 pad, long along its track, may sit on the bar. `cairn route` fails unless each pin keeps two site columns on which such a via lands clear of the cell's Metal2 of other nets and of the obstructions.
