@@ -17,10 +17,7 @@ MACRO cairn_tspclath_1
       LAYER Metal1 ;
         RECT 1.53 5.73 1.83 6.03 ;
         RECT 0.64 6.22 1.76 6.38 ;
-        RECT 1.6 5.8 1.76 5.96 ;
-        RECT 1.6 6.22 1.76 6.38 ;
         RECT 1.6 5.8 1.76 6.38 ;
-      LAYER Metal2 ;
     END
   END D
   PIN CLK
@@ -31,29 +28,12 @@ MACRO cairn_tspclath_1
         RECT 2.49 1.53 2.79 1.83 ;
         RECT 2.01 5.73 2.31 6.03 ;
         RECT 2.08 6.22 3.2 6.38 ;
-        RECT 2.08 0.76 2.24 0.92 ;
-        RECT 2.08 1.18 2.24 1.34 ;
-        RECT 2.08 5.8 2.24 5.96 ;
-        RECT 2.08 6.22 2.24 6.38 ;
-        RECT 2.56 1.18 2.72 1.34 ;
-        RECT 2.56 1.6 2.72 1.76 ;
         RECT 2.08 0.76 2.24 1.34 ;
         RECT 2.015 0.735 2.305 0.945 ;
         RECT 2.08 1.18 2.72 1.34 ;
         RECT 2.08 5.8 2.24 6.38 ;
-        RECT 2.015 5.775 2.305 5.985 ;
         RECT 2.56 1.18 2.72 1.76 ;
       LAYER Metal2 ;
-        RECT 2.06 0.74 2.26 0.94 ;
-        RECT 2.06 1.16 2.26 1.36 ;
-        RECT 2.06 1.58 2.26 1.78 ;
-        RECT 2.06 2 2.26 2.2 ;
-        RECT 2.06 2.42 2.26 2.62 ;
-        RECT 2.06 2.84 2.26 3.04 ;
-        RECT 2.06 4.52 2.26 4.72 ;
-        RECT 2.06 4.94 2.26 5.14 ;
-        RECT 2.06 5.36 2.26 5.56 ;
-        RECT 2.06 5.78 2.26 5.98 ;
         RECT 2.06 0.74 2.26 1.36 ;
         RECT 2.015 0.74 2.305 0.94 ;
         RECT 2.06 1.16 2.26 1.78 ;
@@ -75,14 +55,9 @@ MACRO cairn_tspclath_1
         RECT 0.64 0.4 0.8 1.34 ;
         RECT 0.64 2.02 0.8 3.38 ;
         RECT 0.16 0.76 1.28 0.92 ;
-        RECT 0.64 1.18 0.8 1.34 ;
-        RECT 0.64 2.02 0.8 2.18 ;
         RECT 0.575 1.155 0.865 1.365 ;
         RECT 0.575 1.995 0.865 2.205 ;
       LAYER Metal2 ;
-        RECT 0.62 1.16 0.82 1.36 ;
-        RECT 0.62 1.58 0.82 1.78 ;
-        RECT 0.62 2 0.82 2.2 ;
         RECT 0.62 1.16 0.82 1.78 ;
         RECT 0.575 1.16 0.865 1.36 ;
         RECT 0.62 1.58 0.82 2.2 ;
@@ -125,13 +100,6 @@ MACRO cairn_tspclath_1
         RECT 2.08 4.18 2.24 5.145 ;
         RECT 0.57 5.73 0.87 6.03 ;
         RECT 2.49 5.73 2.79 6.03 ;
-        RECT 1.6 1.6 1.76 1.76 ;
-        RECT 1.6 4.54 1.76 4.7 ;
-        RECT 1.6 6.64 1.76 6.8 ;
-        RECT 2.08 1.6 2.24 1.76 ;
-        RECT 2.08 4.54 2.24 4.7 ;
-        RECT 2.08 6.64 2.24 6.8 ;
-        RECT 2.56 6.64 2.72 6.8 ;
         RECT 1.6 1.6 2.24 1.76 ;
         RECT 1.535 1.575 1.825 1.785 ;
         RECT 1.6 4.54 2.24 4.7 ;
@@ -139,18 +107,6 @@ MACRO cairn_tspclath_1
         RECT 1.6 6.64 2.24 6.8 ;
         RECT 1.535 6.615 1.825 6.825 ;
         RECT 2.08 6.64 2.72 6.8 ;
-        RECT 0.16 1.6 0.32 1.76 ;
-        RECT 0.16 2.02 0.32 2.18 ;
-        RECT 0.16 2.44 0.32 2.6 ;
-        RECT 0.16 2.86 0.32 3.02 ;
-        RECT 0.16 4.54 0.32 4.7 ;
-        RECT 0.16 4.96 0.32 5.12 ;
-        RECT 0.16 5.38 0.32 5.54 ;
-        RECT 0.16 5.8 0.32 5.96 ;
-        RECT 0.16 6.22 0.32 6.38 ;
-        RECT 0.16 6.64 0.32 6.8 ;
-        RECT 0.64 1.6 0.8 1.76 ;
-        RECT 1.12 1.6 1.28 1.76 ;
         RECT 0.16 1.6 0.8 1.76 ;
         RECT 0.16 1.6 0.32 2.18 ;
         RECT 0.16 2.02 0.32 2.6 ;
@@ -162,22 +118,6 @@ MACRO cairn_tspclath_1
         RECT 0.16 5.8 0.32 6.38 ;
         RECT 0.16 6.22 0.32 6.8 ;
         RECT 0.64 1.6 1.28 1.76 ;
-        RECT 0.64 5.38 0.8 5.54 ;
-        RECT 0.64 5.8 0.8 5.96 ;
-        RECT 1.12 5.38 1.28 5.54 ;
-        RECT 1.6 5.38 1.76 5.54 ;
-        RECT 2.08 5.38 2.24 5.54 ;
-        RECT 2.56 2.02 2.72 2.18 ;
-        RECT 2.56 2.44 2.72 2.6 ;
-        RECT 2.56 2.86 2.72 3.02 ;
-        RECT 2.56 4.54 2.72 4.7 ;
-        RECT 2.56 4.96 2.72 5.12 ;
-        RECT 2.56 5.38 2.72 5.54 ;
-        RECT 2.56 5.8 2.72 5.96 ;
-        RECT 3.04 0.76 3.2 0.92 ;
-        RECT 3.04 1.18 3.2 1.34 ;
-        RECT 3.04 1.6 3.2 1.76 ;
-        RECT 3.04 2.02 3.2 2.18 ;
         RECT 0.64 5.38 1.28 5.54 ;
         RECT 0.64 5.38 0.8 5.96 ;
         RECT 1.12 5.38 1.76 5.54 ;
@@ -194,38 +134,13 @@ MACRO cairn_tspclath_1
         RECT 3.04 1.18 3.2 1.76 ;
         RECT 3.04 1.6 3.2 2.18 ;
     LAYER Metal2 ;
-        RECT 1.58 1.58 1.78 1.78 ;
-        RECT 1.58 2 1.78 2.2 ;
-        RECT 1.58 2.42 1.78 2.62 ;
-        RECT 1.58 2.84 1.78 3.04 ;
-        RECT 1.58 4.52 1.78 4.72 ;
-        RECT 1.58 4.94 1.78 5.14 ;
-        RECT 1.58 5.36 1.78 5.56 ;
-        RECT 1.58 5.78 1.78 5.98 ;
-        RECT 1.58 6.2 1.78 6.4 ;
-        RECT 1.58 6.62 1.78 6.82 ;
-        RECT 1.58 1.58 1.78 2.2 ;
-        RECT 1.535 1.58 1.825 1.78 ;
-        RECT 1.58 2 1.78 2.62 ;
-        RECT 1.58 2.42 1.78 3.04 ;
-        RECT 1.58 2.84 1.78 4.72 ;
-        RECT 1.58 4.52 1.78 5.14 ;
-        RECT 1.535 4.52 1.825 4.72 ;
-        RECT 1.58 4.94 1.78 5.56 ;
         RECT 1.58 5.36 1.78 5.98 ;
         RECT 1.58 5.78 1.78 6.4 ;
         RECT 1.58 6.2 1.78 6.82 ;
         RECT 1.535 6.62 1.825 6.82 ;
-        RECT 0.14 2.84 0.34 3.04 ;
-        RECT 0.14 4.52 0.34 4.72 ;
         RECT 0.14 2.84 0.34 4.72 ;
         RECT 0.14 2.795 0.34 3.085 ;
         RECT 0.14 4.475 0.34 4.765 ;
-        RECT 2.54 2.84 2.74 3.04 ;
-        RECT 2.54 4.52 2.74 4.72 ;
-        RECT 2.54 2.84 2.74 4.72 ;
-        RECT 2.495 2.84 2.785 3.04 ;
-        RECT 2.495 4.52 2.785 4.72 ;
         RECT 2.815 0.19 3.36 1.205 ;
         RECT 2.35 2.205 2.93 3.59 ;
         RECT 1.8 1.32 2.52 2.04 ;
@@ -233,63 +148,22 @@ MACRO cairn_tspclath_1
         RECT 1.87 3.97 2.45 5.355 ;
         RECT 0.36 5.52 1.08 5.945 ;
         RECT 2.28 5.52 3 5.945 ;
-        RECT 1.39 1.39 1.97 1.97 ;
-        RECT 1.39 4.33 1.97 4.91 ;
-        RECT 1.39 6.655 1.97 7.01 ;
-        RECT 1.87 1.39 2.45 1.97 ;
-        RECT 1.87 4.33 2.45 4.91 ;
-        RECT 1.87 6.655 2.45 7.01 ;
-        RECT 2.35 6.655 2.93 7.01 ;
-        RECT 0.89 1.37 2.47 1.99 ;
-        RECT 0.89 1.79 2.47 2.41 ;
-        RECT 0.89 2.21 2.47 2.83 ;
-        RECT 0.89 2.63 2.47 3.25 ;
-        RECT 0.89 4.31 2.47 4.93 ;
-        RECT 0.89 4.73 2.47 5.35 ;
-        RECT 0.89 5.15 2.47 5.77 ;
-        RECT 0.89 5.57 2.47 5.945 ;
-        RECT 0.89 6.655 2.47 7.03 ;
-        RECT 1.39 1.39 2.45 1.97 ;
         RECT 0.89 1.37 2.47 2.41 ;
         RECT 1.325 1.365 2.035 1.995 ;
         RECT 0.845 1.37 2.515 1.99 ;
         RECT 0.89 1.79 2.47 2.83 ;
         RECT 0.89 2.21 2.47 3.25 ;
         RECT 0.89 2.63 2.47 4.93 ;
-        RECT 1.39 4.33 2.45 4.91 ;
         RECT 0.89 4.31 2.47 5.35 ;
         RECT 1.325 4.305 2.035 4.935 ;
         RECT 0.845 4.31 2.515 4.93 ;
         RECT 0.89 4.73 2.47 5.77 ;
         RECT 0.89 5.15 2.47 5.945 ;
-        RECT 0.89 5.57 2.47 5.945 ;
-        RECT 0.89 6.655 2.47 7.03 ;
-        RECT 1.39 6.655 2.45 7.01 ;
         RECT 1.325 6.655 2.035 7.035 ;
         RECT 0.845 6.655 2.515 7.03 ;
         RECT 1.87 6.655 2.93 7.01 ;
-        RECT 0.43 5.17 1.01 5.75 ;
-        RECT 0.43 5.59 1.01 5.945 ;
-        RECT 0.91 5.17 1.49 5.75 ;
-        RECT 1.39 5.17 1.97 5.75 ;
-        RECT 1.87 5.17 2.45 5.75 ;
-        RECT 2.35 1.81 2.93 2.39 ;
-        RECT 2.35 2.23 2.93 2.81 ;
-        RECT 2.35 2.65 2.93 3.23 ;
-        RECT 2.35 4.33 2.93 4.91 ;
-        RECT 2.35 4.75 2.93 5.33 ;
-        RECT 2.35 5.17 2.93 5.75 ;
-        RECT 2.35 5.59 2.93 5.945 ;
-        RECT 2.83 0.55 3.36 1.13 ;
-        RECT 2.83 0.97 3.36 1.55 ;
-        RECT 2.83 1.39 3.36 1.97 ;
-        RECT 2.83 1.81 3.36 2.39 ;
-        RECT 1.85 2.63 3.36 3.25 ;
-        RECT 1.85 4.31 3.36 4.93 ;
         RECT 0.43 5.17 1.49 5.75 ;
         RECT 0.43 5.17 1.01 5.945 ;
-        RECT 0.91 5.17 1.97 5.75 ;
-        RECT 1.39 5.17 2.45 5.75 ;
         RECT 1.87 5.17 2.93 5.75 ;
         RECT 2.35 1.81 3.36 2.39 ;
         RECT 2.35 1.81 2.93 2.81 ;
@@ -305,15 +179,6 @@ MACRO cairn_tspclath_1
         RECT 2.83 0.97 3.36 1.97 ;
         RECT 2.83 1.39 3.36 2.39 ;
     LAYER Metal3 ;
-        RECT 1.37 1.37 1.99 1.99 ;
-        RECT 1.37 1.79 1.99 2.41 ;
-        RECT 1.37 2.21 1.99 2.83 ;
-        RECT 1.37 2.63 1.99 3.25 ;
-        RECT 1.37 4.31 1.99 4.93 ;
-        RECT 1.37 4.73 1.99 5.35 ;
-        RECT 1.37 5.15 1.99 5.77 ;
-        RECT 1.37 5.57 1.99 5.945 ;
-        RECT 1.37 6.655 1.99 7.03 ;
         RECT 1.37 1.37 1.99 2.41 ;
         RECT 1.325 1.37 2.035 1.99 ;
         RECT 1.37 1.79 1.99 2.83 ;
@@ -323,11 +188,7 @@ MACRO cairn_tspclath_1
         RECT 1.325 4.31 2.035 4.93 ;
         RECT 1.37 4.73 1.99 5.77 ;
         RECT 1.37 5.15 1.99 5.945 ;
-        RECT 1.37 5.57 1.99 5.945 ;
-        RECT 1.37 6.655 1.99 7.03 ;
         RECT 1.325 6.655 2.035 7.03 ;
-        RECT 2.33 2.63 2.95 3.25 ;
-        RECT 2.33 4.31 2.95 4.93 ;
         RECT 2.33 2.63 2.95 4.93 ;
         RECT 2.285 2.63 2.995 3.25 ;
         RECT 2.285 4.31 2.995 4.93 ;
