@@ -23,6 +23,7 @@ const char* tech_lef = "/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef";
 const char* cell_lef = "/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef";
 const char* cell_gds = "/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds";
 const char* template_cell = "sg13g2_inv_1";
+const char* site = "CoreSite";
 
 std::vector<std::string> lef_tokens(const std::string& path)
 {
@@ -139,14 +140,15 @@ void read_lefs(Kit& kit)
 
     std::string cells = kit.root + cell_lef;
     tokens = lef_tokens(cells);
-    std::size_t i = find_block(tokens, "SITE", "CoreSite", cells);
+    kit.site_name = site;
+    std::size_t i = find_block(tokens, "SITE", site, cells);
     for (; i + 3 < tokens.size() && tokens[i] != "END"; ++i)
         if (tokens[i] == "SIZE" && tokens[i + 2] == "BY") {
             kit.site_width = to_nm(number(tokens[i + 1], cells));
             kit.site_height = to_nm(number(tokens[i + 3], cells));
         }
     if (!kit.site_width || !kit.site_height)
-        throw std::runtime_error(cells + ": no SIZE for CoreSite");
+        throw std::runtime_error(cells + ": no SIZE for " + site);
 
     // Rail width: the template cell's VDD rectangle that spans the cell
     i = find_block(tokens, "MACRO", template_cell, cells);

@@ -34,6 +34,7 @@ struct Kit {
     int metal2_pitch = 0;
 
     // Cell LEF
+    std::string site_name;
     int site_width = 0;
     int site_height = 0;
     int rail_width = 0;

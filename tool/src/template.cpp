@@ -13,9 +13,6 @@ namespace cairn {
 
 namespace {
 
-// kit.cpp reads the site of this name from the kit's cell LEF.
-const char* const kit_site_name = "CoreSite";
-
 // A strip of the kit cell, with its x edges taken against the cell's edges, which are
 // those of its VSS tap Activ
 Strip strip_of(const Rect& r, const Kit& kit)
@@ -101,7 +98,7 @@ CellTemplate make_template(const Kit& kit)
     cell.site = site_name;
     cell.site_width = kit.site_width;
     cell.site_height = 2 * kit.site_height;
-    cell.kit_site = kit_site_name;
+    cell.kit_site = kit.site_name;
     cell.kit_site_height = kit.site_height;
     cell.kit_cell = kit.template_cell;
     cell.column_offset = kit.site_width / 2;

@@ -175,14 +175,20 @@ BOOST_AUTO_TEST_CASE(needs_two_open_landings_on_each_pin)
     BOOST_TEST(open_landings(own, storage_obstructions(own), own.pins[0]) == 3);
 }
 
-BOOST_AUTO_TEST_CASE(keeps_storage_obstructions_off_the_pins_of_the_latch)
+// cairn_tspclath_1 routed and assembled
+CellLayout latch_layout()
 {
     const Kit& kit = cairn_test::kit();
     WireRules rules = WireRules::from_kit(kit);
     GridCell grid = place(read_stick(cairn_test::root_path("cells/tspc_lath.sym")), kit);
     RouteResult result = route(grid, rules);
     BOOST_REQUIRE(result.routed);
-    CellLayout layout = assemble(grid, result, rules);
+    return assemble(grid, result, rules);
+}
+
+BOOST_AUTO_TEST_CASE(keeps_storage_obstructions_off_the_pins_of_the_latch)
+{
+    CellLayout layout = latch_layout();
     BOOST_TEST(layout.storage == (std::vector<std::string>{"Y", "stage2"}));
 
     std::vector<Obstruction> storage = storage_obstructions(layout);
@@ -199,12 +205,7 @@ BOOST_AUTO_TEST_CASE(keeps_storage_obstructions_off_the_pins_of_the_latch)
 // the three checks below fails until the cell is redrawn.
 BOOST_AUTO_TEST_CASE(no_obstruction_over_a_pin_of_the_latch, *boost::unit_test::expected_failures(1))
 {
-    const Kit& kit = cairn_test::kit();
-    WireRules rules = WireRules::from_kit(kit);
-    GridCell grid = place(read_stick(cairn_test::root_path("cells/tspc_lath.sym")), kit);
-    RouteResult result = route(grid, rules);
-    BOOST_REQUIRE(result.routed);
-    CellLayout layout = assemble(grid, result, rules);
+    CellLayout layout = latch_layout();
     std::vector<Obstruction> storage = storage_obstructions(layout);
     for (const auto& pin : layout.pins) {
         bool covered = false;
