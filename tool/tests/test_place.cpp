@@ -182,6 +182,13 @@ BOOST_AUTO_TEST_CASE(long_gate_poly_keeps_gat_b_from_the_next_gate_column)
     BOOST_TEST(place_error(nmos + "row bottom-pmos . VDD Y:0.15:0.31 Y .\n")
                    .find("row bottom-pmos column 2: gate length 310 nm leaves too little poly space to gate A in the next column") !=
                std::string::npos);
+
+    // The same with the long gate on the left of A
+    const std::string right = "row bottom-nmos . . VSS A:0.5 Y\n";
+    BOOST_TEST(place_error(right + "row bottom-pmos . VDD Y:0.15:0.3 Y .\n").empty());
+    BOOST_TEST(place_error(right + "row bottom-pmos . VDD Y:0.15:0.31 Y .\n")
+                   .find("row bottom-pmos column 2: gate length 310 nm leaves too little poly space to gate A in the next column") !=
+               std::string::npos);
 }
 
 BOOST_AUTO_TEST_CASE(narrow_long_gate_keeps_gat_d_from_a_taller_contact)
