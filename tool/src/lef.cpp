@@ -73,6 +73,8 @@ std::vector<Obstruction> storage_obstructions(const CellLayout& layout)
 int open_landings(const CellLayout& layout, const std::vector<Obstruction>& obstructions, const GridPin& pin)
 {
     const WireRules& rules = layout.rules;
+    if (rules.site_width <= 0)
+        throw std::logic_error("layout of " + layout.cell + " carries no wire rules");
     int count = 0;
     for (int x = rules.site_width / 2; x < layout.width; x += rules.site_width) {
         if (x < pin.bar.x0 || x > pin.bar.x1)

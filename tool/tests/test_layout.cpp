@@ -170,6 +170,11 @@ BOOST_AUTO_TEST_CASE(needs_two_open_landings_on_each_pin)
         BOOST_TEST(std::string(e.what()).find("pin A of case_storage has 1 open Metal2 landing(s)") == 0u);
     }
 
+    // A layout that was never assembled has no rules to judge by
+    CellLayout bare;
+    bare.cell = "bare";
+    BOOST_CHECK_THROW(open_landings(bare, {}, one_closed.pins[0]), std::logic_error);
+
     // The pin's own Metal2 closes nothing
     CellLayout own = storage_layout({{Layer::Metal2, {140, 2400, 340, 3200}, "A"}});
     BOOST_TEST(open_landings(own, storage_obstructions(own), own.pins[0]) == 3);
