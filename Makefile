@@ -3,8 +3,11 @@
 BUILD := build
 TOOL := $(BUILD)/tool/cairn
 JOBS ?= 2
+CORNERS ?= mos_tt mos_ss mos_ff
+PYTHON ?= python3
+RECIPES := $(wildcard char/cells/*.toml)
 
-.PHONY: all tool test-tool cells lvs drc pex lef signoff pending test clean
+.PHONY: all tool test-tool test-python cells lvs drc pex lef lib check-lib views datasheets signoff pending test clean
 
 # Goals run one at a time in the order typed, so that make cells lvs drc pex
 # checks the cells it has just built. JOBS sets the compiler's parallelism.
@@ -25,6 +28,10 @@ tool:
 test-tool: tool
 	cmake --build $(BUILD)/tool -j $(JOBS) --target cairn_tests
 	$(BUILD)/tool/cairn_tests --log_level=test_suite --color_output=false
+
+# Characteriser, Verilog and datasheet unit tests
+test-python:
+	$(PYTHON) -m unittest discover -s char/tests -p 'test_*.py' -v
 
 # Every cell rebuilt from its stick, cells/STICK.sym, under the name on the stick's cell line
 cells: tool
@@ -54,6 +61,37 @@ pex:
 lef: cells
 	cp $(BUILD)/lef/*.lef lef/
 
+# Liberty at the corners named, and Verilog with its delays from mos_tt
+lib: cells pex
+	$(PYTHON) char/characterise.py --recipes $(RECIPES) --corners $(CORNERS) --jobs $(JOBS) \
+	  --netlists $(BUILD)/extracted --out $(BUILD)/lib --work $(BUILD)/char
+	@set -e; if echo " $(CORNERS) " | grep -q " mos_tt "; then \
+	  for recipe in $(RECIPES); do \
+	    cell=$$(basename $$recipe .toml); \
+	    $(PYTHON) char/verilog.py --liberty $(BUILD)/lib/cairn_mos_tt.lib --cell $$cell --recipe $$recipe -o $(BUILD)/verilog/$$cell.v; \
+	    echo "lib: wrote $(BUILD)/verilog/$$cell.v"; \
+	  done; \
+	else echo "lib: Verilog takes its delays from mos_tt, which was not characterised, so it was not rebuilt"; fi
+
+# Figures of the committed tt Liberty against decks written apart from the characteriser: one CLK to Q
+# delay, one hold entry and the leakage of every state
+check-lib:
+	$(PYTHON) -m unittest char/tests/simulation_clk_to_q.py char/tests/simulation_figures.py -v
+
+# Committed Liberty, storage report and Verilog, renewed from the build
+views:
+	cp $(BUILD)/lib/*.lib $(BUILD)/lib/*.storage.md lib/
+	cp $(BUILD)/verilog/*.v verilog/
+
+# Datasheets from the committed Liberty files
+datasheets:
+	@set -e; for recipe in $(RECIPES); do \
+	  cell=$$(basename $$recipe .toml); \
+	  $(PYTHON) char/datasheet.py --cell $$cell --corner tt=lib/cairn_mos_tt.lib --corner ss=lib/cairn_mos_ss.lib \
+	    --corner ff=lib/cairn_mos_ff.lib --command "make lib" --commit $$(git rev-parse --short HEAD) -o doc/datasheets/$$cell.md; \
+	  echo "datasheets: wrote doc/datasheets/$$cell.md"; \
+	done
+
 signoff:
 	signoff run signoff/cairn.toml
 
@@ -68,7 +106,10 @@ STAGE = @start=$$(date +%s); echo "== stage $(1)"; \
 
 test:
 	$(call STAGE,1: tool and unit tests,test-tool)
+	$(call STAGE,1: characteriser unit tests,test-python)
 	$(call STAGE,2: layout of every cell,cells)
+	$(call STAGE,2: characterisation of every cell,lib)
+	$(call STAGE,2: second simulation of a Liberty delay,check-lib)
 	$(call STAGE,6: sign-off,signoff)
 	@$(MAKE) --no-print-directory pending
 

@@ -26,10 +26,10 @@ The plan's design review found twelve faults, and its second part nine more abou
      - weak devices are minimum-width gates, or series stacks of them, alike in stick and schematic, with the placer case ``placer/joins_a_three_gate_weak_stack``. The half latch of cairn_tspclath_1 is one such gate, because a stack needs an eighth site (README, Width of cairn_tspclath_1). The ratio bench is pending (``plan:bench:halflatch_ratio``).
    * - 6
      - ff_hot has no Liberty
-     - pending: ``plan:char:cairn_tspclath_1``
+     - sign-off's run in CI lists liberty and arcs items of cairn_tspclath_1 only at tt, ss and ff, the corners with a Liberty file, and logic items at all six corners (README, Characterisation)
    * - 7
      - a slow CLK edge corrupts the TSPC flip-flop
-     - pending: ``plan:char:cairn_tspclath_1`` and ``plan:bench:walks``
+     - the characteriser's CLK slew sweep at all six corners, which sets the CLK max_transition of cairn_tspclath_1 (``lib/cairn_tspclath_1.storage.md``), with the tests ``SlewSweep`` in ``char/tests/test_tables.py``. The TSPC flip-flop and the walks bench are pending (``plan:cell:cairn_tspcdff_1``, ``plan:bench:walks``)
    * - 8
      - a reversed retention reducer passes the fmin row
      - pending: ``plan:tool:retention`` and ``plan:fault:least_hold_time_reducer``
@@ -50,7 +50,7 @@ The plan's design review found twelve faults, and its second part nine more abou
      - the stick's ``storage`` line and the LEF's storage obstructions, with the hand-worked case ``layout/writes_storage_obstructions_as_worked_out_by_hand`` and ``layout/keeps_storage_obstructions_off_the_pins_of_the_latch``. The coupling that remains is pending (``cairn:spec:storage_coupling``, ``plan:bench:coupling``).
    * - 14
      - a search trial can leave a storage node half written
-     - pending: ``plan:char:cairn_tspclath_1``, whose searches judge every storage node against a quarter of its allowed droop
+     - the characteriser's trial judgement, tested in ``Judgement`` of ``char/tests/test_search.py`` just inside and just past a quarter on each rail, and a hold entry of the tt Liberty simulated again at its value and 12 ps short of it (``char/tests/simulation_figures.py``). Retention from three quarters of the droop is pending (``plan:tool:retention``)
    * - 15
      - the TSPC flip-flop pulses Q at every rising edge while it stores 0
      - pending: ``cairn:spec:tspcdff_q_glitch`` and the other q_glitch rows, with ``plan:bench:walks``
@@ -59,13 +59,13 @@ The plan's design review found twelve faults, and its second part nine more abou
      - pending: ``cairn:spec:tgdff_race``, with ``plan:bench:race``
    * - 17
      - hold is never timed at the fast corner
-     - pending: ``plan:char:cairn_tspclath_1`` (Liberty at tt, ss and ff) and ``plan:block`` (hold at tt, ss and ff)
+     - Liberty of cairn_tspclath_1 at tt, ss and ff, with sign-off's liberty and arcs checks passing at ff. Hold in the block at three corners is pending (``plan:block``)
    * - 18
      - a race measured to a quarter of the allowed droop has no figure on a safe cell
      - pending: ``cairn:spec:tgdff_race`` and ``cairn:spec:tgdff_race_residue``, with ``plan:bench:race``
    * - 19
      - a CLK edge at half the failing slew leaves a node past a quarter of its allowed droop
-     - pending: ``plan:char:cairn_tspclath_1`` (the CLK slew sweep) and ``cairn:spec:tspclath_walks``
+     - the CLK slew sweep fails a slew on a node past a quarter of its droop while Q is right, and on a Q pulse (``SlewSweep`` in ``char/tests/test_tables.py``), and max_transition is the largest slew below the first failure. The walks at max_transition are pending (``cairn:spec:tspclath_walks``)
    * - 20
      - a Q load of 5 fF hides the glitch that a one-gate load sees
      - pending: the q_glitch rows, whose benches load Q with 1 fF (``plan:bench:walks``)

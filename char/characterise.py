@@ -1,0 +1,265 @@
+"""Cell characterisation"""
+
+import argparse
+import concurrent.futures
+import os
+import pathlib
+import re
+import sys
+import time
+import tomllib
+
+import deck
+import liberty_writer
+import ngspice
+import recipe as recipes
+import search
+import tables
+
+KIT_LIBERTY = pathlib.Path("ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "lib")
+
+
+def spec_corners(limits):
+    """Every corner of the specification, in its order."""
+    if not limits.exists():
+        raise FileNotFoundError(f"no specification {limits}")
+    entries = tomllib.loads(limits.read_text()).get("corner", [])
+    if not entries:
+        raise ValueError(f"{limits} names no corner")
+    return [ngspice.Corner(entry["name"], entry["process"], entry["vdd"], entry["temp"]) for entry in entries]
+
+
+def liberty_corners(names, corners):
+    """The corners named as mos_NAME, in the order given."""
+    known = {f"mos_{corner.name}": corner for corner in corners}
+    unknown = [name for name in names if name not in known]
+    if unknown:
+        raise ValueError(f"no corner {unknown[0]}; the specification has {', '.join(known)}")
+    return [known[name] for name in names]
+
+
+def kit_library(corner):
+    """The kit's Liberty file of the corner's supply and temperature."""
+    folder = pathlib.Path(os.environ.get("PDK_ROOT", "/nonexistent")) / KIT_LIBERTY
+    found = []
+    for path in sorted(folder.glob("sg13g2_stdcell_*.lib")):
+        head = path.read_text(errors="replace")[:4000]
+        voltage = re.search(r"nom_voltage\s*:\s*([-\d.]+)", head)
+        temperature = re.search(r"nom_temperature\s*:\s*([-\d.]+)", head)
+        if voltage and temperature and abs(float(voltage[1]) - corner.vdd) < 1e-6 and abs(float(temperature[1]) - corner.temperature) < 1e-6:
+            found.append(path)
+    if len(found) != 1:
+        raise FileNotFoundError(f"{len(found)} kit Liberty files in {folder} are at {corner.vdd:g} V and {corner.temperature:g} C")
+    return liberty_writer.KitLibrary(found[0])
+
+
+def clipped(index, limit):
+    """Index points below limit, then limit itself."""
+    return [point for point in index if point < limit * (1 - 1e-9)] + [limit]
+
+
+def three(index):
+    """First, middle and last points of an index."""
+    if len(index) >= 3:
+        return [index[0], index[len(index) // 2], index[-1]]
+    if len(index) == 2:
+        return [index[0], (index[0] + index[1]) / 2, index[1]]
+    raise ValueError("a constraint index needs two or more points to choose three from")
+
+
+def cell_area(path):
+    if not path.exists():
+        raise FileNotFoundError(f"no LEF {path}")
+    match = re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", path.read_text())
+    if not match:
+        raise ValueError(f"{path} gives no SIZE")
+    return float(match[1]) * float(match[2])
+
+
+class Run:
+    """One cell's characterisation over the corners."""
+
+    def __init__(self, recipe, netlist, work, pool):
+        self.recipe, self.netlist, self.work, self.pool = recipe, netlist, work, pool
+        self.tally = ngspice.Tally()
+
+    def task(self, corner, name, known, job):
+        """Run job(characterisation) in a folder of its own, with its own count of runs.
+
+        known holds the corner's allowed droops and walked start voltages, or None before they are found.
+        """
+        def start():
+            tally = ngspice.Tally()
+            bench = deck.Bench(self.recipe, self.netlist, corner, self.work / self.recipe.cell / corner.name / name, tally)
+            began = time.time()
+            result = job(tables.Characterisation(bench, *(known or (None, None))))
+            print(f"char: {self.recipe.cell} {corner.name} {name} done in {time.time() - began:.1f} s", flush=True)
+            return result, tally
+        return self.pool.submit(start)
+
+    def collect(self, future):
+        result, tally = future.result()
+        self.tally.merge(tally)
+        return result
+
+    def storage(self, corners, slews):
+        """Allowed droop, state check and CLK slew sweep at every corner."""
+        def job(characterisation):
+            droop = characterisation.allowed_droop()
+            starts = characterisation.check_states()
+            limit, failures = characterisation.sweep(slews)
+            return (droop, starts), limit, failures
+        futures = {corner.name: self.task(corner, "storage", None, job) for corner in corners}
+        return {name: self.collect(future) for name, future in futures.items()}
+
+    @staticmethod
+    def indices(kit, clock_limit):
+        """Slews, loads and constraint slews of one corner, the CLK ones clipped to its max_transition."""
+        data_slews = kit.index("TIMING_DELAY_7x7ds1", 0, liberty_writer.NANOSECOND)
+        loads = kit.index("TIMING_DELAY_7x7ds1", 1, liberty_writer.PICOFARAD)
+        constraint_data = three(kit.index("CONSTRAINT_4x4", 0, liberty_writer.NANOSECOND))
+        constraint_clock = three(clipped(kit.index("CONSTRAINT_4x4", 1, liberty_writer.NANOSECOND), clock_limit))
+        return data_slews, clipped(data_slews, clock_limit), loads, constraint_data, constraint_clock
+
+    def constraints(self, corner, known, kit, clock_limit):
+        """Start the constraint searches of one corner, the longest task, before the others."""
+        _, _, _, constraint_data, constraint_clock = self.indices(kit, clock_limit)
+        return self.task(corner, "constraints", known, lambda c: c.constraints(constraint_data, constraint_clock))
+
+    def corner(self, corner, known, kit, clock_limit, constraints):
+        """Start every other table of one Liberty corner; returns a function that gathers them all."""
+        recipe = self.recipe
+        data_slews, clock_slews, loads, constraint_data, constraint_clock = self.indices(kit, clock_limit)
+        pulse = self.task(corner, "pulse", known, lambda c: c.pulse_widths(constraint_clock))
+        arcs = {pin: [self.task(corner, f"arc_{pin}_{row}", known, lambda c, pin=pin, slew=slew: c.arc(pin, [slew], loads))
+                      for row, slew in enumerate(slews)]
+                for pin, slews in ((recipe.data, data_slews), (recipe.enable, clock_slews))}
+        quiet = {pin: self.task(corner, f"quiet_{pin}", known, lambda c, pin=pin, slews=slews: c.quiet_inputs(pin, slews))
+                 for pin, slews in ((recipe.data, data_slews), (recipe.enable, clock_slews))}
+        leakage = self.task(corner, "leakage", known, lambda c: c.leakage())
+        return lambda: self.gather(recipe, data_slews, clock_slews, loads, constraint_data, constraint_clock,
+                                   constraints, pulse, arcs, quiet, leakage)
+
+    def gather(self, recipe, data_slews, clock_slews, loads, constraint_data, constraint_clock, constraints, pulse, arcs, quiet, leakage):
+        cell = {"recipe": recipe, "area": cell_area(pathlib.Path(recipe.lef)), "loads": loads,
+                "data_slews": data_slews, "clock_slews": clock_slews,
+                "constraint_data_slews": constraint_data, "constraint_clock_slews": constraint_clock, "arcs": {}}
+        for pin, rows in arcs.items():
+            merged = {}
+            for future in rows:
+                for edge, table in self.collect(future).items():
+                    entry = merged.setdefault(edge, {"delay": [], "transition": [], "energy": []})
+                    for kind in entry:
+                        entry[kind] += table[kind]
+            cell["arcs"][pin] = merged
+        cell["quiet"], cell["capacitance"] = {}, {}
+        for pin, future in quiet.items():
+            found = self.collect(future)
+            cell["quiet"][pin] = quiet_energy(found, pin, pin == recipe.data and data_slews or clock_slews)
+            cell["capacitance"][pin] = tuple(
+                sum(farads for (name, _, edge, slew), (farads, _) in found.items() if name == pin and edge == wanted and slew == found_first(found, pin))
+                / sum(1 for (name, _, edge, slew) in found if name == pin and edge == wanted and slew == found_first(found, pin))
+                for wanted in ("rise", "fall"))
+        cell["leakage"] = leakage_by_when(recipe, self.collect(leakage))
+        cell["constraints"] = self.collect(constraints)
+        cell["pulse"] = self.collect(pulse)
+        return cell
+
+
+def found_first(found, pin):
+    return min(slew for name, _, _, slew in found if name == pin)
+
+
+def quiet_energy(found, pin, slews):
+    """{when: {edge: [energy per slew]}} of one input, the mean where several states share a when."""
+    energies = {}
+    for (name, when, edge, slew), (_, joules) in found.items():
+        if name == pin:
+            energies.setdefault(when, {}).setdefault(edge, {}).setdefault(slew, []).append(joules)
+    return {when: {edge: [sum(by_slew[slew]) / len(by_slew[slew]) for slew in slews] for edge, by_slew in edges.items()}
+            for when, edges in energies.items()}
+
+
+def leakage_by_when(recipe, watts):
+    """{when: watts}, the worst state where several states have the same pin levels."""
+    grouped = {}
+    for state in recipe.states.values():
+        when = "&".join(("" if level else "!") + pin for pin, level in state.pins.items())
+        grouped.setdefault(when, []).append(watts[state.name])
+    return {when: search.worst(values, key=lambda value: value) for when, values in grouped.items()}
+
+
+def storage_report(path, cell, storage, corners, clock_limit):
+    lines = [f"# Storage nodes and CLK slew of {cell}", "",
+             "Generated by char/characterise.py. The allowed droop is read from the DC transfer of the stage that reads each node,",
+             "and a search trial passes only while each node is within a quarter of it.", "",
+             "| Corner | Node | Holding | Allowed droop (V) | Quarter (V) |", "| --- | --- | --- | --- | --- |"]
+    for corner in corners:
+        droop = storage[corner.name][0][0]
+        for (node, level), volts in sorted(droop.items()):
+            lines.append(f"| {corner.name} | {node} | {level} | {volts:.3f} | {volts / 4:.3f} |")
+    lines += ["", "| Corner | Largest passing CLK slew (ns) | First failure |", "| --- | --- | --- |"]
+    for corner in corners:
+        _, limit, failures = storage[corner.name]
+        failing = sorted(slew for slew, why in failures.items() if why)
+        first = f"{failing[0] * 1e9:.4g} ns: {failures[failing[0]]}" if failing else "none up to the last swept slew"
+        lines.append(f"| {corner.name} | {limit * 1e9:.4g} | {first} |")
+    lines += ["", f"CLK max_transition, the least over corners: {clock_limit * 1e9:.4g} ns", ""]
+    path.write_text("\n".join(lines))
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="Characterise cells on their extracted netlists.")
+    parser.add_argument("--recipes", nargs="+", required=True)
+    parser.add_argument("--corners", nargs="+", default=["mos_tt", "mos_ss", "mos_ff"])
+    parser.add_argument("--limits", default="signoff/cairn.limits.toml")
+    parser.add_argument("--netlists", default="build/extracted")
+    parser.add_argument("--out", default="build/lib")
+    parser.add_argument("--work", default="build/char")
+    parser.add_argument("--jobs", type=int, default=2)
+    options = parser.parse_args(arguments)
+    began = time.time()
+
+    corners = spec_corners(pathlib.Path(options.limits))
+    wanted = liberty_corners(options.corners, corners)
+    kits = {corner.name: kit_library(corner) for corner in wanted}
+    sweep_slews = kits[wanted[0].name].index("TIMING_DELAY_7x7ds1", 0, liberty_writer.NANOSECOND)
+    out, work = pathlib.Path(options.out), pathlib.Path(options.work).resolve()
+    out.mkdir(parents=True, exist_ok=True)
+
+    cells, total = {corner.name: [] for corner in wanted}, ngspice.Tally()
+    with concurrent.futures.ThreadPoolExecutor(max_workers=options.jobs) as pool:
+        for path in options.recipes:
+            recipe = recipes.Recipe(path)
+            netlist = (pathlib.Path(options.netlists) / f"{recipe.cell}.spice").resolve()
+            if not netlist.exists():
+                raise FileNotFoundError(f"no extracted netlist {netlist}; run signoff extract")
+            run = Run(recipe, netlist, work, pool)
+            print(f"char: {recipe.cell}: storage nodes and CLK slew sweep at {', '.join(corner.name for corner in corners)}", flush=True)
+            storage = run.storage(corners, sweep_slews)
+            clock_limit = search.worst([limit for _, limit, _ in storage.values()], key=lambda limit: limit, greatest=False)
+            storage_report(out / f"{recipe.cell}.storage.md", recipe.cell, storage, corners, clock_limit)
+            print(f"char: {recipe.cell}: CLK max_transition {clock_limit * 1e9:.4g} ns", flush=True)
+            searches = {corner.name: run.constraints(corner, storage[corner.name][0], kits[corner.name], clock_limit) for corner in wanted}
+            gathers = {corner.name: run.corner(corner, storage[corner.name][0], kits[corner.name], clock_limit, searches[corner.name])
+                       for corner in wanted}
+            for name, gather in gathers.items():
+                cells[name].append(gather())
+            total.merge(run.tally)
+
+    for corner in wanted:
+        library = f"cairn_mos_{corner.name}"
+        liberty_writer.write(out / f"{library}.lib", library, corner, kits[corner.name], cells[corner.name], "char/characterise.py")
+        print(f"char: wrote {out / library}.lib", flush=True)
+    for name in total.runs:
+        print(f"char: corner {name}: {total.runs[name]} ngspice runs, {total.copy_ns[name]:.0f} copy-ns", flush=True)
+    print(f"char: {sum(total.runs.values())} ngspice runs, {sum(total.copy_ns.values()):.0f} copy-ns, "
+          f"wall time {time.time() - began:.0f} s on {options.jobs} workers", flush=True)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (OSError, ValueError, RuntimeError, KeyError) as error:
+        print(f"char: error: {error}", file=sys.stderr)
+        sys.exit(1)

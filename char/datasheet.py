@@ -1,0 +1,291 @@
+"""Latch datasheet writer"""
+
+import argparse
+import os
+import re
+import sys
+import tempfile
+
+from libertyfile import (CONSTRAINT_VARIABLES, DELAY_VARIABLES, PIN_ENERGY_VARIABLES, Library,
+                         LibertyError)
+
+KIT = "ihp-sg13g2"
+KIT_LIBERTY_FOLDER = ("libs.ref", "sg13g2_stdcell", "lib")
+REFERENCE_CELL = "sg13g2_dlhq_1"
+
+# The kit's Liberty file of each corner
+KIT_LIBERTY = {
+    "tt": "sg13g2_stdcell_typ_1p20V_25C.lib",
+    "ss": "sg13g2_stdcell_slow_1p08V_125C.lib",
+    "ff": "sg13g2_stdcell_fast_1p32V_m40C.lib",
+}
+
+# Reading point in ns and pF, the second slew and the second load of the kit's tables
+SLEW = 0.0966
+LOAD = 0.0234
+
+# Corners whose voltage or temperature differ by more than this are not compared
+CONDITION_TOLERANCE = 1e-6
+
+NANOSECOND = 1e-9
+PICOFARAD = 1e-12
+
+# Display units, their scale from SI and their decimals
+UNITS = {
+    "um²": (1.0, 2),
+    "ps": (1e-12, 1),
+    "fF": (1e-15, 2),
+    "fJ": (1e-15, 2),
+    "pW": (1e-12, 1),
+}
+
+
+class DatasheetError(Exception):
+    """A datasheet that cannot be written from the files given."""
+
+
+def worst(states):
+    """The state with the greatest value, the first of equals."""
+    if not states:
+        raise DatasheetError("no states to pick the worst from")
+    chosen = states[0]
+    for state in states[1:]:
+        if state[1] > chosen[1]:
+            chosen = state
+    return chosen
+
+
+def when_label(when):
+    return "any state" if when is None else when
+
+
+def figures(cell, slew, load):
+    """The datasheet figures of a latch, in SI units, with the states that two of them are read in."""
+    data, enable, output = cell.latch_pins()
+    data_pin = cell.pin(data)
+    enable_pin = cell.pin(enable)
+    output_pin = cell.pin(output)
+    result = {"area": cell.area}
+
+    # Delays
+    through = output_pin.timing(data, "combinational")
+    opening = output_pin.timing(enable, "rising_edge")
+    for arc, timing in (("through", through), ("opening", opening)):
+        for kind in ("cell_rise", "cell_fall"):
+            result[arc, kind] = timing.table(kind).require(DELAY_VARIABLES).lookup(slew, load)
+
+    # Setup and hold, D and CLK at the same slew
+    for check in ("setup_falling", "hold_falling"):
+        timing = data_pin.timing(enable, check)
+        for kind in ("rise_constraint", "fall_constraint"):
+            result[check, kind] = timing.table(kind).require(CONSTRAINT_VARIABLES).lookup(slew, slew)
+
+    # Clock pin
+    result["clock capacitance"] = enable_pin.capacitance
+    result["clock max_transition"] = enable_pin.max_transition
+    energies = []
+    for power in enable_pin.internal_powers():
+        energy = sum(power.table(kind).require(PIN_ENERGY_VARIABLES).lookup(slew)
+                     for kind in ("rise_power", "fall_power"))
+        energies.append((power.when, energy))
+    result["clock energy state"], result["clock energy"] = worst(energies)
+
+    # Leakage
+    states = cell.leakage_states()
+    result["leakage mean"] = sum(value for _, value in states) / len(states)
+    result["leakage state"], result["leakage worst"] = worst(states)
+    return result
+
+
+def rows(pins):
+    """Row label, unit and figure key of each datasheet row."""
+    data, enable, output = pins
+    return [
+        ("Area", "um²", "area"),
+        (f"{data} to {output} delay, {output} rising", "ps", ("through", "cell_rise")),
+        (f"{data} to {output} delay, {output} falling", "ps", ("through", "cell_fall")),
+        (f"{enable} to {output} delay, {output} rising", "ps", ("opening", "cell_rise")),
+        (f"{enable} to {output} delay, {output} falling", "ps", ("opening", "cell_fall")),
+        (f"Setup, {data} rising", "ps", ("setup_falling", "rise_constraint")),
+        (f"Setup, {data} falling", "ps", ("setup_falling", "fall_constraint")),
+        (f"Hold, {data} rising", "ps", ("hold_falling", "rise_constraint")),
+        (f"Hold, {data} falling", "ps", ("hold_falling", "fall_constraint")),
+        (f"{enable} capacitance", "fF", "clock capacitance"),
+        (f"{enable} energy, rise plus fall, worst state", "fJ", "clock energy"),
+        (f"{enable} energy state", "when", "clock energy state"),
+        ("Leakage, mean of the states", "pW", "leakage mean"),
+        ("Leakage, worst state", "pW", "leakage worst"),
+        ("Leakage worst state", "when", "leakage state"),
+        (f"{enable} max_transition", "ps", "clock max_transition"),
+    ]
+
+
+def shown(value, unit):
+    if unit == "when":
+        # A bar in a when expression would split the Markdown cell
+        return "`" + when_label(value).replace("|", "\\|") + "`"
+    scale, decimals = UNITS[unit]
+    return f"{value / scale:.{decimals}f}"
+
+
+def ratio(ours, theirs, unit):
+    if unit == "when":
+        return ""
+    if ours <= 0 or theirs <= 0:
+        return "n/a"
+    return f"{ours / theirs:.2f}"
+
+
+def kit_liberty_path(kit, corner):
+    if corner not in KIT_LIBERTY:
+        raise DatasheetError(f"corner {corner} has no kit Liberty file. "
+                             f"The known corners are {', '.join(KIT_LIBERTY)}")
+    return os.path.join(kit, *KIT_LIBERTY_FOLDER, KIT_LIBERTY[corner])
+
+
+def conditions(library):
+    return library.number("nom_voltage"), library.number("nom_temperature")
+
+
+def corner_section(corner, cell_name, ours, ours_path, kit_library, slew, load):
+    voltage, temperature = conditions(ours)
+    kit_voltage, kit_temperature = conditions(kit_library)
+    if (abs(voltage - kit_voltage) > CONDITION_TOLERANCE
+            or abs(temperature - kit_temperature) > CONDITION_TOLERANCE):
+        raise DatasheetError(f"corner {corner}: {ours_path} is at {voltage:g} V and {temperature:g} C, "
+                             f"the kit's {kit_library.name} at {kit_voltage:g} V and {kit_temperature:g} C")
+
+    cell = ours.cell(cell_name)
+    reference = kit_library.cell(REFERENCE_CELL)
+    own = figures(cell, slew, load)
+    theirs = figures(reference, slew, load)
+
+    lines = [
+        f"## {corner}",
+        "",
+        f"{ours.name} (`{ours_path}`) beside the kit's {kit_library.name}, "
+        f"both at {voltage:g} V and {temperature:g} °C.",
+        "",
+        f"| Figure | Unit | {cell_name} | {REFERENCE_CELL} | Ratio |",
+        "| --- | --- | --- | --- | --- |",
+    ]
+    for label, unit, key in rows(cell.latch_pins()):
+        lines.append(f"| {label} | {unit} | {shown(own[key], unit)} | {shown(theirs[key], unit)} "
+                     f"| {ratio(own[key], theirs[key], unit)} |")
+    lines.append("")
+    return lines
+
+
+def render(cell_name, corners, kit, command, commit, slew=SLEW, load=LOAD):
+    """Markdown datasheet from (corner, Liberty path) pairs; slew in ns and load in pF."""
+    if not corners:
+        raise DatasheetError("no corner given")
+    if not command.strip():
+        raise DatasheetError("no command given")
+    if not re.fullmatch(r"[0-9a-f]{7,40}", commit):
+        raise DatasheetError(f"commit {commit!r} is not a git commit of 7 to 40 hex digits")
+    names = [corner for corner, _ in corners]
+    if len(set(names)) != len(names):
+        raise DatasheetError(f"a corner is given twice in {', '.join(names)}")
+
+    # Libraries, all read before anything is written
+    libraries = []
+    for corner, path in corners:
+        kit_path = kit_liberty_path(kit, corner)
+        libraries.append((corner, path, Library.read(path), Library.read(kit_path)))
+
+    slew_seconds = slew * NANOSECOND
+    load_farads = load * PICOFARAD
+    first = libraries[0][2].cell(cell_name)
+    data, enable, output = first.latch_pins()
+    kit_enable = libraries[0][3].cell(REFERENCE_CELL).latch_pins()[1]
+
+    lines = [
+        f"# {cell_name}",
+        "",
+        f"{cell_name} is a latch that is transparent while {enable} is high. "
+        f"While {enable} is high, {output} follows {data}. "
+        f"When {enable} falls, {output} keeps the value that {data} had until {enable} rises again. "
+        f"This page sets it beside the kit's {REFERENCE_CELL}, whose {kit_enable} pin "
+        f"is the counterpart of {enable}.",
+        "",
+        "## Pins",
+        "",
+        "| Pin | Direction | Role |",
+        "| --- | --- | --- |",
+        f"| {data} | input | data, passed to {output} while {enable} is high |",
+        f"| {enable} | input | clock, transparent while high |",
+        f"| {output} | output | the stored value |",
+        "",
+        "## Reading the figures",
+        "",
+        f"You read every figure of both cells at an input slew of {slew:g} ns and a load of {load:g} pF, "
+        "interpolated between the entries of each Liberty table. "
+        f"Setup and hold are read with {data} and {enable} both at that slew. "
+        f"The {enable} energy is the rise_power plus the fall_power of the {enable} pin, "
+        "in the state of its internal_power groups where that sum is greatest, named by its `when`. "
+        "The leakage rows read the cell's leakage_power groups. "
+        f"The ratio is {cell_name} over {REFERENCE_CELL}, given where both figures are positive.",
+        "",
+        f"The figures come from `{command}` at commit {commit}. "
+        "char/datasheet.py writes this page from the Liberty files, so you regenerate it rather than edit it.",
+        "",
+    ]
+    for corner, path, ours, kit_library in libraries:
+        lines.extend(corner_section(corner, cell_name, ours, path, kit_library, slew_seconds, load_farads))
+    return "\n".join(lines)
+
+
+def write_atomically(path, text):
+    folder = os.path.dirname(os.path.abspath(path))
+    os.makedirs(folder, exist_ok=True)
+    handle, temporary = tempfile.mkstemp(dir=folder, prefix=".datasheet.")
+    try:
+        with os.fdopen(handle, "w", encoding="utf-8") as stream:
+            stream.write(text)
+        os.replace(temporary, path)
+    except BaseException:
+        os.unlink(temporary)
+        raise
+
+
+def corner_argument(text):
+    corner, separator, path = text.partition("=")
+    if not separator or not corner or not path:
+        raise argparse.ArgumentTypeError(f"{text!r} is not CORNER=LIBERTY")
+    return corner, path
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="Write a latch datasheet beside the kit's sg13g2_dlhq_1.")
+    parser.add_argument("--cell", required=True, help="cell name")
+    parser.add_argument("--corner", type=corner_argument, action="append", required=True,
+                        metavar="CORNER=LIBERTY", help="a corner (tt, ss or ff) and its Liberty file")
+    parser.add_argument("--kit", help=f"the kit's {KIT} folder, $PDK_ROOT/{KIT} unless given")
+    parser.add_argument("--command", required=True, help="command that made the Liberty files")
+    parser.add_argument("--commit", required=True, help="git commit that made the Liberty files")
+    parser.add_argument("--slew", type=float, default=SLEW, help=f"input slew in ns, {SLEW} unless given")
+    parser.add_argument("--load", type=float, default=LOAD, help=f"load in pF, {LOAD} unless given")
+    parser.add_argument("-o", "--output", required=True, help="Markdown file to write")
+    options = parser.parse_args(arguments)
+
+    kit = options.kit
+    if kit is None:
+        if not os.environ.get("PDK_ROOT"):
+            print("datasheet: PDK_ROOT is not set and no --kit is given", file=sys.stderr)
+            return 1
+        kit = os.path.join(os.environ["PDK_ROOT"], KIT)
+
+    try:
+        text = render(options.cell, options.corner, kit, options.command, options.commit,
+                      options.slew, options.load)
+        write_atomically(options.output, text)
+    except (LibertyError, DatasheetError, OSError) as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    print(f"datasheet: wrote {options.output} for corners {', '.join(c for c, _ in options.corner)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

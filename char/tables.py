@@ -1,0 +1,394 @@
+"""Characterisation runs of one cell at one corner"""
+
+import deck
+import ngspice
+import search
+import waveform
+
+LEAD = 50e-12
+AFTER = 0.5e-9
+QUICK = 50e-12
+RESOLUTION = 5e-12
+FIRST_BRACKET = (-0.6e-9, 1.4e-9)
+NEIGHBOUR_HALF_WIDTH = 40e-12
+WIDENINGS = 4
+SWEEP_STEPS = 5
+SETTLE_ATTEMPTS = 3
+TIMED = 1e-4
+
+
+def steps(width):
+    """Halvings that bring a bracket of this width to the resolution."""
+    count = 0
+    while width / 2 ** count > RESOLUTION:
+        count += 1
+    return count
+
+
+def settle(load):
+    """Time allowed for the output after its input edge ends."""
+    return 0.4e-9 + 12e3 * load
+
+
+def edge_name(level):
+    return "rise" if level else "fall"
+
+
+class Characterisation:
+    """The runs of one cell at one corner."""
+
+    def __init__(self, bench, droop=None, starts=None):
+        self.bench, self.recipe, self.vdd = bench, bench.recipe, bench.corner.vdd
+        self.droop, self.starts = droop, starts or {}
+
+    def copy(self, state, edges, load, end):
+        """A copy that starts from the state's walked net voltages where they are known."""
+        return deck.Copy(state, edges, load, end, self.starts.get(state.name))
+
+    # Allowed droop
+
+    def allowed_droop(self):
+        """{(node, level): volts} from each reader's DC transfer."""
+        transfers = self.bench.transfers("transfer")
+        self.droop = {(node, level): search.allowed_droop(*transfers[node], level, self.vdd)
+                      for node in transfers for level in (0, 1)}
+        return self.droop
+
+    # States
+
+    def check_states(self, pause=2e-9):
+        """Walk to every state of the recipe from a DC operating point, compare its levels and keep its net voltages.
+
+        The walked voltages, with what clock edges leave on floating nodes, are the .ic values from
+        which every later copy starts.
+        """
+        recipe, copies = self.recipe, []
+        for state in recipe.states.values():
+            steps = [dict(word.split("=") for word in step.split()) for step in state.walk]
+            levels = {pin: int(level) for pin, level in steps[0].items()}
+            if set(levels) != set(recipe.inputs) or not levels[recipe.enable]:
+                raise search.JudgementError(f"state {state.name} walk does not start transparent with every input set")
+            begin = recipe.state(**{**levels, recipe.output: levels[recipe.data]})
+            edges, time = [], LEAD + pause
+            for step in steps[1:]:
+                for pin, level in step.items():
+                    if int(level) != levels[pin]:
+                        edges.append((pin, time, QUICK))
+                        levels[pin] = int(level)
+                time += pause
+            copies.append(deck.Copy(begin, edges, 1e-15, time, self.starts.get(begin.name)))
+        waves = self.bench.run("states", copies, step=20e-12, every_net=True)
+        starts = {}
+        for state, wave in zip(recipe.states.values(), waves):
+            final = {net: values[-1] for net, values in wave.items() if net != "time"}
+            passed, why = search.judge(final, {recipe.output: state.pins[recipe.output]}, recipe.storage_levels(state), self.vdd, self.droop)
+            if not passed:
+                raise search.JudgementError(f"state {state.name}: its walk ends with {why}")
+            starts[state.name] = {net: volts for net, volts in final.items() if net not in ("VDD", "VSS", *recipe.inputs)}
+        self.starts = starts
+        return starts
+
+    # Delay, transition and energy
+
+    def arc(self, pin, slews, loads):
+        """Delay, transition and internal energy of the output for each output edge, slew and load."""
+        recipe, tables = self.recipe, {}
+        for level in (1, 0):
+            if pin == recipe.data:
+                start = recipe.state(**{recipe.enable: 1, recipe.data: 1 - level, recipe.output: 1 - level})
+            else:
+                start = recipe.state(**{recipe.enable: 0, recipe.data: level, recipe.output: 1 - level})
+            tables[edge_name(level)] = {"start": start, "delay": [], "transition": [], "energy": []}
+        for row, slew in enumerate(slews):
+            time = LEAD + deck.ramp(slew) / 2
+            wanted = [(name, load) for name in tables for load in loads]
+            found, waiting = {}, list(wanted)
+
+            # An output that has not settled is run again alone, with twice the time
+            for attempt in range(SETTLE_ATTEMPTS):
+                if not waiting:
+                    break
+                copies = [self.copy(tables[name]["start"], [(pin, time, slew)], load,
+                                    time + deck.ramp(slew) / 2 + settle(load) * 2 ** attempt) for name, load in waiting]
+                waves = self.bench.run(f"arc_{pin}_{row}_{attempt}", copies, tolerance=TIMED)
+                still = []
+                for (name, load), copy, wave in zip(waiting, copies, waves):
+                    try:
+                        found[name, load] = self._edge(copy, wave, name)
+                    except search.JudgementError:
+                        still.append((name, load))
+                waiting = still
+            if waiting:
+                name, load = waiting[0]
+                raise search.JudgementError(f"the output of {pin} {name} at {load * 1e12:.4g} pF has not settled after {SETTLE_ATTEMPTS} runs")
+            for name, table in tables.items():
+                for index, kind in enumerate(("delay", "transition", "energy")):
+                    table[kind].append([found[name, load][index] for load in loads])
+        return tables
+
+    def _edge(self, copy, wave, name):
+        """(delay, transition, internal energy) of one output edge."""
+        pin, time, slew = copy.edges[0]
+        output, vdd = wave[self.recipe.output], self.vdd
+        start = time - deck.ramp(slew) / 2
+        if abs(output[-1] - (vdd if name == "rise" else 0.0)) > 0.02 * vdd:
+            raise search.JudgementError(f"the output has not settled {name} by the end of the window")
+        delay = waveform.crossing(wave["time"], output, 0.5 * vdd, name, start) - time
+        transition = waveform.slew(wave["time"], output, 0.2 * vdd, 0.8 * vdd, name, start)
+        return delay, transition, self._energy(wave, start, copy.end, copy.load)
+
+    def _energy(self, wave, start, end, load):
+        """Internal energy, the mean of what VDD gives and VSS takes, less the load's own.
+
+        The current standing at the end of the window is taken out over the whole window. A storage
+        node that a clock edge pushes past its rail draws a current that relaxes over microseconds,
+        and this counts it as standing.
+        """
+        time, vdd = wave["time"], self.vdd
+        standing = {supply: waveform.value_at(time, wave[supply], end) for supply in ("VDD", "VSS")}
+        drawn = [-(current - standing["VDD"]) for current in wave["VDD"]]
+        returned = [current - standing["VSS"] for current in wave["VSS"]]
+        supply = vdd * waveform.integral(time, drawn, max(start - 10e-12, time[0]), end)
+        ground = vdd * waveform.integral(time, returned, max(start - 10e-12, time[0]), end)
+        switched = abs(wave[self.recipe.output][-1] - wave[self.recipe.output][0]) > 0.5 * vdd
+        return (supply + ground) / 2 - switched * load * vdd ** 2 / 2
+
+    # Inputs that switch no output
+
+    def quiet_inputs(self, pin, slews):
+        """Capacitance and internal energy of one input when the output holds, per (pin, when, edge) and slew."""
+        recipe, cases = self.recipe, []
+        enable, data, output = recipe.enable, recipe.data, recipe.output
+        for stored in (0, 1):
+            holding = f"!{enable}&{'' if stored else '!'}{output}"
+            matching = f"{'' if stored else '!'}{data}&{'' if stored else '!'}{output}"
+            cases += [(data, holding, recipe.state(**{enable: 0, data: 1 - stored, output: stored})),
+                      (data, holding, recipe.state(last=enable, **{enable: 0, data: stored, output: stored})),
+                      (enable, matching, recipe.state(**{enable: 1, data: stored, output: stored})),
+                      (enable, matching, recipe.state(last=enable, **{enable: 0, data: stored, output: stored}))]
+        copies, keys = [], []
+        for moved, when, start in cases:
+            if moved != pin:
+                continue
+            for slew in slews:
+                time = LEAD + deck.ramp(slew) / 2
+                copies.append(self.copy(start, [(pin, time, slew)], 1e-15, time + deck.ramp(slew) / 2 + 0.6e-9))
+                keys.append((pin, when, edge_name(1 - start.pins[pin]), slew))
+        waves = self.bench.run("quiet_inputs", copies, tolerance=TIMED)
+        found = {}
+        for copy, wave, key in zip(copies, waves, keys):
+            pin, _, slew = copy.edges[0]
+            if abs(wave[self.recipe.output][-1] - wave[self.recipe.output][0]) > 0.1 * self.vdd:
+                raise search.JudgementError(f"{pin} moved the output in a state where it must hold")
+            start = copy.edges[0][1] - deck.ramp(slew) / 2
+            standing = waveform.value_at(wave["time"], wave[pin], copy.end)
+            charge = waveform.integral(wave["time"], [current - standing for current in wave[pin]], max(start - 10e-12, 0.0), copy.end)
+            found[key] = (abs(charge) / self.vdd, self._energy(wave, start, copy.end, 0.0))
+        return found
+
+    # Leakage
+
+    def leakage(self, window=1e-9):
+        """Power drawn from the supply and inputs in each state, over the second half of a window after its .ic start.
+
+        A DC operating point would let a floating storage node drift to where its leakages balance,
+        which a clocked cell never waits for, so the state is read while its nodes are at their levels.
+        """
+        recipe, states = self.recipe, list(self.recipe.states.values())
+        waves = self.bench.run("leakage", [deck.Copy(state, [], 1e-15, window) for state in states])
+        found = {}
+        for state, wave in zip(states, waves):
+            power = [-self.vdd * current for current in wave["VDD"]]
+            for pin in recipe.inputs:
+                power = [total - state.pins[pin] * self.vdd * current for total, current in zip(power, wave[pin])]
+            found[state.name] = waveform.integral(wave["time"], power, window / 2, window) / (window / 2)
+        return found
+
+    # Setup and hold
+
+    def _race(self, kind, level, first_slew, second_slew, value):
+        """A copy for one trial: D moves to level value before (setup) or after (hold) the closing edge."""
+        recipe = self.recipe
+        start = recipe.state(**{recipe.enable: 1, recipe.data: 1 - level, recipe.output: 1 - level})
+        data_slew, clock_slew = first_slew, second_slew
+        data_ramp, clock_ramp = deck.ramp(data_slew), deck.ramp(clock_slew)
+        offset = -value if kind == "setup" else value
+        clock = LEAD + max(clock_ramp / 2, data_ramp / 2 - offset)
+        data = clock + offset
+        end = max(data + data_ramp / 2, clock + clock_ramp / 2) + AFTER
+        if kind == "setup":
+            finish = recipe.state(last=recipe.enable, **{recipe.enable: 0, recipe.data: level, recipe.output: level})
+        else:
+            finish = recipe.state(last=recipe.data, **{recipe.enable: 0, recipe.data: level, recipe.output: 1 - level})
+        return self.copy(start, [(recipe.data, data, data_slew), (recipe.enable, clock, clock_slew)], 1e-15, end), finish
+
+    def _pulse(self, level, clock_slew, value):
+        """A copy for one trial: a high pulse of the enable, value wide at 50%, writes level."""
+        recipe = self.recipe
+        start = recipe.state(**{recipe.enable: 0, recipe.data: level, recipe.output: 1 - level})
+        finish = recipe.state(last=recipe.enable, **{recipe.enable: 0, recipe.data: level, recipe.output: level})
+        rise = LEAD + deck.ramp(clock_slew) / 2
+        end = rise + value + deck.ramp(clock_slew) / 2 + AFTER
+        return self.copy(start, [(recipe.enable, rise, clock_slew), (recipe.enable, rise + value, clock_slew)], 1e-15, end), finish
+
+    def _evaluate(self, name, made):
+        """Run trials given as (copy, state it must end in); one verdict each."""
+        copies = [copy for copy, _ in made]
+        if not copies:
+            return []
+        waves = self.bench.run(name, copies)
+        verdicts = []
+        for (copy, finish), wave in zip(made, waves):
+            final = {net: values[-1] for net, values in wave.items()}
+            passed, _ = search.judge(final, {self.recipe.output: finish.pins[self.recipe.output]},
+                                     self.recipe.storage_levels(finish), self.vdd, self.droop)
+            verdicts.append(passed)
+        return verdicts
+
+    def constraints(self, data_slews, clock_slews):
+        """Setup and hold tables [data slew][clock slew] for each level of D, by bisection.
+
+        The first entry is searched over a wide bracket. Every other entry is bracketed about its
+        neighbour's limit, by a width that grows with the change of input ramp between the two.
+        """
+        kinds = [(kind, level) for kind in ("setup", "hold") for level in (1, 0)]
+        found = {key: [[None] * len(clock_slews) for _ in data_slews] for key in kinds}
+        entries = [(row, column) for row in range(len(data_slews)) for column in range(len(clock_slews))]
+        runs = [0]
+
+        def evaluate(trials):
+            runs[0] += 1
+            made = [self._race(kind, level, data_slews[row], clock_slews[column], value) for (kind, level, row, column), value in trials]
+            return self._evaluate(f"constraint_{runs[0]}", made)
+
+        for wave in sorted({row + column for row, column in entries}):
+            searches = {}
+            for row, column in (entry for entry in entries if sum(entry) == wave):
+                for kind, level in kinds:
+                    if wave == 0:
+                        searches[kind, level, row, column] = search.bisection(*FIRST_BRACKET, steps(FIRST_BRACKET[1] - FIRST_BRACKET[0]))
+                        continue
+                    centre, half = self._predict(found[kind, level], row, column, data_slews, clock_slews)
+                    searches[kind, level, row, column] = search.bracketed(centre, half, steps(2 * half), WIDENINGS)
+            for (kind, level, row, column), value in search.drive(searches, evaluate).items():
+                found[kind, level][row][column] = value
+        return found
+
+    @staticmethod
+    def _predict(table, row, column, data_slews, clock_slews):
+        """Centre and half width of an entry's bracket, from the entries already found beside it.
+
+        With the entries to the left, above and diagonally known, the centre is their plane. Along an
+        edge with two entries behind it, it is their line. Next to one entry, the bracket is that entry
+        widened by a quarter of the change of input ramp between them.
+        """
+        def ramp(slews, index):
+            return deck.ramp(slews[index])
+
+        if row and column and table[row - 1][column - 1] is not None:
+            centre = table[row - 1][column] + table[row][column - 1] - table[row - 1][column - 1]
+            return centre, NEIGHBOUR_HALF_WIDTH
+        if row >= 2 and not column:
+            slope = (table[row - 1][0] - table[row - 2][0]) / (ramp(data_slews, row - 1) - ramp(data_slews, row - 2))
+            change = ramp(data_slews, row) - ramp(data_slews, row - 1)
+            return table[row - 1][0] + slope * change, NEIGHBOUR_HALF_WIDTH + 0.1 * abs(change)
+        if column >= 2 and not row:
+            slope = (table[0][column - 1] - table[0][column - 2]) / (ramp(clock_slews, column - 1) - ramp(clock_slews, column - 2))
+            change = ramp(clock_slews, column) - ramp(clock_slews, column - 1)
+            return table[0][column - 1] + slope * change, NEIGHBOUR_HALF_WIDTH + 0.1 * abs(change)
+        if row:
+            change = ramp(data_slews, row) - ramp(data_slews, row - 1)
+            return table[row - 1][column], NEIGHBOUR_HALF_WIDTH + 0.25 * abs(change)
+        change = ramp(clock_slews, column) - ramp(clock_slews, column - 1)
+        return table[row][column - 1], NEIGHBOUR_HALF_WIDTH + 0.25 * abs(change)
+
+    def pulse_widths(self, clock_slews):
+        """Least high pulse of the enable that writes either level, per clock slew."""
+        runs, found = [0], {}
+
+        def evaluate(trials):
+            runs[0] += 1
+            return self._evaluate(f"pulse_{runs[0]}", [self._pulse(level, clock_slews[column], value) for (level, column), value in trials])
+
+        # A pulse cannot be shorter than its own edges, so a pulse that works at that width is given as that width.
+        least = [deck.ramp(slew) * 1.001 for slew in clock_slews]
+        floor = evaluate([((level, column), least[column]) for column in range(len(clock_slews)) for level in (0, 1)])
+        searches = {}
+        for column in range(len(clock_slews)):
+            for level in (0, 1):
+                if floor[2 * column + level]:
+                    found[level, column] = least[column]
+                else:
+                    searches[level, column] = search.bisection(least[column], least[column] + 1.5e-9, steps(1.5e-9))
+        found.update(search.drive(searches, evaluate))
+        return [search.worst([found[0, column], found[1, column]], key=lambda width: width) for column in range(len(clock_slews))]
+
+    # CLK slew sweep
+
+    WALKS = {
+        "a": ("open_0", [("enable", True, "hold_a"), ("enable", True, "open_0")]),
+        "b": ("open_0", [("enable", True, "hold_a"), ("data", False, "hold_b"), ("enable", False, "open_1")]),
+        "c": ("open_1", [("enable", True, "hold_c"), ("enable", True, "open_1"), ("enable", True, "hold_c"),
+                         ("data", False, "hold_d"), ("enable", False, "open_0")]),
+    }
+
+    def _walk(self, name, slew):
+        """A copy for one walk with clock edges of this slew; returns it with its checks."""
+        recipe = self.recipe
+        first, steps = self.WALKS[name]
+        time, edges, checks = LEAD, [], []
+        for role, holds, state in steps:
+            pin = recipe.enable if role == "enable" else recipe.data
+            used = slew if role == "enable" else QUICK
+            centre = time + deck.ramp(used) / 2
+            edges.append((pin, centre, used))
+            time = centre + deck.ramp(used) / 2 + 0.6e-9
+            checks.append((centre - deck.ramp(used) / 2, time, holds, recipe.states[state]))
+        return self.copy(recipe.states[first], edges, 1e-15, time), checks
+
+    def walk_failure(self, wave, checks):
+        """What first goes wrong in a walk, or None."""
+        recipe, vdd, time = self.recipe, self.vdd, wave["time"]
+        for begin, end, holds, state in checks:
+            stored = state.pins[recipe.output]
+            if holds:
+                excursion = waveform.extreme_excursion(time, wave[recipe.output], stored * vdd, begin, end)
+                if excursion > 0.1 * vdd:
+                    return f"Q moves {excursion / vdd:.2f} of VDD at an edge where it must hold ({state.name})"
+            final = {net: waveform.value_at(time, values, end) for net, values in wave.items() if net != "time"}
+            if abs(final[recipe.output] - stored * vdd) > 0.5 * vdd or any(
+                    search.droop_toward_other_rail(final[node], level, vdd) > 0.5 * vdd for node, level in recipe.storage_levels(state).items()):
+                return f"the stored level is lost in {state.name}"
+            passed, why = search.judge(final, {recipe.output: stored}, recipe.storage_levels(state), vdd, self.droop)
+            if not passed:
+                return f"{why} in {state.name}"
+        return None
+
+    def sweep(self, slews):
+        """max_transition of the enable: walks a, b and c at each slew, refined by bisection after the first failure."""
+        failures = self._sweep_at(list(slews), "sweep")
+        ordered = sorted(failures)
+        failing = [slew for slew in ordered if failures[slew]]
+        if failing:
+            first = failing[0]
+            below = [slew for slew in ordered if slew < first]
+            if not below:
+                raise search.JudgementError(f"walks fail at the sharpest slew {first:.4g}: {failures[first]}")
+            low, high = below[-1], first
+            for step in range(SWEEP_STEPS):
+                middle = (low + high) / 2
+                verdict = self._sweep_at([middle], f"sweep_refine_{step}")[middle]
+                failures[middle] = verdict
+                low, high = (low, middle) if verdict else (middle, high)
+        return search.least_passing_slew(list(failures), failures), failures
+
+    def _sweep_at(self, slews, name):
+        """Each slew in a deck of its own, so that sharp edges are not simulated for as long as slow ones."""
+        failures = {}
+        for index, slew in enumerate(slews):
+            made = [self._walk(walk, slew) for walk in sorted(self.WALKS)]
+            waves = self.bench.run(f"{name}_{index}", [copy for copy, _ in made])
+            failures[slew] = None
+            for (_, checks), wave in zip(made, waves):
+                failures[slew] = failures[slew] or self.walk_failure(wave, checks)
+        return failures

@@ -1,0 +1,269 @@
+"""Liberty reader tests"""
+
+import os
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from libertyfile import DELAY_VARIABLES, Library, LibertyError  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[2]
+CASE = ROOT / "tests" / "cases" / "char" / "cairn_tspclath_1_tt.lib"
+
+NANOSECOND = 1e-9
+PICOFARAD = 1e-12
+
+
+def kit_liberty(name):
+    if not os.environ.get("PDK_ROOT"):
+        raise AssertionError("PDK_ROOT is not set, so the kit's Liberty files cannot be found")
+    return Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lib" / name
+
+
+# Small library around one cell body
+HEADER = """library (small) {
+  capacitive_load_unit (1,pf);
+  leakage_power_unit : "1pW";
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  lu_table_template (delay) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+  }
+"""
+
+BUFFER = """  cell (buffer) {
+    area : 2;
+    pin (Z) {
+      direction : "output";
+      function : "A";
+      timing () {
+        related_pin : "A";
+        cell_rise (delay) {
+          index_1 ("0.1, 0.3");
+          index_2 ("0.01, 0.02");
+          values ("1.0, 2.0", "3.0, 4.0");
+        }
+      }
+    }
+  }
+}
+"""
+
+
+def small(body=BUFFER, header=HEADER):
+    return Library.parse(header + body, "small.lib")
+
+
+class KitCell(unittest.TestCase):
+    """sg13g2_dlhq_1 in the kit's tt Liberty file."""
+
+    @classmethod
+    def setUpClass(cls):
+        print("\nreading the kit's tt Liberty file", flush=True)
+        cls.library = Library.read(kit_liberty("sg13g2_stdcell_typ_1p20V_25C.lib"))
+        cls.cell = cls.library.cell("sg13g2_dlhq_1")
+
+    def test_units_of_the_header(self):
+        self.assertEqual(self.library.time_unit, 1e-9)
+        self.assertEqual(self.library.capacitance_unit, 1e-12)
+        self.assertEqual(self.library.power_unit, 1e-12)
+        self.assertEqual(self.library.energy_unit, 1e-12)
+
+    def test_area_and_leakage(self):
+        self.assertEqual(self.cell.area, 30.8448)
+        self.assertAlmostEqual(self.cell.leakage, 368.537e-12, delta=1e-18)
+        states = self.cell.leakage_states()
+        self.assertEqual(len(states), 6)
+        self.assertEqual(states[3][0], "D&!GATE&!Q")
+        self.assertAlmostEqual(states[3][1], 417.211e-12, delta=1e-18)
+
+    def test_latch_pins(self):
+        self.assertEqual(self.cell.latch_pins(), ("D", "GATE", "Q"))
+        self.assertEqual(self.cell.clock_pin().name, "GATE")
+        self.assertAlmostEqual(self.cell.pin("GATE").capacitance, 0.00228336e-12, delta=1e-21)
+        self.assertAlmostEqual(self.cell.pin("GATE").max_transition, 2.5074e-9, delta=1e-18)
+
+    def test_delay_table_entry_and_point(self):
+        table = self.cell.pin("Q").timing("D").table("cell_rise").require(DELAY_VARIABLES)
+        self.assertEqual(len(table.index[0]), 7)
+        self.assertAlmostEqual(table.entry(1, 1), 0.276844e-9, delta=1e-18)
+        self.assertAlmostEqual(table.lookup(0.0966 * NANOSECOND, 0.0234 * PICOFARAD), 0.276844e-9, delta=1e-18)
+
+    def test_constraint_tables(self):
+        hold = self.cell.pin("D").timing("GATE", "hold_falling").table("fall_constraint")
+        self.assertEqual(hold.variables, ("constrained_pin_transition", "related_pin_transition"))
+        self.assertAlmostEqual(hold.entry(0, 1), 0.0796199e-9, delta=1e-18)
+        width = self.cell.pin("GATE").timing("GATE", "min_pulse_width").table("rise_constraint")
+        self.assertAlmostEqual(width.entry(0), 0.0798035e-9, delta=1e-18)
+
+    def test_internal_power_of_the_gate(self):
+        powers = self.cell.pin("GATE").internal_powers()
+        self.assertEqual([power.when for power in powers], ["(!D * !Q)", None])
+        rise = powers[0].table("rise_power")
+        self.assertAlmostEqual(rise.lookup(0.0966 * NANOSECOND), 0.00804969e-12, delta=1e-21)
+        self.assertEqual(len(self.cell.pin("Q").internal_powers("GATE")), 1)
+
+
+class CaseCell(unittest.TestCase):
+    """The cairn-like case in tests/cases/char."""
+
+    @classmethod
+    def setUpClass(cls):
+        cls.library = Library.read(CASE)
+        cls.cell = cls.library.cell("cairn_tspclath_1")
+
+    def test_cell_and_pins(self):
+        self.assertEqual(self.library.cell_names(), ["cairn_tspclath_1"])
+        self.assertEqual(self.cell.latch_pins(), ("D", "CLK", "Q"))
+        self.assertTrue(self.cell.pin("CLK").is_clock)
+        self.assertFalse(self.cell.pin("D").is_clock)
+        self.assertAlmostEqual(self.cell.pin("Q").max_capacitance, 0.0648e-12, delta=1e-21)
+        self.assertAlmostEqual(self.cell.pin("D").rise_capacitance, 0.00186e-12, delta=1e-21)
+        self.assertAlmostEqual(self.cell.pin("D").fall_capacitance, 0.00176e-12, delta=1e-21)
+
+    def test_bilinear_point_between_entries(self):
+        # A quarter along the slews from 0.0186 to 0.0966 ns and three quarters along the loads
+        # from 0.001 to 0.0234 pF: 0.75 * (0.25 * 0.0612 + 0.75 * 0.1475) + 0.25 * (0.25 * 0.0735 + 0.75 * 0.1602)
+        table = self.cell.pin("Q").timing("D").table("cell_rise")
+        value = table.lookup(0.0381 * NANOSECOND, 0.0178 * PICOFARAD)
+        self.assertAlmostEqual(value, 0.129075e-9, delta=1e-16)
+
+    def test_linear_point_between_entries(self):
+        table = self.cell.pin("CLK").timing("CLK", "min_pulse_width").table("rise_constraint")
+        self.assertAlmostEqual(table.lookup(0.0576 * NANOSECOND), 0.1098e-9, delta=1e-16)
+
+    def test_clock_tables_are_clipped(self):
+        opening = self.cell.pin("Q").timing("CLK", "rising_edge").table("cell_rise")
+        through = self.cell.pin("Q").timing("D").table("cell_rise")
+        self.assertEqual(len(opening.index[0]), 3)
+        self.assertEqual(len(through.index[0]), 4)
+
+    def test_points_on_the_limits_are_read(self):
+        table = self.cell.pin("Q").timing("D").table("cell_fall")
+        self.assertAlmostEqual(table.lookup(0.0186e-9, 0.001e-12), 0.0548e-9, delta=1e-18)
+        self.assertAlmostEqual(table.lookup(1.263e-9, 0.0648e-12), 0.3620e-9, delta=1e-18)
+
+    def test_points_just_past_each_limit_are_refused(self):
+        table = self.cell.pin("Q").timing("D").table("cell_fall")
+        past = 1 + 1e-6
+        for slew, load in ((0.0186e-9 / past, 0.01e-12), (1.263e-9 * past, 0.01e-12),
+                           (0.1e-9, 0.001e-12 / past), (0.1e-9, 0.0648e-12 * past)):
+            with self.subTest(slew=slew, load=load):
+                with self.assertRaisesRegex(LibertyError, "extrapolation is refused"):
+                    table.lookup(slew, load)
+
+    def test_wrong_variables_are_refused(self):
+        table = self.cell.pin("D").timing("CLK", "setup_falling").table("rise_constraint")
+        with self.assertRaisesRegex(LibertyError, "variables are"):
+            table.require(DELAY_VARIABLES)
+
+    def test_missing_arcs_and_pins(self):
+        with self.assertRaisesRegex(LibertyError, "no timing group related to CLK of type setup_rising"):
+            self.cell.pin("D").timing("CLK", "setup_rising")
+        with self.assertRaisesRegex(LibertyError, r"has no pin \(E\)"):
+            self.cell.pin("E")
+        with self.assertRaisesRegex(LibertyError, "no cell sg13g2_dlhq_1"):
+            self.library.cell("sg13g2_dlhq_1")
+        with self.assertRaisesRegex(LibertyError, "cell_rise is not a table of this group"):
+            self.cell.pin("D").internal_powers()[0].table("cell_rise")
+
+
+class SmallLibrary(unittest.TestCase):
+    """Units other than the kit's, and scalar tables."""
+
+    def test_scalar_table(self):
+        library = small(BUFFER.replace("""        cell_rise (delay) {
+          index_1 ("0.1, 0.3");
+          index_2 ("0.01, 0.02");
+          values ("1.0, 2.0", "3.0, 4.0");
+        }""", """        cell_rise (scalar) {
+          values ("0.5");
+        }"""))
+        table = library.cell("buffer").pin("Z").timing("A").table("cell_rise")
+        self.assertEqual(table.lookup(7e-9, 1e-12), 0.5e-9)
+
+    def test_picoseconds_and_femtofarads(self):
+        header = HEADER.replace('time_unit : "1ns"', 'time_unit : "1ps"').replace("(1,pf)", "(1,ff)")
+        table = small(header=header).cell("buffer").pin("Z").timing("A").table("cell_rise")
+        self.assertAlmostEqual(table.entry(1, 0), 3e-12, delta=1e-24)
+        self.assertAlmostEqual(table.index[1][1], 0.02e-15, delta=1e-27)
+        self.assertEqual(small(header=header).energy_unit, 1e-15)
+
+    def test_missing_unit(self):
+        with self.assertRaisesRegex(LibertyError, "has no time_unit"):
+            small(header=HEADER.replace('  time_unit : "1ns";\n', ""))
+
+    def test_garbled_unit(self):
+        with self.assertRaisesRegex(LibertyError, "is not a multiple of s"):
+            small(header=HEADER.replace('"1ns"', '"1 parsec"'))
+
+
+class GarbledInput(unittest.TestCase):
+    """Input that must not be read."""
+
+    def check(self, text, message):
+        with self.assertRaisesRegex(LibertyError, message):
+            library = Library.parse(text, "garbled.lib")
+            library.cell("buffer").pin("Z").timing("A").table("cell_rise")
+
+    def test_the_small_library_is_read(self):
+        table = small().cell("buffer").pin("Z").timing("A").table("cell_rise")
+        self.assertEqual(table.entry(1, 1), 4e-9)
+
+    def test_unclosed_group(self):
+        self.check(HEADER + BUFFER[:-2], r"library \(small\) is never closed")
+
+    def test_extra_closing_brace(self):
+        self.check(HEADER + BUFFER + "}\n", "closes no group")
+
+    def test_missing_row(self):
+        self.check(HEADER + BUFFER.replace('values ("1.0, 2.0", "3.0, 4.0")', 'values ("1.0, 2.0")'),
+                   "has 1 rows for 2 index_1 points")
+
+    def test_short_row(self):
+        self.check(HEADER + BUFFER.replace('"3.0, 4.0"', '"3.0"'), "row 2 has 1 entries for 2 index_2 points")
+
+    def test_index_that_falls(self):
+        self.check(HEADER + BUFFER.replace('"0.1, 0.3"', '"0.3, 0.1"'), "does not rise strictly")
+
+    def test_value_that_is_not_a_number(self):
+        self.check(HEADER + BUFFER.replace("4.0", "four"), "'four' is not a number")
+
+    def test_value_that_is_not_finite(self):
+        self.check(HEADER + BUFFER.replace("4.0", "nan"), "'nan' is not a finite number")
+
+    def test_unknown_template(self):
+        self.check(HEADER + BUFFER.replace("cell_rise (delay)", "cell_rise (delay_9x9)"),
+                   "template delay_9x9 is not defined")
+
+    def test_missing_semicolon(self):
+        self.check(HEADER + BUFFER.replace("area : 2;", "area : 2"), "area has no closing ';'")
+
+    def test_unclosed_comment(self):
+        self.check(HEADER + "/* open\n" + BUFFER, "comment is never closed")
+
+    def test_unclosed_string(self):
+        self.check(HEADER + BUFFER.replace('function : "A";', 'function : "A;'), "string is never closed")
+
+    def test_no_library_group(self):
+        self.check("cell (buffer) {\n}\n", "exactly one library group")
+
+    def test_empty_file(self):
+        self.check("", "exactly one library group")
+
+    def test_repeated_timing_group(self):
+        timing = BUFFER[BUFFER.index("      timing () {"):BUFFER.index("    }\n  }\n}")]
+        self.check(HEADER + BUFFER.replace(timing, timing + timing), "2 timing groups related to A")
+
+    def test_missing_file(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaisesRegex(LibertyError, "cannot read Liberty file .*absent.lib"):
+                Library.read(Path(folder) / "absent.lib")
+
+
+if __name__ == "__main__":
+    unittest.main()

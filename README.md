@@ -8,7 +8,7 @@ Cairn is a library of clocked dynamic latches and flip-flops for IHP SG13G2. Eve
 | --- | --- | --- | --- | --- | --- | --- |
 | cairn_tspclath_1 | `cells/tspc_lath.sym` | TSPC transparent-high latch with a weak PFET half latch on Y, two output inverters | D CLK Q | Y, stage2 | 7 | 25.40 um² |
 
-cairn_tspclath_1 passes sign-off's drc, lvs, pex, lef, abutment and original checks. It is not characterised yet. The other cells of the plan, and everything not yet met, are listed in `signoff/pending`.
+cairn_tspclath_1 passes sign-off's drc, lvs, pex, lef, abutment and original checks, and its logic, liberty and arcs checks at the corners of its Liberty files. The other cells of the plan, and everything not yet met, are listed in `signoff/pending`.
 
 ### Width of cairn_tspclath_1
 
@@ -75,13 +75,15 @@ A unit test fails when this table differs from the output of `cairn template`. A
 | `tool/` | `cairn` sources, CMake build and unit tests |
 | `cells/` | stick descriptions (`NAME.sym`) and schematics (`NAME.spice`) |
 | `lef/` | committed LEF, written by `cairn` and compared with the rebuilt copy |
+| `char/` | characteriser, recipes (`cells/`), Verilog and datasheet writers, and their tests |
+| `lib/`, `verilog/` | committed Liberty files, storage reports and Verilog models, compared with the rebuilt copies |
 | `signoff/` | sign-off configuration, the locked specification and the pending list |
 | `tests/` | test inputs (`cases/`) and planted faults (`faults/`) |
-| `doc/` | cell template notes and the design review table |
+| `doc/` | cell template notes, the design review table and the datasheets (`datasheets/`) |
 
 ## Building
 
-You need cmake, g++, Boost Graph, LEMON, KLayout, Magic, netgen, ngspice and the kit under `$PDK_ROOT/ihp-sg13g2`. `.ci/run` installs the packages. You run every command from the top folder of your clone.
+You need cmake, g++, Boost Graph, LEMON, KLayout, Magic, netgen, ngspice, Icarus Verilog, Python 3.11 and the kit under `$PDK_ROOT/ihp-sg13g2`. `.ci/run` installs the packages. You run every command from the top folder of your clone.
 
 | Command | What it does |
 | --- | --- |
@@ -103,7 +105,7 @@ You need cmake, g++, Boost Graph, LEMON, KLayout, Magic, netgen, ngspice and the
 | `make signoff` | runs the whole sign-off |
 | `make clean` | removes `build/` |
 
-The plan's `make lib`, `make upset` and `make block` come with the characteriser, the upset study and the routed block, which are on the pending list.
+The plan's `make upset` and `make block` come with the upset study and the routed block, which are on the pending list. `make lib` and its companions are described under Characterisation.
 
 ## Running cairn
 
@@ -124,6 +126,42 @@ cairn template
 | `cairn template` | prints the cell template table |
 
 Every command takes `--kit DIR` for the kit's `ihp-sg13g2` folder, which is `$PDK_ROOT/ihp-sg13g2` unless you give it. `cairn route` takes `--passes N` for its most rip-up passes, 60 unless you give it. A command writes its files under temporary names in their own folders and renames them into place only when all are written, so a failure leaves no new or partial file. A path that cannot be written stops the command with the path and the reason.
+
+## Characterisation
+
+`make lib` characterises every cell that has a recipe in `char/cells/` on the netlist that `signoff extract` writes from the cell's GDS. It runs ngspice with the kit's models, one thread per run and one run folder per task under `build/char/`, and shares the cores that `JOBS` gives it.
+
+| Command | What it does |
+| --- | --- |
+| `make lib` | rebuilds the cells, extracts them, and writes `build/lib/cairn_mos_tt.lib`, `cairn_mos_ss.lib` and `cairn_mos_ff.lib`, the report `build/lib/CELL.storage.md` and the Verilog model `build/verilog/CELL.v` |
+| `make lib CORNERS="mos_tt mos_ss"` | the same at the corners named. The Verilog model takes its delays from mos_tt, so it is rebuilt only when mos_tt is named |
+| `make check-lib` | simulates a CLK to Q delay, a hold entry and the leakage of every state of the committed tt Liberty again, in decks written apart from the characteriser |
+| `make views` | copies the built Liberty files, storage reports and Verilog into `lib/` and `verilog/` |
+| `make datasheets` | writes `doc/datasheets/CELL.md` from the committed Liberty files, beside the kit's latch |
+
+A corner `mos_NAME` is the specification's corner NAME, with its supply and temperature. Sign-off reads the committed copies in `lib/` and `verilog/`, and its rebuilt check compares them with the ones that CI builds.
+
+### The recipe
+
+A recipe gives the cell's function (a latch, with its enable, data and output pins), its storage nodes with the stage that reads each, and its states. A state names its pin levels, the input walk that reaches it from a DC operating point, and the level of each internal net. The hold states of cairn_tspclath_1 are the reference's cases a, b and c (*Dynamic flip-flops and clocking domino*, section 5), case c after D has fallen, and that state after D rises again.
+
+At each corner the characteriser first walks every state from a DC operating point and checks that its storage nodes and Q end where the recipe says. The voltages that the walk leaves on every net, including what a clock edge couples onto a floating node, are the `.ic` values from which every later copy of the cell starts. Several copies share one deck, each with its own load, slew or offset.
+
+### What each figure is
+
+| Figure | How it is found |
+| --- | --- |
+| Allowed droop of a storage node | the move of the node toward the other rail that moves its reader's output by 10% of VDD, from the reader's DC transfer with CLK at 1 |
+| Delay and transition | input 50% to output 50%, and output 20% to 80%, with a straight input ramp lasting slew / 0.6, at the kit's 7 slews and 7 loads |
+| Setup, hold and CLK pulse width | bisections of D against CLK's falling edge, and of CLK's high pulse, on 3 slews of each pin. A trial passes only if, 0.5 ns after its last edge, Q is within 10% of VDD of its rail and every storage node is within a quarter of its allowed droop of the rail that it should hold, with 1 fF on Q. A node pushed past its own rail has lost nothing. The first entry is searched from -0.6 to 1.4 ns, and every other one about the entries beside it, each to 5 ps |
+| CLK max_transition | the walks of cases a, b and c at the kit's slews on CLK, at every corner of the specification, refined by bisection after the first failure. A slew fails if a stored level is lost, if a storage node ends more than a quarter of its allowed droop off its rail, or if Q moves by more than 0.1 of VDD at an edge where it must hold. The least over the corners clips every CLK table |
+| Pin capacitance | charge from the pin's source over the swing, at the sharpest slew |
+| Internal energy | the mean of the energy from VDD and the energy into VSS, less the current standing at the end of the window and half of C V² of the load |
+| Leakage | the power from the supply and inputs over the second half of 1 ns, started at the recipe's levels. Where states share pin levels, the greatest is given |
+
+The report `lib/CELL.storage.md` gives the allowed droop of each node at each corner and the slew sweep's result.
+
+Sign-off's arcs check simulates every figure again but two, which the configuration marks as defined otherwise (`models.differs`). Sign-off would accept a hold at which Q is right although a storage node is left half written, and it takes leakage from a DC operating point at which a floating node has drifted to where its leakages balance. `make check-lib` simulates a hold entry and every state's leakage again instead.
 
 ## Sign-off
 
