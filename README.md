@@ -163,6 +163,31 @@ The report `lib/CELL.storage.md` gives the allowed droop of each node at each co
 
 Sign-off's arcs check simulates every figure again but two, which the configuration marks as defined otherwise (`models.differs`). Sign-off would accept a hold at which Q is right although a storage node is left half written, and it takes leakage from a DC operating point at which a floating node has drifted to where its leakages balance. `make check-lib` simulates a hold entry and every state's leakage again instead.
 
+### Results
+
+The datasheet `doc/datasheets/cairn_tspclath_1.md` sets the figures beside sg13g2_dlhq_1 at tt, ss and ff. These are from the run of `taskset -c 0,1 make lib JOBS=2` on commit f1f0c24.
+
+| Corner | ngspice runs | Copy-nanoseconds |
+| --- | --- | --- |
+| tt | 80 | 3036 |
+| ss | 90 | 3122 |
+| ff | 80 | 3065 |
+| ff_hot, fs, sf, each | 9 | 223 |
+
+`make lib` took 225 s of wall time on those 2 cores. The CLK slew sweep failed at no slew of the kit's index at any corner, so the CLK max_transition is the index's last slew. Ten cells that each cost what cairn_tspclath_1 costs would take about 37 minutes, over the budget of 30 minutes on 2 cores, which `signoff/pending` lists.
+
+The sign-off run of the same commit judged liberty and arcs items of cairn_tspclath_1 at tt, ss and ff only, and logic items at all six corners. `make check-lib` on that commit gave these.
+
+| Figure | Liberty | Second simulation |
+| --- | --- | --- |
+| CLK to Q delay at 0.25 ns and 0.05 pF, Q rising | 0.3951 ns | 0.3968 ns |
+| CLK to Q delay at 0.25 ns and 0.05 pF, Q falling | 0.3178 ns | 0.3185 ns |
+| hold of D falling, D at 0.0186 ns, CLK at 1.263 ns | 42.87 ps | passes at 42.87 ps, fails 12 ps short |
+| leakage, the two transparent states | 217.1 and 212.0 pW | 217.1 and 212.0 pW |
+| leakage, the four holding `when`s | 132.5 to 162.4 pW | 0.91 to 1.25 times the Liberty figure |
+
+The second simulation of leakage holds each floating storage node at its rail with a source, and in the holding states it reads up to a quarter more than the characteriser's transient, in which the node floats within a few millivolts of its rail. What carries that difference is not known.
+
 ## Sign-off
 
 The project needs the `signoff` command installed on the machine. `make signoff` runs `signoff run signoff/cairn.toml`, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list. `make lvs` and `make drc` run one check each, and a passing run of one check ends in `SIGNOFF PARTIAL`. The specification is the locked `signoff/cairn.limits.toml`, copied from the shared lock.
