@@ -153,21 +153,27 @@ class Run:
                         entry[kind] += table[kind]
             cell["arcs"][pin] = merged
         cell["quiet"], cell["capacitance"] = {}, {}
+        slews = {recipe.data: data_slews, recipe.enable: clock_slews}
         for pin, future in quiet.items():
             found = self.collect(future)
-            cell["quiet"][pin] = quiet_energy(found, pin, pin == recipe.data and data_slews or clock_slews)
-            cell["capacitance"][pin] = tuple(
-                sum(farads for (name, _, edge, slew), (farads, _) in found.items() if name == pin and edge == wanted and slew == found_first(found, pin))
-                / sum(1 for (name, _, edge, slew) in found if name == pin and edge == wanted and slew == found_first(found, pin))
-                for wanted in ("rise", "fall"))
+            cell["quiet"][pin] = quiet_energy(found, pin, slews[pin])
+            cell["capacitance"][pin] = pin_capacitance(found, pin)
         cell["leakage"] = leakage_by_when(recipe, self.collect(leakage))
         cell["constraints"] = self.collect(constraints)
         cell["pulse"] = self.collect(pulse)
         return cell
 
 
-def found_first(found, pin):
-    return min(slew for name, _, _, slew in found if name == pin)
+def pin_capacitance(found, pin):
+    """(rise, fall) capacitance of a pin, the mean over its states at the sharpest slew."""
+    sharpest = min(slew for name, _, _, slew in found if name == pin)
+    means = []
+    for wanted in ("rise", "fall"):
+        values = [farads for (name, _, edge, slew), (farads, _) in found.items() if name == pin and edge == wanted and slew == sharpest]
+        if not values:
+            raise ValueError(f"no {wanted} of {pin} to read its capacitance from")
+        means.append(sum(values) / len(values))
+    return tuple(means)
 
 
 def quiet_energy(found, pin, slews):

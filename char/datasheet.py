@@ -4,10 +4,10 @@ import argparse
 import os
 import re
 import sys
-import tempfile
 
 from libertyfile import (CONSTRAINT_VARIABLES, DELAY_VARIABLES, PIN_ENERGY_VARIABLES, Library,
                          LibertyError)
+from outputs import write_atomically
 
 KIT = "ihp-sg13g2"
 KIT_LIBERTY_FOLDER = ("libs.ref", "sg13g2_stdcell", "lib")
@@ -234,19 +234,6 @@ def render(cell_name, corners, kit, command, commit, slew=SLEW, load=LOAD):
     for corner, path, ours, kit_library in libraries:
         lines.extend(corner_section(corner, cell_name, ours, path, kit_library, slew_seconds, load_farads))
     return "\n".join(lines)
-
-
-def write_atomically(path, text):
-    folder = os.path.dirname(os.path.abspath(path))
-    os.makedirs(folder, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(dir=folder, prefix=".datasheet.")
-    try:
-        with os.fdopen(handle, "w", encoding="utf-8") as stream:
-            stream.write(text)
-        os.replace(temporary, path)
-    except BaseException:
-        os.unlink(temporary)
-        raise
 
 
 def corner_argument(text):

@@ -64,19 +64,19 @@ class Characterisation:
         """
         recipe, copies = self.recipe, []
         for state in recipe.states.values():
-            steps = [dict(word.split("=") for word in step.split()) for step in state.walk]
-            levels = {pin: int(level) for pin, level in steps[0].items()}
+            moves = [dict(word.split("=") for word in step.split()) for step in state.walk]
+            levels = {pin: int(level) for pin, level in moves[0].items()}
             if set(levels) != set(recipe.inputs) or not levels[recipe.enable]:
                 raise search.JudgementError(f"state {state.name} walk does not start transparent with every input set")
             begin = recipe.state(**{**levels, recipe.output: levels[recipe.data]})
             edges, time = [], LEAD + pause
-            for step in steps[1:]:
-                for pin, level in step.items():
+            for move in moves[1:]:
+                for pin, level in move.items():
                     if int(level) != levels[pin]:
                         edges.append((pin, time, QUICK))
                         levels[pin] = int(level)
                 time += pause
-            copies.append(deck.Copy(begin, edges, 1e-15, time, self.starts.get(begin.name)))
+            copies.append(deck.Copy(begin, edges, 1e-15, time))
         waves = self.bench.run("states", copies, step=20e-12, every_net=True)
         starts = {}
         for state, wave in zip(recipe.states.values(), waves):
@@ -101,8 +101,7 @@ class Characterisation:
             tables[edge_name(level)] = {"start": start, "delay": [], "transition": [], "energy": []}
         for row, slew in enumerate(slews):
             time = LEAD + deck.ramp(slew) / 2
-            wanted = [(name, load) for name in tables for load in loads]
-            found, waiting = {}, list(wanted)
+            found, waiting = {}, [(name, load) for name in tables for load in loads]
 
             # An output that has not settled is run again alone, with twice the time
             for attempt in range(SETTLE_ATTEMPTS):
@@ -131,7 +130,7 @@ class Characterisation:
         pin, time, slew = copy.edges[0]
         output, vdd = wave[self.recipe.output], self.vdd
         start = time - deck.ramp(slew) / 2
-        if abs(output[-1] - (vdd if name == "rise" else 0.0)) > 0.02 * vdd:
+        if abs(waveform.value_at(wave["time"], output, copy.end) - (vdd if name == "rise" else 0.0)) > 0.02 * vdd:
             raise search.JudgementError(f"the output has not settled {name} by the end of the window")
         delay = waveform.crossing(wave["time"], output, 0.5 * vdd, name, start) - time
         transition = waveform.slew(wave["time"], output, 0.2 * vdd, 0.8 * vdd, name, start)
@@ -150,7 +149,7 @@ class Characterisation:
         returned = [current - standing["VSS"] for current in wave["VSS"]]
         supply = vdd * waveform.integral(time, drawn, max(start - 10e-12, time[0]), end)
         ground = vdd * waveform.integral(time, returned, max(start - 10e-12, time[0]), end)
-        switched = abs(wave[self.recipe.output][-1] - wave[self.recipe.output][0]) > 0.5 * vdd
+        switched = abs(waveform.value_at(time, wave[self.recipe.output], end) - wave[self.recipe.output][0]) > 0.5 * vdd
         return (supply + ground) / 2 - switched * load * vdd ** 2 / 2
 
     # Inputs that switch no output
@@ -177,7 +176,7 @@ class Characterisation:
         waves = self.bench.run("quiet_inputs", copies, tolerance=TIMED)
         found = {}
         for copy, wave, key in zip(copies, waves, keys):
-            pin, _, slew = copy.edges[0]
+            slew = copy.edges[0][2]
             if abs(wave[self.recipe.output][-1] - wave[self.recipe.output][0]) > 0.1 * self.vdd:
                 raise search.JudgementError(f"{pin} moved the output in a state where it must hold")
             start = copy.edges[0][1] - deck.ramp(slew) / 2

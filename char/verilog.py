@@ -3,10 +3,10 @@
 import argparse
 import os
 import sys
-import tempfile
 from pathlib import Path
 
 from libertyfile import CONSTRAINT_VARIABLES, DELAY_VARIABLES, Library, LibertyError
+from outputs import write_atomically
 from recipe import Recipe, RecipeError
 
 RECIPES = Path(__file__).resolve().parent / "cells"
@@ -151,19 +151,6 @@ def render(recipe, library, cell_name, liberty_path):
         "",
     ]
     return "\n".join(lines)
-
-
-def write_atomically(path, text):
-    folder = os.path.dirname(os.path.abspath(path))
-    os.makedirs(folder, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(dir=folder, prefix=".verilog.")
-    try:
-        with os.fdopen(handle, "w", encoding="utf-8") as stream:
-            stream.write(text)
-        os.replace(temporary, path)
-    except BaseException:
-        os.unlink(temporary)
-        raise
 
 
 def main(arguments=None):

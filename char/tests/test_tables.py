@@ -129,6 +129,17 @@ class Corners(unittest.TestCase):
             found = characterise.leakage_by_when(recipe, {**base, "hold_c": first, "hold_e": second})
             self.assertEqual(found["!CLK&D&Q"], 220e-12)
 
+    def test_capacitance_is_the_mean_at_the_sharpest_slew(self):
+        print("capacitance: the mean of two rising states at the sharpest slew, the slower slew left out")
+        found = {("D", "a", "rise", 1e-11): (2e-15, 0.0), ("D", "b", "rise", 1e-11): (3e-15, 0.0),
+                 ("D", "a", "rise", 1e-10): (9e-15, 0.0), ("D", "a", "fall", 1e-11): (4e-15, 0.0)}
+        rise, fall = characterise.pin_capacitance(found, "D")
+        self.assertAlmostEqual(rise, 2.5e-15)
+        self.assertAlmostEqual(fall, 4e-15)
+        del found["D", "a", "fall", 1e-11]
+        with self.assertRaises(ValueError):
+            characterise.pin_capacitance(found, "D")
+
     def test_widest_pulse_of_either_level(self):
         print("pulse: the wider of the two levels' pulses, in both orders")
         for pair in ((80e-12, 95e-12), (95e-12, 80e-12)):
