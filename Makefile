@@ -109,7 +109,7 @@ test:
 	$(call STAGE,1: characteriser unit tests,test-python)
 	$(call STAGE,2: layout of every cell,cells)
 	$(call STAGE,2: characterisation of every cell,lib)
-	$(call STAGE,2: second simulation of a Liberty delay,check-lib)
+	$(call STAGE,2: second simulations of Liberty figures,check-lib)
 	$(call STAGE,6: sign-off,signoff)
 	@$(MAKE) --no-print-directory pending
 

@@ -1,26 +1,20 @@
 # Second simulation of CLK to Q
 
-import os
 import pathlib
-import re
-import shutil
-import subprocess
-import tempfile
-import time
+import sys
 import unittest
 
-ROOT = pathlib.Path(__file__).resolve().parents[2]
-DECK = ROOT / "tests" / "cases" / "char" / "clk_to_q_tt.sp"
-NETLIST = ROOT / "build" / "extracted" / "cairn_tspclath_1.spice"
-LIBERTY = ROOT / "lib" / "cairn_mos_tt.lib"
+# second_simulation puts char/ on the path as well, for libertyfile.
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
-CELL = "cairn_tspclath_1"
+from second_simulation import (CASES, CELL, LIBERTY, NETLIST, CheckError, read_library,  # noqa: E402
+                               read_values, report, require_file, run_ngspice, scratch_folder)
+from libertyfile import DELAY_VARIABLES, Library, LibertyError  # noqa: E402
+
+DECK = CASES / "clk_to_q_tt.sp"
+CASE_LIBERTY = CASES / "cairn_tspclath_1_tt.lib"
+
 TOLERANCE = 0.05
-NGSPICE_TIMEOUT = 600
-
-# Each table's index_1 is the input slew and index_2 the output load, as in the kit.
-SLEW_VARIABLE = "input_net_transition"
-LOAD_VARIABLE = "total_output_net_capacitance"
 
 MEASUREMENTS = (
     "supply_voltage", "input_slew", "output_load",
@@ -30,275 +24,38 @@ MEASUREMENTS = (
 )
 
 
-class CheckError(Exception):
-    pass
-
-
-def report(text):
-    print(text, flush=True)
-
-
-def require_file(path, what, writer=None):
-    if not pathlib.Path(path).is_file():
-        raise CheckError(f"no {what} at {path}" + (f", which {writer} writes" if writer else ""))
-
-
-# Liberty reading
-
-class Group:
-    def __init__(self, kind, arguments):
-        self.kind = kind
-        self.arguments = arguments
-        self.simple = {}
-        self.complex = {}
-        self.groups = []
-
-    def children(self, kind, arguments=None):
-        return [group for group in self.groups
-                if group.kind == kind and (arguments is None or group.arguments == arguments)]
-
-
-TOKEN = re.compile(r'"(?:[^"\\]|\\.)*"|[^\s(){};:,"]+|[(){};:,]')
-
-
-def unquote(token):
-    if len(token) >= 2 and token[0] == '"' and token[-1] == '"':
-        return token[1:-1]
-    return token
-
-
-def tokenize(text):
-    text = re.sub(r"/\*.*?\*/", " ", text, flags=re.S)
-    text = re.sub(r"\\\r?\n", " ", text)
-    tokens = []
-    position = 0
-    for match in TOKEN.finditer(text):
-        if text[position:match.start()].strip():
-            raise CheckError(f"unreadable Liberty text near {text[position:match.start()].strip()[:40]!r}")
-        tokens.append(match.group())
-        position = match.end()
-    if text[position:].strip():
-        raise CheckError(f"unreadable Liberty text near {text[position:].strip()[:40]!r}")
-    return tokens
-
-
-def parse_liberty(text):
-    tokens = tokenize(text)
-    root = Group("file", [])
-    stack = [root]
-    position = 0
-
-    def take():
-        nonlocal position
-        if position >= len(tokens):
-            raise CheckError("Liberty text ends inside a statement or group")
-        position += 1
-        return tokens[position - 1]
-
-    def skip_semicolon():
-        nonlocal position
-        if position < len(tokens) and tokens[position] == ";":
-            position += 1
-
-    while position < len(tokens):
-        name = take()
-        if name == "}":
-            if len(stack) == 1:
-                raise CheckError("Liberty text closes a group that was never opened")
-            stack.pop()
-            skip_semicolon()
-            continue
-        if name in "(){};:,":
-            raise CheckError(f"Liberty text has {name!r} where a name belongs")
-        following = take()
-
-        # simple attribute
-        if following == ":":
-            value = take()
-            if value in "(){};:,":
-                raise CheckError(f"Liberty attribute {name} has no value")
-            stack[-1].simple[name] = unquote(value)
-            skip_semicolon()
-            continue
-
-        # group or complex attribute
-        if following != "(":
-            raise CheckError(f"Liberty text has {following!r} after {name}")
-        arguments = []
-        while True:
-            token = take()
-            if token == ")":
-                break
-            if token in "(){};:":
-                raise CheckError(f"Liberty text has {token!r} inside the arguments of {name}")
-            if token != ",":
-                arguments.append(unquote(token))
-        if position < len(tokens) and tokens[position] == "{":
-            position += 1
-            group = Group(name, arguments)
-            stack[-1].groups.append(group)
-            stack.append(group)
-        else:
-            stack[-1].complex.setdefault(name, []).append(arguments)
-            skip_semicolon()
-
-    if len(stack) != 1:
-        raise CheckError(f"Liberty text ends inside group {stack[-1].kind} ({', '.join(stack[-1].arguments)})")
-    libraries = root.children("library")
-    if len(libraries) != 1:
-        raise CheckError(f"Liberty text holds {len(libraries)} library groups, not one")
-    return libraries[0]
-
-
-def numbers(strings, what):
-    values = []
-    for string in strings:
-        for field in string.split(","):
-            try:
-                values.append(float(field))
-            except ValueError:
-                raise CheckError(f"{what} holds {field.strip()!r}, not a number") from None
-    return values
-
-
-def only(items, what):
-    if len(items) != 1:
-        raise CheckError(f"{len(items)} {what}, not one")
-    return items[0]
-
+# Liberty
 
 def check_units(library):
-    if library.simple.get("time_unit") != "1ns":
-        raise CheckError(f"Liberty time_unit is {library.simple.get('time_unit')!r}, not '1ns'")
-    units = library.complex.get("capacitive_load_unit")
-    if units is None or [unit.lower() for unit in units[0][1:]] != ["pf"] or numbers(units[0][:1], "capacitive_load_unit") != [1.0]:
-        raise CheckError(f"Liberty capacitive_load_unit is {units}, not (1, pf)")
+    time_unit = library.group.attribute("time_unit")
+    if time_unit != "1ns":
+        raise CheckError(f"Liberty time_unit is {time_unit!r}, not '1ns'")
+    units = library.group.complex_arguments("capacitive_load_unit")
+    if [unit.strip().lower() for unit in units[1:]] != ["pf"] or float(units[0]) != 1.0:
+        raise CheckError(f"Liberty capacitive_load_unit is ({', '.join(units)}), not (1, pf)")
 
 
-class Table:
-    def __init__(self, slews, loads, rows):
-        self.slews, self.loads, self.rows = slews, loads, rows
-
-
-def read_table(library, timing, kind):
-    table = only(timing.children(kind), f"{kind} tables in the CLK to Q arc")
-    where = f"{kind} of the CLK to Q arc"
-
-    # template variables
-    template = only(table.arguments, f"templates named by {where}")
-    definition = only(library.children("lu_table_template", [template]), f"lu_table_template ({template}) groups")
-    variables = (definition.simple.get("variable_1"), definition.simple.get("variable_2"))
-    if variables != (SLEW_VARIABLE, LOAD_VARIABLE):
-        raise CheckError(f"template {template} has variables {variables}, not ({SLEW_VARIABLE}, {LOAD_VARIABLE})")
-
-    # indices and values
-    for index in ("index_1", "index_2", "values"):
-        if index not in table.complex:
-            raise CheckError(f"{where} has no {index} of its own")
-    slews = numbers(only(table.complex["index_1"], f"index_1 in {where}"), f"index_1 of {where}")
-    loads = numbers(only(table.complex["index_2"], f"index_2 in {where}"), f"index_2 of {where}")
-    rows = [numbers([row], f"values of {where}") for row in only(table.complex["values"], f"values in {where}")]
-
-    # shape
-    for name, index in (("index_1", slews), ("index_2", loads)):
-        if len(index) < 2 or any(upper <= lower for lower, upper in zip(index, index[1:])):
-            raise CheckError(f"{name} of {where} is not an increasing list of two or more points: {index}")
-    if len(rows) != len(slews) or any(len(row) != len(loads) for row in rows):
-        raise CheckError(f"values of {where} are not {len(slews)} rows of {len(loads)}")
-    return Table(slews, loads, rows)
-
-
-def read_clk_to_q(text):
-    library = parse_liberty(text)
-    check_units(library)
-    cell = only(library.children("cell", [CELL]), f"cell ({CELL}) groups")
-    pin = only(cell.children("pin", ["Q"]), f"pin (Q) groups in {CELL}")
-    arcs = [timing for timing in pin.children("timing")
-            if timing.simple.get("related_pin") == "CLK" and timing.simple.get("timing_type") == "rising_edge"]
-    timing = only(arcs, f"timing groups with related_pin CLK and timing_type rising_edge on {CELL} Q")
+def read_clk_to_q(library):
+    """Liberty nom_voltage and the cell_rise and cell_fall tables of the CLK to Q arc."""
     try:
-        voltage = float(library.simple["nom_voltage"])
-    except (KeyError, ValueError):
-        raise CheckError(f"Liberty nom_voltage is {library.simple.get('nom_voltage')!r}, not a number") from None
-    return voltage, {edge: read_table(library, timing, f"cell_{edge}") for edge in ("rise", "fall")}
-
-
-# Interpolation
-
-def bracket(index, value, name):
-    if not index[0] <= value <= index[-1]:
-        raise CheckError(f"{name} {value:g} lies outside the table, {index[0]:g} to {index[-1]:g}")
-    lower = 0
-    while value > index[lower + 1]:
-        lower += 1
-    return lower, (value - index[lower]) / (index[lower + 1] - index[lower])
-
-
-def interpolate(table, slew, load):
-    row, along_slew = bracket(table.slews, slew, "slew")
-    column, along_load = bracket(table.loads, load, "load")
-    values = table.rows
-    return ((1 - along_slew) * (1 - along_load) * values[row][column]
-            + along_slew * (1 - along_load) * values[row + 1][column]
-            + (1 - along_slew) * along_load * values[row][column + 1]
-            + along_slew * along_load * values[row + 1][column + 1])
+        check_units(library)
+        voltage = library.number("nom_voltage")
+        timing = library.cell(CELL).pin("Q").timing("CLK", "rising_edge")
+        tables = {edge: timing.table(f"cell_{edge}").require(DELAY_VARIABLES) for edge in ("rise", "fall")}
+    except LibertyError as error:
+        raise CheckError(str(error)) from None
+    return voltage, tables
 
 
 # ngspice run
 
-def read_measurements(output):
-    found = {}
-    for line in output.splitlines():
-        match = re.match(r"\s*(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(?:\s|$)", line)
-        if match and match.group(1) in MEASUREMENTS:
-            found[match.group(1)] = float(match.group(2))
-    missing = [name for name in MEASUREMENTS if name not in found]
-    if missing:
-        raise CheckError(f"ngspice printed no value for {', '.join(missing)}:\n{problems(output)}")
-    return found
-
-
-def problems(output):
-    lines = output.splitlines()
-    errors = [line for line in lines if "error" in line.lower() or "failed" in line.lower()]
-    return "\n".join(errors[:20] or lines[-20:])
-
-
-def write_spiceinit(folder, pdk_root):
-    osdi = pathlib.Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    require_file(osdi / "psp103.osdi", "PSP model")
-    lines = ["set num_threads=1", "set ng_nomodcheck"]
-    lines += [f"osdi {path}" for path in sorted(osdi.glob("*.osdi"))]
-    (pathlib.Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
-
-
-def run_deck(deck, netlist):
-    require_file(deck, "deck")
+def simulate(deck, netlist):
     require_file(netlist, "extracted netlist", "make pex")
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        raise CheckError("ngspice is not on PATH")
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise CheckError("PDK_ROOT is not set")
-
-    with tempfile.TemporaryDirectory(prefix="cairn_second_simulation_") as folder:
-        write_spiceinit(folder, pdk_root)
-        environment = dict(os.environ, PDK="ihp-sg13g2", SPICE_USERINIT_DIR=folder,
-                           CAIRN_NETLIST=str(pathlib.Path(netlist).resolve()))
+    with scratch_folder() as folder:
         report(f"running ngspice on {deck}")
-        start = time.monotonic()
-        try:
-            run = subprocess.run([ngspice, "-b", str(pathlib.Path(deck).resolve())], cwd=folder, env=environment,
-                                 capture_output=True, text=True, timeout=NGSPICE_TIMEOUT)
-        except subprocess.TimeoutExpired:
-            raise CheckError(f"ngspice ran longer than {NGSPICE_TIMEOUT} s") from None
-        report(f"ngspice took {time.monotonic() - start:.1f} s")
-
-    output = run.stdout + run.stderr
-    if run.returncode != 0:
-        raise CheckError(f"ngspice exited with status {run.returncode}:\n{problems(output)}")
-    return read_measurements(output)
+        measured, seconds = run_ngspice(deck, folder, {"CAIRN_NETLIST": netlist}, MEASUREMENTS)
+        report(f"ngspice took {seconds:.1f} s")
+    return measured
 
 
 # Tests
@@ -306,10 +63,9 @@ def run_deck(deck, netlist):
 class SecondSimulationTest(unittest.TestCase):
     def test_delays_match_liberty(self):
         try:
-            require_file(LIBERTY, "Liberty file", "make lib")
             report(f"reading {LIBERTY}")
-            voltage, tables = read_clk_to_q(LIBERTY.read_text())
-            measured = run_deck(DECK, NETLIST)
+            voltage, tables = read_clk_to_q(read_library(LIBERTY))
+            measured = simulate(DECK, NETLIST)
         except CheckError as error:
             raise self.failureException(str(error)) from None
 
@@ -326,103 +82,51 @@ class SecondSimulationTest(unittest.TestCase):
         self.assertLess(measured["q_fall_final"], low, "Q did not fall to 0 after CLK rose")
 
         # delays
-        slew = measured["input_slew"] * 1e9
-        load = measured["output_load"] * 1e12
+        slew = measured["input_slew"]
+        load = measured["output_load"]
         for edge in ("rise", "fall"):
             with self.subTest(edge=edge):
-                simulated = measured[f"clk_to_q_{edge}"] * 1e9
+                simulated = measured[f"clk_to_q_{edge}"]
                 try:
-                    expected = interpolate(tables[edge], slew, load)
-                except CheckError as error:
+                    expected = tables[edge].lookup(slew, load)
+                except LibertyError as error:
                     raise self.failureException(str(error)) from None
                 difference = (simulated - expected) / expected
-                report(f"clk_to_q_{edge} at {slew:g} ns, {load:g} pF: ngspice {simulated:.4f} ns, "
-                       f"Liberty {expected:.4f} ns, difference {100 * difference:+.1f} %")
+                report(f"clk_to_q_{edge} at {slew * 1e9:g} ns, {load * 1e12:g} pF: "
+                       f"ngspice {simulated * 1e9:.4f} ns, Liberty {expected * 1e9:.4f} ns, "
+                       f"difference {100 * difference:+.1f} %")
                 self.assertLessEqual(abs(difference), TOLERANCE,
                                      f"CLK to Q {edge} differs from the Liberty cell_{edge} by more than "
                                      f"{100 * TOLERANCE:g} %")
 
 
-SAMPLE = """
-library (sample) {
-  time_unit : "1ns";
-  capacitive_load_unit (1,pf);
-  nom_voltage : 1.2;
-  lu_table_template (delay_2x2) {
-    variable_1 : input_net_transition;
-    variable_2 : total_output_net_capacitance;
-    index_1 ("1, 2");
-    index_2 ("1, 2");
-  }
-  cell (cairn_tspclath_1) {
-    pin (Q) {
-      timing () {
-        related_pin : "CLK";
-        timing_type : rising_edge;
-        cell_rise (delay_2x2) {
-          index_1 ("0.1, 0.3");
-          index_2 ("0.01, 0.05");
-          values ( \\
-            "1.0, 2.0", \\
-            "3.0, 5.0" \\
-          );
-        }
-        cell_fall (delay_2x2) {
-          index_1 ("0.1, 0.3");
-          index_2 ("0.01, 0.05");
-          values ("1.0, 1.0", "1.0, 1.0");
-        }
-      }
-    }
-  }
-}
-"""
-
-
-class LibertyReadingTest(unittest.TestCase):
-    def test_sample_reads(self):
-        report("reading the sample Liberty text")
-        voltage, tables = read_clk_to_q(SAMPLE)
+class LibertyTableTest(unittest.TestCase):
+    def test_case_tables(self):
+        report(f"reading the CLK to Q arc of {CASE_LIBERTY}")
+        voltage, tables = read_clk_to_q(Library.read(CASE_LIBERTY))
         self.assertEqual(voltage, 1.2)
-        self.assertEqual(tables["rise"].slews, [0.1, 0.3])
-        self.assertEqual(tables["rise"].loads, [0.01, 0.05])
-        self.assertEqual(tables["rise"].rows, [[1.0, 2.0], [3.0, 5.0]])
+        self.assertAlmostEqual(tables["rise"].entry(1, 1), 0.1713e-9, delta=1e-18)
+        self.assertAlmostEqual(tables["fall"].entry(1, 1), 0.1480e-9, delta=1e-18)
 
-    def test_interpolation(self):
-        report("interpolating the sample table")
-        table = read_clk_to_q(SAMPLE)[1]["rise"]
-        self.assertAlmostEqual(interpolate(table, 0.1, 0.01), 1.0)
-        self.assertAlmostEqual(interpolate(table, 0.3, 0.05), 5.0)
-        self.assertAlmostEqual(interpolate(table, 0.2, 0.03), 2.75)
-        self.assertAlmostEqual(interpolate(table, 0.15, 0.05), 2.75)
-
-    def test_point_outside_table_fails(self):
-        report("interpolating outside the sample table")
-        table = read_clk_to_q(SAMPLE)[1]["rise"]
-        with self.assertRaisesRegex(CheckError, "outside"):
-            interpolate(table, 0.5, 0.03)
-
-    def test_garbled_liberty_fails(self):
-        report("reading garbled Liberty texts")
+    def test_unfit_liberty_fails(self):
+        report(f"reading copies of {CASE_LIBERTY.name} unfit for the comparison")
+        case = CASE_LIBERTY.read_text()
+        arc = case.index("timing_type : rising_edge;")
         cases = {
-            "unclosed group": SAMPLE.rstrip().rstrip("}"),
-            "missing arc": SAMPLE.replace('"CLK"', '"D"'),
-            "missing table": SAMPLE.replace("cell_fall", "fall_transition"),
-            "no index of its own": SAMPLE.replace('index_1 ("0.1, 0.3");', "", 1),
-            "short row": SAMPLE.replace('"3.0, 5.0"', '"3.0"'),
-            "word in values": SAMPLE.replace('"3.0, 5.0"', '"3.0, x"'),
-            "falling index": SAMPLE.replace('index_2 ("0.01, 0.05")', 'index_2 ("0.05, 0.01")', 1),
-            "swapped variables": SAMPLE.replace("variable_1 : input_net_transition",
-                                                "variable_1 : total_output_net_capacitance"),
-            "time unit": SAMPLE.replace('"1ns"', '"1ps"'),
-            "load unit": SAMPLE.replace("(1,pf)", "(1,ff)"),
-            "no voltage": SAMPLE.replace("nom_voltage : 1.2;", ""),
-            "empty": "",
+            "missing arc": case.replace("timing_type : rising_edge;", "timing_type : falling_edge;"),
+            "missing table": case[:arc] + case[arc:].replace("cell_fall", "fall_transition", 1),
+            "no index of its own": case[:arc] + case[arc:].replace('index_1 ("0.0186, 0.0966, 0.3294");', "", 1),
+            "swapped variables": case.replace("variable_1 : input_net_transition",
+                                              "variable_1 : total_output_net_capacitance"),
+            "time unit": case.replace('time_unit : "1ns"', 'time_unit : "1ps"'),
+            "load unit": case.replace("capacitive_load_unit (1,pf)", "capacitive_load_unit (1,ff)"),
+            "no voltage": case.replace("nom_voltage : 1.2;", ""),
         }
         for name, text in cases.items():
             with self.subTest(case=name):
+                self.assertNotEqual(text, case)
                 with self.assertRaises(CheckError):
-                    read_clk_to_q(text)
+                    read_clk_to_q(Library.parse(text, name))
 
 
 class NgspiceOutputTest(unittest.TestCase):
@@ -430,20 +134,20 @@ class NgspiceOutputTest(unittest.TestCase):
 
     def test_measurements_read(self):
         report("reading sample ngspice output")
-        measured = read_measurements(self.OUTPUT + "\nclk_to_q_rise_x = 7\n")
+        measured = read_values(self.OUTPUT + "\nclk_to_q_rise_x = 7\n", MEASUREMENTS)
         self.assertEqual(measured["clk_to_q_fall"], 1.0e-10)
 
     def test_missing_measurement_fails(self):
         report("reading ngspice output without clk_to_q_fall")
         output = self.OUTPUT.replace("clk_to_q_fall = 1.0e-10", "Error: measure clk_to_q_fall failed!")
         with self.assertRaisesRegex(CheckError, "clk_to_q_fall"):
-            read_measurements(output)
+            read_values(output, MEASUREMENTS)
 
     def test_missing_files_fail(self):
         report("running with a missing netlist")
-        with tempfile.TemporaryDirectory(prefix="cairn_second_simulation_") as folder:
+        with scratch_folder() as folder:
             with self.assertRaisesRegex(CheckError, "no extracted netlist"):
-                run_deck(DECK, pathlib.Path(folder) / "absent.spice")
+                simulate(DECK, pathlib.Path(folder) / "absent.spice")
 
 
 if __name__ == "__main__":

@@ -1,32 +1,25 @@
 # Second simulation of hold and leakage
 
-import os
 import pathlib
 import re
-import shutil
-import subprocess
 import sys
-import tempfile
-import time
 import tomllib
 import unittest
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+# second_simulation puts char/ on the path as well, for libertyfile.
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
+from second_simulation import (CASES, CELL, LIBERTY, NETLIST, ROOT, CheckError, read_library,  # noqa: E402
+                               report, require_file, run_ngspice, scratch_folder)
 from libertyfile import CONSTRAINT_VARIABLES, Library, LibertyError  # noqa: E402
 
-ROOT = pathlib.Path(__file__).resolve().parents[2]
-HOLD_DECK = ROOT / "tests" / "cases" / "char" / "hold_tt.sp"
-LEAKAGE_DECK = ROOT / "tests" / "cases" / "char" / "leakage_tt.sp"
-NETLIST = ROOT / "build" / "extracted" / "cairn_tspclath_1.spice"
-LIBERTY = ROOT / "lib" / "cairn_mos_tt.lib"
+HOLD_DECK = CASES / "hold_tt.sp"
+LEAKAGE_DECK = CASES / "leakage_tt.sp"
 STORAGE_REPORT = ROOT / "lib" / "cairn_tspclath_1.storage.md"
 RECIPE = ROOT / "char" / "cells" / "cairn_tspclath_1.toml"
-CASE_LIBERTY = ROOT / "tests" / "cases" / "char" / "cairn_tspclath_1_tt.lib"
+CASE_LIBERTY = CASES / "cairn_tspclath_1_tt.lib"
 
-CELL = "cairn_tspclath_1"
 CORNER = "tt"
-NGSPICE_TIMEOUT = 600
 
 # Ports and held nets
 PORTS = ("D", "CLK", "Q", "VDD", "VSS")
@@ -67,19 +60,6 @@ INDEX_TOLERANCE = 1e-6
 QUARTER_TOLERANCE = 0.001
 
 STORAGE_HEADER = ["Corner", "Node", "Holding", "Allowed droop (V)", "Quarter (V)"]
-
-
-class CheckError(Exception):
-    pass
-
-
-def report(text):
-    print(text, flush=True)
-
-
-def require_file(path, what, writer=None):
-    if not pathlib.Path(path).is_file():
-        raise CheckError(f"no {what} at {path}" + (f", which {writer} writes" if writer else ""))
 
 
 # Recipe
@@ -185,14 +165,6 @@ def allowed_droop(droops, node, level):
 
 # Liberty
 
-def read_library(path):
-    require_file(path, "Liberty file", "make lib")
-    try:
-        return Library.read(path)
-    except LibertyError as error:
-        raise CheckError(str(error)) from None
-
-
 def index_position(axis, point, name, where):
     for position, value in enumerate(axis):
         if abs(value - point) <= INDEX_TOLERANCE * point:
@@ -292,58 +264,6 @@ def expose_nets(path):
     return "\n".join([header_line, *body, f".ends {HELD_CELL}", ""])
 
 
-# ngspice run
-
-def problems(output):
-    lines = output.splitlines()
-    errors = [line for line in lines if "error" in line.lower() or "failed" in line.lower()]
-    return "\n".join(errors[:20] or lines[-20:])
-
-
-def read_values(output, names):
-    found = {}
-    for line in output.splitlines():
-        match = re.match(r"\s*(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(?:\s|$)", line)
-        if match and match.group(1) in names:
-            found[match.group(1)] = float(match.group(2))
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise CheckError(f"ngspice printed no value for {', '.join(missing)}:\n{problems(output)}")
-    return found
-
-
-def ngspice_environment(folder):
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise CheckError("PDK_ROOT is not set")
-    osdi = pathlib.Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    require_file(osdi / "psp103.osdi", "PSP model")
-    lines = ["set num_threads=1", "set ng_nomodcheck"]
-    lines += [f"osdi {path}" for path in sorted(osdi.glob("*.osdi"))]
-    (pathlib.Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
-    return dict(os.environ, PDK="ihp-sg13g2", SPICE_USERINIT_DIR=str(folder))
-
-
-def run_ngspice(deck, folder, files, names):
-    """Runs deck in folder with each environment variable of files naming its file, and reads names."""
-    require_file(deck, "deck")
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        raise CheckError("ngspice is not on PATH")
-    environment = ngspice_environment(folder)
-    environment.update({variable: str(pathlib.Path(path).resolve()) for variable, path in files.items()})
-    start = time.monotonic()
-    try:
-        run = subprocess.run([ngspice, "-b", str(pathlib.Path(deck).resolve())], cwd=folder, env=environment,
-                             capture_output=True, text=True, timeout=NGSPICE_TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise CheckError(f"ngspice ran longer than {NGSPICE_TIMEOUT} s on {deck}") from None
-    output = run.stdout + run.stderr
-    if run.returncode != 0:
-        raise CheckError(f"ngspice exited with status {run.returncode} on {deck}:\n{problems(output)}")
-    return read_values(output, names), time.monotonic() - start
-
-
 # Judging
 
 def droop_toward_other_rail(volts, level, supply):
@@ -393,7 +313,7 @@ class HoldTest(unittest.TestCase):
             names += [f"hold_{copy}" for copy in COPIES]
             names += [f"{net}_{copy}_{moment}" for copy in COPIES for moment in ("start", "final")
                       for net in ["q", *nodes]]
-            with tempfile.TemporaryDirectory(prefix="cairn_second_simulation_") as folder:
+            with scratch_folder() as folder:
                 parameters = pathlib.Path(folder) / "hold.param"
                 parameters.write_text(f".param data_slew={DATA_SLEW!r} clock_slew={CLOCK_SLEW!r} hold={hold!r}\n")
                 report(f"running ngspice on {HOLD_DECK}")
@@ -448,7 +368,7 @@ class LeakageTest(unittest.TestCase):
             voltage = library.number("nom_voltage")
 
             powers = {}
-            with tempfile.TemporaryDirectory(prefix="cairn_second_simulation_") as folder:
+            with scratch_folder() as folder:
                 netlist = pathlib.Path(folder) / f"{HELD_CELL}.spice"
                 netlist.write_text(expose_nets(NETLIST))
                 for state in states:
@@ -489,7 +409,7 @@ class LeakageTest(unittest.TestCase):
 class InputTest(unittest.TestCase):
     def test_missing_netlist_fails(self):
         report("reading a missing netlist")
-        with tempfile.TemporaryDirectory(prefix="cairn_second_simulation_") as folder:
+        with scratch_folder() as folder:
             absent = pathlib.Path(folder) / "absent.spice"
             with self.assertRaisesRegex(CheckError, "no extracted netlist"):
                 read_netlist(absent)
