@@ -161,22 +161,22 @@ At each corner the characteriser first walks every state from a DC operating poi
 
 The report `lib/CELL.storage.md` gives the allowed droop of each node at each corner and the slew sweep's result.
 
-Sign-off's arcs check simulates every figure again but two, which the configuration marks as defined otherwise (`models.differs`). Sign-off would accept a hold at which Q is right although a storage node is left half written, and it takes leakage from a DC operating point at which a floating node has drifted to where its leakages balance. `make check-lib` simulates a hold entry and every state's leakage again instead.
+Sign-off's arcs check simulates every figure again but two, which the configuration marks as defined otherwise (`models.differs`). Sign-off would accept a hold at which Q is right although a storage node is left half written, and it takes leakage from a DC operating point at which a floating node has drifted to where its leakages balance. `make check-lib` simulates a hold entry and every state's leakage again instead. Without the two marks, sign-off's arcs check on commit 2ec7d12 failed the hold of D falling at ff, where the table gives 158.4 ps and Q was right without push-out at 53.1 ps, and the leakage of `!CLK&!D&Q` at tt, ss and ff, which its DC operating point read as 3484 pW at tt.
 
 ### Results
 
-The datasheet `doc/datasheets/cairn_tspclath_1.md` sets the figures beside sg13g2_dlhq_1 at tt, ss and ff. These are from the run of `taskset -c 0,1 make lib JOBS=2` on commit f1f0c24.
+The datasheet `doc/datasheets/cairn_tspclath_1.md` sets the figures beside sg13g2_dlhq_1 at tt, ss and ff. These are from the run of `taskset -c 0,1 make lib JOBS=2` on commit 2ec7d12.
 
 | Corner | ngspice runs | Copy-nanoseconds |
 | --- | --- | --- |
 | tt | 80 | 3036 |
-| ss | 90 | 3122 |
+| ss | 90 | 3254 |
 | ff | 80 | 3065 |
 | ff_hot, fs, sf, each | 9 | 223 |
 
-`make lib` took 225 s of wall time on those 2 cores. The CLK slew sweep failed at no slew of the kit's index at any corner, so the CLK max_transition is the index's last slew. Ten cells that each cost what cairn_tspclath_1 costs would take about 37 minutes, over the budget of 30 minutes on 2 cores, which `signoff/pending` lists.
+`make lib` took 208 s of wall time on those 2 cores. The CLK slew sweep failed at no slew of the kit's index at any corner, so the CLK max_transition is the index's last slew. Ten cells that each cost what cairn_tspclath_1 costs would take about 35 minutes, over the budget of 30 minutes on 2 cores, which `signoff/pending` lists.
 
-The sign-off run of the same commit judged liberty and arcs items of cairn_tspclath_1 at tt, ss and ff only, and logic items at all six corners. `make check-lib` on that commit gave these.
+The sign-off run in CI judged liberty and arcs items of cairn_tspclath_1 at tt, ss and ff only, and logic items at all six corners. `make check-lib` gave these.
 
 | Figure | Liberty | Second simulation |
 | --- | --- | --- |
