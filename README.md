@@ -153,7 +153,7 @@ At each corner the characteriser first walks every state from a DC operating poi
 | --- | --- |
 | Allowed droop of a storage node | the move of the node toward the other rail that moves its reader's output by 10% of VDD, from the reader's DC transfer with CLK at 1 |
 | Delay and transition | input 50% to output 50%, and output 20% to 80%, with a straight input ramp lasting slew / 0.6, at the kit's 7 slews and 7 loads |
-| Setup, hold and CLK pulse width | bisections of D against CLK's falling edge, and of CLK's high pulse, on 3 slews of each pin. A trial passes only if, 0.5 ns after its last edge, Q is within 10% of VDD of its rail and every storage node is within a quarter of its allowed droop of the rail that it should hold, with 1 fF on Q. A node pushed past its own rail has lost nothing. The first entry is searched from -0.6 to 1.4 ns, and every other one about the entries beside it, each to 5 ps |
+| Setup, hold and CLK pulse width | bisections of D against CLK's falling edge, and of CLK's high pulse, on 3 slews of each pin. A low pulse of CLK writes nothing, so no low width is given, as in the kit's latch. A trial passes only if, 0.5 ns after its last edge, Q is within 10% of VDD of its rail and every storage node is within a quarter of its allowed droop of the rail that it should hold, with 1 fF on Q. A node pushed past its own rail has lost nothing. The first entry is searched from -0.6 to 1.4 ns, and every other one about the entries beside it, each to 5 ps |
 | CLK max_transition | the walks of cases a, b and c at the kit's slews on CLK, at every corner of the specification, refined by bisection after the first failure. A slew fails if a stored level is lost, if a storage node ends more than a quarter of its allowed droop off its rail, or if Q moves by more than 0.1 of VDD at an edge where it must hold. The least over the corners clips every CLK table |
 | Pin capacitance | charge from the pin's source over the swing, at the sharpest slew |
 | Internal energy | the mean of the energy from VDD and the energy into VSS, less the current standing at the end of the window and half of C V² of the load |
