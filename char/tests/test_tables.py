@@ -61,6 +61,21 @@ class SlewSweep(unittest.TestCase):
         wave = walk(lambda t: 0.0, lambda t: VDD, lambda t: 0.7 if t > 0.5e-9 else 0.0)
         self.assertIn("lost", run.walk_failure(wave, self.checks(run.recipe.states)))
 
+    def test_sweep_refines_between_the_last_pass_and_the_first_failure(self):
+        print("sweep: walks fail from 1.0 ns on, so five halvings between 0.64 and 1.263 ns give the largest pass")
+        run = characterisation()
+        run._sweep_at = lambda slews, name: {slew: "Q pulse" if slew >= 1.0e-9 else None for slew in slews}
+        limit, failures = run.sweep([0.0186e-9, 0.3294e-9, 0.6408e-9, 1.263e-9, 2.5074e-9])
+        self.assertLess(limit, 1.0e-9)
+        self.assertGreater(limit, 1.0e-9 - (1.263e-9 - 0.6408e-9) / 2 ** tables.SWEEP_STEPS)
+        self.assertEqual(len(failures), 5 + tables.SWEEP_STEPS)
+
+    def test_sweep_failing_at_the_sharpest_slew_is_an_error(self):
+        run = characterisation()
+        run._sweep_at = lambda slews, name: {slew: "lost" for slew in slews}
+        with self.assertRaises(search.JudgementError):
+            run.sweep([0.0186e-9, 0.3294e-9])
+
     def test_clean_walk_passes(self):
         run = characterisation()
         wave = walk(lambda t: 0.0, lambda t: VDD, lambda t: 0.0)
