@@ -13,13 +13,18 @@ BLOCK_RESULTS := $(BLOCK)/results/ihp-sg13g2/cairn_block/base
 BLOCK_FLOW = $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk \
 	WORK_HOME=$(CURDIR)/$(BLOCK) NUM_CORES=$(JOBS)
 
-.PHONY: all tool test-tool test-python test-block cells lvs drc pex lef lib check-lib views datasheets block signoff pending test clean
+STICKS := $(wildcard cells/*.sym)
+CELL_NAMES = $(foreach stick,$(STICKS),$(shell awk '$$1 == "cell" { print $$2; exit }' $(stick)))
+ACCESS = $(PYTHON) access/fixtures.py
+
+.PHONY: all tool test-tool test-python test-block test-access layout cells fixtures lvs drc pex lef lib check-lib \
+	views datasheets block signoff pending test clean
 
 # Goals run one at a time in the order typed, so that make cells lvs drc pex
 # checks the cells it has just built. JOBS sets the compiler's parallelism.
 .NOTPARALLEL:
 
-all: cells
+all: layout
 
 # cairn tool and its unit tests
 # A build folder configured from another checkout (a copy made for a planted fault)
@@ -43,8 +48,12 @@ test-python:
 test-block:
 	$(PYTHON) -m unittest discover -s block/tests -p 'test_*.py' -v
 
+# Pin-access and abutment fixture tests
+test-access:
+	$(PYTHON) -m unittest discover -s access/tests -p 'test_*.py' -v
+
 # Every cell rebuilt from its stick, cells/STICK.sym, under the name on the stick's cell line
-cells: tool
+layout: tool
 	@mkdir -p $(BUILD)/grid $(BUILD)/gds $(BUILD)/lef
 	$(TOOL) site -o $(BUILD)/lef/cairn_site.lef
 	@set -e; for stick in cells/*.sym; do \
@@ -55,6 +64,23 @@ cells: tool
 	  $(TOOL) place "$$stick" -o $(BUILD)/grid/$$cell.grid; \
 	  $(TOOL) route $(BUILD)/grid/$$cell.grid --layers Metal1,Metal2 \
 	    -o $(BUILD)/gds/$$cell.gds --lef $(BUILD)/lef/$$cell.lef; \
+	done
+
+# Every cell rebuilt, each pin-access report held to its LEF and this OpenROAD, and the abutment fixture
+cells: layout
+	@set -e; for cell in $(CELL_NAMES); do \
+	  $(ACCESS) stale --cell $$cell --lef $(BUILD)/lef/$$cell.lef --report doc/pin_access/$$cell.md; \
+	done
+	@set -e; for cell in $(CELL_NAMES); do \
+	  $(ACCESS) abutment --cell $$cell --lef $(BUILD)/lef/$$cell.lef --lef $(BUILD)/lef/cairn_site.lef \
+	    --work $(BUILD)/abutment/$$cell --threads $(JOBS); \
+	done
+
+# The pin-access fixture of every cell whose LEF or OpenROAD differs from what its report names
+fixtures: layout
+	@set -e; for cell in $(CELL_NAMES); do \
+	  $(ACCESS) pin-access --if-changed --cell $$cell --lef $(BUILD)/lef/$$cell.lef --lef $(BUILD)/lef/cairn_site.lef \
+	    --report doc/pin_access/$$cell.md --work $(BUILD)/pin_access/$$cell --threads $(JOBS); \
 	done
 
 # Sign-off's checks of the built cells
@@ -68,11 +94,11 @@ pex:
 	signoff extract signoff/cairn.toml
 
 # Committed LEF, renewed from the build
-lef: cells
+lef: layout
 	cp $(BUILD)/lef/*.lef lef/
 
 # Liberty at the corners named, and Verilog with its delays from mos_tt
-lib: cells pex
+lib: layout pex
 	$(PYTHON) char/characterise.py --recipes $(RECIPES) --corners $(CORNERS) --jobs $(JOBS) \
 	  --netlists $(BUILD)/extracted --lefs $(BUILD)/lef --out $(BUILD)/lib --work $(BUILD)/char
 	@set -e; if echo " $(CORNERS) " | grep -q " mos_tt "; then \
@@ -103,7 +129,7 @@ datasheets:
 	done
 
 # The routed block from clean, timed by OpenSTA at tt, ss and ff
-block: cells
+block: layout
 	rm -rf $(BLOCK)
 	$(BLOCK_FLOW)
 	CAIRN_HOME=$(CURDIR) CAIRN_TIMING_DB=$(BLOCK_RESULTS)/6_final.odb CAIRN_TIMING_SDC=$(BLOCK_RESULTS)/6_final.sdc \
@@ -127,7 +153,9 @@ test:
 	$(call STAGE,1: tool and unit tests,test-tool)
 	$(call STAGE,1: characteriser unit tests,test-python)
 	$(call STAGE,1: block check tests,test-block)
-	$(call STAGE,2: layout of every cell,cells)
+	$(call STAGE,1: pin-access and abutment fixture tests,test-access)
+	$(call STAGE,2: layout and abutment of every cell,cells)
+	@for report in doc/pin_access/*.md; do echo "== $$report"; cat "$$report"; done
 	$(call STAGE,2: characterisation of every cell,lib)
 	$(call STAGE,2: second simulations of Liberty figures,check-lib)
 	$(call STAGE,3: routed block,block)

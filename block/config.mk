@@ -23,16 +23,15 @@ export ADDITIONAL_FAST_LIBS = $(CAIRN_HOME)/lib/cairn_mos_ff.lib
 export DIE_AREA = 0 0 160 160
 export CORE_AREA = 20 20 140 140
 
-# Power grid drawn from the CoreSite rows, with CairnSite rows cut under the stripes
+# Power grid drawn from the CoreSite rows, with CairnSite rows cut under the stripes,
+# and two pairs of latches fixed abutted
 export PDN_TCL = $(CAIRN_HOME)/block/pdn.tcl
-export POST_PDN_TCL = $(CAIRN_HOME)/block/after_pdn.tcl
+export POST_PDN_TCL = $(CAIRN_HOME)/block/post_pdn.tcl
 
 # Metal2 clearance after each placement
 export POST_DETAIL_PLACE_TCL = $(CAIRN_HOME)/block/after_place.tcl
 export POST_CTS_TCL = $(CAIRN_HOME)/block/after_place.tcl
 
-# Placement padding
-# Every cell keeps a site clear on each side in detailed placement, and two in global placement,
-# so that no two Cairn latches abut (miss:block:abutted-latches in signoff/pending).
-export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
-export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+# No placement padding, as in a user's block, so that cells abut
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 0
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 0

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan's design review found twelve faults, and its second part nine more about storage nodes. This table gives, for each, the test or run in this project that covers it, or the pending row that holds it open.
+The plan's design review found twelve faults, its second part nine more about storage nodes, and its third part five about pin access, abutment and the gcd block. This table gives, for each, the test or run in this project that covers it, or the pending row that holds it open.
 
 .. list-table::
    :header-rows: 1
@@ -23,7 +23,7 @@ The plan's design review found twelve faults, and its second part nine more abou
      - the placer test ``placer/keeps_edge_activ_off_the_cell_side``, and sign-off's abutment check on cairn_tspclath_1, which has contacts in both edge columns, beside itself in every flip and beside the three kit cells that ``library.abuts`` names
    * - 5
      - the NFET half latch of the transparent-low latch is too strong
-     - weak devices are minimum-width gates, or series stacks of them, alike in stick and schematic, with the placer case ``placer/joins_a_three_gate_weak_stack``. The half latch of cairn_tspclath_1 is one such gate, and its eighth site leaves a free column where a stack of two would fit (README, Width of cairn_tspclath_1). The ratio bench is pending (``plan:bench:halflatch_ratio``).
+     - weak devices are minimum-width gates, or series stacks of them, alike in stick and schematic, with the placer case ``placer/joins_a_three_gate_weak_stack``. The half latch of cairn_tspclath_1 is one such gate (README, Width of cairn_tspclath_1). The ratio bench is pending (``plan:bench:halflatch_ratio``).
    * - 6
      - ff_hot has no Liberty
      - sign-off's run in CI lists liberty and arcs items of cairn_tspclath_1 only at tt, ss and ff, the corners with a Liberty file, and logic items at all six corners (README, Characterisation)
@@ -59,7 +59,7 @@ The plan's design review found twelve faults, and its second part nine more abou
      - pending: ``cairn:spec:tgdff_race``, with ``plan:bench:race``
    * - 17
      - hold is never timed at the fast corner
-     - Liberty of cairn_tspclath_1 at tt, ss and ff, with sign-off's liberty and arcs checks passing at ff. Hold in the block at three corners is pending (``plan:block``)
+     - Liberty of cairn_tspclath_1 at tt, ss and ff, with sign-off's liberty and arcs checks passing at ff. The block's hold is timed at tt, ss and ff (``block/timing.md``)
    * - 18
      - a race measured to a quarter of the allowed droop has no figure on a safe cell
      - pending: ``cairn:spec:tgdff_race`` and ``cairn:spec:tgdff_race_residue``, with ``plan:bench:race``
@@ -72,3 +72,18 @@ The plan's design review found twelve faults, and its second part nine more abou
    * - 21
      - one wire at one track phase understates the coupling, and the droop ratio lets a reversed reducer pass
      - pending: ``cairn:spec:storage_coupling`` and ``cairn:spec:retention_droop``, with ``plan:fault:least_hold_time_reducer``
+   * - 22
+     - pin access judges an access via against the pin's own cell only, so it misses a neighbour's metal
+     - the abutment fixture in ``make cells``, which routes every cell beside itself in every pairing of R0 and MY and their MX forms, and between sg13g2_inv_1 and sg13g2_dlhq_1 in both rows, and fails on a violation, an unrouted net or a pin without access. Its tests in ``access/tests/test_fixtures.py`` fail it on a test macro whose only Via1 pad comes within Metal1 spacing of the neighbour. Two test macros whose pin Metal2 sits 0.10 um apart across the shared edge pass it, because ``detailed_route`` does not judge the fixed metal of two cells against each other (``miss:access:fixed-metal-at-shared-edge``). Sign-off's abutment check judges the cells' own metal across the edge. The block places its cells without padding and fixes two pairs of latches abutted, R0 beside R0 and R0 beside MY (``block/abutted.tcl``)
+   * - 23
+     - a fixture that varies x alone covers 28 of 224 placements
+     - the pin-access fixture places the cell at 7 x phases, 8 y phases and 4 orientations, which ``Placements`` in ``access/tests/test_fixtures.py`` checks against phases worked out by hand. Its report ``doc/pin_access/CELL.md`` gives each pin's least count of access points over the 224 placements and where. The coupling bench's y phases are pending (``plan:bench:coupling``)
+   * - 24
+     - once a second Cairn flip-flop exists, Yosys moves every gcd register to the smaller one
+     - pending: the gcd block, which names its flip-flop and marks every other one don't-use (``plan:gcd``)
+   * - 25
+     - the kit-flop gcd would be timed from the kit's Liberty, which is faster than its extraction
+     - pending: the kit build timed with sg13g2_dfrbpq_1 characterised on its Magic extraction (``plan:gcd``)
+   * - 26
+     - the CI budget rows did not add up to the whole run
+     - ``.ci/run`` gives the build a job per core and prints each stage's wall time. The README's Budgets table sets the stages of a run pinned to 2 cores beside the plan's rows. Characterisation over its row is pending (``plan:budget:characterisation``), and so is the gcd build (``plan:gcd``)

@@ -6,6 +6,9 @@
 #include <map>
 #include <stdexcept>
 
+#include "route.hpp"
+#include "via.hpp"
+
 namespace cairn {
 
 namespace {

@@ -9,6 +9,7 @@
 #include "grid.hpp"
 #include "kit.hpp"
 #include "route.hpp"
+#include "via.hpp"
 
 namespace cairn {
 

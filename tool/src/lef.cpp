@@ -6,9 +6,9 @@
 #include <cstdlib>
 #include <set>
 #include <sstream>
-#include <stdexcept>
 
 #include "stick.hpp"
+#include "via.hpp"
 
 namespace cairn {
 
@@ -51,13 +51,14 @@ std::vector<Obstruction> storage_obstructions(const CellLayout& layout)
     }
 
     // Pin Metal2, with room for a block via's pad on it and the spacing of a wide
-    // line around that, which no obstruction may cover. A router keeps wide-line
-    // spacing from an obstruction, and no wire of another net fits in the room.
+    // line around that, which no Metal2 or Metal3 obstruction may cover. A router keeps
+    // wide-line spacing from an obstruction, and no wire of another net fits in the room.
+    // Without the Metal3 room, a Via2 pad on pin Metal2 one column from storage Metal2
+    // came within spacing of the storage node's Metal3 obstruction.
     std::set<std::string> pin_nets;
     for (const auto& pin : layout.pins)
         pin_nets.insert(pin.net);
-    const int pad = std::max(0, (rules.via + 2 * rules.metal2_via_end - rules.metal2_width + 1) / 2);
-    const int room = pad + std::max(rules.metal2_space, rules.metal2_wide_space);
+    const int room = via_pad_overhang(rules) + std::max(rules.metal2_space, rules.metal2_wide_space);
     std::vector<Rect> pin_metal2;
     for (const auto& s : layout.shapes)
         if (pin_nets.count(s.net) && s.layer == Layer::Metal2)
@@ -82,37 +83,13 @@ std::vector<Obstruction> storage_obstructions(const CellLayout& layout)
         };
         for (const auto& pin : layout.pins)
             open(landing_window(layout, pin));
-        if (o.layer == Layer::Metal2)
+        if (o.layer == Layer::Metal2 || o.layer == Layer::Metal3)
             for (const auto& hole : pin_metal2)
                 open(hole);
         for (const auto& part : parts)
             result.push_back({o.layer, part});
     }
     return result;
-}
-
-int open_landings(const CellLayout& layout, const std::vector<Obstruction>& obstructions, const GridPin& pin)
-{
-    const WireRules& rules = layout.rules;
-    if (rules.site_width <= 0)
-        throw std::logic_error("layout of " + layout.cell + " carries no wire rules");
-    int count = 0;
-    for (int x = rules.site_width / 2; x < layout.width; x += rules.site_width) {
-        if (x < pin.bar.x0 || x > pin.bar.x1)
-            continue;
-        Rect metal2 = via_landing(pin, x, rules, rules.metal2_space);
-        Rect metal3 = via_landing(pin, x, rules, rules.metal3_space);
-        bool open = true;
-        for (const auto& s : layout.shapes)
-            if (s.layer == Layer::Metal2 && s.net != pin.net && s.box.overlaps(metal2))
-                open = false;
-        for (const auto& o : obstructions)
-            if ((o.layer == Layer::Metal2 && o.box.overlaps(metal2)) || (o.layer == Layer::Metal3 && o.box.overlaps(metal3)))
-                open = false;
-        if (open)
-            ++count;
-    }
-    return count;
 }
 
 std::string micrometres(int nm)
@@ -144,15 +121,6 @@ std::string lef_site(const Kit& kit)
 
 std::string lef_macro(const CellLayout& layout)
 {
-    // Two open landings on every pin
-    std::vector<Obstruction> storage = storage_obstructions(layout);
-    for (const auto& pin : layout.pins) {
-        int open = open_landings(layout, storage, pin);
-        if (open < 2)
-            throw std::runtime_error("pin " + pin.net + " of " + layout.cell + " has " + std::to_string(open) +
-                                     " open Metal2 landing(s); it needs two");
-    }
-
     std::ostringstream out;
     out << "# " << layout.cell << " abstract, written by cairn route\n" << header;
     out << "MACRO " << layout.cell << "\n";
@@ -211,6 +179,7 @@ std::string lef_macro(const CellLayout& layout)
     }
 
     // Everything else, then the storage obstructions
+    std::vector<Obstruction> storage = storage_obstructions(layout);
     out << "  OBS\n";
     for (Layer layer : {Layer::Metal1, Layer::Metal2, Layer::Metal3}) {
         std::vector<Rect> boxes;

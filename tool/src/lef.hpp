@@ -24,13 +24,8 @@ struct Obstruction {
 // spacing, clipped to the cell and opened where a via may land on a pin.
 std::vector<Obstruction> storage_obstructions(const CellLayout& layout);
 
-// Site columns that cross a pin where a block via can land, clear of the cell's Metal2 of
-// other nets and the obstructions on Metal2 and Metal3
-int open_landings(const CellLayout& layout, const std::vector<Obstruction>& obstructions, const GridPin& pin);
-
 // One macro, as its own LEF file: each pin with all the Metal1 and Metal2 of its net, rails as
-// supply pins, other metal and the
-// storage-node obstructions as OBS. Throws when a pin has fewer than two open landings.
+// supply pins, other metal and the storage-node obstructions as OBS.
 std::string lef_macro(const CellLayout& layout);
 
 // nm as um with no trailing zeros

@@ -12,38 +12,6 @@
 
 namespace cairn {
 
-WireRules WireRules::from_kit(const Kit& kit)
-{
-    WireRules r;
-    r.metal1_width = kit.rule("M1_a");
-    r.metal1_space = kit.rule("M1_b");
-    r.metal2_width = kit.rule("Mn_a");
-    r.metal2_space = kit.rule("Mn_b");
-    r.via = kit.rule("V1_a");
-    r.via_space = kit.rule("V1_b");
-    r.metal1_via_side = kit.rule("V1_c");
-    r.metal1_via_end = kit.rule("V1_c1");
-    r.metal2_via_side = kit.rule("Mn_c");
-    r.metal2_via_end = kit.rule("Vn_c1");
-    r.metal1_area = kit.area_rule("M1_d");
-    r.metal2_area = kit.area_rule("Mn_d");
-    r.metal3_space = kit.rule("Mn_b");
-    r.metal2_wide_space = kit.rule("Mn_e");
-    r.metal2_pitch = kit.metal2_pitch;
-    r.site_width = kit.site_width;
-    return r;
-}
-
-int WireRules::width(Layer layer) const
-{
-    return layer == Layer::Metal1 ? metal1_width : layer == Layer::Metal2 ? metal2_width : via;
-}
-
-int WireRules::space(Layer layer) const
-{
-    return layer == Layer::Metal1 ? metal1_space : layer == Layer::Metal2 ? metal2_space : via_space;
-}
-
 bool crowds(const Feature& a, const Feature& b, const WireRules& rules)
 {
     if (a.layer != b.layer)
@@ -52,13 +20,6 @@ bool crowds(const Feature& a, const Feature& b, const WireRules& rules)
     if (a.net != b.net)
         return d < rules.space(a.layer);
     return d > 0 && d < rules.space(a.layer);
-}
-
-Rect via_landing(const GridPin& pin, int x, const WireRules& rules, int space)
-{
-    int across = std::max(rules.via + 2 * rules.metal2_via_side, rules.metal2_width);
-    int along = rules.via + 2 * rules.metal2_via_end;
-    return centred(x, (pin.bar.y0 + pin.bar.y1) / 2, across + 2 * space, along + 2 * space);
 }
 
 Rect Geometry::point_box(const RoutePoint& p) const
@@ -72,29 +33,6 @@ Rect Geometry::step_box(const RoutePoint& a, const RoutePoint& b) const
     return point_box(a).united(point_box(b));
 }
 
-Rect Geometry::via_pad(int layer, int column, int track) const
-{
-    int x = grid_.columns[std::size_t(column)];
-    int y = grid_.tracks[std::size_t(track)];
-    int side = layer == 0 ? rules_.metal1_via_side : rules_.metal2_via_side;
-    int end = layer == 0 ? rules_.metal1_via_end : rules_.metal2_via_end;
-    int width = layer == 0 ? rules_.metal1_width : rules_.metal2_width;
-    int space = layer == 0 ? rules_.metal1_space : rules_.metal2_space;
-    int along = rules_.via + 2 * end;
-    int across = std::max(rules_.via + 2 * side, width);
-
-    // Long side across the Metal2 track, unless that crowds a side edge of the cell
-    Rect horizontal = centred(x, y, along, across);
-    if (horizontal.x0 >= (space + 1) / 2 && horizontal.x1 <= grid_.width - (space + 1) / 2)
-        return horizontal;
-    return centred(x, y, across, along);
-}
-
-Rect Geometry::via_cut(int column, int track) const
-{
-    return centred(grid_.columns[std::size_t(column)], grid_.tracks[std::size_t(track)], rules_.via, rules_.via);
-}
-
 void Geometry::features(const RoutePoint& p, int net, std::vector<Feature>& out) const
 {
     out.push_back({p.layer == 0 ? Layer::Metal1 : Layer::Metal2, point_box(p), net});
@@ -103,9 +41,11 @@ void Geometry::features(const RoutePoint& p, int net, std::vector<Feature>& out)
 void Geometry::features(const RoutePoint& a, const RoutePoint& b, int net, std::vector<Feature>& out) const
 {
     if (a.layer != b.layer) {
-        out.push_back({Layer::Via1, via_cut(a.column, a.track), net});
-        out.push_back({Layer::Metal1, via_pad(0, a.column, a.track), net});
-        out.push_back({Layer::Metal2, via_pad(1, a.column, a.track), net});
+        int x = grid_.columns[std::size_t(a.column)];
+        int y = grid_.tracks[std::size_t(a.track)];
+        out.push_back({Layer::Via1, via_cut(x, y, rules_), net});
+        out.push_back({Layer::Metal1, via_pad(Layer::Metal1, x, y, rules_, grid_.width), net});
+        out.push_back({Layer::Metal2, via_pad(Layer::Metal2, x, y, rules_, grid_.width), net});
         return;
     }
     out.push_back({a.layer == 0 ? Layer::Metal1 : Layer::Metal2, step_box(a, b), net});
@@ -272,12 +212,24 @@ private:
         for (const auto& pin : grid_.pins)
             fixed_.push_back({Layer::Metal1, pin.bar, id_of(pin.net)});
 
+        // Pin and storage nets, kept off Metal2 in the edge columns. Metal2 there lies 0.28 um
+        // from an abutted neighbour's, where a block via pad on either does not fit.
+        std::set<std::string> inner_only(grid_.storage.begin(), grid_.storage.end());
+        for (const auto& pin : grid_.pins)
+            inner_only.insert(pin.net);
+
         const int nets = int(grid_.nets.size());
         node_blocked_.assign(std::size_t(nets), std::vector<char>(points_.size(), 0));
         edge_blocked_.assign(std::size_t(nets), std::vector<char>(edges_.size(), 0));
         std::vector<Feature> mine;
         for (int n = 0; n < nets; ++n) {
+            const bool inner = inner_only.count(grid_.nets[std::size_t(n)].name) > 0;
             for (std::size_t p = 0; p < points_.size(); ++p) {
+                const RoutePoint& point = points_[p];
+                if (inner && point.layer == 1 && (point.column == 0 || point.column == columns_ - 1)) {
+                    node_blocked_[std::size_t(n)][p] = 1;
+                    continue;
+                }
                 mine.clear();
                 geometry_.features(points_[p], n, mine);
                 node_blocked_[std::size_t(n)][p] = any_crowding(mine, fixed_);

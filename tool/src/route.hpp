@@ -6,27 +6,9 @@
 #include <vector>
 
 #include "grid.hpp"
-#include "kit.hpp"
+#include "via.hpp"
 
 namespace cairn {
-
-// Wire and via rules, from the kit's rule table
-struct WireRules {
-    int metal1_width = 0, metal1_space = 0;
-    int metal2_width = 0, metal2_space = 0;
-    int via = 0, via_space = 0;
-    int metal1_via_side = 0, metal1_via_end = 0;
-    int metal2_via_side = 0, metal2_via_end = 0;
-    double metal1_area = 0, metal2_area = 0;  // um2
-    int metal3_space = 0;
-    int metal2_wide_space = 0;  // beside a wide line over a long run, as obstructions are
-    int metal2_pitch = 0;  // the kit's Metal2 track pitch
-    int site_width = 0;    // the step of legal placements
-
-    static WireRules from_kit(const Kit& kit);
-    int width(Layer layer) const;
-    int space(Layer layer) const;
-};
 
 // A routed point: layer 0 is Metal1, 1 is Metal2
 struct RoutePoint {
@@ -71,8 +53,6 @@ public:
     Geometry(const GridCell& grid, const WireRules& rules) : grid_(grid), rules_(rules) {}
     Rect point_box(const RoutePoint& p) const;
     Rect step_box(const RoutePoint& a, const RoutePoint& b) const;
-    Rect via_pad(int layer, int column, int track) const;  // oriented to keep the side edges clear
-    Rect via_cut(int column, int track) const;
     // Features that a route step or point adds
     void features(const RoutePoint& a, const RoutePoint& b, int net, std::vector<Feature>& out) const;
     void features(const RoutePoint& p, int net, std::vector<Feature>& out) const;
@@ -81,9 +61,6 @@ private:
     const GridCell& grid_;
     const WireRules& rules_;
 };
-
-// The Metal2 pad of a block via on a pin at x, long along its vertical track, grown by a spacing
-Rect via_landing(const GridPin& pin, int x, const WireRules& rules, int space);
 
 // Routes every net of the grid; fails with the nets left unrouted after max_passes.
 RouteResult route(const GridCell& grid, const WireRules& rules, int max_passes = 60);

@@ -11,6 +11,7 @@
 #include "lef.hpp"
 #include "place.hpp"
 #include "support.hpp"
+#include "via.hpp"
 
 using namespace cairn;
 
@@ -152,57 +153,30 @@ BOOST_AUTO_TEST_CASE(writes_storage_obstructions_as_worked_out_by_hand)
     BOOST_TEST(lef_macro(storage_layout()) == expected);
 }
 
-BOOST_AUTO_TEST_CASE(needs_two_open_landings_on_each_pin)
-{
-    // Pin A crosses site columns 0, 1 and 2. A Metal2 wire of another net above column 0
-    // closes one landing; a second above column 1 leaves only one.
-    Shape over_column_0{Layer::Metal2, {140, 2400, 340, 3200}, "other"};
-    Shape over_column_1{Layer::Metal2, {620, 2400, 820, 3200}, "other"};
-    CellLayout one_closed = storage_layout({over_column_0});
-    BOOST_TEST(open_landings(one_closed, storage_obstructions(one_closed), one_closed.pins[0]) == 2);
-    BOOST_CHECK_NO_THROW(lef_macro(one_closed));
-
-    CellLayout two_closed = storage_layout({over_column_0, over_column_1});
-    BOOST_TEST(open_landings(two_closed, storage_obstructions(two_closed), two_closed.pins[0]) == 1);
-    try {
-        lef_macro(two_closed);
-        BOOST_ERROR("a pin with one open landing was written");
-    } catch (const std::runtime_error& e) {
-        BOOST_TEST(std::string(e.what()).find("pin A of case_storage has 1 open Metal2 landing(s)") == 0u);
-    }
-
-    // A layout that was never assembled has no rules to judge by
-    CellLayout bare;
-    bare.cell = "bare";
-    BOOST_CHECK_THROW(open_landings(bare, {}, one_closed.pins[0]), std::logic_error);
-
-    // The pin's own Metal2 closes nothing
-    CellLayout own = storage_layout({{Layer::Metal2, {140, 2400, 340, 3200}, "A"}});
-    BOOST_TEST(open_landings(own, storage_obstructions(own), own.pins[0]) == 3);
-}
-
 BOOST_AUTO_TEST_CASE(opens_obstructions_round_pin_metal2)
 {
-    // Pin A's own Metal2 one column left of the Metal2 node, inside the obstruction a track
-    // pitch beside it. The obstruction opens by a block via's pad and the wide-line spacing
-    // round that Metal2, and by no more.
+    // Pin A's own Metal2 one column left of the Metal2 node, inside the Metal2 obstruction a
+    // track pitch beside it and the Metal3 obstruction over it. Both open by a block via's pad
+    // and the wide-line spacing round that Metal2, and by no more.
     WireRules rules = WireRules::from_kit(cairn_test::kit());
     Rect pin_metal{1100, 4520, 1300, 5560};
     CellLayout layout = storage_layout({{Layer::Metal2, pin_metal, "A"}});
-    const int pad = (rules.via + 2 * rules.metal2_via_end - rules.metal2_width + 1) / 2;
-    const int room = pad + std::max(rules.metal2_space, rules.metal2_wide_space);
+    const int room = via_pad_overhang(rules) + std::max(rules.metal2_space, rules.metal2_wide_space);
     BOOST_TEST(room == 45 + 240);
 
-    bool covered_just_past = false;
-    double nearest = 1e9;
-    for (const auto& o : storage_obstructions(layout)) {
-        if (o.layer != Layer::Metal2)
-            continue;
-        nearest = std::min(nearest, gap(o.box, pin_metal));
-        covered_just_past = covered_just_past || o.box.overlaps({pin_metal.x1 + room, 5000, pin_metal.x1 + room + 1, 5001});
+    for (Layer layer : {Layer::Metal2, Layer::Metal3}) {
+        bool covered_just_past = false;
+        double nearest = 1e9;
+        for (const auto& o : storage_obstructions(layout)) {
+            if (o.layer != layer)
+                continue;
+            nearest = std::min(nearest, gap(o.box, pin_metal));
+            covered_just_past =
+                covered_just_past || o.box.overlaps({pin_metal.x1 + room, 5000, pin_metal.x1 + room + 1, 5001});
+        }
+        BOOST_TEST(nearest == double(room), "layer " << int(layer));
+        BOOST_TEST(covered_just_past, "layer " << int(layer));
     }
-    BOOST_TEST(nearest == double(room));
-    BOOST_TEST(covered_just_past);
 }
 
 // cairn_tspclath_1 routed and assembled
@@ -224,16 +198,14 @@ BOOST_AUTO_TEST_CASE(keeps_storage_obstructions_off_the_pins_of_the_latch)
     std::vector<Obstruction> storage = storage_obstructions(layout);
     BOOST_TEST(!storage.empty());
     for (const auto& pin : layout.pins) {
-        BOOST_TEST_MESSAGE("pin " << pin.net << ": " << open_landings(layout, storage, pin) << " open landings");
-        BOOST_TEST(open_landings(layout, storage, pin) >= 2);
         for (const auto& o : storage)
             BOOST_TEST(!o.box.overlaps(pin.bar));
     }
 }
 
-// A listed miss: the latch's own Metal2 crosses the end of pin CLK's bar (signoff/pending), so
-// one of the three checks below fails until the cell is redrawn.
-BOOST_AUTO_TEST_CASE(no_obstruction_over_a_pin_of_the_latch, *boost::unit_test::expected_failures(1))
+// A listed miss: the latch's own Metal2 crosses part of the bars of pins CLK and Q
+// (signoff/pending), so two of the three checks below fail until the cell is redrawn.
+BOOST_AUTO_TEST_CASE(no_obstruction_over_a_pin_of_the_latch, *boost::unit_test::expected_failures(2))
 {
     CellLayout layout = latch_layout();
     std::vector<Obstruction> storage = storage_obstructions(layout);

@@ -8,6 +8,7 @@
 #include "place.hpp"
 #include "route.hpp"
 #include "support.hpp"
+#include "via.hpp"
 
 using namespace cairn;
 
@@ -75,6 +76,36 @@ double least_metal2_gap(const GridCell& grid, const RouteResult& result, const W
     return least;
 }
 
+// Columns in which a net's route holds Metal2
+std::set<int> metal2_columns(const RouteResult& result, const std::string& net)
+{
+    std::set<int> columns;
+    for (const auto& n : result.nets)
+        if (n.net == net)
+            for (const auto& p : n.points)
+                if (p.layer == 1)
+                    columns.insert(p.column);
+    return columns;
+}
+
+// Net P joins column 0 of two tracks in different halves, so it must climb on Metal2.
+// Its shortest climb is in column 0, an edge column. The tracks are two pitches apart,
+// because the long pads of two vias on neighbouring points of an edge column crowd.
+GridCell climbing_case(int columns)
+{
+    GridCell grid = bare_grid(columns, {0, 1});
+    grid.tracks[1] += 420;
+    grid.height += 420;
+    add_net(grid, "P", {{0, 0}, {0, 1}});
+    return grid;
+}
+
+// A pin bar of P over the first three columns of track 0
+void add_pin_bar(GridCell& grid)
+{
+    grid.pins.push_back({"P", "input", {grid.columns[0] - 80, grid.tracks[0] - 80, grid.columns[2] + 80, grid.tracks[0] + 80}});
+}
+
 }  // namespace
 
 BOOST_AUTO_TEST_SUITE(router)
@@ -133,13 +164,52 @@ BOOST_AUTO_TEST_CASE(adjacent_vias_in_an_edge_column_route_legally_or_fail)
         BOOST_TEST(!result.unrouted.empty());
 }
 
+BOOST_AUTO_TEST_CASE(plain_net_climbs_in_an_edge_column)
+{
+    WireRules rules = WireRules::from_kit(cairn_test::kit());
+    GridCell grid = climbing_case(4);
+    RouteResult result = route(grid, rules, 20);
+    BOOST_TEST(result.routed);
+    BOOST_TEST(metal2_columns(result, "P") == std::set<int>{0});
+}
+
+BOOST_AUTO_TEST_CASE(pin_net_climbs_inside_the_edge_columns)
+{
+    WireRules rules = WireRules::from_kit(cairn_test::kit());
+    GridCell grid = climbing_case(4);
+    add_pin_bar(grid);
+    RouteResult result = route(grid, rules, 20);
+    BOOST_TEST(result.routed);
+    BOOST_TEST(metal2_columns(result, "P") == std::set<int>{1});
+}
+
+BOOST_AUTO_TEST_CASE(storage_net_climbs_inside_the_edge_columns)
+{
+    WireRules rules = WireRules::from_kit(cairn_test::kit());
+    GridCell grid = climbing_case(4);
+    grid.storage = {"P"};
+    RouteResult result = route(grid, rules, 20);
+    BOOST_TEST(result.routed);
+    BOOST_TEST(metal2_columns(result, "P") == std::set<int>{1});
+}
+
+BOOST_AUTO_TEST_CASE(pin_net_with_only_edge_columns_fails_by_name)
+{
+    // In two columns both are edge columns, so P has no way up.
+    WireRules rules = WireRules::from_kit(cairn_test::kit());
+    GridCell grid = climbing_case(2);
+    grid.pins.push_back({"P", "input", {grid.columns[0] - 80, grid.tracks[0] - 80, grid.columns[0] + 80, grid.tracks[0] + 80}});
+    RouteResult result = route(grid, rules, 20);
+    BOOST_TEST(!result.routed);
+    BOOST_TEST(result.unrouted == std::vector<std::string>{"P"});
+}
+
 BOOST_AUTO_TEST_CASE(orients_pads_by_the_side_edges)
 {
     WireRules rules = WireRules::from_kit(cairn_test::kit());
     GridCell grid = bare_grid(3, {0});
-    Geometry geometry(grid, rules);
-    Rect inner = geometry.via_pad(1, 1, 0);
-    Rect edge = geometry.via_pad(1, 0, 0);
+    Rect inner = via_pad(Layer::Metal2, grid.columns[1], grid.tracks[0], rules, grid.width);
+    Rect edge = via_pad(Layer::Metal2, grid.columns[0], grid.tracks[0], rules, grid.width);
     BOOST_TEST(inner.width() > inner.height());
     BOOST_TEST(edge.height() > edge.width());
     BOOST_TEST(edge.x0 >= (rules.metal2_space + 1) / 2);

@@ -2,6 +2,17 @@
 
 Cairn is a library of clocked dynamic latches and flip-flops for IHP SG13G2. Every cell is double height (7.56 um) and stands in two 3.78 um rows of sg13g2_stdcell, beside the kit's own cells. The layout of each cell is generated from a stick description by the `cairn` tool, which places the devices, routes Metal1 and Metal2, and writes GDS and LEF.
 
+## Quick start
+
+On a fresh machine of this kind, with the kit in `$PDK_ROOT` and OpenROAD-flow-scripts in `$FLOW_HOME`, you type these two commands from the top folder of your clone.
+
+| Command | What it does |
+| --- | --- |
+| `make` | builds the `cairn` tool and every cell's GDS and LEF |
+| `make test` | runs every stage that CI runs, ending with sign-off and the pending list |
+
+The packages that the build needs are installed by `.ci/run`, which then runs `make test` with a job for each core.
+
 ## Cells
 
 | Cell | Stick | Circuit | Pins | Storage nodes | Sites | Area |
@@ -12,13 +23,15 @@ cairn_tspclath_1 passes sign-off's drc, lvs, pex, lef, abutment and original che
 
 ### Width of cairn_tspclath_1
 
-The latch is eight sites wide, one more than the plan's aim. Its top half holds stage 1, the half latch and the output inverter that drives Q. Its bottom half holds stage 2 and the first output inverter.
+The latch is eight sites wide, one more than the plan's aim. Its top half holds stage 1, the half latch and the output inverter that drives Q, from column 1. Its bottom half holds stage 2 and the first output inverter.
 
-Block access sets the width. In seven sites, stage 1's D gate sits between the Metal1 of both storage nodes and the gate contacts of other nets, and a block via on any bar of D comes closer than the Metal1 or Metal2 spacing to one of them. No seven-site ordering of these devices that was tried for this layout gave D a landing. In eight sites D's bar sits in the bottom half, and the router carries D up column 3 on Metal2, clear of the storage nodes, where the block reaches it from Metal3. D, CLK and Q each cross the VDD rail on Metal2, and the LEF gives that Metal2 to the pin.
+Block access sets the width. In seven sites, stage 1's D gate sits between the Metal1 of both storage nodes and the gate contacts of other nets, and OpenROAD finds no access point for D (`tests/cases/access/tspc_lath_seven_sites.sym`, a case of the pin-access and abutment fixtures). In eight sites D's bar sits in the bottom half, and the router carries D up column 3 on Metal2, clear of the storage nodes, where the block reaches it from Metal3. D, CLK and Q each cross the VDD rail on Metal2, and the LEF gives that Metal2 to the pin.
 
-The half latch is one minimum-width PMOS, 0.3 um long. A longer gate would crowd the CLK gate contact in the next column (Gat.b). The eighth site leaves a free column at the right of the top PMOS row, where a half latch of two gates in series would fit. Its strength against the stage-1 pull-down is judged by the halflatch_ratio row once the half-latch bench exists.
+The top half starts at column 1, so that no pin or storage node needs Metal2 in column 0 or 7, where the router keeps them out. In the earlier drawing, with the Q inverter in column 0 and a storage node's Metal2 in column 7, two abutted latches put that storage Metal2 of one 0.28 um from Q's Metal2 of the next. There the abutment fixture and the unpadded block both left Metal2 spacing violations.
 
-The tool counts two landings for a block via on every pin bar, but it tries vias only on site columns and checks only their Metal2. The routed block is the test that the block router reaches every pin. The cell's own Metal2 crosses the right-hand end of CLK's bar, which is listed in `signoff/pending`.
+The half latch is one minimum-width PMOS, 0.3 um long. A longer gate would crowd the CLK gate contact in the next column (Gat.b). Its strength against the stage-1 pull-down is judged by the halflatch_ratio row once the half-latch bench exists.
+
+Metal2 of other nets crosses the ends of the bars of CLK and Q, which `signoff/pending` lists. OpenROAD reaches both pins at every placement (`doc/pin_access/cairn_tspclath_1.md`).
 
 ## Cell template
 
@@ -78,10 +91,11 @@ A unit test fails when this table differs from the output of `cairn template`. A
 | `cells/` | stick descriptions (`NAME.sym`) and schematics (`NAME.spice`) |
 | `lef/` | committed LEF, written by `cairn` and compared with the rebuilt copy |
 | `char/` | characteriser, recipes (`cells/`), Verilog and datasheet writers, and their tests |
+| `access/` | the pin-access and abutment fixtures and their tests |
 | `lib/`, `verilog/` | committed Liberty files, storage reports and Verilog models, compared with the rebuilt copies |
 | `signoff/` | sign-off configuration, the locked specification and the pending list |
 | `tests/` | test inputs (`cases/`) and planted faults (`faults/`) |
-| `doc/` | cell template notes, the design review table and the datasheets (`datasheets/`) |
+| `doc/` | cell template notes, the design review table, the datasheets (`datasheets/`) and the pin-access reports (`pin_access/`) |
 
 ## Building
 
@@ -90,16 +104,18 @@ You need cmake, g++, Boost Graph, LEMON, KLayout, Magic, netgen, ngspice, Icarus
 | Command | What it does |
 | --- | --- |
 | `make` | builds the tool and every cell's GDS and LEF |
-| `make cells lvs drc pex` | rebuilds every cell from its stick, then runs sign-off's lvs and drc checks and `signoff extract` |
+| `make cells lvs drc pex` | rebuilds every cell from its stick and runs the abutment fixture, then runs sign-off's lvs and drc checks and `signoff extract` |
 | `make test` | the test command: every stage in order with its wall time, then the pending list |
 
-`make` writes `build/tool/cairn`, the site in `build/lef/cairn_site.lef`, and for each stick `cells/STICK.sym` the files `build/gds/CELL.gds` and `build/lef/CELL.lef`, named after the stick's `cell` line. The goals below also run alone.
+`make` runs `make layout`, which writes `build/tool/cairn`, the site in `build/lef/cairn_site.lef`, and for each stick `cells/STICK.sym` the files `build/gds/CELL.gds` and `build/lef/CELL.lef`, named after the stick's `cell` line. The goals below also run alone.
 
 | Command | What it does |
 | --- | --- |
 | `make tool` | builds `build/tool/cairn` |
 | `make test-tool` | builds and runs the tool's unit tests |
-| `make cells` | rebuilds every cell from its stick |
+| `make layout` | rebuilds every cell from its stick |
+| `make cells` | rebuilds every cell, checks its pin-access report and runs the abutment fixture (Pin access and abutment) |
+| `make fixtures` | runs the pin-access fixture of every cell whose report is out of date |
 | `make lvs` | runs `signoff run signoff/cairn.toml --only lvs` |
 | `make drc` | runs `signoff run signoff/cairn.toml --only drc` |
 | `make pex` | runs `signoff extract signoff/cairn.toml`, which writes `build/extracted/CELL.spice` |
@@ -128,6 +144,25 @@ cairn template
 | `cairn template` | prints the cell template table |
 
 Every command takes `--kit DIR` for the kit's `ihp-sg13g2` folder, which is `$PDK_ROOT/ihp-sg13g2` unless you give it. `cairn route` takes `--passes N` for its most rip-up passes, 60 unless you give it. A command writes its files under temporary names in their own folders and renames them into place only when all are written, so a failure leaves no new or partial file. A path that cannot be written stops the command with the path and the reason.
+
+## Pin access and abutment
+
+OpenROAD judges whether a block can reach and route every cell, on two fixtures built on the ihp-sg13g2 platform's technology LEF, its tracks (`make_tracks.tcl`) and its routing layers, Metal2 to Metal5. `access/fixtures.py` builds each one as an OpenROAD database and runs the platform's own router steps on it.
+
+| Fixture | What it holds | Fails when |
+| --- | --- | --- |
+| pin access | the cell at each of the 7 x phases of the 0.42 um Metal2 tracks, the 8 y phases of the 0.48 um Metal1 tracks and the 4 orientations R0, MY, MX and R180, 224 instances, with OpenROAD's `pin_access` | any pin of any instance has no access point |
+| abutment | the cell beside itself in every pairing of R0 and MY and their MX forms, and between sg13g2_inv_1 and sg13g2_dlhq_1 in both of its rows, every signal pin wired to its own Metal3 I/O pin, routed by `global_route` and `detailed_route` | the router leaves a violation, a net that the routed shapes do not join to both its pins, or a pin with no access |
+
+| Command | What it does |
+| --- | --- |
+| `make fixtures` | runs the pin-access fixture for every cell whose LEF or OpenROAD differs from what `doc/pin_access/CELL.md` names, and writes that report |
+| `make cells` | rebuilds every cell, fails when a pin-access report names another LEF SHA-256 or another OpenROAD version or did not pass, and runs the abutment fixture of every cell in `build/abutment/CELL/` |
+| `make test-access` | runs the fixtures' tests on hand-worked test macros and on the seven-site latch |
+
+The pin-access report gives, for each pin, the placements at which it has an access point, its least count of access points and the placement where that count is least, and its count at every placement. `pin_access` stops at a pin with no access point after naming every such pin, so the fixture runs it again without those pins and reports them as having none. `make fixtures` and the abutment fixture run OpenROAD with `JOBS` threads.
+
+`pin_access` judges an access via against the pin's own cell only, so only the abutment fixture sees a neighbour. `detailed_route` judges the shapes that it routes, and not the fixed metal of two abutted cells against each other, which sign-off's abutment check judges. The tool no longer counts landings of its own. A pin that OpenROAD cannot reach fails the fixtures, and nothing in `cairn` passes a cell on pin access.
 
 ## Characterisation
 
@@ -200,7 +235,9 @@ The second simulation of leakage holds each floating storage node at its rail wi
 | `block/cairn_block.sdc` | the clock and the port delays, 20% of the period each |
 | `block/config.mk` | the flow configuration, with `ADDITIONAL_SITES = CairnSite` and the project's LEF, Liberty and GDS |
 | `block/pdn.tcl` | the block's own power grid |
+| `block/post_pdn.tcl` | the steps after the power grid, which run the two files below |
 | `block/after_pdn.tcl` | the CairnSite rows, cut under the stripes, and the rail check |
+| `block/abutted.tcl` | two pairs of latches fixed abutted |
 | `block/after_place.tcl` | the Metal2 clearance check, after detailed placement and after clock tree synthesis |
 | `block/checks.tcl` | the two checks, which `block/check.tcl` also runs on a database file |
 | `block/timing.tcl` | OpenSTA at tt, ss and ff |
@@ -221,7 +258,7 @@ The floorplanner makes the CairnSite rows before the CoreSite rows, and followpi
 | rail check | after the power grid | the Metal1 rails do not alternate VSS and VDD one CoreSite row height apart, miss a row edge or part of one, or disagree with a row: a CoreSite row in R0 wants VSS below and VDD above, in MX the other way round, and a CairnSite row wants VSS at both edges and VDD in the middle |
 | Metal2 clearance check | after detailed placement and after clock tree synthesis | any Metal2 of a Cairn cell, pin or obstruction, touches a power shape on Metal2 or comes nearer to it than the kit's Metal2 spacing table asks for their widths and run, or the block holds no Cairn cell |
 
-Every cell keeps one site clear on each side in detailed placement, and two in global placement, so that no two Cairn latches abut. Without the padding, the detailed router left violations where two latches met, which `signoff/pending` lists under `miss:block:abutted-latches`.
+The block places its cells with no padding, as a user's block would, so Cairn cells abut each other and kit cells. `block/abutted.tcl` fixes the first four latches in two abutted pairs in the lowest CairnSite rows of orientation R0, R0 beside R0 and R0 beside MY, so that every run routes abutted latches.
 
 Either check stops the flow with its faults listed. To run one on a database yourself, type `CAIRN_CHECK=rails CAIRN_DB=FILE openroad -no_init -exit block/check.tcl` (or `CAIRN_CHECK=metal2`).
 

@@ -48,17 +48,19 @@ In an edge column a contact moves inward so that Activ keeps half of Act.b from 
 
 The router joins each net's terminals on a grid of Metal1 and Metal2 points with LEMON's Dijkstra search, and reroutes with rising history costs until no two nets crowd each other, for at most 60 passes. Crowding is judged on the drawn shapes with the kit's spacing rules, so a via pad or a wire end that sits too close to another net's point blocks that point. A via pad is long across its Metal2 track, except in an edge column, where it turns along the track to keep clear of the next cell. Metal2 costs more than Metal1, so routes stay on Metal1 where they can. A piece of metal under the kit's minimum area grows along its track.
 
+A pin net or a storage node never takes Metal2 in the edge columns. A neighbour's Metal2 across the cell's side is then at least a column away, with room for a block via's pad between them.
+
 The router stops with the names of the nets left unrouted and writes nothing when it fails.
 
 ## The abstract
 
 The LEF gives each pin all the Metal1 and Metal2 of its net, so that the block router may land on any of it. VDD and VSS are the rails and the Metal1 joined to them. All other metal is obstruction.
 
-A block wire that runs over or beside a storage node couples onto it, and nothing restores the node. So the LEF also obstructs these, each widened by the layer's spacing and clipped to the cell, short of its left and right sides by the wide-line spacing (Mn.e, 0.24 um). A block wire or via on a neighbour's pin in that neighbour's edge column then keeps its spacing from them. A storage node's Metal2 in an edge column has the tracks beyond the cell's side open, which the LEF cannot obstruct.
+A block wire that runs over or beside a storage node couples onto it, and nothing restores the node. So the LEF also obstructs these, each widened by the layer's spacing and clipped to the cell, short of its left and right sides by the wide-line spacing (Mn.e, 0.24 um). A block wire or via on a neighbour's pin in that neighbour's edge column then keeps its spacing from them. The router keeps storage nodes off Metal2 in the edge columns (Routing), because the LEF cannot obstruct the tracks beyond the cell's side.
 
 | Storage node shape | Obstruction |
 | --- | --- |
 | Metal1 | Metal2 over it |
 | Metal2 | Metal2 one Metal2 pitch to each side of it, and Metal3 over it |
 
-The obstructions stay open around each pin, wherever a block via's Metal2 pad, long along its track, may sit on the bar. They also stay open round every piece of a pin's Metal2, by a via pad's overhang and the wide-line spacing, so that the block can land a via on it from Metal3. No wire of another net fits in that room. `cairn route` fails unless each pin keeps two site columns on which a via lands on its bar clear of the cell's Metal2 of other nets and of the obstructions. That count takes block vias on site columns and looks at their Metal2 only, so the routed block is the test that the block router reaches every pin.
+The obstructions stay open around each pin, wherever a block via's Metal2 pad, long along its track, may sit on the bar. The Metal2 and Metal3 obstructions also stay open round every piece of a pin's Metal2, by a via pad's overhang and the wide-line spacing, so that the block can land a via on it from Metal3 and leave on Metal3. No wire of another net fits in that room. Whether the block reaches every pin is judged by OpenROAD, on the pin-access and abutment fixtures (README, Pin access and abutment).
