@@ -76,20 +76,22 @@ def read_lef(path):
     return macros, sites
 
 
-def find_macro(lefs, cell):
+def find_in_lefs(lefs, kind, name):
+    """The first macro or site of that name in the LEF files, in their order."""
     for lef in lefs:
-        macros, _ = read_lef(lef)
-        if cell in macros:
-            return macros[cell]
-    raise FixtureError(f"cell {cell} is in none of {', '.join(str(lef) for lef in lefs)}")
+        macros, sites = read_lef(lef)
+        found = macros if kind == "cell" else sites
+        if name in found:
+            return found[name]
+    raise FixtureError(f"{kind} {name} is in none of {', '.join(str(lef) for lef in lefs)}")
+
+
+def find_macro(lefs, cell):
+    return find_in_lefs(lefs, "cell", cell)
 
 
 def find_site(lefs, site):
-    for lef in lefs:
-        _, sites = read_lef(lef)
-        if site in sites:
-            return sites[site]
-    raise FixtureError(f"site {site} is in none of {', '.join(str(lef) for lef in lefs)}")
+    return find_in_lefs(lefs, "site", site)
 
 
 def track_pitches(tracks):

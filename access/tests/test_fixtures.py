@@ -188,7 +188,13 @@ class StaleReport(unittest.TestCase):
         with self.assertRaisesRegex(fixtures.FixtureError, "no pin-access report"):
             fixtures.check_report(self.folder / "nokit.md", self.lef, "26Q2")
 
-    def test_make_cells_fails_on_a_report_of_another_lef(self):
+    def test_check_of_make_cells_fails_on_a_report_of_another_openroad(self):
+        self.report.write_text(self.text.replace("| OpenROAD | 26Q2 |", "| OpenROAD | 25Q4 |"))
+        status, output = fixture("stale", "--cell", "access_one", "--lef", self.lef, "--report", self.report)
+        self.assertEqual(status, 1, output)
+        self.assertIn("stale: it names OpenROAD 25Q4", output)
+
+    def test_check_of_make_cells_fails_on_a_report_of_another_lef(self):
         status, output = fixture("stale", "--cell", "access_one", "--lef", CASES / "edge_macro.lef",
                                  "--report", self.report)
         self.assertEqual(status, 1, output)
@@ -306,6 +312,13 @@ class AbutmentRuns(unittest.TestCase):
         folder = scratch(self)
         return fixture("abutment", "--cell", cell, "--lef", lef, "--lef", SITE,
                        "--work", folder / "work", "--threads", 2, "--iterations", 2)
+
+    def test_markers_and_report_that_disagree_fail(self):
+        folder = scratch(self)
+        status, output = fixture("abutment", "--cell", "edge_via", "--lef", CASES / "edge_macro.lef", "--lef", SITE,
+                                 "--work", folder / "work", "--openroad", CASES / "disagreeing_openroad")
+        self.assertEqual(status, 1, output)
+        self.assertIn("the database holds 1 DRC markers and", output)
 
     def test_seven_site_latch_fails_for_want_of_access(self):
         status, output = self.run_abutment("cairn_tspclath_1", seven_site_lef(scratch(self)))

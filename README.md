@@ -19,7 +19,7 @@ The packages that the build needs are installed by `.ci/run`, which then runs `m
 | --- | --- | --- | --- | --- | --- | --- |
 | cairn_tspclath_1 | `cells/tspc_lath.sym` | TSPC transparent-high latch with a weak PFET half latch on Y, two output inverters | D CLK Q | Y, stage2 | 8 | 29.03 um² |
 
-cairn_tspclath_1 passes sign-off's drc, lvs, pex, lef, abutment and original checks, its logic, liberty and arcs checks at the corners of its Liberty files, and the routed check of the block that uses it. The other cells of the plan, and everything not yet met, are listed in `signoff/pending`.
+cairn_tspclath_1 passes sign-off's drc, lvs, pex, lef, abutment and original checks, its logic, liberty and arcs checks at the corners of its Liberty files, OpenROAD's pin-access and abutment fixtures, and the routed check of the block that uses it. The other cells of the plan, and everything not yet met, are listed in `signoff/pending`.
 
 ### Width of cairn_tspclath_1
 
@@ -162,6 +162,12 @@ OpenROAD judges whether a block can reach and route every cell, on two fixtures 
 
 The pin-access report gives, for each pin, the placements at which it has an access point, its least count of access points and the placement where that count is least, and its count at every placement. `pin_access` stops at a pin with no access point after naming every such pin, so the fixture runs it again without those pins and reports them as having none. `make fixtures` and the abutment fixture run OpenROAD with `JOBS` threads.
 
+| Fixture | cairn_tspclath_1 | Run |
+| --- | --- | --- |
+| pin access | D, CLK and Q each reached at all 224 placements, with at least 3 access points | `make fixtures` on the layout of commit bf3ed61, `doc/pin_access/cairn_tspclath_1.md` |
+| abutment | 152 nets routed, no violation left, every pin reached | `.ci/run` on commit bf3ed61 pinned to 2 cores, 30 s |
+| both, on the seven-site stick of `tests/cases/access/` | D has no access point at the one placement that the pin-access test tries, nor in the abutment fixture, so both fail | `make test-access` |
+
 `pin_access` judges an access via against the pin's own cell only, so only the abutment fixture sees a neighbour. `detailed_route` judges the shapes that it routes, and not the fixed metal of two abutted cells against each other, which sign-off's abutment check judges. The tool no longer counts landings of its own. A pin that OpenROAD cannot reach fails the fixtures, and nothing in `cairn` passes a cell on pin access.
 
 ## Characterisation
@@ -202,28 +208,28 @@ Sign-off's arcs check simulates every figure again but two, which the configurat
 
 ### Results
 
-The datasheet `doc/datasheets/cairn_tspclath_1.md` sets the figures beside sg13g2_dlhq_1 at tt, ss and ff. The counts below are from the run of `taskset -c 4,5 make lib JOBS=2` on a fresh clone of commit 4215169, which made the same Liberty figures as the committed files.
+The datasheet `doc/datasheets/cairn_tspclath_1.md` sets the figures beside sg13g2_dlhq_1 at tt, ss and ff. The counts below are from `.ci/run` on a fresh clone of commit bf3ed61, pinned to 2 cores with `taskset`, which made the same Liberty figures as the committed files.
 
 | Corner | ngspice runs | Copy-nanoseconds |
 | --- | --- | --- |
-| tt | 75 | 2732 |
-| ss | 86 | 3043 |
-| ff | 76 | 2776 |
+| tt | 76 | 2751 |
+| ss | 86 | 3036 |
+| ff | 76 | 2788 |
 | ff_hot, fs, sf, each | 9 | 223 |
 
-`make lib` took 206 s of wall time on those 2 cores, of which the characterisation took 171 s. The CLK slew sweep failed at no slew of the kit's index at any corner, so the CLK max_transition is the index's last slew. Ten cells that each cost what cairn_tspclath_1 costs would take about 29 minutes of characterisation, against the budget of 30 minutes on 2 cores, which `signoff/pending` keeps open until the flip-flops are characterised.
+The characterisation stage took 194 s of wall time on those 2 cores, of which the characteriser took 189 s, and `make check-lib` took 9 s more. The CLK slew sweep failed at no slew of the kit's index at any corner, so the CLK max_transition is the index's last slew. Ten cells that each cost what cairn_tspclath_1 costs would take about 34 minutes, against the plan's 22 minutes for ten cells on 2 cores, which `signoff/pending` keeps open (`plan:budget:characterisation`).
 
-The sign-off run in CI judged liberty and arcs items of cairn_tspclath_1 at tt, ss and ff only, and logic items at all six corners. `make check-lib` gave these.
+The sign-off run in CI judged liberty and arcs items of cairn_tspclath_1 at tt, ss and ff only, and logic items at all six corners. `make check-lib` on commit bf3ed61 gave these.
 
 | Figure | Liberty | Second simulation |
 | --- | --- | --- |
-| CLK to Q delay at 0.25 ns and 0.05 pF, Q rising | 0.4175 ns | 0.4189 ns |
-| CLK to Q delay at 0.25 ns and 0.05 pF, Q falling | 0.3399 ns | 0.3394 ns |
-| hold of D falling, D at 0.0186 ns, CLK at 1.263 ns | -68.75 ps | passes at -68.75 ps, fails 12 ps short |
-| leakage, the two transparent states | 217.1 and 212.0 pW | 217.1 and 212.0 pW |
-| leakage, the four holding `when`s | 134.1 to 157.8 pW | 0.90 to 1.29 times the Liberty figure |
+| CLK to Q delay at 0.25 ns and 0.05 pF, Q rising | 0.4114 ns | 0.4123 ns |
+| CLK to Q delay at 0.25 ns and 0.05 pF, Q falling | 0.3524 ns | 0.3511 ns |
+| hold of D falling, D at 0.0186 ns, CLK at 1.263 ns | 12.32 ps | passes at 12.32 ps, fails 12 ps short |
+| leakage, the two transparent states | 217.0 and 212.0 pW | 217.1 and 212.0 pW |
+| leakage, the four holding `when`s | 131.0 to 160.4 pW | 0.92 to 1.27 times the Liberty figure |
 
-The second simulation of leakage holds each floating storage node at its rail with a source, and in the holding states it reads up to 29% more than the characteriser's transient, in which the node floats within a few millivolts of its rail. What carries that difference is not known.
+The second simulation of leakage holds each floating storage node at its rail with a source, and in the holding states it reads up to 27% more than the characteriser's transient, in which the node floats within a few millivolts of its rail. What carries that difference is not known.
 
 ## Routed block
 
@@ -266,11 +272,27 @@ Either check stops the flow with its faults listed. To run one on a database you
 
 `block/timing.tcl` reads the kit's Liberty and Cairn's Liberty of each corner and the SPEF that the flow extracts. It judges setup at tt and ss and hold at tt, ss and ff, after `check_setup` finds every register clocked and every endpoint constrained. A negative slack fails the command. `block/timing.md` is the committed report, a copy of `build/block/timing/timing.md`, and it names the run that made it.
 
-In the CI run of commit e279b81 on this 8-core machine, `make block` took 192 s with `JOBS=2`, within the budget of 8 minutes on 2 cores, and gave the same slacks as `block/timing.md`. A run pinned to 2 cores with `taskset` took 278 s on the same design and flow settings.
+In `.ci/run` on a fresh clone of commit bf3ed61 pinned to 2 cores, the routed block stage took 289 s, and with 6 cores 211 s. A run pinned to 2 cores with the cell padding of commit e279b81 took 278 s. The flow reports 16% utilisation (cell area over core area) with or without the padding, which only kept a site free beside each cell. The routed block gave the slacks of `block/timing.md`.
 
 ## Sign-off
 
 The project needs the `signoff` command installed on the machine. `make signoff` runs `signoff run signoff/cairn.toml`, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list. `make lvs` and `make drc` run one check each, and a passing run of one check ends in `SIGNOFF PARTIAL`. The specification is the locked `signoff/cairn.limits.toml`, copied from the shared lock.
+
+## CI and budgets
+
+`.ci/run` installs the packages, then runs `make test` with a job for each core of the machine, and prints each stage's wall time. The plan's budgets hold for a machine of 2 cores. The figures below are the stage times of `.ci/run` on a fresh clone of commit bf3ed61, pinned to 2 cores of this 8-core machine with `taskset` while a second `.ci/run` used the other 6, beside the plan's rows. The pin-access fixture ran on its own, pinned to 2 cores.
+
+| Plan's row | Budget | Run on 2 cores |
+| --- | --- | --- |
+| install, tool build, unit and Python tests | 3 min | 163 s |
+| ten cells: layout, the abutment fixture and the pin-access reports' LEF check | 4 min | 31 s for one cell |
+| characterisation of ten cells at three corners, with the second simulations | 22 min | 203 s for one cell |
+| routed block | 4 min | 289 s |
+| sign-off, whole, with its fault runs | 15 min | 321 s |
+| pin-access fixture, one cell (`make fixtures`, outside CI) | 4 min on 2 cores | 7 min 18 s |
+| CI, whole | 60 min on 2 cores | 16 min 47 s |
+
+Ten cells of this cost would overrun the rows of the cells and of characterisation, and the routed block and the pin-access fixture are over their rows already. All four stay open in `signoff/pending` under `plan:budget:`. The gcd block and the upset study are not built yet, so their rows are not measured.
 
 ## Test command
 

@@ -14,7 +14,7 @@ cairn_tspclath_1 is a latch that is transparent while CLK is high. While CLK is 
 
 You read every figure of both cells at an input slew of 0.0966 ns and a load of 0.0234 pF, interpolated between the entries of each Liberty table. Setup and hold are read with D and CLK both at that slew. The CLK energy is the rise_power plus the fall_power of the CLK pin, in the state of its internal_power groups where that sum is greatest, named by its `when`. The leakage rows read the cell's leakage_power groups. The ratio is cairn_tspclath_1 over sg13g2_dlhq_1, given where both figures are positive.
 
-The figures come from `make lib` at commit 574a12b. char/datasheet.py writes this page from the Liberty files, so you regenerate it rather than edit it.
+The figures come from `make lib` at commit bf3ed61. char/datasheet.py writes this page from the Liberty files, so you regenerate it rather than edit it.
 
 ## tt
 
@@ -23,18 +23,18 @@ cairn_mos_tt (`lib/cairn_mos_tt.lib`) beside the kit's sg13g2_stdcell_typ_1p20V_
 | Figure | Unit | cairn_tspclath_1 | sg13g2_dlhq_1 | Ratio |
 | --- | --- | --- | --- | --- |
 | Area | um² | 29.03 | 30.84 | 0.94 |
-| D to Q delay, Q rising | ps | 285.0 | 276.8 | 1.03 |
-| D to Q delay, Q falling | ps | 268.8 | 246.2 | 1.09 |
-| CLK to Q delay, Q rising | ps | 284.7 | 250.9 | 1.13 |
-| CLK to Q delay, Q falling | ps | 227.9 | 251.6 | 0.91 |
-| Setup, D rising | ps | 149.8 | 117.6 | 1.27 |
-| Setup, D falling | ps | 180.2 | 44.7 | 4.03 |
-| Hold, D rising | ps | -90.2 | -108.0 | n/a |
-| Hold, D falling | ps | -79.4 | -35.6 | n/a |
-| CLK capacitance | fF | 3.22 | 2.28 | 1.41 |
+| D to Q delay, Q rising | ps | 281.0 | 276.8 | 1.01 |
+| D to Q delay, Q falling | ps | 269.2 | 246.2 | 1.09 |
+| CLK to Q delay, Q rising | ps | 280.5 | 250.9 | 1.12 |
+| CLK to Q delay, Q falling | ps | 238.2 | 251.6 | 0.95 |
+| Setup, D rising | ps | 132.9 | 117.6 | 1.13 |
+| Setup, D falling | ps | 168.0 | 44.7 | 3.75 |
+| Hold, D rising | ps | -89.7 | -108.0 | n/a |
+| Hold, D falling | ps | -58.1 | -35.6 | n/a |
+| CLK capacitance | fF | 3.29 | 2.28 | 1.44 |
 | CLK energy, rise plus fall, worst state | fJ | -0.09 | 22.93 | n/a |
-| CLK energy state | when | `!D&!Q` | `(!D * !Q)` |  |
-| Leakage, mean of the states | pW | 169.8 | 368.5 | 0.46 |
+| CLK energy state | when | `D&Q` | `(!D * !Q)` |  |
+| Leakage, mean of the states | pW | 171.7 | 368.5 | 0.47 |
 | Leakage, worst state | pW | 217.0 | 417.2 | 0.52 |
 | Leakage worst state | when | `CLK&!D&!Q` | `D&!GATE&!Q` |  |
 | CLK max_transition | ps | 2507.4 | 2507.4 | 1.00 |
@@ -46,18 +46,18 @@ cairn_mos_ss (`lib/cairn_mos_ss.lib`) beside the kit's sg13g2_stdcell_slow_1p08V
 | Figure | Unit | cairn_tspclath_1 | sg13g2_dlhq_1 | Ratio |
 | --- | --- | --- | --- | --- |
 | Area | um² | 29.03 | 30.84 | 0.94 |
-| D to Q delay, Q rising | ps | 443.0 | 417.1 | 1.06 |
-| D to Q delay, Q falling | ps | 419.8 | 373.1 | 1.13 |
-| CLK to Q delay, Q rising | ps | 439.8 | 377.3 | 1.17 |
-| CLK to Q delay, Q falling | ps | 354.6 | 384.5 | 0.92 |
-| Setup, D rising | ps | 219.5 | 178.9 | 1.23 |
-| Setup, D falling | ps | 278.5 | 74.3 | 3.75 |
-| Hold, D rising | ps | -127.3 | -164.0 | n/a |
-| Hold, D falling | ps | -125.5 | -60.2 | n/a |
-| CLK capacitance | fF | 3.17 | 2.13 | 1.49 |
-| CLK energy, rise plus fall, worst state | fJ | -0.07 | 19.03 | n/a |
-| CLK energy state | when | `!D&!Q` | `(!D * !Q)` |  |
-| Leakage, mean of the states | pW | 832.6 | 1700.6 | 0.49 |
+| D to Q delay, Q rising | ps | 435.8 | 417.1 | 1.05 |
+| D to Q delay, Q falling | ps | 421.4 | 373.1 | 1.13 |
+| CLK to Q delay, Q rising | ps | 432.6 | 377.3 | 1.15 |
+| CLK to Q delay, Q falling | ps | 372.2 | 384.5 | 0.97 |
+| Setup, D rising | ps | 190.8 | 178.9 | 1.07 |
+| Setup, D falling | ps | 258.2 | 74.3 | 3.48 |
+| Hold, D rising | ps | -126.7 | -164.0 | n/a |
+| Hold, D falling | ps | -94.6 | -60.2 | n/a |
+| CLK capacitance | fF | 3.24 | 2.13 | 1.52 |
+| CLK energy, rise plus fall, worst state | fJ | -0.08 | 19.03 | n/a |
+| CLK energy state | when | `D&Q` | `(!D * !Q)` |  |
+| Leakage, mean of the states | pW | 845.7 | 1700.6 | 0.50 |
 | Leakage, worst state | pW | 1064.3 | 2124.8 | 0.50 |
 | Leakage worst state | when | `CLK&D&Q` | `D&!GATE&!Q` |  |
 | CLK max_transition | ps | 2507.4 | 2507.4 | 1.00 |
@@ -69,18 +69,18 @@ cairn_mos_ff (`lib/cairn_mos_ff.lib`) beside the kit's sg13g2_stdcell_fast_1p32V
 | Figure | Unit | cairn_tspclath_1 | sg13g2_dlhq_1 | Ratio |
 | --- | --- | --- | --- | --- |
 | Area | um² | 29.03 | 30.84 | 0.94 |
-| D to Q delay, Q rising | ps | 193.7 | 186.6 | 1.04 |
-| D to Q delay, Q falling | ps | 182.5 | 169.8 | 1.07 |
-| CLK to Q delay, Q rising | ps | 196.1 | 170.4 | 1.15 |
-| CLK to Q delay, Q falling | ps | 159.4 | 174.1 | 0.92 |
-| Setup, D rising | ps | 110.6 | 80.4 | 1.38 |
-| Setup, D falling | ps | 120.7 | 29.9 | 4.04 |
-| Hold, D rising | ps | -63.6 | -73.3 | n/a |
-| Hold, D falling | ps | -44.3 | -25.0 | n/a |
-| CLK capacitance | fF | 3.27 | 2.48 | 1.32 |
-| CLK energy, rise plus fall, worst state | fJ | -0.11 | 28.46 | n/a |
-| CLK energy state | when | `!D&!Q` | `(!D * !Q)` |  |
-| Leakage, mean of the states | pW | 348.3 | 747.9 | 0.47 |
+| D to Q delay, Q rising | ps | 190.8 | 186.6 | 1.02 |
+| D to Q delay, Q falling | ps | 182.4 | 169.8 | 1.07 |
+| CLK to Q delay, Q rising | ps | 193.1 | 170.4 | 1.13 |
+| CLK to Q delay, Q falling | ps | 166.5 | 174.1 | 0.96 |
+| Setup, D rising | ps | 98.1 | 80.4 | 1.22 |
+| Setup, D falling | ps | 112.6 | 29.9 | 3.77 |
+| Hold, D rising | ps | -62.7 | -73.3 | n/a |
+| Hold, D falling | ps | -31.6 | -25.0 | n/a |
+| CLK capacitance | fF | 3.36 | 2.48 | 1.36 |
+| CLK energy, rise plus fall, worst state | fJ | -0.10 | 28.46 | n/a |
+| CLK energy state | when | `D&Q` | `(!D * !Q)` |  |
+| Leakage, mean of the states | pW | 349.8 | 747.9 | 0.47 |
 | Leakage, worst state | pW | 452.5 | 843.2 | 0.54 |
 | Leakage worst state | when | `CLK&!D&!Q` | `!D&GATE&!Q` |  |
 | CLK max_transition | ps | 2507.4 | 2507.4 | 1.00 |
