@@ -201,6 +201,42 @@ class StaleReport(unittest.TestCase):
         self.assertIn("stale", output)
 
 
+class IfChanged(unittest.TestCase):
+    """make fixtures runs the pin-access fixture only for a cell whose report is out of date."""
+
+    def setUp(self):
+        self.folder = scratch(self)
+        self.lef = CASES / "hand_macros.lef"
+        version = fixtures.openroad_version("openroad")
+        placements = [dict(placement("R0_x0_y0", {"A": 1}), orient="R0", x_phase=0, y_phase=0)]
+        self.text, _ = fixtures.pin_access_report("access_one", self.lef, version, placements, ["A"], "test")
+        self.report = self.folder / "access_one.md"
+
+    def run_if_changed(self):
+        return one_placement("access_one", self.lef, self.folder / "work", self.report, "--if-changed")
+
+    def test_report_of_this_lef_is_not_run_again(self):
+        self.report.write_text(self.text)
+        status, output = self.run_if_changed()
+        self.assertEqual(status, 0, output)
+        self.assertIn("not run again", output)
+        self.assertFalse((self.folder / "work").exists())
+
+    def test_failed_report_of_this_lef_fails_without_a_run(self):
+        self.report.write_text(self.text.replace("| Result | pass |", "| Result | fail |"))
+        status, output = self.run_if_changed()
+        self.assertEqual(status, 1, output)
+        self.assertIn("fixture failed on this LEF", output)
+        self.assertFalse((self.folder / "work").exists())
+
+    def test_report_of_another_lef_is_run_again(self):
+        self.report.write_text(self.text.replace(fixtures.sha256(self.lef), "0" * 64))
+        status, output = self.run_if_changed()
+        self.assertEqual(status, 0, output)
+        self.assertIn("is stale", output)
+        self.assertIn(fixtures.sha256(self.lef), self.report.read_text())
+
+
 class DrcReport(unittest.TestCase):
     def test_counts_violations(self):
         path = scratch(self) / "drc.rpt"
