@@ -487,7 +487,9 @@ def abutment(args):
         return 1
     violations = drc_count(job["drc_report"])
     markers = result["markers"]
-    if markers is not None and markers != violations:
+    if markers is None:
+        raise FixtureError("detailed_route left no DRC marker category in the database to hold against its report")
+    if markers != violations:
         raise FixtureError(f"the database holds {markers} DRC markers and {job['drc_report']} {violations}")
     no_access = sorted(f"{inst}/{pin}" for inst, pins in result["pins"].items()
                        for pin, found in pins.items() if not found["access_points"] or not found["preferred"])

@@ -99,9 +99,10 @@ def build(job, db):
 
 def place_io_pins(block, metal3, instances, die):
     """One Metal3 I/O pin for each signal net, on the die edge nearer its cell, each on a track of its own."""
+    # The platform's Metal3 tracks are 0.48 um apart, and Metal3's least width is 0.2 um
     dbu = block.getDbUnitsPerMicron()
-    pitch = 480
-    half_width = 100
+    pitch = round(0.48 * dbu)
+    half_width = round(0.1 * dbu)
     middle = (die[0] + die[2]) / 2 * dbu
     used = set()
     for inst, placed in instances:

@@ -85,6 +85,26 @@ class LefReading(unittest.TestCase):
             fixtures.find_macro([CASES / "hand_macros.lef"], "nokit_latch")
 
 
+class TrackPitches(unittest.TestCase):
+    def test_reads_the_platform_pitches(self):
+        path = scratch(self) / "make_tracks.tcl"
+        path.write_text("make_tracks Metal1 -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.48\n"
+                        "make_tracks Metal2 -x_offset 0.0 -x_pitch 0.42 -y_offset 0.0 -y_pitch 0.42\n")
+        self.assertEqual(fixtures.track_pitches(path), (420, 480))
+
+    def test_garbled_pitch_fails(self):
+        path = scratch(self) / "make_tracks.tcl"
+        path.write_text("make_tracks Metal1 -y_pitch 0.48\nmake_tracks Metal2 -x_pitch nokit\n")
+        with self.assertRaisesRegex(fixtures.FixtureError, "no Metal1 -y_pitch or Metal2 -x_pitch"):
+            fixtures.track_pitches(path)
+
+    def test_missing_layer_fails(self):
+        path = scratch(self) / "make_tracks.tcl"
+        path.write_text("make_tracks Metal1 -y_pitch 0.48\n")
+        with self.assertRaisesRegex(fixtures.FixtureError, "no Metal1 -y_pitch or Metal2 -x_pitch"):
+            fixtures.track_pitches(path)
+
+
 class Placements(unittest.TestCase):
     def setUp(self):
         self.grid = fixtures.Grid(site_width=480, row_height=3780, x_pitch=420, y_pitch=480)
@@ -133,6 +153,11 @@ class WorstPlacement(unittest.TestCase):
         fewer, more = placement("MX_x1_y2", {"D": 2}), placement("R0_x0_y0", {"D": 5})
         self.assertEqual(fixtures.worst_placement([fewer, more], "D"), (2, "MX_x1_y2"))
         self.assertEqual(fixtures.worst_placement([more, fewer], "D"), (2, "MX_x1_y2"))
+
+    def test_report_without_a_pin_result_fails(self):
+        placements = [dict(placement("R0_x0_y0", {"A": 1}), orient="R0", x_phase=0, y_phase=0)]
+        with self.assertRaisesRegex(fixtures.FixtureError, "no result for pin B at R0_x0_y0"):
+            fixtures.pin_access_report("access_one", CASES / "hand_macros.lef", "26Q2", placements, ["A", "B"], "test")
 
     def test_tie_goes_to_the_first(self):
         a, b = placement("R0_x0_y0", {"D": 3}), placement("MY_x0_y0", {"D": 3})
@@ -349,12 +374,27 @@ class AbutmentRuns(unittest.TestCase):
         return fixture("abutment", "--cell", cell, "--lef", lef, "--lef", SITE,
                        "--work", folder / "work", "--threads", 2, "--iterations", 2)
 
-    def test_markers_and_report_that_disagree_fail(self):
+    def stand_in(self, markers):
         folder = scratch(self)
-        status, output = fixture("abutment", "--cell", "edge_via", "--lef", CASES / "edge_macro.lef", "--lef", SITE,
-                                 "--work", folder / "work", "--openroad", CASES / "disagreeing_openroad")
+        os.environ["CAIRN_TEST_MARKERS"] = markers
+        self.addCleanup(os.environ.pop, "CAIRN_TEST_MARKERS")
+        return fixture("abutment", "--cell", "edge_via", "--lef", CASES / "edge_macro.lef", "--lef", SITE,
+                       "--work", folder / "work", "--openroad", CASES / "disagreeing_openroad")
+
+    def test_markers_and_report_that_disagree_fail(self):
+        status, output = self.stand_in("1")
         self.assertEqual(status, 1, output)
         self.assertIn("the database holds 1 DRC markers and", output)
+
+    def test_markers_and_report_that_agree_pass(self):
+        status, output = self.stand_in("0")
+        self.assertEqual(status, 0, output)
+        self.assertIn("| DRC violations left | 0 |", output)
+
+    def test_database_without_markers_fails(self):
+        status, output = self.stand_in("none")
+        self.assertEqual(status, 1, output)
+        self.assertIn("no DRC marker category", output)
 
     def test_seven_site_latch_fails_for_want_of_access(self):
         status, output = self.run_abutment("cairn_tspclath_1", seven_site_lef(scratch(self)))
