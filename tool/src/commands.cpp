@@ -21,6 +21,7 @@
 #include "route.hpp"
 #include "stick.hpp"
 #include "template.hpp"
+#include "trails.hpp"
 
 namespace cairn {
 
@@ -29,11 +30,13 @@ namespace {
 const char* usage =
     "usage:\n"
     "  cairn place STICK.sym -o CELL.grid [--kit DIR]\n"
+    "  cairn trails STICK.sym [--limit N]\n"
     "  cairn route CELL.grid --layers Metal1,Metal2 -o CELL.gds [--lef CELL.lef] [--passes N] [--kit DIR]\n"
     "  cairn site -o SITE.lef [--kit DIR]\n"
     "  cairn template [--kit DIR]\n"
     "DIR is the ihp-sg13g2 folder of the kit; the default is $PDK_ROOT/ihp-sg13g2.\n"
-    "Without --lef, route writes the LEF beside the GDS.\n";
+    "Without --lef, route writes the LEF beside the GDS.\n"
+    "trails prints the Euler trails of each row with a devices line, at most N per group (1000 without --limit).\n";
 
 struct Arguments {
     std::vector<std::string> positional;
@@ -148,6 +151,14 @@ private:
     std::vector<File> files_;
 };
 
+std::string columns_text(const std::vector<StickColumn>& columns)
+{
+    std::string text;
+    for (const auto& column : columns)
+        text += " " + column_text(column);
+    return text;
+}
+
 int place_command(const std::vector<std::string>& words, std::ostream& out)
 {
     Arguments args = parse(words, {"-o", "--kit"});
@@ -158,12 +169,58 @@ int place_command(const std::vector<std::string>& words, std::ostream& out)
 
     Kit kit = kit_for(args);
     Stick stick = read_stick(args.positional[0]);
-    GridCell grid = place(stick, kit);
+    Placement placement = place_stick(stick, kit);
+    const GridCell& grid = placement.grid;
 
     outputs.write(grid_file, [&](const std::string& path) { write_grid(grid, path, args.positional[0]); });
     outputs.commit();
+    for (const auto& order : placement.orders) {
+        const std::string row = std::string("place: row ") + row_names[order.row];
+        for (const auto& note : order.stopped)
+            out << row << ": " << note << "\n";
+        out << row << ": trail " << order.trail << " of " << order.trails << " from column " << order.start << ":"
+            << columns_text(order.columns) << "\n";
+    }
     out << "placed " << grid.cell << ": " << stick.sites << " sites, " << grid.nets.size() << " signal nets, "
         << grid.pins.size() << " pins\n";
+    return 0;
+}
+
+// One line per trail of each row with a devices line. A search reads these lines, so notes go to err.
+int trails_command(const std::vector<std::string>& words, std::ostream& out, std::ostream& err)
+{
+    Arguments args = parse(words, {"--limit"});
+    if (args.positional.size() != 1)
+        throw std::runtime_error("trails takes one stick description");
+    std::size_t limit = default_trail_limit;
+    if (args.options.count("--limit")) {
+        const std::string& text = args.options["--limit"];
+        std::size_t used = 0;
+        long value = 0;
+        try {
+            value = std::stol(text, &used);
+        } catch (const std::exception&) {
+            used = 0;
+        }
+        if (used != text.size() || value < 1)
+            throw std::runtime_error("--limit takes a whole number above 0, not '" + text + "'");
+        limit = std::size_t(value);
+    }
+
+    Stick stick = read_stick(args.positional[0]);
+    for (int r = 0; r < 4; ++r) {
+        if (!stick.rows[r].devices_line)
+            continue;
+        std::vector<GroupTrails> groups = row_trails(stick, r, limit);
+        for (std::size_t g = 0; g < groups.size(); ++g)
+            if (!groups[g].stopped.empty())
+                err << "cairn trails: row " << row_names[r]
+                    << (groups.size() > 1 ? " group " + std::to_string(g + 1) : std::string()) << ": "
+                    << groups[g].stopped << "\n";
+        std::size_t count = row_trail_count(groups);
+        for (std::size_t i = 0; i < count; ++i)
+            out << "trail " << row_names[r] << " " << i << columns_text(row_trail(groups, i)) << "\n";
+    }
     return 0;
 }
 
@@ -253,6 +310,8 @@ int run_cairn(const std::vector<std::string>& args, std::ostream& out, std::ostr
     try {
         if (command == "place")
             return place_command(args, out);
+        if (command == "trails")
+            return trails_command(args, out, err);
         if (command == "route")
             return route_command(args, out, err);
         if (command == "site")

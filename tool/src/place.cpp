@@ -2,12 +2,14 @@
 
 #include "place.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <map>
 #include <set>
 #include <stdexcept>
 
 #include "template.hpp"
+#include "trails.hpp"
 
 namespace cairn {
 
@@ -570,11 +572,130 @@ private:
     }
 };
 
+// Steps a tuple of counters through every value below its bounds, the last counter fastest;
+// false once it has wrapped round
+bool advance(std::vector<std::size_t>& counters, const std::vector<std::size_t>& bounds)
+{
+    for (std::size_t k = counters.size(); k-- > 0;) {
+        if (++counters[k] < bounds[k])
+            return true;
+        counters[k] = 0;
+    }
+    return false;
+}
+
+std::string row_list(const std::vector<int>& rows)
+{
+    std::string text = rows.size() > 1 ? "open rows " : "open row ";
+    for (std::size_t i = 0; i < rows.size(); ++i) {
+        if (i)
+            text += i + 1 == rows.size() ? " and " : ", ";
+        text += row_names[rows[i]];
+    }
+    return text;
+}
+
 }  // namespace
+
+Placement place_stick(const Stick& stick, const Kit& kit)
+{
+    Placement placement;
+    placement.stick = stick;
+
+    // Trails of each open row
+    std::vector<int> open;
+    std::vector<std::vector<GroupTrails>> trails;
+    std::vector<std::size_t> trail_counts;
+    for (int r = 0; r < 4; ++r) {
+        if (!stick.rows[r].open())
+            continue;
+        open.push_back(r);
+        trails.push_back(row_trails(stick, r));
+        trail_counts.push_back(row_trail_count(trails.back()));
+
+        // The shortest trail of the row must fit the cell
+        std::size_t shortest = trails.back().size() - 1;
+        for (const auto& group : trails.back()) {
+            std::size_t least = group.trails.front().size();
+            for (const auto& trail : group.trails)
+                least = std::min(least, trail.size());
+            shortest += least;
+        }
+        if (shortest > std::size_t(stick.sites))
+            throw std::runtime_error(stick.path + ":" + std::to_string(stick.rows[r].devices_line) + ": row " +
+                                     row_names[r] + " needs " + std::to_string(shortest) + " columns in a cell of " +
+                                     std::to_string(stick.sites) + " sites");
+    }
+    if (open.empty()) {
+        placement.grid = Placer(stick, kit).run();
+        return placement;
+    }
+
+    // Candidates in their fixed order
+    std::size_t tried = 0;
+    std::string first_error;
+    std::vector<std::size_t> trail(open.size(), 0);
+    do {
+        std::vector<std::vector<StickColumn>> columns;
+        std::vector<std::size_t> start_bounds;
+        for (std::size_t k = 0; k < open.size(); ++k) {
+            columns.push_back(row_trail(trails[k], trail[k]));
+            start_bounds.push_back(columns.back().size() <= std::size_t(stick.sites)
+                                       ? std::size_t(stick.sites) - columns.back().size() + 1
+                                       : 0);
+        }
+        if (std::count(start_bounds.begin(), start_bounds.end(), 0u))
+            continue;
+
+        std::vector<std::size_t> start(open.size(), 0);
+        do {
+            if (tried == candidate_limit)
+                throw std::runtime_error(stick.path + ": " + row_list(open) + ": none of the first " +
+                                         std::to_string(tried) +
+                                         " candidates places, the most that the placer tries; the first failed with: " +
+                                         first_error);
+            ++tried;
+
+            Stick candidate = stick;
+            for (std::size_t k = 0; k < open.size(); ++k) {
+                StickRow& row = candidate.rows[open[k]];
+                row.line = row.devices_line;
+                std::copy(columns[k].begin(), columns[k].end(), row.columns.begin() + long(start[k]));
+            }
+            try {
+                placement.grid = Placer(candidate, kit).run();
+            } catch (const std::runtime_error& e) {
+                if (first_error.empty())
+                    first_error = e.what();
+                continue;
+            }
+
+            placement.stick = candidate;
+            for (std::size_t k = 0; k < open.size(); ++k) {
+                OpenRowOrder order;
+                order.row = open[k];
+                order.trail = trail[k];
+                order.trails = trail_counts[k];
+                order.start = int(start[k]);
+                order.columns = columns[k];
+                for (std::size_t g = 0; g < trails[k].size(); ++g)
+                    if (!trails[k][g].stopped.empty())
+                        order.stopped.push_back(
+                            (trails[k].size() > 1 ? "group " + std::to_string(g + 1) + ": " : std::string()) +
+                            trails[k][g].stopped);
+                placement.orders.push_back(order);
+            }
+            return placement;
+        } while (advance(start, start_bounds));
+    } while (advance(trail, trail_counts));
+
+    throw std::runtime_error(stick.path + ": " + row_list(open) + ": none of the " + std::to_string(tried) +
+                             " candidates places; the first failed with: " + first_error);
+}
 
 GridCell place(const Stick& stick, const Kit& kit)
 {
-    return Placer(stick, kit).run();
+    return place_stick(stick, kit).grid;
 }
 
 }  // namespace cairn

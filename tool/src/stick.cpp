@@ -5,6 +5,7 @@
 #include <cctype>
 #include <cmath>
 #include <fstream>
+#include <functional>
 #include <set>
 #include <sstream>
 #include <stdexcept>
@@ -77,7 +78,157 @@ StickColumn parse_column(const std::string& token, const std::string& path, int 
     return column;
 }
 
+int row_index(const std::string& name)
+{
+    for (int r = 0; r < 4; ++r)
+        if (name == row_names[r])
+            return r;
+    return -1;
+}
+
+StickDevice parse_device(const std::string& token, int row, const std::string& path, int line)
+{
+    std::vector<std::string> parts;
+    std::string::size_type start = 0;
+    for (;;) {
+        auto slash = token.find('/', start);
+        parts.push_back(token.substr(start, slash - start));
+        if (slash == std::string::npos)
+            break;
+        start = slash + 1;
+    }
+    if (parts.size() != 3 || !valid_net(parts[0]) || !valid_net(parts[2]) || parts[1].empty())
+        throw error_at(path, line, "'" + token + "' is not a device NET/GATE:W[:L]/NET or a break '.'");
+
+    StickDevice device;
+    device.ends[0] = parts[0];
+    device.ends[1] = parts[2];
+    device.gate = parse_column(parts[1], path, line);
+    if (device.gate.kind != ColumnKind::Gate)
+        throw error_at(path, line, "device '" + token + "' has no gate width");
+    if (is_supply(device.gate.net))
+        throw error_at(path, line, "device '" + token + "' has its gate on supply " + device.gate.net);
+    if (device.ends[0] == device.ends[1])
+        throw error_at(path, line, "device '" + token + "' has both ends on net " + device.ends[0]);
+    for (const auto& net : device.ends) {
+        if (net == "VSS" && is_pmos_row(row))
+            throw error_at(path, line, "device '" + token + "' has VSS diffusion in a PMOS row");
+        if (net == "VDD" && !is_pmos_row(row))
+            throw error_at(path, line, "device '" + token + "' has VDD diffusion in an NMOS row");
+    }
+    return device;
+}
+
+// Whether a piece of a row between breaks reads as one trail of a group. Each gate column takes an
+// unused device of the group that starts at the net before it. A gate right after a gate continues
+// on the net that the device before it ends in.
+bool reads_as_trail(const std::vector<StickColumn>& columns, const std::vector<StickDevice>& group)
+{
+    if (columns.size() < 3 || columns.front().kind != ColumnKind::Diffusion ||
+        columns.back().kind != ColumnKind::Diffusion)
+        return false;
+    std::vector<bool> used(group.size(), false);
+    std::size_t unused = group.size();
+
+    std::function<bool(std::size_t, const std::string&)> follow = [&](std::size_t c, const std::string& net) {
+        if (c == columns.size())
+            return unused == 0;
+        const StickColumn& column = columns[c];
+        if (column.kind != ColumnKind::Gate)
+            return false;
+
+        // Devices alike in gate and ends give the same columns, so only the first is tried
+        std::vector<std::size_t> tried;
+        for (std::size_t i = 0; i < group.size(); ++i) {
+            const StickDevice& device = group[i];
+            if (used[i] || !same_gate(device.gate, column) || (device.ends[0] != net && device.ends[1] != net))
+                continue;
+            const std::string& other = device.ends[0] == net ? device.ends[1] : device.ends[0];
+            bool alike = false;
+            for (std::size_t j : tried)
+                alike = alike || (same_gate(group[j].gate, device.gate) &&
+                                  (group[j].ends[0] == net ? group[j].ends[1] : group[j].ends[0]) == other);
+            if (alike)
+                continue;
+            tried.push_back(i);
+
+            used[i] = true;
+            --unused;
+            const StickColumn& next = columns[c + 1];
+            bool found = next.kind == ColumnKind::Diffusion ? next.net == other && follow(c + 2, other)
+                                                              : follow(c + 1, other);
+            used[i] = false;
+            ++unused;
+            if (found)
+                return true;
+        }
+        return false;
+    };
+    return follow(1, columns.front().net);
+}
+
+// Whether a fixed row's columns, past the empty ones at both ends, read as one trail of each
+// group in turn, with breaks between the groups
+bool orders_devices(const StickRow& row)
+{
+    std::vector<std::vector<StickColumn>> pieces;
+    bool in_break = true;
+    for (const auto& column : row.columns) {
+        if (column.kind == ColumnKind::Empty) {
+            in_break = true;
+            continue;
+        }
+        if (in_break)
+            pieces.emplace_back();
+        in_break = false;
+        pieces.back().push_back(column);
+    }
+    if (pieces.size() != row.groups.size())
+        return false;
+    for (std::size_t g = 0; g < pieces.size(); ++g)
+        if (!reads_as_trail(pieces[g], row.groups[g]))
+            return false;
+    return true;
+}
+
+std::string micrometre_text(int nm)
+{
+    std::string text = std::to_string(nm / 1000);
+    if (nm % 1000) {
+        std::string fraction = std::to_string(1000 + nm % 1000).substr(1);
+        fraction.erase(fraction.find_last_not_of('0') + 1);
+        text += "." + fraction;
+    }
+    return text;
+}
+
 }  // namespace
+
+std::string column_text(const StickColumn& column)
+{
+    switch (column.kind) {
+    case ColumnKind::Empty:
+        return ".";
+    case ColumnKind::Diffusion:
+        return column.net;
+    case ColumnKind::Gate:
+        break;
+    }
+    std::string text = column.net + ":" + micrometre_text(column.width);
+    if (column.length)
+        text += ":" + micrometre_text(column.length);
+    return text;
+}
+
+std::string device_text(const StickDevice& device)
+{
+    return device.ends[0] + "/" + column_text(device.gate) + "/" + device.ends[1];
+}
+
+bool same_gate(const StickColumn& a, const StickColumn& b)
+{
+    return a.net == b.net && a.width == b.width && a.length == b.length;
+}
 
 bool is_supply(const std::string& net)
 {
@@ -185,10 +336,7 @@ Stick parse_stick(const std::string& text, const std::string& path)
         } else if (keyword == "row") {
             if (tokens.size() < 2)
                 throw error_at(path, line, "expected 'row NAME COLUMN...'");
-            int index = -1;
-            for (int r = 0; r < 4; ++r)
-                if (tokens[1] == row_names[r])
-                    index = r;
+            int index = row_index(tokens[1]);
             if (index < 0)
                 throw error_at(path, line, "row '" + tokens[1] + "' is not bottom-nmos, bottom-pmos, top-pmos or top-nmos");
             StickRow& row = stick.rows[index];
@@ -198,6 +346,26 @@ Stick parse_stick(const std::string& text, const std::string& path)
             row.line = line;
             for (std::size_t i = 2; i < tokens.size(); ++i)
                 row.columns.push_back(parse_column(tokens[i], path, line));
+        } else if (keyword == "devices") {
+            if (tokens.size() < 3)
+                throw error_at(path, line, "expected 'devices NAME DEVICE...'");
+            int index = row_index(tokens[1]);
+            if (index < 0)
+                throw error_at(path, line, "row '" + tokens[1] + "' is not bottom-nmos, bottom-pmos, top-pmos or top-nmos");
+            StickRow& row = stick.rows[index];
+            if (row.devices_line)
+                throw error_at(path, line, "devices line of row " + tokens[1] + " given twice");
+            row.devices_line = line;
+            row.groups.emplace_back();
+            for (std::size_t i = 2; i < tokens.size(); ++i) {
+                if (tokens[i] == ".") {
+                    if (row.groups.back().empty() || i + 1 == tokens.size())
+                        throw error_at(path, line, "a break '.' in a devices line stands between two devices");
+                    row.groups.emplace_back();
+                    continue;
+                }
+                row.groups.back().push_back(parse_device(tokens[i], index, path, line));
+            }
         } else {
             throw error_at(path, line, "unknown keyword '" + keyword + "'");
         }
@@ -216,12 +384,23 @@ Stick parse_stick(const std::string& text, const std::string& path)
         row.columns.resize(std::size_t(stick.sites));
     }
 
+    // Fixed rows with a devices line
+    for (int r = 0; r < 4; ++r) {
+        const StickRow& row = stick.rows[r];
+        if (row.given && row.devices_line && !orders_devices(row))
+            throw error_at(path, row.line, std::string("row ") + row_names[r] + " is not an order of its devices line");
+    }
+
     // Storage nodes: on a device, and never a pin
     std::set<std::string> used;
-    for (const auto& row : stick.rows)
+    for (const auto& row : stick.rows) {
         for (const auto& column : row.columns)
             if (column.kind != ColumnKind::Empty)
                 used.insert(column.net);
+        for (const auto& group : row.groups)
+            for (const auto& device : group)
+                used.insert({device.ends[0], device.gate.net, device.ends[1]});
+    }
     for (const auto& net : stick.storage) {
         if (!used.count(net))
             throw error_at(path, stick.storage_line, "storage node " + net + " is on no device");

@@ -20,10 +20,21 @@ struct StickColumn {
 enum RowIndex { BottomNmos = 0, BottomPmos = 1, TopPmos = 2, TopNmos = 3 };
 extern const char* const row_names[4];
 
+// A device of a devices line, between its two diffusion nets in the order given
+struct StickDevice {
+    std::string ends[2];
+    StickColumn gate;
+};
+
 struct StickRow {
-    bool given = false;
+    bool given = false;  // a row line fixes the columns
     int line = 0;
     std::vector<StickColumn> columns;
+    int devices_line = 0;                          // 0 when the row has no devices line
+    std::vector<std::vector<StickDevice>> groups;  // the devices line, split at its breaks
+
+    // A row with a devices line and no row line, whose columns the placer fills
+    bool open() const { return devices_line && !given; }
 };
 
 struct StickPin {
@@ -47,6 +58,13 @@ struct Stick {
 // Parses a .sym file; throws with the file and line on any error
 Stick read_stick(const std::string& path);
 Stick parse_stick(const std::string& text, const std::string& path);
+
+// A column or device in the stick's own syntax, lengths in um in their shortest form
+std::string column_text(const StickColumn& column);
+std::string device_text(const StickDevice& device);
+
+// Gates of one net, width and length
+bool same_gate(const StickColumn& a, const StickColumn& b);
 
 bool is_supply(const std::string& net);
 bool is_pmos_row(int row);

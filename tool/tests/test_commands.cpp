@@ -111,6 +111,43 @@ BOOST_AUTO_TEST_CASE(place_with_a_bad_storage_line_writes_nothing)
     }
 }
 
+BOOST_AUTO_TEST_CASE(trails_prints_each_trail_in_enumeration_order)
+{
+    std::string stick = cairn_test::case_path("stick/open_inverter.sym");
+    Run run = cairn_run({"trails", stick});
+    BOOST_REQUIRE_EQUAL(run.status, 0);
+    BOOST_TEST(run.out == "trail bottom-nmos 0 VSS A:0.74 Y\ntrail bottom-nmos 1 Y A:0.74 VSS\n");
+    BOOST_TEST(run.err.empty());
+
+    // A limit that bites is told on the error stream, which the lines leave clean
+    Run limited = cairn_run({"trails", stick, "--limit", "1"});
+    BOOST_REQUIRE_EQUAL(limited.status, 0);
+    BOOST_TEST(limited.out == "trail bottom-nmos 0 VSS A:0.74 Y\n");
+    BOOST_TEST(limited.err == "cairn trails: row bottom-nmos: the search stopped at the limit of 1 trail\n");
+
+    Run zero = cairn_run({"trails", stick, "--limit", "0"});
+    BOOST_TEST(zero.status == 1);
+    BOOST_TEST(zero.err == "cairn trails: --limit takes a whole number above 0, not '0'\n");
+}
+
+BOOST_AUTO_TEST_CASE(place_prints_the_order_of_each_open_row)
+{
+    std::string folder = cairn_test::scratch("place_open_row");
+    Run run = cairn_run({"place", cairn_test::case_path("stick/open_inverter.sym"), "-o", folder + "/case.grid"});
+    BOOST_REQUIRE_EQUAL(run.status, 0);
+    BOOST_TEST(run.out == "place: row bottom-nmos: trail 0 of 2 from column 0: VSS A:0.74 Y\n"
+                          "placed case_open_inverter: 3 sites, 2 signal nets, 2 pins\n");
+    BOOST_TEST(listing(folder) == std::set<std::string>{"case.grid"});
+}
+
+BOOST_AUTO_TEST_CASE(usage_names_every_command)
+{
+    Run run = cairn_run({"help"});
+    BOOST_TEST(run.status == 2);
+    for (const std::string command : {"place", "trails", "route", "site", "template"})
+        BOOST_TEST(run.err.find("  cairn " + command + " ") != std::string::npos);
+}
+
 BOOST_AUTO_TEST_CASE(template_prints_the_template_table)
 {
     Run run = cairn_run({"template"});

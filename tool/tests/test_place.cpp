@@ -25,6 +25,17 @@ std::string place_error(const std::string& rows)
     return "";
 }
 
+// Message of the error that placing a whole stick throws, or "" when none
+std::string place_error_in(const std::string& text)
+{
+    try {
+        place(parse_stick(text, "case.sym"), cairn_test::kit());
+    } catch (const std::runtime_error& e) {
+        return e.what();
+    }
+    return "";
+}
+
 std::vector<Rect> boxes(const GridCell& grid, Layer layer)
 {
     std::vector<Rect> out;
@@ -291,6 +302,76 @@ BOOST_AUTO_TEST_CASE(names_a_pin_that_cannot_be_placed)
 BOOST_AUTO_TEST_CASE(rejects_a_net_that_joins_nothing)
 {
     BOOST_TEST(place_error("row bottom-nmos VSS A:0.5 Y\n").find("net Y joins nothing") != std::string::npos);
+}
+
+BOOST_AUTO_TEST_SUITE_END()
+
+BOOST_AUTO_TEST_SUITE(open_rows)
+
+BOOST_AUTO_TEST_CASE(takes_the_first_trail_in_enumeration_order)
+{
+    // The net named first starts the first trail, and both trails would place
+    for (const std::string& device : {std::string("VSS/A:0.74/Y"), std::string("Y/A:0.74/VSS")}) {
+        Placement placement = place_stick(parse_stick("cell c\nsites 3\npin A input column 1\npin Y output column 1\n"
+                                                      "devices bottom-nmos " + device +
+                                                          "\nrow bottom-pmos VDD A:1.12 Y\n",
+                                                      "case.sym"),
+                                          cairn_test::kit());
+        BOOST_REQUIRE(placement.orders.size() == 1u);
+        const OpenRowOrder& order = placement.orders[0];
+        BOOST_TEST(order.row == int(BottomNmos));
+        BOOST_TEST(order.trail == 0u);
+        BOOST_TEST(order.trails == 2u);
+        BOOST_TEST(order.start == 0);
+        BOOST_TEST(column_text(placement.stick.rows[BottomNmos].columns[0]) == device.substr(0, device.find('/')));
+    }
+}
+
+BOOST_AUTO_TEST_CASE(aligns_the_gates_of_a_half_with_both_rows_open)
+{
+    // NMOS Y-A-B-VSS in series, PMOS A and B in parallel between Y and VDD. The first PMOS trail
+    // puts B over A at either NMOS start, so the second PMOS trail is taken.
+    const std::string stick = "cell c\nsites 5\npin A input column 1\npin B input column 3\npin Y output column 2\n";
+    Placement placement = place_stick(parse_stick(stick + "devices bottom-nmos Y/A:0.5/m m/B:0.5/VSS\n"
+                                                          "devices bottom-pmos VDD/B:0.5/Y Y/A:0.5/VDD\n",
+                                                  "case.sym"),
+                                      cairn_test::kit());
+    BOOST_REQUIRE(placement.orders.size() == 2u);
+    BOOST_TEST(placement.orders[0].trail == 0u);
+    BOOST_TEST(placement.orders[0].start == 0);
+    BOOST_TEST(placement.orders[1].trail == 1u);
+    BOOST_TEST(placement.orders[1].trails == 4u);
+    BOOST_TEST(placement.orders[1].start == 0);
+    std::string pmos;
+    for (const auto& column : placement.stick.rows[BottomPmos].columns)
+        pmos += column_text(column) + " ";
+    BOOST_TEST(pmos == "VDD A:0.5 Y B:0.5 VDD ");
+
+    // The first candidate fails on the rule of one gate net per column
+    BOOST_TEST(place_error_in(stick + "row bottom-nmos Y A:0.5 B:0.5 VSS .\nrow bottom-pmos VDD B:0.5 Y A:0.5 VDD\n")
+                   .find("row bottom-pmos column 1: gate B shares its column with gate A") != std::string::npos);
+}
+
+BOOST_AUTO_TEST_CASE(names_the_rows_and_the_first_error_when_no_candidate_places)
+{
+    // Two trails at three starts in each row, and every candidate fails on the pin
+    BOOST_TEST(place_error_in("cell c\nsites 5\npin Q input column 1\ndevices bottom-nmos VSS/A:0.5/Y\n"
+                              "devices bottom-pmos VDD/A:0.5/Y\n") ==
+               "case.sym: open rows bottom-nmos and bottom-pmos: none of the 36 candidates places; the first failed "
+               "with: case.sym:3: pin Q is on a net that no device uses");
+    BOOST_TEST(place_error_in("cell c\nsites 2\ndevices bottom-nmos VSS/A:0.5/Y\n") ==
+               "case.sym:3: row bottom-nmos needs 3 columns in a cell of 2 sites");
+}
+
+BOOST_AUTO_TEST_CASE(stops_after_the_most_candidates)
+{
+    // Seven gates in parallel give 1000 trails at the limit, each at six starts
+    std::string devices = "devices bottom-nmos";
+    for (const char* gate : {"A", "B", "C", "D", "E", "F", "G"})
+        devices += std::string(" VSS/") + gate + ":0.5/Y";
+    std::string message = place_error_in("cell c\nsites 20\npin Q input column 1\n" + devices + "\n");
+    BOOST_TEST(message.find("case.sym: open row bottom-nmos: none of the first 5000 candidates places, the most that "
+                            "the placer tries; the first failed with: case.sym:3: pin Q") == 0u);
 }
 
 BOOST_AUTO_TEST_SUITE_END()

@@ -111,6 +111,67 @@ BOOST_AUTO_TEST_CASE(rejects_a_storage_node_on_no_device_or_on_a_pin)
     BOOST_TEST(parse_error(head + "storage\n" + row).find("case.sym:3: expected 'storage NET...'") == 0u);
 }
 
+BOOST_AUTO_TEST_CASE(reads_a_devices_line)
+{
+    Stick s = parse_stick(head + "devices top-pmos Y/A:0.96/VDD VDD/B:0.15:0.3/Z . Q/C:1.12/VDD\n", "case.sym");
+    const StickRow& row = s.rows[TopPmos];
+    BOOST_TEST(row.open());
+    BOOST_TEST(row.devices_line == 3);
+    BOOST_REQUIRE(row.groups.size() == 2u);
+    BOOST_REQUIRE(row.groups[0].size() == 2u);
+    BOOST_TEST(row.groups[0][1].ends[0] == "VDD");
+    BOOST_TEST(row.groups[0][1].ends[1] == "Z");
+    BOOST_TEST(row.groups[0][1].gate.net == "B");
+    BOOST_TEST(row.groups[0][1].gate.width == 150);
+    BOOST_TEST(row.groups[0][1].gate.length == 300);
+    BOOST_TEST(device_text(row.groups[1][0]) == "Q/C:1.12/VDD");
+    BOOST_TEST(!s.rows[TopNmos].open());
+}
+
+BOOST_AUTO_TEST_CASE(names_the_line_of_each_devices_error)
+{
+    const std::string garbled = "case.sym:3: 'Y/A:0.5' is not a device NET/GATE:W[:L]/NET or a break '.'";
+    BOOST_TEST(parse_error(head + "devices bottom-nmos Y/A:0.5\n") == garbled);
+    BOOST_TEST(parse_error(head + "devices bottom-nmos VSS/A:0.5/Y/Z\n").find("is not a device") != std::string::npos);
+    BOOST_TEST(parse_error(head + "devices bottom-nmos VSS/A:x/Y\n").find("case.sym:3: gate width 'x'") == 0u);
+    BOOST_TEST(parse_error(head + "devices bottom-nmos VSS/A/Y\n") == "case.sym:3: device 'VSS/A/Y' has no gate width");
+    BOOST_TEST(parse_error(head + "devices middle VSS/A:0.5/Y\n").find("case.sym:3: row 'middle' is not") == 0u);
+    BOOST_TEST(parse_error(head + "devices bottom-nmos VSS/A:0.5/Y\ndevices bottom-nmos VSS/B:0.5/Y\n") ==
+               "case.sym:4: devices line of row bottom-nmos given twice");
+    BOOST_TEST(parse_error(head + "devices bottom-nmos VSS/VDD:0.5/Y\n") ==
+               "case.sym:3: device 'VSS/VDD:0.5/Y' has its gate on supply VDD");
+    BOOST_TEST(parse_error(head + "devices bottom-nmos Y/A:0.5/Y\n") == "case.sym:3: device 'Y/A:0.5/Y' has both ends on net Y");
+    BOOST_TEST(parse_error(head + "devices bottom-nmos VDD/A:0.5/Y\n") ==
+               "case.sym:3: device 'VDD/A:0.5/Y' has VDD diffusion in an NMOS row");
+    BOOST_TEST(parse_error(head + "devices bottom-nmos\n") == "case.sym:3: expected 'devices NAME DEVICE...'");
+    for (const std::string breaks : {". VSS/A:0.5/Y", "VSS/A:0.5/Y .", "VSS/A:0.5/Y . . Y/B:0.5/VSS"})
+        BOOST_TEST(parse_error(head + "devices bottom-nmos " + breaks + "\n") ==
+                   "case.sym:3: a break '.' in a devices line stands between two devices");
+}
+
+BOOST_AUTO_TEST_CASE(checks_a_fixed_row_against_its_devices_line)
+{
+    const std::string devices = "devices bottom-nmos Y/A:0.74/VSS VSS/B:0.74/m m/C:0.74/Z . Q/D:0.5/VSS\n";
+    auto fixed = [&](const std::string& columns) {
+        return parse_error("cell c\nsites 14\n" + devices + "row bottom-nmos " + columns + "\n");
+    };
+
+    // Any trail of each group, in group order, with breaks between and around them
+    BOOST_TEST(fixed("Y A:0.74 VSS B:0.74 C:0.74 Z . Q D:0.5 VSS").empty());
+    BOOST_TEST(fixed(". Z C:0.74 B:0.74 VSS A:0.74 Y . . VSS D:0.5 Q .").empty());
+    BOOST_TEST(fixed("Y A:0.74 VSS B:0.74 m C:0.74 Z . Q D:0.5 VSS").empty());
+
+    // A device missing, changed or repeated, a group out of order or split, or no break between groups
+    const std::string wrong = "case.sym:4: row bottom-nmos is not an order of its devices line";
+    BOOST_TEST(fixed("Y A:0.74 VSS B:0.74 C:0.74 Z") == wrong);
+    BOOST_TEST(fixed("Y A:0.74 VSS B:0.5 C:0.74 Z . Q D:0.5 VSS") == wrong);
+    BOOST_TEST(fixed("Y A:0.74 VSS C:0.74 B:0.74 Z . Q D:0.5 VSS") == wrong);
+    BOOST_TEST(fixed("Y A:0.74 VSS A:0.74 Y . Q D:0.5 VSS") == wrong);
+    BOOST_TEST(fixed("Q D:0.5 VSS . Y A:0.74 VSS B:0.74 C:0.74 Z") == wrong);
+    BOOST_TEST(fixed("Y A:0.74 VSS . VSS B:0.74 C:0.74 Z . Q D:0.5 VSS") == wrong);
+    BOOST_TEST(fixed("Y A:0.74 VSS B:0.74 C:0.74 Z D:0.5 Q") == wrong);
+}
+
 BOOST_AUTO_TEST_CASE(fails_on_a_missing_file)
 {
     BOOST_CHECK_THROW(read_stick(cairn_test::case_path("stick/missing.sym")), std::runtime_error);

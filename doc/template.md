@@ -31,10 +31,44 @@ row top-nmos  output_b  stage2:0.55  VSS  D:0.56  CLK:0.56  Y  .
 | `pin NET DIRECTION column C [track T]` | a signal pin, `input`, `output` or `inout`, near column C, and on Metal1 track T (0 at the bottom) if you give one |
 | `storage NET...` | the cell's dynamic storage nodes, which are never pins |
 | `row NAME COLUMN...` | the columns of `bottom-nmos`, `bottom-pmos`, `top-pmos` or `top-nmos`, from the left |
+| `devices NAME DEVICE...` | the devices of a row, whose order the placer finds (Open rows) |
 
 A column is a contacted diffusion (its net), a gate (`NET:W` or `NET:W:L`, in um) or a break (`.`). Gates in adjacent columns are in series on uncontacted diffusion and must have one width. A chain of columns starts and ends with a contacted diffusion. VSS diffusion belongs in NMOS rows and VDD diffusion in PMOS rows. Each half holds one gate net per column, and gates of one net in one column share a poly line. Neighbouring gate contacts of one net are joined in poly and Metal1.
 
 A weak device, such as a half latch, is a minimum-width gate, or a series stack of them. Its length is bounded by the columns beside it. The placer rejects a gate whose poly would come within Gat.b of the poly or gate contact of another net in the next column of its half, or within Gat.d of a contact's Activ that is taller than the gate.
+
+## Open rows
+
+You can leave the order of a row to the placer. You list the row's devices on a `devices` line and give it no `row` line.
+
+```
+devices top-nmos Q/output_b:0.74/VSS VSS/D:0.56/s1 s1/CLK:0.56/Y
+```
+
+| Token | Meaning |
+| --- | --- |
+| `NET/GATE:W[:L]/NET` | a device between two diffusion nets, in either order, with its gate as in a row line |
+| `.` | a diffusion break. The devices on each side are ordered apart, and the groups keep their order, one break apart |
+
+The diffusion of each group is a graph with a vertex per net and an edge per device, and the placer orders the group by an Euler trail of that graph. The trails start at the nets that end an odd number of devices, or at every net when none does, in the order in which the nets first appear on the line. At each net a trail takes the unused devices in the line's order. Trails whose columns repeat an earlier trail's are dropped, and the search stops at 1000 trails per group.
+
+Each net that a trail visits is a contacted diffusion, except a net between two gates that only those two devices of the whole cell use, that is no supply, pin or storage node, and whose two gates have one width. That net has no contact, and its gates sit in adjacent columns. So the weak stack `Y/W:0.15:0.3/h1 h1/W:0.15:0.3/h2 h2/W:0.15:0.3/VSS` comes out as `Y W:0.15:0.3 W:0.15:0.3 W:0.15:0.3 VSS`.
+
+`cairn place` tries the trails of the open rows in turn, the lowest open row's trail changing slowest. For each it tries every start column from 0 upward, in the same way, and it keeps the first candidate that passes all its checks. It prints the choice for each open row, numbering the row's trails from 0 as `cairn trails` does.
+
+```
+place: row top-nmos: trail 0 of 2 from column 0: Q output_b:0.74 VSS D:0.56 CLK:0.56 Y
+```
+
+The placer does not route, so an open row can place and still fail `cairn route`. `make search CELL=NAME` tries the trails, start columns, pin places and widths in turn, routes each candidate, judges it on OpenROAD's fixtures, and writes the first that passes into the stick as row lines (README, Searching a stick). By hand, you pick another trail from `cairn trails STICK.sym`, which prints every trail of each row with a devices line as `trail ROW INDEX COLUMN...`, and paste its columns into a row line, after as many breaks as you want the row to start from.
+
+A row with both a `row` line and a `devices` line is fixed. Its columns, past any breaks at its ends, must be one trail of each group in turn, with one or more breaks between the groups.
+
+| Error | What you do |
+| --- | --- |
+| `row NAME has no Euler trail: ... it needs a diffusion break` | the group's devices share no net, or more than two of its nets end an odd number of devices. You split the group with a `.` |
+| `row NAME is not an order of its devices line` | you correct the row line, or the devices line |
+| `none of the N candidates places; the first failed with: ...` | no candidate passed, and the error is the first candidate's. The placer tries at most 5000 candidates |
 
 ## What the tool draws for you
 
