@@ -18,7 +18,7 @@ CELL_NAMES = $(foreach stick,$(STICKS),$(shell awk '$$1 == "cell" { print $$2; e
 ACCESS = $(PYTHON) access/fixtures.py
 
 .PHONY: all tool test-tool test-python test-block test-access layout cells fixtures lvs drc pex lef lib check-lib \
-	views datasheets block signoff pending test clean
+	views datasheets block signoff pending test clean search
 
 # Goals run one at a time in the order typed, so that make cells lvs drc pex
 # checks the cells it has just built. JOBS sets the compiler's parallelism.
@@ -48,7 +48,7 @@ test-python:
 test-block:
 	$(PYTHON) -m unittest discover -s block/tests -p 'test_*.py' -v
 
-# Pin-access and abutment fixture tests
+# Pin-access and abutment fixture tests, and the stick search's
 test-access:
 	$(PYTHON) -m unittest discover -s access/tests -p 'test_*.py' -v
 
@@ -83,6 +83,20 @@ fixtures: layout
 	    --report doc/pin_access/$$cell.md --work $(BUILD)/pin_access/$$cell --threads $(JOBS); \
 	done
 
+# A cell's rows, pin places and width searched from its stick's devices lines, and the first
+# candidate that routes and passes both fixtures written back to the stick
+CELL ?=
+LIMIT ?= 40
+FROM ?=
+TO ?=
+search: tool
+	@if [ -z "$(CELL)" ]; then echo "search: name the cell, as in make search CELL=cairn_tspclatl_1"; exit 1; fi
+	@stick=$$(awk '$$1 == "cell" && $$2 == "$(CELL)" { print FILENAME; exit }' cells/*.sym); \
+	if [ -z "$$stick" ]; then echo "search: no stick in cells/ draws $(CELL)"; exit 1; fi; \
+	$(PYTHON) access/search.py --stick $$stick --cairn $(TOOL) --work $(BUILD)/search/$(CELL) \
+	  --report doc/pin_access/$(CELL).md --limit $(LIMIT) $(if $(FROM),--least $(FROM)) $(if $(TO),--most $(TO)) \
+	  --threads $(JOBS) --jobs $(JOBS)
+
 # Sign-off's checks of the built cells
 lvs:
 	signoff run signoff/cairn.toml --only lvs
@@ -110,7 +124,7 @@ lib: layout pex
 	else echo "lib: Verilog takes its delays from mos_tt, which was not characterised, so it was not rebuilt"; fi
 
 # Figures of the committed tt Liberty against decks written apart from the characteriser: one CLK to Q
-# delay, one hold entry and the leakage of every state
+# delay of each latch, and one hold entry and the leakage of every state of cairn_tspclath_1
 check-lib:
 	$(PYTHON) -m unittest char/tests/simulation_clk_to_q.py char/tests/simulation_figures.py -v
 
