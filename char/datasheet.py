@@ -30,6 +30,10 @@ CONDITION_TOLERANCE = 1e-6
 NANOSECOND = 1e-9
 PICOFARAD = 1e-12
 
+# Words for an enable's active level and for its edges
+LEVELS = {1: "high", 0: "low"}
+VERBS = {"rising": "rises", "falling": "falls"}
+
 # Display units, their scale from SI and their decimals
 UNITS = {
     "um²": (1.0, 2),
@@ -60,8 +64,12 @@ def when_label(when):
 
 
 def figures(cell, slew, load):
-    """The datasheet figures of a latch, in SI units, with the states that two of them are read in."""
+    """The datasheet figures of a latch, in SI units, with the states that two of them are read in.
+
+    The enable arcs are read at the cell's own opening and closing edges, whichever level enables it.
+    """
     data, enable, output = cell.latch_pins()
+    edges = cell.latch_edges()
     data_pin = cell.pin(data)
     enable_pin = cell.pin(enable)
     output_pin = cell.pin(output)
@@ -69,14 +77,14 @@ def figures(cell, slew, load):
 
     # Delays
     through = output_pin.timing(data, "combinational")
-    opening = output_pin.timing(enable, "rising_edge")
+    opening = output_pin.timing(enable, f"{edges.opening}_edge")
     for arc, timing in (("through", through), ("opening", opening)):
         for kind in ("cell_rise", "cell_fall"):
             result[arc, kind] = timing.table(kind).require(DELAY_VARIABLES).lookup(slew, load)
 
     # Setup and hold, D and CLK at the same slew
-    for check in ("setup_falling", "hold_falling"):
-        timing = data_pin.timing(enable, check)
+    for check in ("setup", "hold"):
+        timing = data_pin.timing(enable, f"{check}_{edges.closing}")
         for kind in ("rise_constraint", "fall_constraint"):
             result[check, kind] = timing.table(kind).require(CONSTRAINT_VARIABLES).lookup(slew, slew)
 
@@ -97,19 +105,20 @@ def figures(cell, slew, load):
     return result
 
 
-def rows(pins):
-    """Row label, unit and figure key of each datasheet row."""
+def rows(pins, edges):
+    """Row label, unit and figure key of each datasheet row, the enable named by the cell's own edges."""
     data, enable, output = pins
+    opening, closing = f"{enable} {edges.opening}", f"{enable} {edges.closing}"
     return [
         ("Area", "um²", "area"),
         (f"{data} to {output} delay, {output} rising", "ps", ("through", "cell_rise")),
         (f"{data} to {output} delay, {output} falling", "ps", ("through", "cell_fall")),
-        (f"{enable} to {output} delay, {output} rising", "ps", ("opening", "cell_rise")),
-        (f"{enable} to {output} delay, {output} falling", "ps", ("opening", "cell_fall")),
-        (f"Setup, {data} rising", "ps", ("setup_falling", "rise_constraint")),
-        (f"Setup, {data} falling", "ps", ("setup_falling", "fall_constraint")),
-        (f"Hold, {data} rising", "ps", ("hold_falling", "rise_constraint")),
-        (f"Hold, {data} falling", "ps", ("hold_falling", "fall_constraint")),
+        (f"{opening} to {output} delay, {output} rising", "ps", ("opening", "cell_rise")),
+        (f"{opening} to {output} delay, {output} falling", "ps", ("opening", "cell_fall")),
+        (f"Setup, {data} rising, before {closing}", "ps", ("setup", "rise_constraint")),
+        (f"Setup, {data} falling, before {closing}", "ps", ("setup", "fall_constraint")),
+        (f"Hold, {data} rising, after {closing}", "ps", ("hold", "rise_constraint")),
+        (f"Hold, {data} falling, after {closing}", "ps", ("hold", "fall_constraint")),
         (f"{enable} capacitance", "fF", "clock capacitance"),
         (f"{enable} energy, rise plus fall, worst state", "fJ", "clock energy"),
         (f"{enable} energy state", "when", "clock energy state"),
@@ -169,7 +178,7 @@ def corner_section(corner, cell_name, ours, ours_path, kit_library, slew, load):
         f"| Figure | Unit | {cell_name} | {REFERENCE_CELL} | Ratio |",
         "| --- | --- | --- | --- | --- |",
     ]
-    for label, unit, key in rows(cell.latch_pins()):
+    for label, unit, key in rows(cell.latch_pins(), cell.latch_edges()):
         lines.append(f"| {label} | {unit} | {shown(own[key], unit)} | {shown(theirs[key], unit)} "
                      f"| {ratio(own[key], theirs[key], unit)} |")
     lines.append("")
@@ -198,14 +207,28 @@ def render(cell_name, corners, kit, command, commit, slew=SLEW, load=LOAD):
     load_farads = load * PICOFARAD
     first = libraries[0][2].cell(cell_name)
     data, enable, output = first.latch_pins()
-    kit_enable = libraries[0][3].cell(REFERENCE_CELL).latch_pins()[1]
+    edges = first.latch_edges()
+    active = LEVELS[edges.level]
+    reference = libraries[0][3].cell(REFERENCE_CELL)
+    kit_enable, kit_edges = reference.latch_pins()[1], reference.latch_edges()
+
+    # A reference enabled at the other level is read at its own edges
+    counterpart = []
+    if kit_edges.level != edges.level:
+        counterpart = [
+            "",
+            f"{REFERENCE_CELL} is transparent while {kit_enable} is {LEVELS[kit_edges.level]}, "
+            f"so you read its figures at its own edges. {kit_enable} {kit_edges.opening} opens it "
+            f"where {enable} {edges.opening} opens {cell_name}, and {kit_enable} {kit_edges.closing} closes it "
+            f"where {enable} {edges.closing} closes {cell_name}."]
 
     lines = [
         f"# {cell_name}",
         "",
-        f"{cell_name} is a latch that is transparent while {enable} is high. "
-        f"While {enable} is high, {output} follows {data}. "
-        f"When {enable} falls, {output} keeps the value that {data} had until {enable} rises again. "
+        f"{cell_name} is a latch that is transparent while {enable} is {active}. "
+        f"While {enable} is {active}, {output} follows {data}. "
+        f"When {enable} {VERBS[edges.closing]}, {output} keeps the value that {data} had "
+        f"until {enable} {VERBS[edges.opening]} again. "
         f"This page sets it beside the kit's {REFERENCE_CELL}, whose {kit_enable} pin "
         f"is the counterpart of {enable}.",
         "",
@@ -213,8 +236,8 @@ def render(cell_name, corners, kit, command, commit, slew=SLEW, load=LOAD):
         "",
         "| Pin | Direction | Role |",
         "| --- | --- | --- |",
-        f"| {data} | input | data, passed to {output} while {enable} is high |",
-        f"| {enable} | input | clock, transparent while high |",
+        f"| {data} | input | data, passed to {output} while {enable} is {active} |",
+        f"| {enable} | input | clock, transparent while {active} |",
         f"| {output} | output | the stored value |",
         "",
         "## Reading the figures",
@@ -226,6 +249,7 @@ def render(cell_name, corners, kit, command, commit, slew=SLEW, load=LOAD):
         "in the state of its internal_power groups where that sum is greatest, named by its `when`. "
         "The leakage rows read the cell's leakage_power groups. "
         f"The ratio is {cell_name} over {REFERENCE_CELL}, given where both figures are positive.",
+        *counterpart,
         "",
         f"The figures come from `{command}` at commit {commit}. "
         "char/datasheet.py writes this page from the Liberty files, so you regenerate it rather than edit it.",

@@ -2,6 +2,8 @@
 
 import re
 
+from libertyfile import LatchEdges
+
 NANOSECOND, PICOFARAD, PICOWATT, PICOJOULE = 1e-9, 1e-12, 1e-12, 1e-12
 
 
@@ -116,13 +118,10 @@ def write(path, library, corner, kit, cells, generator):
     path.write_text("\n".join(out.lines) + "\n")
 
 
-def _when_of(pins):
-    return "&".join(("" if level else "!") + pin for pin, level in pins.items())
-
-
 def _cell(out, cell):
     recipe = cell["recipe"]
     data, enable, output = recipe.data, recipe.enable, recipe.output
+    edges = LatchEdges(recipe.active_level)
     out.open(f"cell ({recipe.cell})")
     out.line(f"area : {cell['area']:.6g};")
     leakage = cell["leakage"]
@@ -139,7 +138,7 @@ def _cell(out, cell):
     out.line('function : "IQ";')
     out.line(f"max_capacitance : {cell['loads'][-1] / PICOFARAD:.6g};")
     for pin, sense, kind, slews in ((data, "positive_unate", "combinational", cell["data_slews"]),
-                                    (enable, "non_unate", "rising_edge", cell["clock_slews"])):
+                                    (enable, "non_unate", f"{edges.opening}_edge", cell["clock_slews"])):
         tables = cell["arcs"][pin]
         out.open("timing ()")
         out.line(f'related_pin : "{pin}";')
@@ -165,7 +164,7 @@ def _cell(out, cell):
     for kind in ("setup", "hold"):
         out.open("timing ()")
         out.line(f'related_pin : "{enable}";')
-        out.line(f"timing_type : {kind}_falling;")
+        out.line(f"timing_type : {kind}_{edges.closing};")
         for edge, level in (("rise", 1), ("fall", 0)):
             out.table(f"{edge}_constraint", "constraint_template", cell["constraint_data_slews"], NANOSECOND,
                       cell["constraints"][kind, level], NANOSECOND, cell["constraint_clock_slews"], NANOSECOND)
@@ -182,14 +181,14 @@ def _cell(out, cell):
     out.open("timing ()")
     out.line(f'related_pin : "{enable}";')
     out.line("timing_type : min_pulse_width;")
-    out.table("rise_constraint", "pulse_template", cell["constraint_clock_slews"], NANOSECOND, cell["pulse"], NANOSECOND)
+    out.table(edges.pulse, "pulse_template", cell["constraint_clock_slews"], NANOSECOND, cell["pulse"], NANOSECOND)
     out.close()
     _quiet_power(out, cell, enable, cell["clock_slews"])
     out.close()
 
     out.open("latch (IQ,IQN)")
     out.line(f'data_in : "{data}";')
-    out.line(f'enable : "{enable}";')
+    out.line(f'enable : "{recipe.enable_expression}";')
     out.close()
     out.close()
 

@@ -321,6 +321,19 @@ class Library:
         raise LibertyError(f"{label}: table variable {variable} is neither a transition nor a capacitance")
 
 
+class LatchEdges:
+    """Liberty names of a latch's enable edges, from the level at which the enable makes it transparent."""
+
+    def __init__(self, level):
+        if level not in (0, 1):
+            raise LibertyError(f"enable level {level!r} is neither 0 nor 1")
+        self.level = level
+        self.opening, self.closing = ("rising", "falling") if level else ("falling", "rising")
+
+        # min_pulse_width gives the least high pulse as rise_constraint and the least low pulse as fall_constraint
+        self.pulse = "rise_constraint" if level else "fall_constraint"
+
+
 class Cell:
     """One cell of a library."""
 
@@ -359,15 +372,28 @@ class Cell:
     def latch(self):
         return self.group.child("latch")
 
+    def latch_enable(self):
+        """Enable pin name of a latch and the level at which it is transparent, from enable "CLK" or "!CLK"."""
+        latch = self.latch()
+        text = latch.attribute("enable")
+        name = text.removeprefix("!")
+        if not name.isidentifier():
+            raise LibertyError(f"{latch.where()}: enable {text!r} is not a plain pin name, or one after '!'")
+        self.pin(name)
+        return name, 0 if text.startswith("!") else 1
+
+    def latch_edges(self):
+        """Liberty names of the latch's enable edges."""
+        return LatchEdges(self.latch_enable()[1])
+
     def latch_pins(self):
-        """Data, enable and output pin names of a latch enabled high by one pin."""
+        """Data, enable and output pin names of a latch enabled by one pin, high or low."""
         latch = self.latch()
         data = latch.attribute("data_in")
-        enable = latch.attribute("enable")
-        for role, name in (("data_in", data), ("enable", enable)):
-            if not name.isidentifier():
-                raise LibertyError(f"{latch.where()}: {role} {name!r} is not a plain pin name")
-            self.pin(name)
+        if not data.isidentifier():
+            raise LibertyError(f"{latch.where()}: data_in {data!r} is not a plain pin name")
+        self.pin(data)
+        enable, _ = self.latch_enable()
         outputs = [pin.name for pin in self.pins() if pin.function == latch.name]
         if len(outputs) != 1:
             raise LibertyError(f"{self.group.where()} has {len(outputs)} pins whose function is "

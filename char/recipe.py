@@ -34,15 +34,31 @@ class Recipe:
         function = self._need(data, "function", dict)
         if function.get("kind") != "latch":
             raise RecipeError(f"{path}: function kind {function.get('kind')!r} is not supported; only latch is")
-        self.enable, self.data, self.output = (self._need(function, key, str) for key in ("enable", "data", "output"))
+        enable, self.data, self.output = (self._need(function, key, str) for key in ("enable", "data", "output"))
+
+        # Enable pin and the level at which it makes the latch transparent, written CLK or !CLK as in Liberty
+        match = re.fullmatch(r"(!?)(\w+)", enable)
+        if not match:
+            raise RecipeError(f"{path}: enable {enable!r} is not a pin name, or a pin name after '!'")
+        self.enable, self.active_level = match[2], 0 if match[1] else 1
+        self.holding_level = 1 - self.active_level
         self.inputs = [self.data, self.enable]
+
+        # Storage nodes
         self.storage = []
         for entry in self._need(data, "storage", list):
             node, reader = self._need(entry, "node", str), self._need(entry, "reader", str)
             bias = self._levels(self._need(entry, "bias", dict), f"storage {node} bias")
+            if self.enable not in bias:
+                raise RecipeError(f"{path}: storage {node} bias gives no level for {self.enable}")
+            if bias[self.enable] != self.active_level:
+                raise RecipeError(f"{path}: storage {node} bias gives {self.enable} the level {bias[self.enable]}, "
+                                  f"not its active level {self.active_level}, at which the reader inverts")
             self.storage.append((node, reader, bias))
         if not self.storage:
             raise RecipeError(f"{path} names no storage node")
+
+        # States
         self.states = {}
         for entry in self._need(data, "state", list):
             name = self._need(entry, "name", str)
@@ -81,7 +97,7 @@ class Recipe:
                 if not match or match[1] not in self.inputs:
                     raise RecipeError(f"{self.path}: state {state.name} walk step {step!r} is not PIN=0 or PIN=1 of {self.inputs}")
                 levels[match[1]] = int(match[2])
-            if levels.get(self.enable) == 1 and self.data in levels:
+            if levels.get(self.enable) == self.active_level and self.data in levels:
                 stored = levels[self.data]
         if set(levels) != set(self.inputs) or stored is None:
             raise RecipeError(f"{self.path}: state {state.name} walk leaves an input or the stored level unknown")
@@ -95,6 +111,19 @@ class Recipe:
         if len(found) != 1:
             raise RecipeError(f"{self.path}: {len(found)} states have pins {pins}" + (f" and {last} moved last" if last else ""))
         return found[0]
+
+    def open_state(self, level):
+        """The transparent state with the data at level."""
+        return self.state(**{self.enable: self.active_level, self.data: level, self.output: level})
+
+    def holding_state(self, data, stored, last=None):
+        """The holding state with these data and output levels (and, where given, whose walk's last step sets last)."""
+        return self.state(last=last, **{self.enable: self.holding_level, self.data: data, self.output: stored})
+
+    @property
+    def enable_expression(self):
+        """The enable as Liberty writes it."""
+        return self.enable if self.active_level else f"!{self.enable}"
 
     def storage_levels(self, state):
         return {node: state.nets[node] for node, _, _ in self.storage}

@@ -34,6 +34,11 @@ def edge_name(level):
     return "rise" if level else "fall"
 
 
+def at_level(pin, level):
+    """A pin at a level, as a Liberty when condition writes it."""
+    return pin if level else f"!{pin}"
+
+
 class Characterisation:
     """The runs of one cell at one corner."""
 
@@ -66,7 +71,7 @@ class Characterisation:
         for state in recipe.states.values():
             moves = [dict(word.split("=") for word in step.split()) for step in state.walk]
             levels = {pin: int(level) for pin, level in moves[0].items()}
-            if set(levels) != set(recipe.inputs) or not levels[recipe.enable]:
+            if set(levels) != set(recipe.inputs) or levels[recipe.enable] != recipe.active_level:
                 raise search.JudgementError(f"state {state.name} walk does not start transparent with every input set")
             begin = recipe.state(**{**levels, recipe.output: levels[recipe.data]})
             edges, time = [], LEAD + pause
@@ -90,15 +95,16 @@ class Characterisation:
 
     # Delay, transition and energy
 
+    def arc_start(self, pin, level):
+        """The state from which an edge of pin moves the output to level, open for the data and holding for the enable."""
+        recipe = self.recipe
+        return recipe.open_state(1 - level) if pin == recipe.data else recipe.holding_state(level, 1 - level)
+
     def arc(self, pin, slews, loads):
         """Delay, transition and internal energy of the output for each output edge, slew and load."""
-        recipe, tables = self.recipe, {}
+        tables = {}
         for level in (1, 0):
-            if pin == recipe.data:
-                start = recipe.state(**{recipe.enable: 1, recipe.data: 1 - level, recipe.output: 1 - level})
-            else:
-                start = recipe.state(**{recipe.enable: 0, recipe.data: level, recipe.output: 1 - level})
-            tables[edge_name(level)] = {"start": start, "delay": [], "transition": [], "energy": []}
+            tables[edge_name(level)] = {"start": self.arc_start(pin, level), "delay": [], "transition": [], "energy": []}
         for row, slew in enumerate(slews):
             time = LEAD + deck.ramp(slew) / 2
             found, waiting = {}, [(name, load) for name in tables for load in loads]
@@ -154,19 +160,23 @@ class Characterisation:
 
     # Inputs that switch no output
 
-    def quiet_inputs(self, pin, slews):
-        """Capacitance and internal energy of one input when the output holds, per (pin, when, edge) and slew."""
+    def quiet_cases(self):
+        """(pin moved, when, start state) of each input edge that leaves the output where it is."""
         recipe, cases = self.recipe, []
         enable, data, output = recipe.enable, recipe.data, recipe.output
         for stored in (0, 1):
-            holding = f"!{enable}&{'' if stored else '!'}{output}"
-            matching = f"{'' if stored else '!'}{data}&{'' if stored else '!'}{output}"
-            cases += [(data, holding, recipe.state(**{enable: 0, data: 1 - stored, output: stored})),
-                      (data, holding, recipe.state(last=enable, **{enable: 0, data: stored, output: stored})),
-                      (enable, matching, recipe.state(**{enable: 1, data: stored, output: stored})),
-                      (enable, matching, recipe.state(last=enable, **{enable: 0, data: stored, output: stored}))]
+            holding = f"{at_level(enable, recipe.holding_level)}&{at_level(output, stored)}"
+            matching = f"{at_level(data, stored)}&{at_level(output, stored)}"
+            cases += [(data, holding, recipe.holding_state(1 - stored, stored)),
+                      (data, holding, recipe.holding_state(stored, stored, last=enable)),
+                      (enable, matching, recipe.open_state(stored)),
+                      (enable, matching, recipe.holding_state(stored, stored, last=enable))]
+        return cases
+
+    def quiet_inputs(self, pin, slews):
+        """Capacitance and internal energy of one input when the output holds, per (pin, when, edge) and slew."""
         copies, keys = [], []
-        for moved, when, start in cases:
+        for moved, when, start in self.quiet_cases():
             if moved != pin:
                 continue
             for slew in slews:
@@ -208,7 +218,7 @@ class Characterisation:
     def _race(self, kind, level, first_slew, second_slew, value):
         """A copy for one trial: D moves to level value before (setup) or after (hold) the closing edge."""
         recipe = self.recipe
-        start = recipe.state(**{recipe.enable: 1, recipe.data: 1 - level, recipe.output: 1 - level})
+        start = recipe.open_state(1 - level)
         data_slew, clock_slew = first_slew, second_slew
         data_ramp, clock_ramp = deck.ramp(data_slew), deck.ramp(clock_slew)
         offset = -value if kind == "setup" else value
@@ -216,19 +226,19 @@ class Characterisation:
         data = clock + offset
         end = max(data + data_ramp / 2, clock + clock_ramp / 2) + AFTER
         if kind == "setup":
-            finish = recipe.state(last=recipe.enable, **{recipe.enable: 0, recipe.data: level, recipe.output: level})
+            finish = recipe.holding_state(level, level, last=recipe.enable)
         else:
-            finish = recipe.state(last=recipe.data, **{recipe.enable: 0, recipe.data: level, recipe.output: 1 - level})
+            finish = recipe.holding_state(level, 1 - level, last=recipe.data)
         return self.copy(start, [(recipe.data, data, data_slew), (recipe.enable, clock, clock_slew)], 1e-15, end), finish
 
     def _pulse(self, level, clock_slew, value):
-        """A copy for one trial: a high pulse of the enable, value wide at 50%, writes level."""
+        """A copy for one trial: a pulse of the enable to its active level, value wide at 50%, writes level."""
         recipe = self.recipe
-        start = recipe.state(**{recipe.enable: 0, recipe.data: level, recipe.output: 1 - level})
-        finish = recipe.state(last=recipe.enable, **{recipe.enable: 0, recipe.data: level, recipe.output: level})
-        rise = LEAD + deck.ramp(clock_slew) / 2
-        end = rise + value + deck.ramp(clock_slew) / 2 + AFTER
-        return self.copy(start, [(recipe.enable, rise, clock_slew), (recipe.enable, rise + value, clock_slew)], 1e-15, end), finish
+        start = recipe.holding_state(level, 1 - level)
+        finish = recipe.holding_state(level, level, last=recipe.enable)
+        opening = LEAD + deck.ramp(clock_slew) / 2
+        end = opening + value + deck.ramp(clock_slew) / 2 + AFTER
+        return self.copy(start, [(recipe.enable, opening, clock_slew), (recipe.enable, opening + value, clock_slew)], 1e-15, end), finish
 
     def _evaluate(self, name, made):
         """Run trials given as (copy, state it must end in); one verdict each."""
@@ -302,7 +312,7 @@ class Characterisation:
         return table[row][column - 1], NEIGHBOUR_HALF_WIDTH + 0.25 * abs(change)
 
     def pulse_widths(self, clock_slews):
-        """Least high pulse of the enable that writes either level, per clock slew."""
+        """Least pulse of the enable to its active level that writes either level, per clock slew."""
         runs, found = [0], {}
 
         def evaluate(trials):
@@ -324,26 +334,35 @@ class Characterisation:
 
     # CLK slew sweep
 
+    # Each walk is the states that it passes through, each one input edge from the last, after the reference's
+    # hold cases. A walk starts in the open state with the data of its first state, and "open" is the open state
+    # with the data of the state before it. Q must hold at every enable edge that leaves it where it was.
     WALKS = {
-        "a": ("open_0", [("enable", True, "hold_a"), ("enable", True, "open_0")]),
-        "b": ("open_0", [("enable", True, "hold_a"), ("data", False, "hold_b"), ("enable", False, "open_1")]),
-        "c": ("open_1", [("enable", True, "hold_c"), ("enable", True, "open_1"), ("enable", True, "hold_c"),
-                         ("data", False, "hold_d"), ("enable", False, "open_0")]),
+        "a": ["hold_a", "open"],
+        "b": ["hold_a", "hold_b", "open"],
+        "c": ["hold_c", "open", "hold_c", "hold_d", "open"],
     }
 
     def _walk(self, name, slew):
         """A copy for one walk with clock edges of this slew; returns it with its checks."""
         recipe = self.recipe
-        first, steps = self.WALKS[name]
-        time, edges, checks = LEAD, [], []
-        for role, holds, state in steps:
-            pin = recipe.enable if role == "enable" else recipe.data
-            used = slew if role == "enable" else QUICK
+        names = self.WALKS[name]
+        first = recipe.open_state(recipe.states[names[0]].pins[recipe.data])
+        state, time, edges, checks = first, LEAD, [], []
+        for step in names:
+            following = recipe.open_state(state.pins[recipe.data]) if step == "open" else recipe.states[step]
+            moved = [pin for pin in recipe.inputs if following.pins[pin] != state.pins[pin]]
+            if len(moved) != 1:
+                raise search.JudgementError(f"walk {name} goes from {state.name} to {following.name} by {len(moved)} input edges, not one")
+            clock = moved[0] == recipe.enable
+            holds = clock and following.pins[recipe.output] == state.pins[recipe.output]
+            used = slew if clock else QUICK
             centre = time + deck.ramp(used) / 2
-            edges.append((pin, centre, used))
+            edges.append((moved[0], centre, used))
             time = centre + deck.ramp(used) / 2 + 0.6e-9
-            checks.append((centre - deck.ramp(used) / 2, time, holds, recipe.states[state]))
-        return self.copy(recipe.states[first], edges, 1e-15, time), checks
+            checks.append((centre - deck.ramp(used) / 2, time, holds, following))
+            state = following
+        return self.copy(first, edges, 1e-15, time), checks
 
     def walk_failure(self, wave, checks):
         """What first goes wrong in a walk, or None."""

@@ -22,6 +22,10 @@ WIDTH_ENTRY = (0,)
 NANOSECOND = 1e-9
 PICOFARAD = 1e-12
 
+# Words for an enable's active level, and Verilog's names of Liberty's edges
+LEVELS = {1: "high", 0: "low"}
+EDGES = {"rising": "posedge", "falling": "negedge"}
+
 
 class ModelError(Exception):
     """A cell that this writer cannot model."""
@@ -41,6 +45,10 @@ def latch_function(recipe, cell):
     if found != (data, enable, output):
         raise ModelError(f"{cell.name}: the recipe gives data {data}, enable {enable} and output {output}, "
                          f"the Liberty file data {found[0]}, enable {found[1]} and output {found[2]}")
+    level = cell.latch_enable()[1]
+    if level != recipe.active_level:
+        raise ModelError(f"{cell.name}: the recipe makes the latch transparent while {enable} is {LEVELS[recipe.active_level]}, "
+                         f"the Liberty file while it is {LEVELS[level]}")
     if not cell.pin(enable).is_clock:
         raise ModelError(f"{cell.name}: latch enable {enable} is not a clock pin")
     if cell.pin(output).direction != "output":
@@ -80,12 +88,15 @@ def render(recipe, library, cell_name, liberty_path):
     data, enable, output = latch_function(recipe, cell)
     output_pin = cell.pin(output)
     data_pin = cell.pin(data)
+    edges = cell.latch_edges()
+    opening, closing = EDGES[edges.opening], EDGES[edges.closing]
+    active = LEVELS[edges.level]
 
     # Delays
     delays = {}
     notes = {}
     for arc, timing in (("through", output_pin.timing(data, "combinational")),
-                        ("opening", output_pin.timing(enable, "rising_edge"))):
+                        ("opening", output_pin.timing(enable, f"{edges.opening}_edge"))):
         tables = [timing.table(kind).require(DELAY_VARIABLES) for kind in ("cell_rise", "cell_fall")]
         delays[arc] = [nanoseconds(table.entry(*DELAY_ENTRY), f"{table.where}, entry {DELAY_ENTRY}")
                        for table in tables]
@@ -95,7 +106,7 @@ def render(recipe, library, cell_name, liberty_path):
     # Setup and hold
     constraints = []
     tables = []
-    for check in ("setup_falling", "hold_falling"):
+    for check in (f"setup_{edges.closing}", f"hold_{edges.closing}"):
         timing = data_pin.timing(enable, check)
         rise = timing.table("rise_constraint").require(CONSTRAINT_VARIABLES)
         fall = timing.table("fall_constraint").require(CONSTRAINT_VARIABLES)
@@ -105,7 +116,7 @@ def render(recipe, library, cell_name, liberty_path):
     notes["constraint"] = entry_note(tables, CONSTRAINT_ENTRY, (f"{data} slew", f"{enable} slew"))
 
     # Pulse width
-    width_table = cell.pin(enable).timing(enable, "min_pulse_width").table("rise_constraint")
+    width_table = cell.pin(enable).timing(enable, "min_pulse_width").table(edges.pulse)
     width = nanoseconds(width_table.entry(*WIDTH_ENTRY), f"{width_table.where}, entry {WIDTH_ENTRY}")
     notes["width"] = entry_note([width_table], WIDTH_ENTRY, (f"{enable} slew",))
 
@@ -122,15 +133,15 @@ def render(recipe, library, cell_name, liberty_path):
         f"  input {data};",
         f"  input {enable};",
         "",
-        f"  // Latch, transparent while {enable} is high",
-        f"  // The stored value is unknown until {enable} is first high. An unknown {enable}",
+        f"  // Latch, transparent while {enable} is {active}",
+        f"  // The stored value is unknown until {enable} is first {active}. An unknown {enable}",
         f"  // makes it unknown unless {data} already equals it.",
         "  reg stored;",
         "",
         f"  always @({enable} or {data})",
-        f"    if ({enable} === 1'b1)",
+        f"    if ({enable} === 1'b{edges.level})",
         f"      stored <= {data};",
-        f"    else if ({enable} !== 1'b0 && stored !== {data})",
+        f"    else if ({enable} !== 1'b{1 - edges.level} && stored !== {data})",
         "      stored <= 1'bx;",
         "",
         f"  buf ({output}, stored);",
@@ -140,11 +151,11 @@ def render(recipe, library, cell_name, liberty_path):
         f"    // cell_rise and cell_fall at {notes['through']}",
         f"    ({data} => {output}) = ({delays['through'][0]}, {delays['through'][1]});",
         f"    // cell_rise and cell_fall at {notes['opening']}",
-        f"    (posedge {enable} => ({output} +: {data})) = ({delays['opening'][0]}, {delays['opening'][1]});",
+        f"    ({opening} {enable} => ({output} +: {data})) = ({delays['opening'][0]}, {delays['opening'][1]});",
         f"    // The worse of rise_constraint and fall_constraint at {notes['constraint']}",
-        f"    $setuphold(negedge {enable}, {data}, {constraints[0]}, {constraints[1]});",
-        f"    // min_pulse_width rise_constraint at {notes['width']}",
-        f"    $width(posedge {enable}, {width});",
+        f"    $setuphold({closing} {enable}, {data}, {constraints[0]}, {constraints[1]});",
+        f"    // min_pulse_width {edges.pulse} at {notes['width']}",
+        f"    $width({opening} {enable}, {width});",
         "  endspecify",
         "endmodule",
         "`endcelldefine",

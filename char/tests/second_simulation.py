@@ -15,10 +15,11 @@ from libertyfile import Library, LibertyError  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 CASES = ROOT / "tests" / "cases" / "char"
-NETLIST = ROOT / "build" / "extracted" / "cairn_tspclath_1.spice"
+EXTRACTED = ROOT / "build" / "extracted"
 LIBERTY = ROOT / "lib" / "cairn_mos_tt.lib"
 
 CELL = "cairn_tspclath_1"
+NETLIST = EXTRACTED / f"{CELL}.spice"
 NGSPICE_TIMEOUT = 600
 
 VALUE_LINE = re.compile(r"\s*(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(?:\s|$)")

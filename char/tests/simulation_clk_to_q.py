@@ -7,12 +7,19 @@ import unittest
 # second_simulation puts char/ on the path as well, for libertyfile.
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
-from second_simulation import (CASES, CELL, LIBERTY, NETLIST, CheckError, read_library,  # noqa: E402
+from second_simulation import (CASES, EXTRACTED, LIBERTY, CheckError, read_library,  # noqa: E402
                                read_values, report, require_file, run_ngspice, scratch_folder)
 from libertyfile import DELAY_VARIABLES, Library, LibertyError  # noqa: E402
 
-DECK = CASES / "clk_to_q_tt.sp"
 CASE_LIBERTY = CASES / "cairn_tspclath_1_tt.lib"
+LOW_CASE_LIBERTY = CASES / "cairn_tspclatl_1_tt.lib"
+
+# Latches, each with its deck, the edge that opens it and the Liberty arc of that edge
+# The decks are written apart from the characteriser, so that an edge or sense that it swaps differs from them.
+LATCHES = {
+    "cairn_tspclath_1": (CASES / "clk_to_q_tt.sp", "rose", "rising_edge"),
+    "cairn_tspclatl_1": (CASES / "clk_to_q_low_tt.sp", "fell", "falling_edge"),
+}
 
 TOLERANCE = 0.05
 
@@ -35,12 +42,15 @@ def check_units(library):
         raise CheckError(f"Liberty capacitive_load_unit is ({', '.join(units)}), not (1, pf)")
 
 
-def read_clk_to_q(library):
-    """Liberty nom_voltage and the cell_rise and cell_fall tables of the CLK to Q arc."""
+def read_clk_to_q(library, cell):
+    """Liberty nom_voltage and the cell_rise and cell_fall tables of the cell's CLK to Q arc."""
+    _, _, timing_type = LATCHES[cell]
+    if cell not in library.cell_names():
+        raise CheckError(f"{library.source} holds no cell {cell}; make lib and make views put it there")
     try:
         check_units(library)
         voltage = library.number("nom_voltage")
-        timing = library.cell(CELL).pin("Q").timing("CLK", "rising_edge")
+        timing = library.cell(cell).pin("Q").timing("CLK", timing_type)
         tables = {edge: timing.table(f"cell_{edge}").require(DELAY_VARIABLES) for edge in ("rise", "fall")}
     except LibertyError as error:
         raise CheckError(str(error)) from None
@@ -61,11 +71,18 @@ def simulate(deck, netlist):
 # Tests
 
 class SecondSimulationTest(unittest.TestCase):
-    def test_delays_match_liberty(self):
+    def test_high_latch_delays_match_liberty(self):
+        self.check_latch("cairn_tspclath_1")
+
+    def test_low_latch_delays_match_liberty(self):
+        self.check_latch("cairn_tspclatl_1")
+
+    def check_latch(self, cell):
+        deck, edge, _ = LATCHES[cell]
         try:
-            report(f"reading {LIBERTY}")
-            voltage, tables = read_clk_to_q(read_library(LIBERTY))
-            measured = simulate(DECK, NETLIST)
+            report(f"reading the CLK to Q arc of {cell} in {LIBERTY}")
+            voltage, tables = read_clk_to_q(read_library(LIBERTY), cell)
+            measured = simulate(deck, EXTRACTED / f"{cell}.spice")
         except CheckError as error:
             raise self.failureException(str(error)) from None
 
@@ -76,10 +93,10 @@ class SecondSimulationTest(unittest.TestCase):
 
         # states
         low, high = 0.1 * supply, 0.9 * supply
-        self.assertLess(measured["q_rise_stored"], low, "the walk did not store Q = 0 before CLK rose")
-        self.assertGreater(measured["q_fall_stored"], high, "the walk did not store Q = 1 before CLK rose")
-        self.assertGreater(measured["q_rise_final"], high, "Q did not rise to 1 after CLK rose")
-        self.assertLess(measured["q_fall_final"], low, "Q did not fall to 0 after CLK rose")
+        self.assertLess(measured["q_rise_stored"], low, f"the walk did not store Q = 0 in {cell} before CLK {edge}")
+        self.assertGreater(measured["q_fall_stored"], high, f"the walk did not store Q = 1 in {cell} before CLK {edge}")
+        self.assertGreater(measured["q_rise_final"], high, f"Q of {cell} did not rise to 1 after CLK {edge}")
+        self.assertLess(measured["q_fall_final"], low, f"Q of {cell} did not fall to 0 after CLK {edge}")
 
         # delays
         slew = measured["input_slew"]
@@ -92,21 +109,41 @@ class SecondSimulationTest(unittest.TestCase):
                 except LibertyError as error:
                     raise self.failureException(str(error)) from None
                 difference = (simulated - expected) / expected
-                report(f"clk_to_q_{edge} at {slew * 1e9:g} ns, {load * 1e12:g} pF: "
+                report(f"{cell} clk_to_q_{edge} at {slew * 1e9:g} ns, {load * 1e12:g} pF: "
                        f"ngspice {simulated * 1e9:.4f} ns, Liberty {expected * 1e9:.4f} ns, "
                        f"difference {100 * difference:+.1f} %")
                 self.assertLessEqual(abs(difference), TOLERANCE,
-                                     f"CLK to Q {edge} differs from the Liberty cell_{edge} by more than "
+                                     f"CLK to Q {edge} of {cell} differs from the Liberty cell_{edge} by more than "
                                      f"{100 * TOLERANCE:g} %")
 
 
 class LibertyTableTest(unittest.TestCase):
     def test_case_tables(self):
         report(f"reading the CLK to Q arc of {CASE_LIBERTY}")
-        voltage, tables = read_clk_to_q(Library.read(CASE_LIBERTY))
+        voltage, tables = read_clk_to_q(Library.read(CASE_LIBERTY), "cairn_tspclath_1")
         self.assertEqual(voltage, 1.2)
         self.assertAlmostEqual(tables["rise"].entry(1, 1), 0.1713e-9, delta=1e-18)
         self.assertAlmostEqual(tables["fall"].entry(1, 1), 0.1480e-9, delta=1e-18)
+
+    def test_low_case_tables(self):
+        report(f"reading the CLK falling to Q arc of {LOW_CASE_LIBERTY}")
+        voltage, tables = read_clk_to_q(Library.read(LOW_CASE_LIBERTY), "cairn_tspclatl_1")
+        self.assertEqual(voltage, 1.2)
+        self.assertAlmostEqual(tables["rise"].entry(1, 1), 0.1795e-9, delta=1e-18)
+        self.assertAlmostEqual(tables["fall"].entry(1, 1), 0.1549e-9, delta=1e-18)
+
+    def test_liberty_without_the_cell_fails(self):
+        report(f"reading the low latch's arc from {CASE_LIBERTY.name}, which holds only the high latch")
+        with self.assertRaisesRegex(CheckError, "holds no cell cairn_tspclatl_1"):
+            read_clk_to_q(Library.read(CASE_LIBERTY), "cairn_tspclatl_1")
+
+    def test_low_latch_opening_on_clk_rising_fails(self):
+        report(f"reading a copy of {LOW_CASE_LIBERTY.name} whose opening arc is on CLK rising")
+        case = LOW_CASE_LIBERTY.read_text()
+        swapped = case.replace("timing_type : falling_edge;", "timing_type : rising_edge;")
+        self.assertNotEqual(swapped, case)
+        with self.assertRaisesRegex(CheckError, "of type falling_edge"):
+            read_clk_to_q(Library.parse(swapped, "swapped.lib"), "cairn_tspclatl_1")
 
     def test_unfit_liberty_fails(self):
         report(f"reading copies of {CASE_LIBERTY.name} unfit for the comparison")
@@ -126,7 +163,7 @@ class LibertyTableTest(unittest.TestCase):
             with self.subTest(case=name):
                 self.assertNotEqual(text, case)
                 with self.assertRaises(CheckError):
-                    read_clk_to_q(Library.parse(text, name))
+                    read_clk_to_q(Library.parse(text, name), "cairn_tspclath_1")
 
 
 class NgspiceOutputTest(unittest.TestCase):
@@ -147,7 +184,7 @@ class NgspiceOutputTest(unittest.TestCase):
         report("running with a missing netlist")
         with scratch_folder() as folder:
             with self.assertRaisesRegex(CheckError, "no extracted netlist"):
-                simulate(DECK, pathlib.Path(folder) / "absent.spice")
+                simulate(LATCHES["cairn_tspclath_1"][0], pathlib.Path(folder) / "absent.spice")
 
 
 if __name__ == "__main__":

@@ -16,6 +16,7 @@ from libertyfile import Library, LibertyError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
 CASE = ROOT / "tests" / "cases" / "char" / "cairn_tspclath_1_tt.lib"
+LOW_CASE = ROOT / "tests" / "cases" / "char" / "cairn_tspclatl_1_tt.lib"
 
 SLEW = datasheet.SLEW * 1e-9
 LOAD = datasheet.LOAD * 1e-12
@@ -71,7 +72,50 @@ class Page(unittest.TestCase):
         self.assertEqual(row(self.text, "CLK energy state")[2:4], ["`(D * Q)`", "`(!D * !Q)`"])
 
     def test_negative_figures_have_no_ratio(self):
-        self.assertEqual(row(self.text, "Hold, D rising")[2:], ["-51.1", "-108.0", "n/a"])
+        self.assertEqual(row(self.text, "Hold, D rising, after CLK falling")[2:], ["-51.1", "-108.0", "n/a"])
+
+    def test_rows_name_the_edges_of_a_high_latch(self):
+        print("high latch rows: CLK rising opens it and CLK falling closes it, as the kit cell's GATE does")
+        self.assertEqual(row(self.text, "CLK rising to Q delay, Q rising")[2:], ["171.3", "250.9", "0.68"])
+        self.assertEqual(row(self.text, "Setup, D rising, before CLK falling")[2:], ["96.1", "117.6", "0.82"])
+        self.assertNotIn("so you read its figures at its own edges", self.text)
+
+
+class LowPage(unittest.TestCase):
+    """The tt page of the low latch's case beside the kit's latch enabled high."""
+
+    @classmethod
+    def setUpClass(cls):
+        print("\nwriting the tt datasheet of the low latch's case", flush=True)
+        cls.text = datasheet.render("cairn_tspclatl_1", [("tt", str(LOW_CASE))], kit(), "make lib", "abc1234")
+
+    def test_begins_with_the_design(self):
+        print("low page: transparent while CLK is low, holding from CLK rising")
+        lines = self.text.splitlines()
+        self.assertEqual(lines[0], "# cairn_tspclatl_1")
+        self.assertTrue(lines[2].startswith("cairn_tspclatl_1 is a latch that is transparent while CLK is low. "
+                                            "While CLK is low, Q follows D. When CLK rises, Q keeps the value that D had "
+                                            "until CLK falls again."), lines[2])
+        self.assertEqual(row(self.text, "CLK"), ["CLK", "input", "clock, transparent while low"])
+
+    def test_kit_cell_is_read_at_its_own_edges(self):
+        print("low page: the kit cell is read at GATE rising where CLK falls")
+        self.assertIn("sg13g2_dlhq_1 is transparent while GATE is high, so you read its figures at its own edges. "
+                      "GATE rising opens it where CLK falling opens cairn_tspclatl_1, and GATE falling closes it "
+                      "where CLK rising closes cairn_tspclatl_1.", self.text)
+
+    def test_opening_delay_from_clk_falling(self):
+        print("low page: CLK falling to Q, the case's falling_edge arc beside the kit's rising_edge arc")
+        # The case's falling_edge cell_rise at entry (1, 1) is 0.1795 ns, and the kit's rising_edge 0.2509 ns
+        self.assertEqual(row(self.text, "CLK falling to Q delay, Q rising")[2:], ["179.5", "250.9", "0.72"])
+        self.assertEqual(row(self.text, "CLK falling to Q delay, Q falling")[2:], ["154.9", "251.6", "0.62"])
+
+    def test_constraints_to_clk_rising(self):
+        print("low page: setup and hold against CLK rising, the kit's against GATE falling")
+        self.assertEqual(row(self.text, "Setup, D rising, before CLK rising")[2:], ["107.9", "117.6", "0.92"])
+        self.assertEqual(row(self.text, "Setup, D falling, before CLK rising")[2:], ["84.9", "44.7", "1.90"])
+        self.assertEqual(row(self.text, "Hold, D rising, after CLK rising")[2:], ["-33.0", "-108.0", "n/a"])
+        self.assertEqual(row(self.text, "Hold, D falling, after CLK rising")[2:], ["-56.3", "-35.6", "n/a"])
 
 
 class Cells(unittest.TestCase):

@@ -8,10 +8,11 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from libertyfile import DELAY_VARIABLES, Library, LibertyError  # noqa: E402
+from libertyfile import DELAY_VARIABLES, LatchEdges, Library, LibertyError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
 CASE = ROOT / "tests" / "cases" / "char" / "cairn_tspclath_1_tt.lib"
+LOW_CASE = ROOT / "tests" / "cases" / "char" / "cairn_tspclatl_1_tt.lib"
 
 NANOSECOND = 1e-9
 PICOFARAD = 1e-12
@@ -83,6 +84,7 @@ class KitCell(unittest.TestCase):
 
     def test_latch_pins(self):
         self.assertEqual(self.cell.latch_pins(), ("D", "GATE", "Q"))
+        self.assertEqual(self.cell.latch_enable(), ("GATE", 1))
         self.assertEqual(self.cell.clock_pin().name, "GATE")
         self.assertAlmostEqual(self.cell.pin("GATE").capacitance, 0.00228336e-12, delta=1e-21)
         self.assertAlmostEqual(self.cell.pin("GATE").max_transition, 2.5074e-9, delta=1e-18)
@@ -170,6 +172,46 @@ class CaseCell(unittest.TestCase):
             self.library.cell("sg13g2_dlhq_1")
         with self.assertRaisesRegex(LibertyError, "cell_rise is not a table of this group"):
             self.cell.pin("D").internal_powers()[0].table("cell_rise")
+
+
+class LowLatchCase(unittest.TestCase):
+    """The case of a latch enabled low in tests/cases/char."""
+
+    @classmethod
+    def setUpClass(cls):
+        print("\nreading the low latch's case", flush=True)
+        cls.cell = Library.read(LOW_CASE).cell("cairn_tspclatl_1")
+
+    def test_enable_and_edges(self):
+        print("low case: enable !CLK is pin CLK at level 0, opening on CLK falling")
+        self.assertEqual(self.cell.latch_pins(), ("D", "CLK", "Q"))
+        self.assertEqual(self.cell.latch_enable(), ("CLK", 0))
+        edges = self.cell.latch_edges()
+        self.assertEqual((edges.level, edges.opening, edges.closing, edges.pulse), (0, "falling", "rising", "fall_constraint"))
+
+    def test_tables_at_the_edges(self):
+        print("low case: the falling_edge arc, setup_rising and the low pulse")
+        opening = self.cell.pin("Q").timing("CLK", "falling_edge").table("cell_rise")
+        self.assertAlmostEqual(opening.entry(1, 1), 0.1795e-9, delta=1e-18)
+        setup = self.cell.pin("D").timing("CLK", "setup_rising").table("rise_constraint")
+        self.assertAlmostEqual(setup.entry(0, 0), 0.0934e-9, delta=1e-18)
+        width = self.cell.pin("CLK").timing("CLK", "min_pulse_width").table("fall_constraint")
+        self.assertAlmostEqual(width.entry(0), 0.0874e-9, delta=1e-18)
+
+    def test_enables_that_are_not_a_pin_or_one_after_a_bar(self):
+        print("low case: enables !!CLK, CLK' and ! alone, and !CLOCK, which names no pin")
+        text = LOW_CASE.read_text()
+        for enable, message in (("!!CLK", "is not a plain pin name"), ("CLK'", "is not a plain pin name"),
+                                ("!", "is not a plain pin name"), ("!CLOCK", r"has no pin \(CLOCK\)")):
+            with self.subTest(enable=enable):
+                changed = text.replace('enable : "!CLK";', f'enable : "{enable}";', 1)
+                self.assertNotEqual(changed, text)
+                with self.assertRaisesRegex(LibertyError, message):
+                    Library.parse(changed, "garbled.lib").cell("cairn_tspclatl_1").latch_pins()
+
+    def test_edges_of_a_level_past_0_and_1(self):
+        with self.assertRaisesRegex(LibertyError, "enable level 2 is neither 0 nor 1"):
+            LatchEdges(2)
 
 
 class SmallLibrary(unittest.TestCase):

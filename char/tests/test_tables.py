@@ -1,4 +1,4 @@
-"""Recipe, slew sweep and corner tests"""
+"""Recipe, walk, run state, slew sweep and corner tests"""
 
 import pathlib
 import sys
@@ -17,12 +17,23 @@ from scratch import scratch_file  # noqa: E402
 
 VDD = 1.2
 RECIPE = ROOT / "char" / "cells" / "cairn_tspclath_1.toml"
+LOW_RECIPE = ROOT / "char" / "cells" / "cairn_tspclatl_1.toml"
 DROOP = {("y", 0): 0.59, ("y", 1): 0.55, ("stage2", 0): 0.58, ("stage2", 1): 0.55}
 
 
-def characterisation():
-    bench = types.SimpleNamespace(recipe=recipes.Recipe(RECIPE), corner=types.SimpleNamespace(vdd=VDD))
+def characterisation(path=RECIPE):
+    bench = types.SimpleNamespace(recipe=recipes.Recipe(path), corner=types.SimpleNamespace(vdd=VDD))
     return tables.Characterisation(bench, DROOP)
+
+
+def walk_outline(run, name):
+    """Start state, the pin and direction of each edge, and each check's state and whether Q must hold there."""
+    copy, checks = run._walk(name, 0.1e-9)
+    levels, edges = dict(copy.state.pins), []
+    for pin, _, _ in copy.edges:
+        levels[pin] = 1 - levels[pin]
+        edges.append(f"{pin} {'rises' if levels[pin] else 'falls'}")
+    return copy.state.name, edges, [(state.name, holds) for _, _, holds, state in checks]
 
 
 def walk(q, y, stage2):
@@ -83,6 +94,76 @@ class SlewSweep(unittest.TestCase):
         self.assertIsNone(run.walk_failure(wave, self.checks(run.recipe.states)))
 
 
+class Walks(unittest.TestCase):
+    def test_high_latch_walks(self):
+        print("walks: the high latch's walks a, b and c close on CLK falling")
+        run = characterisation()
+        self.assertEqual(walk_outline(run, "a"), ("open_0", ["CLK falls", "CLK rises"], [("hold_a", True), ("open_0", True)]))
+        self.assertEqual(walk_outline(run, "b"), ("open_0", ["CLK falls", "D rises", "CLK rises"],
+                                                  [("hold_a", True), ("hold_b", False), ("open_1", False)]))
+        self.assertEqual(walk_outline(run, "c"), ("open_1", ["CLK falls", "CLK rises", "CLK falls", "D falls", "CLK rises"],
+                                                  [("hold_c", True), ("open_1", True), ("hold_c", True), ("hold_d", False), ("open_0", False)]))
+
+    def test_low_latch_walks(self):
+        print("walks: the low latch's walks a, b and c close on CLK rising, with every level turned over")
+        run = characterisation(LOW_RECIPE)
+        self.assertEqual(walk_outline(run, "a"), ("open_1", ["CLK rises", "CLK falls"], [("hold_a", True), ("open_1", True)]))
+        self.assertEqual(walk_outline(run, "b"), ("open_1", ["CLK rises", "D falls", "CLK falls"],
+                                                  [("hold_a", True), ("hold_b", False), ("open_0", False)]))
+        self.assertEqual(walk_outline(run, "c"), ("open_0", ["CLK rises", "CLK falls", "CLK rises", "D rises", "CLK falls"],
+                                                  [("hold_c", True), ("open_0", True), ("hold_c", True), ("hold_d", False), ("open_1", False)]))
+
+    def test_step_of_two_edges_or_none_fails(self):
+        print("walks: a step that moves both inputs, and one that moves none")
+        for walk in (["hold_a", "open_0"], ["hold_a", "hold_a"]):
+            with self.subTest(walk=walk):
+                run = characterisation(LOW_RECIPE)
+                run.WALKS = {"a": walk}
+                with self.assertRaisesRegex(search.JudgementError, "input edges, not one"):
+                    run._walk("a", 0.1e-9)
+
+
+class RunStates(unittest.TestCase):
+    """Start and finish states of the runs, mostly of the low latch."""
+
+    def test_quiet_cases(self):
+        print("quiet: D moves while CLK is 1, and CLK moves with D equal to Q")
+        cases = [(pin, when, state.name) for pin, when, state in characterisation(LOW_RECIPE).quiet_cases()]
+        self.assertEqual(cases, [("D", "CLK&!Q", "hold_d"), ("D", "CLK&!Q", "hold_c"), ("CLK", "!D&!Q", "open_0"), ("CLK", "!D&!Q", "hold_c"),
+                                 ("D", "CLK&Q", "hold_b"), ("D", "CLK&Q", "hold_a"), ("CLK", "D&Q", "open_1"), ("CLK", "D&Q", "hold_a")])
+
+    def test_high_latch_quiet_whens(self):
+        print("quiet: the high latch's D holds while CLK is 0")
+        whens = {when for pin, when, _ in characterisation().quiet_cases() if pin == "D"}
+        self.assertEqual(whens, {"!CLK&Q", "!CLK&!Q"})
+
+    def test_arc_starts(self):
+        print("arcs: D moves Q in the open latch, CLK falling moves it from a holding state")
+        run = characterisation(LOW_RECIPE)
+        self.assertEqual([run.arc_start("D", level).name for level in (1, 0)], ["open_0", "open_1"])
+        self.assertEqual([run.arc_start("CLK", level).name for level in (1, 0)], ["hold_d", "hold_b"])
+
+    def test_setup_and_hold_races(self):
+        print("races: D moves about CLK rising, from the open latch")
+        run = characterisation(LOW_RECIPE)
+        for kind, level, finish in (("setup", 1, "hold_a"), ("setup", 0, "hold_c"), ("hold", 1, "hold_d"), ("hold", 0, "hold_b")):
+            with self.subTest(kind=kind, level=level):
+                copy, found = run._race(kind, level, 0.1e-9, 0.1e-9, 50e-12)
+                self.assertEqual(copy.state.name, f"open_{1 - level}")
+                self.assertEqual(copy.state.pins["CLK"], 0)
+                self.assertEqual(found.name, finish)
+
+    def test_pulse_is_low(self):
+        print("pulse: CLK falls and rises again from a holding state")
+        run = characterisation(LOW_RECIPE)
+        for level, start, finish in ((1, "hold_d", "hold_a"), (0, "hold_b", "hold_c")):
+            with self.subTest(level=level):
+                copy, found = run._pulse(level, 0.1e-9, 0.2e-9)
+                self.assertEqual((copy.state.name, found.name), (start, finish))
+                self.assertEqual(copy.state.pins["CLK"], 1)
+                self.assertEqual([pin for pin, _, _ in copy.edges], ["CLK", "CLK"])
+
+
 class Recipe(unittest.TestCase):
     def write(self, text):
         return scratch_file(self, "cell.toml", text)
@@ -107,6 +188,64 @@ class Recipe(unittest.TestCase):
         text = RECIPE.read_text().replace('walk = ["CLK=1 D=0", "CLK=0"]', 'walk = ["CLK=1 D=1", "CLK=0"]', 1)
         with self.assertRaises(recipes.RecipeError):
             recipes.Recipe(self.write(text))
+
+    def test_low_latch_enable(self):
+        print("recipe: enable !CLK is pin CLK, transparent at 0")
+        low, high = recipes.Recipe(LOW_RECIPE), recipes.Recipe(RECIPE)
+        self.assertEqual((low.enable, low.active_level, low.holding_level, low.enable_expression), ("CLK", 0, 1, "!CLK"))
+        self.assertEqual((high.enable, high.active_level, high.holding_level, high.enable_expression), ("CLK", 1, 0, "CLK"))
+        self.assertEqual(low.inputs, ["D", "CLK"])
+
+    def test_garbled_enable_fails(self):
+        print("recipe: enables !!CLK, CLK' and ! alone")
+        for enable in ("!!CLK", "CLK'", "!"):
+            with self.subTest(enable=enable):
+                with self.assertRaisesRegex(recipes.RecipeError, "is not a pin name"):
+                    recipes.Recipe(self.write(LOW_RECIPE.read_text().replace('enable = "!CLK"', f'enable = "{enable}"')))
+
+    def test_low_latch_states_are_found_by_pins_and_last_move(self):
+        print("recipe: the low latch's hold_c and hold_e share pins and differ by the last move")
+        recipe = recipes.Recipe(LOW_RECIPE)
+        self.assertEqual(recipe.holding_state(0, 0, last="CLK").name, "hold_c")
+        self.assertEqual(recipe.holding_state(0, 0, last="D").name, "hold_e")
+        self.assertEqual(recipe.open_state(1).name, "open_1")
+        with self.assertRaises(recipes.RecipeError):
+            recipe.holding_state(0, 0)
+
+    def test_low_latch_walk_with_the_wrong_stored_level_fails(self):
+        print("recipe: low latch walks that store the level D had while CLK was 1")
+        text = LOW_RECIPE.read_text()
+        recipes.Recipe(self.write(text))
+        for old, new in (('walk = ["CLK=0 D=1", "CLK=1", "D=0"]', 'walk = ["CLK=0 D=1", "D=0", "CLK=1"]'),
+                         ('pins = { CLK = 1, D = 0, Q = 1 }', 'pins = { CLK = 1, D = 0, Q = 0 }')):
+            with self.subTest(changed=new):
+                changed = text.replace(old, new, 1)
+                self.assertNotEqual(changed, text)
+                with self.assertRaisesRegex(recipes.RecipeError, "state hold_b walk gives"):
+                    recipes.Recipe(self.write(changed))
+
+    def test_bias_at_the_holding_level_fails(self):
+        print("recipe: a storage node of the low latch biased with CLK at 1, or with no CLK level")
+        text = LOW_RECIPE.read_text()
+        for bias, message in (("bias = { CLK = 1, D = 0 }", "not its active level 0"), ("bias = { D = 0 }", "gives no level for CLK")):
+            with self.subTest(bias=bias):
+                changed = text.replace("bias = { CLK = 0, D = 0 }", bias, 1)
+                self.assertNotEqual(changed, text)
+                with self.assertRaisesRegex(recipes.RecipeError, message):
+                    recipes.Recipe(self.write(changed))
+
+    def test_state_net_that_the_netlist_lacks_fails(self):
+        print("recipe: the low latch's netlist with every net, and without output_b, which only the states name")
+        recipe = recipes.Recipe(LOW_RECIPE)
+        lines = [".subckt cairn_tspclatl_1 D CLK Q VDD VSS",
+                 "XP1 y CLK stage1_head VDD sg13_lv_pmos w=1.12u l=0.13u",
+                 "XN3 stage2 y VSS VSS sg13_lv_nmos w=0.56u l=0.13u",
+                 "XP4 output_b stage2 VDD VDD sg13_lv_pmos w=0.96u l=0.13u",
+                 "XN5 Q output_b VSS VSS sg13_lv_nmos w=0.74u l=0.13u", ".ends"]
+        recipe.check_nets("\n".join(lines))
+        lacking = [line.replace("output_b", "stage3") for line in lines]
+        with self.assertRaisesRegex(recipes.RecipeError, "names net output_b, which the netlist lacks"):
+            recipe.check_nets("\n".join(lacking))
 
     def test_missing_and_garbled_recipes_fail(self):
         with self.assertRaises(recipes.RecipeError):

@@ -19,6 +19,8 @@ from recipe import Recipe  # noqa: E402
 ROOT = Path(__file__).resolve().parents[2]
 CASE = ROOT / "tests" / "cases" / "char" / "cairn_tspclath_1_tt.lib"
 RECIPE = ROOT / "char" / "cells" / "cairn_tspclath_1.toml"
+LOW_CASE = ROOT / "tests" / "cases" / "char" / "cairn_tspclatl_1_tt.lib"
+LOW_RECIPE = ROOT / "char" / "cells" / "cairn_tspclatl_1.toml"
 
 # Bench of the functional model: Q unknown before CLK is high, then follows D and holds
 BENCH = """`timescale 1ns/1ps
@@ -41,6 +43,27 @@ module bench;
 endmodule
 """
 
+# The same for the latch enabled low: Q unknown before CLK is low, then follows D and holds
+LOW_BENCH = """`timescale 1ns/1ps
+module bench;
+  reg D, CLK;
+  wire Q;
+  cairn_tspclatl_1 latch (.Q(Q), .D(D), .CLK(CLK));
+  initial begin
+    D = 1; CLK = 1;
+    #1 $display("before %b", Q);
+    CLK = 0;
+    #1 $display("open %b", Q);
+    D = 0;
+    #1 $display("follows %b", Q);
+    CLK = 1;
+    #1 D = 1;
+    #1 $display("holds %b", Q);
+    $finish;
+  end
+endmodule
+"""
+
 
 def run_writer(liberty, output):
     """Exit code and standard error of char/verilog.py with the cell's own recipe."""
@@ -50,8 +73,24 @@ def run_writer(liberty, output):
     return code, errors.getvalue()
 
 
-def render(liberty):
-    return verilog.render(Recipe(RECIPE), Library.read(liberty), "cairn_tspclath_1", str(liberty))
+def render(liberty, recipe=RECIPE, cell="cairn_tspclath_1"):
+    return verilog.render(Recipe(recipe), Library.read(liberty), cell, str(liberty))
+
+
+def simulate(folder, model, bench_text):
+    """What the bench prints of Q, as (label, level) pairs."""
+    bench = Path(folder) / "bench.v"
+    bench.write_text(bench_text)
+    program = Path(folder) / "bench.vvp"
+    result = subprocess.run([iverilog(), "-g2012", "-o", str(program), str(model), str(bench)],
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        raise AssertionError(result.stderr)
+    vvp = shutil.which("vvp")
+    if vvp is None:
+        raise AssertionError("vvp is not on PATH, so the model cannot be simulated")
+    result = subprocess.run([vvp, "-n", str(program)], capture_output=True, text=True)
+    return re.findall(r"^(\w+) ([01xz])$", result.stdout, re.MULTILINE)
 
 
 def iverilog():
@@ -99,17 +138,42 @@ class Model(unittest.TestCase):
         self.assertEqual(result.returncode, 0, result.stderr)
 
     def test_function_in_simulation(self):
-        bench = Path(self.folder.name) / "bench.v"
-        bench.write_text(BENCH)
-        program = Path(self.folder.name) / "bench.vvp"
-        result = subprocess.run([iverilog(), "-g2012", "-o", str(program), str(self.output), str(bench)],
-                                capture_output=True, text=True)
-        self.assertEqual(result.returncode, 0, result.stderr)
-        vvp = shutil.which("vvp")
-        if vvp is None:
-            raise AssertionError("vvp is not on PATH, so the model cannot be simulated")
-        result = subprocess.run([vvp, "-n", str(program)], capture_output=True, text=True)
-        self.assertEqual(re.findall(r"^(\w+) ([01xz])$", result.stdout, re.MULTILINE),
+        self.assertEqual(simulate(self.folder.name, self.output, BENCH),
+                         [("before", "x"), ("open", "1"), ("follows", "0"), ("holds", "0")])
+
+
+class LowModel(unittest.TestCase):
+    """The model of the latch enabled low, written from its case Liberty file."""
+
+    @classmethod
+    def setUpClass(cls):
+        print("\nwriting the model of the low latch's case", flush=True)
+        cls.folder = tempfile.TemporaryDirectory()
+        cls.output = Path(cls.folder.name) / "cairn_tspclatl_1.v"
+        cls.output.write_text(render(LOW_CASE, LOW_RECIPE, "cairn_tspclatl_1"))
+        cls.text = cls.output.read_text()
+
+    @classmethod
+    def tearDownClass(cls):
+        cls.folder.cleanup()
+
+    def test_transparent_while_clk_is_low(self):
+        print("low model: stored while CLK is 0, unknown for an unknown CLK unless D equals it")
+        self.assertIn("  // Latch, transparent while CLK is low\n", self.text)
+        self.assertIn("  // The stored value is unknown until CLK is first low.", self.text)
+        self.assertIn("    if (CLK === 1'b0)\n      stored <= D;\n    else if (CLK !== 1'b1 && stored !== D)\n", self.text)
+
+    def test_clock_delay_setup_hold_and_width(self):
+        print("low model: opens on CLK falling, checked at CLK rising, width of the low pulse")
+        self.assertIn("(negedge CLK => (Q +: D)) = (0.1642, 0.1387);", self.text)
+        # Setup takes rise 0.0934 over fall 0.0703, hold takes rise -0.0236 over fall -0.0472
+        self.assertIn("$setuphold(posedge CLK, D, 0.0934, -0.0236);", self.text)
+        self.assertIn("    // min_pulse_width fall_constraint at CLK slew 0.0186 ns\n    $width(negedge CLK, 0.0874);", self.text)
+        self.assertNotIn("posedge CLK =>", self.text)
+
+    def test_function_in_simulation(self):
+        print("low model: iverilog runs the model through CLK low, D changing and CLK high")
+        self.assertEqual(simulate(self.folder.name, self.output, LOW_BENCH),
                          [("before", "x"), ("open", "1"), ("follows", "0"), ("holds", "0")])
 
 
@@ -155,8 +219,26 @@ class Refused(unittest.TestCase):
     def test_latch_enabled_low(self):
         with tempfile.TemporaryDirectory() as folder:
             liberty = self.write_case(folder, 'enable : "CLK";', 'enable : "!CLK";')
-            with self.assertRaisesRegex(LibertyError, "'!CLK' is not a plain pin name"):
+            with self.assertRaisesRegex(verilog.ModelError, "the recipe makes the latch transparent while CLK is high, "
+                                        "the Liberty file while it is low"):
                 render(liberty)
+
+    def test_enable_that_is_not_a_pin(self):
+        with tempfile.TemporaryDirectory() as folder:
+            liberty = self.write_case(folder, 'enable : "CLK";', 'enable : "!!CLK";')
+            with self.assertRaisesRegex(LibertyError, "'!!CLK' is not a plain pin name, or one after '!'"):
+                render(liberty)
+
+    def test_low_latch_with_the_pulse_of_a_high_latch(self):
+        print("refused: a low latch whose min_pulse_width gives only the high pulse")
+        text = LOW_CASE.read_text()
+        changed = text.replace("fall_constraint (width_template)", "rise_constraint (width_template)", 1)
+        self.assertNotEqual(changed, text)
+        with tempfile.TemporaryDirectory() as folder:
+            liberty = Path(folder) / "high_pulse.lib"
+            liberty.write_text(changed)
+            with self.assertRaisesRegex(LibertyError, r"timing \(\) has no fall_constraint"):
+                render(liberty, LOW_RECIPE, "cairn_tspclatl_1")
 
     def test_data_and_clock_swapped(self):
         with tempfile.TemporaryDirectory() as folder:

@@ -25,12 +25,12 @@ cairn_mos_tt (`lib/cairn_mos_tt.lib`) beside the kit's sg13g2_stdcell_typ_1p20V_
 | Area | um² | 29.03 | 30.84 | 0.94 |
 | D to Q delay, Q rising | ps | 281.0 | 276.8 | 1.01 |
 | D to Q delay, Q falling | ps | 269.2 | 246.2 | 1.09 |
-| CLK to Q delay, Q rising | ps | 280.5 | 250.9 | 1.12 |
-| CLK to Q delay, Q falling | ps | 238.2 | 251.6 | 0.95 |
-| Setup, D rising | ps | 132.9 | 117.6 | 1.13 |
-| Setup, D falling | ps | 168.0 | 44.7 | 3.75 |
-| Hold, D rising | ps | -89.7 | -108.0 | n/a |
-| Hold, D falling | ps | -58.1 | -35.6 | n/a |
+| CLK rising to Q delay, Q rising | ps | 280.5 | 250.9 | 1.12 |
+| CLK rising to Q delay, Q falling | ps | 238.2 | 251.6 | 0.95 |
+| Setup, D rising, before CLK falling | ps | 132.9 | 117.6 | 1.13 |
+| Setup, D falling, before CLK falling | ps | 168.0 | 44.7 | 3.75 |
+| Hold, D rising, after CLK falling | ps | -89.7 | -108.0 | n/a |
+| Hold, D falling, after CLK falling | ps | -58.1 | -35.6 | n/a |
 | CLK capacitance | fF | 3.29 | 2.28 | 1.44 |
 | CLK energy, rise plus fall, worst state | fJ | -0.09 | 22.93 | n/a |
 | CLK energy state | when | `D&Q` | `(!D * !Q)` |  |
@@ -48,12 +48,12 @@ cairn_mos_ss (`lib/cairn_mos_ss.lib`) beside the kit's sg13g2_stdcell_slow_1p08V
 | Area | um² | 29.03 | 30.84 | 0.94 |
 | D to Q delay, Q rising | ps | 435.8 | 417.1 | 1.05 |
 | D to Q delay, Q falling | ps | 421.4 | 373.1 | 1.13 |
-| CLK to Q delay, Q rising | ps | 432.6 | 377.3 | 1.15 |
-| CLK to Q delay, Q falling | ps | 372.2 | 384.5 | 0.97 |
-| Setup, D rising | ps | 190.8 | 178.9 | 1.07 |
-| Setup, D falling | ps | 258.2 | 74.3 | 3.48 |
-| Hold, D rising | ps | -126.7 | -164.0 | n/a |
-| Hold, D falling | ps | -94.6 | -60.2 | n/a |
+| CLK rising to Q delay, Q rising | ps | 432.6 | 377.3 | 1.15 |
+| CLK rising to Q delay, Q falling | ps | 372.2 | 384.5 | 0.97 |
+| Setup, D rising, before CLK falling | ps | 190.8 | 178.9 | 1.07 |
+| Setup, D falling, before CLK falling | ps | 258.2 | 74.3 | 3.48 |
+| Hold, D rising, after CLK falling | ps | -126.7 | -164.0 | n/a |
+| Hold, D falling, after CLK falling | ps | -94.6 | -60.2 | n/a |
 | CLK capacitance | fF | 3.24 | 2.13 | 1.52 |
 | CLK energy, rise plus fall, worst state | fJ | -0.08 | 19.03 | n/a |
 | CLK energy state | when | `D&Q` | `(!D * !Q)` |  |
@@ -71,12 +71,12 @@ cairn_mos_ff (`lib/cairn_mos_ff.lib`) beside the kit's sg13g2_stdcell_fast_1p32V
 | Area | um² | 29.03 | 30.84 | 0.94 |
 | D to Q delay, Q rising | ps | 190.8 | 186.6 | 1.02 |
 | D to Q delay, Q falling | ps | 182.4 | 169.8 | 1.07 |
-| CLK to Q delay, Q rising | ps | 193.1 | 170.4 | 1.13 |
-| CLK to Q delay, Q falling | ps | 166.5 | 174.1 | 0.96 |
-| Setup, D rising | ps | 98.1 | 80.4 | 1.22 |
-| Setup, D falling | ps | 112.6 | 29.9 | 3.77 |
-| Hold, D rising | ps | -62.7 | -73.3 | n/a |
-| Hold, D falling | ps | -31.6 | -25.0 | n/a |
+| CLK rising to Q delay, Q rising | ps | 193.1 | 170.4 | 1.13 |
+| CLK rising to Q delay, Q falling | ps | 166.5 | 174.1 | 0.96 |
+| Setup, D rising, before CLK falling | ps | 98.1 | 80.4 | 1.22 |
+| Setup, D falling, before CLK falling | ps | 112.6 | 29.9 | 3.77 |
+| Hold, D rising, after CLK falling | ps | -62.7 | -73.3 | n/a |
+| Hold, D falling, after CLK falling | ps | -31.6 | -25.0 | n/a |
 | CLK capacitance | fF | 3.36 | 2.48 | 1.36 |
 | CLK energy, rise plus fall, worst state | fJ | -0.10 | 28.46 | n/a |
 | CLK energy state | when | `D&Q` | `(!D * !Q)` |  |
