@@ -1,21 +1,33 @@
 # Abutted Cairn latches
-# Runs after after_pdn.tcl has made the CairnSite rows. Two pairs of
-# cairn_tspclath_1 are fixed side by side, R0 beside R0 and R0 beside MY, so
-# that every run of the block routes latches that abut.
+# Runs after after_pdn.tcl has made the CairnSite rows. Pairs of Cairn latches
+# are fixed side by side, so that every run of the block routes latches that
+# abut: each latch beside itself in R0 and MY, and the two latches together.
 
 set block [ord::get_db_block]
-set pairs {{R0 R0} {R0 MY}}
+set pairs {
+  {{cairn_tspclath_1 R0} {cairn_tspclath_1 R0}}
+  {{cairn_tspclath_1 R0} {cairn_tspclath_1 MY}}
+  {{cairn_tspclatl_1 R0} {cairn_tspclatl_1 MY}}
+  {{cairn_tspclath_1 MY} {cairn_tspclatl_1 R0}}
+}
 
-# Latches, in name order
-set latches {}
+# Latches of each cell, in name order
+set latches [dict create]
 foreach inst [$block getInsts] {
-  if { [[$inst getMaster] getName] eq "cairn_tspclath_1" } {
-    lappend latches [list [$inst getName] $inst]
+  dict lappend latches [[$inst getMaster] getName] [list [$inst getName] $inst]
+}
+set needed [dict create]
+foreach pair $pairs {
+  foreach member $pair {
+    dict incr needed [lindex $member 0]
   }
 }
-set latches [lsort -index 0 $latches]
-if { [llength $latches] < 2 * [llength $pairs] } {
-  error "abutted: [llength $latches] cairn_tspclath_1 found, [expr {2 * [llength $pairs]}] needed"
+dict for {cell count} $needed {
+  set found [expr {[dict exists $latches $cell] ? [llength [dict get $latches $cell]] : 0}]
+  if { $found < $count } {
+    error "abutted: $found $cell found, $count needed"
+  }
+  dict set latches $cell [lsort -index 0 [dict get $latches $cell]]
 }
 
 # R0 rows, bottom up
@@ -29,13 +41,23 @@ set rows [lsort -integer -index 0 [lsort -integer -index 1 $rows]]
 
 # Each pair two sites in from the left end of its row
 set used {}
-set index 0
+set taken [dict create]
 foreach pair $pairs {
+  set width 0
+  set members {}
+  foreach member $pair {
+    lassign $member cell orient
+    set index [expr {[dict exists $taken $cell] ? [dict get $taken $cell] : 0}]
+    dict set taken $cell [expr {$index + 1}]
+    lassign [lindex [dict get $latches $cell] $index] name inst
+    lappend members [list $name $inst $orient]
+    incr width [[$inst getMaster] getWidth]
+  }
   set row ""
   foreach candidate $rows {
     lassign $candidate y x row_object
-    set needed [expr {2 + 2 * [[[lindex $latches 0 1] getMaster] getWidth] / [[$row_object getSite] getWidth]}]
-    if { [lsearch $used $y] < 0 && [$row_object getSiteCount] >= $needed } {
+    set site_width [[$row_object getSite] getWidth]
+    if { [lsearch $used $y] < 0 && [$row_object getSiteCount] * $site_width >= $width + 2 * $site_width } {
       set row $row_object
       lappend used $y
       break
@@ -46,13 +68,12 @@ foreach pair $pairs {
   }
   lassign [$row getOrigin] x y
   set x [expr {$x + 2 * [[$row getSite] getWidth]}]
-  foreach orient $pair {
-    lassign [lindex $latches $index] name inst
+  foreach member $members {
+    lassign $member name inst orient
     $inst setOrient $orient
     $inst setLocation $x $y
     $inst setPlacementStatus FIRM
     utl::report "Fixed $name at ([expr {$x / 1000.0}], [expr {$y / 1000.0}]) um in $orient"
     set x [expr {$x + [[$inst getMaster] getWidth]}]
-    incr index
   }
 }

@@ -1,6 +1,8 @@
 // Cairn block
-// Kit flip-flops launch and capture, and eight Cairn latches transparent
-// while clk is high sit in the middle of the path.
+// Kit flip-flops launch and capture. Eight Cairn latches transparent while
+// clk is high sit in the middle of the path, and four of them feed Cairn
+// latches transparent while clk is low, each pair making a flip-flop that
+// takes its data on the falling edge.
 module cairn_block (
   input        clk,
   input  [7:0] data_in,
@@ -24,10 +26,18 @@ module cairn_block (
     end
   endgenerate
 
+  // Cairn latches transparent while clk is low
+  wire [3:0] settled;
+  generate
+    for (index = 0; index < 4; index = index + 1) begin : low_latch
+      cairn_tspclatl_1 cell (.D(held[index]), .CLK(clk), .Q(settled[index]));
+    end
+  endgenerate
+
   // Capture
   reg [7:0] capture;
   always @(posedge clk)
-    capture <= held + launch;
+    capture <= {held[7:4], settled} + launch;
 
   assign data_out = capture;
 

@@ -9,10 +9,11 @@ export VERILOG_FILES = $(CAIRN_HOME)/block/cairn_block.v
 export SDC_FILE = $(CAIRN_HOME)/block/cairn_block.sdc
 
 # Cairn views
+CAIRN_CELLS = cairn_tspclath_1 cairn_tspclatl_1
 export ADDITIONAL_SITES = CairnSite
-export ADDITIONAL_LEFS = $(CAIRN_HOME)/lef/cairn_site.lef $(CAIRN_HOME)/lef/cairn_tspclath_1.lef
+export ADDITIONAL_LEFS = $(CAIRN_HOME)/lef/cairn_site.lef $(foreach cell,$(CAIRN_CELLS),$(CAIRN_HOME)/lef/$(cell).lef)
 export ADDITIONAL_LIBS = $(CAIRN_HOME)/lib/cairn_mos_tt.lib
-export ADDITIONAL_GDS = $(CAIRN_HOME)/build/gds/cairn_tspclath_1.gds
+export ADDITIONAL_GDS = $(foreach cell,$(CAIRN_CELLS),$(CAIRN_HOME)/build/gds/$(cell).gds)
 
 # The platform reads its Liberty files by corner, not ADDITIONAL_LIBS
 export ADDITIONAL_TYP_LIBS = $(CAIRN_HOME)/lib/cairn_mos_tt.lib

@@ -2,8 +2,10 @@
 #
 # Top half: stage 1, the half latch on Y and the output inverter that drives Q.
 # Bottom half: stage 2 and the first output inverter.
-# Columns are site columns, 0 at the left. A gate is NET:W or NET:W:L in um,
-# a contacted diffusion is its net, and '.' is a break.
+# Each devices line gives a row's devices as NET/GATE:W[:L]/NET in um, and the
+# row line below it their order. In a row line, columns are site columns, 0 at
+# the left. A gate is NET:W or NET:W:L in um, a contacted diffusion is its net,
+# and '.' is a break.
 #
 # The half latch is one minimum-width PMOS, 0.3 um long, between Y and VDD.
 # A longer gate would crowd the CLK gate contact in the column beside it.
@@ -25,7 +27,11 @@ pin Q output column 2 track 4
 
 storage Y stage2
 
+devices bottom-nmos  output_b/stage2:0.55/VSS  .  stage2/CLK:0.55/stage2_foot  stage2_foot/Y:0.55/VSS
 row bottom-nmos  output_b  stage2:0.55    VSS            .        stage2        CLK:0.55         Y:0.55  VSS
+devices bottom-pmos  output_b/stage2:0.96/VDD  stage2/Y:0.96/VDD
 row bottom-pmos  .         .              .              output_b stage2:0.96   VDD              Y:0.96  stage2
+devices top-pmos     Q/output_b:1.12/VDD  VDD/D:0.96/Y  Y/stage2:0.15:0.3/VDD
 row top-pmos     .         Q              output_b:1.12  VDD      D:0.96        Y                stage2:0.15:0.3  VDD
+devices top-nmos     Q/output_b:0.74/VSS  Y/CLK:0.56/stage1_foot  stage1_foot/D:0.56/VSS
 row top-nmos     .         Q              output_b:0.74  VSS      D:0.56        CLK:0.56         Y       .

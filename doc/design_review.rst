@@ -23,7 +23,7 @@ The plan's design review found twelve faults, its second part nine more about st
      - the placer test ``placer/keeps_edge_activ_off_the_cell_side``, and sign-off's abutment check on cairn_tspclath_1, which has contacts in both edge columns, beside itself in every flip and beside the three kit cells that ``library.abuts`` names
    * - 5
      - the NFET half latch of the transparent-low latch is too strong
-     - weak devices are minimum-width gates, or series stacks of them, alike in stick and schematic, with the placer case ``placer/joins_a_three_gate_weak_stack``. The half latch of cairn_tspclath_1 is one such gate (README, Width of cairn_tspclath_1). The ratio bench is pending (``plan:bench:halflatch_ratio``).
+     - weak devices are minimum-width gates, or series stacks of them, alike in stick and schematic, with the placer case ``placer/joins_a_three_gate_weak_stack`` and the trail case ``euler_trails/leaves_the_inner_nets_of_a_weak_stack_uncontacted``. The half latch of cairn_tspclath_1 is one such gate (README, Width of cairn_tspclath_1), and that of cairn_tspclatl_1 a stack of three, in its devices line and its schematic (README, Width of cairn_tspclatl_1). The ratio bench is pending (``plan:bench:halflatch_ratio``).
    * - 6
      - ff_hot has no Liberty
      - sign-off's run in CI lists liberty and arcs items of cairn_tspclath_1 only at tt, ss and ff, the corners with a Liberty file, and logic items at all six corners (README, Characterisation)
