@@ -1,0 +1,88 @@
+# cairn_tspclatl_1
+
+cairn_tspclatl_1 is a latch that is transparent while CLK is low. While CLK is low, Q follows D. When CLK rises, Q keeps the value that D had until CLK falls again. This page sets it beside the kit's sg13g2_dlhq_1, whose GATE pin is the counterpart of CLK.
+
+## Pins
+
+| Pin | Direction | Role |
+| --- | --- | --- |
+| D | input | data, passed to Q while CLK is low |
+| CLK | input | clock, transparent while low |
+| Q | output | the stored value |
+
+## Reading the figures
+
+You read every figure of both cells at an input slew of 0.0966 ns and a load of 0.0234 pF, interpolated between the entries of each Liberty table. Setup and hold are read with D and CLK both at that slew. The CLK energy is the rise_power plus the fall_power of the CLK pin, in the state of its internal_power groups where that sum is greatest, named by its `when`. The leakage rows read the cell's leakage_power groups. The ratio is cairn_tspclatl_1 over sg13g2_dlhq_1, given where both figures are positive.
+
+sg13g2_dlhq_1 is transparent while GATE is high, so you read its figures at its own edges. GATE rising opens it where CLK falling opens cairn_tspclatl_1, and GATE falling closes it where CLK rising closes cairn_tspclatl_1.
+
+The figures come from `make lib` at commit bfcc06c. char/datasheet.py writes this page from the Liberty files, so you regenerate it rather than edit it.
+
+## tt
+
+cairn_mos_tt (`lib/cairn_mos_tt.lib`) beside the kit's sg13g2_stdcell_typ_1p20V_25C, both at 1.2 V and 25 °C.
+
+| Figure | Unit | cairn_tspclatl_1 | sg13g2_dlhq_1 | Ratio |
+| --- | --- | --- | --- | --- |
+| Area | um² | 32.66 | 30.84 | 1.06 |
+| D to Q delay, Q rising | ps | 290.9 | 276.8 | 1.05 |
+| D to Q delay, Q falling | ps | 275.0 | 246.2 | 1.12 |
+| CLK falling to Q delay, Q rising | ps | 253.9 | 250.9 | 1.01 |
+| CLK falling to Q delay, Q falling | ps | 275.6 | 251.6 | 1.10 |
+| Setup, D rising, before CLK rising | ps | 180.8 | 117.6 | 1.54 |
+| Setup, D falling, before CLK rising | ps | 139.7 | 44.7 | 3.12 |
+| Hold, D rising, after CLK rising | ps | -63.4 | -108.0 | n/a |
+| Hold, D falling, after CLK rising | ps | -94.0 | -35.6 | n/a |
+| CLK capacitance | fF | 3.79 | 2.28 | 1.66 |
+| CLK energy, rise plus fall, worst state | fJ | -0.06 | 22.93 | n/a |
+| CLK energy state | when | `!D&!Q` | `(!D * !Q)` |  |
+| Leakage, mean of the states | pW | 206.9 | 368.5 | 0.56 |
+| Leakage, worst state | pW | 303.9 | 417.2 | 0.73 |
+| Leakage worst state | when | `!CLK&D&Q` | `D&!GATE&!Q` |  |
+| CLK max_transition | ps | 2507.4 | 2507.4 | 1.00 |
+
+## ss
+
+cairn_mos_ss (`lib/cairn_mos_ss.lib`) beside the kit's sg13g2_stdcell_slow_1p08V_125C, both at 1.08 V and 125 °C.
+
+| Figure | Unit | cairn_tspclatl_1 | sg13g2_dlhq_1 | Ratio |
+| --- | --- | --- | --- | --- |
+| Area | um² | 32.66 | 30.84 | 1.06 |
+| D to Q delay, Q rising | ps | 444.7 | 417.1 | 1.07 |
+| D to Q delay, Q falling | ps | 425.6 | 373.1 | 1.14 |
+| CLK falling to Q delay, Q rising | ps | 386.1 | 377.3 | 1.02 |
+| CLK falling to Q delay, Q falling | ps | 423.7 | 384.5 | 1.10 |
+| Setup, D rising, before CLK rising | ps | 274.4 | 178.9 | 1.53 |
+| Setup, D falling, before CLK rising | ps | 195.5 | 74.3 | 2.63 |
+| Hold, D rising, after CLK rising | ps | -101.0 | -164.0 | n/a |
+| Hold, D falling, after CLK rising | ps | -125.2 | -60.2 | n/a |
+| CLK capacitance | fF | 3.73 | 2.13 | 1.75 |
+| CLK energy, rise plus fall, worst state | fJ | 0.00 | 19.03 | 0.00 |
+| CLK energy state | when | `!D&!Q` | `(!D * !Q)` |  |
+| Leakage, mean of the states | pW | 1044.5 | 1700.6 | 0.61 |
+| Leakage, worst state | pW | 1279.5 | 2124.8 | 0.60 |
+| Leakage worst state | when | `!CLK&D&Q` | `D&!GATE&!Q` |  |
+| CLK max_transition | ps | 2507.4 | 2507.4 | 1.00 |
+
+## ff
+
+cairn_mos_ff (`lib/cairn_mos_ff.lib`) beside the kit's sg13g2_stdcell_fast_1p32V_m40C, both at 1.32 V and -40 °C.
+
+| Figure | Unit | cairn_tspclatl_1 | sg13g2_dlhq_1 | Ratio |
+| --- | --- | --- | --- | --- |
+| Area | um² | 32.66 | 30.84 | 1.06 |
+| D to Q delay, Q rising | ps | 195.6 | 186.6 | 1.05 |
+| D to Q delay, Q falling | ps | 184.4 | 169.8 | 1.09 |
+| CLK falling to Q delay, Q rising | ps | 170.9 | 170.4 | 1.00 |
+| CLK falling to Q delay, Q falling | ps | 187.6 | 174.1 | 1.08 |
+| Setup, D rising, before CLK rising | ps | 120.8 | 80.4 | 1.50 |
+| Setup, D falling, before CLK rising | ps | 96.6 | 29.9 | 3.23 |
+| Hold, D rising, after CLK rising | ps | -32.4 | -73.3 | n/a |
+| Hold, D falling, after CLK rising | ps | -62.6 | -25.0 | n/a |
+| CLK capacitance | fF | 3.87 | 2.48 | 1.56 |
+| CLK energy, rise plus fall, worst state | fJ | -0.08 | 28.46 | n/a |
+| CLK energy state | when | `!D&!Q` | `(!D * !Q)` |  |
+| Leakage, mean of the states | pW | 434.8 | 747.9 | 0.58 |
+| Leakage, worst state | pW | 747.7 | 843.2 | 0.89 |
+| Leakage worst state | when | `!CLK&D&Q` | `!D&GATE&!Q` |  |
+| CLK max_transition | ps | 2507.4 | 2507.4 | 1.00 |
