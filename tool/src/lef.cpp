@@ -160,7 +160,7 @@ std::string lef_macro(const CellLayout& layout)
         out << "    DIRECTION " << direction << " ;\n";
         out << "    USE SIGNAL ;\n";
         out << "    PORT\n";
-        for (Layer layer : {Layer::Metal1, Layer::Metal2})
+        for (Layer layer : {Layer::Metal1, Layer::Via1, Layer::Metal2})
             out << layer_lines(layer, net_boxes(layer, pin.net), "      ");
         out << "    END\n";
         out << "  END " << pin.net << "\n";
@@ -178,10 +178,11 @@ std::string lef_macro(const CellLayout& layout)
         out << "  END " << supply << "\n";
     }
 
-    // Everything else, then the storage obstructions
+    // Everything else, then the storage obstructions. The Via1 cuts are written too, because a
+    // block router that cannot see them puts its own Via1 within V1.b of them.
     std::vector<Obstruction> storage = storage_obstructions(layout);
     out << "  OBS\n";
-    for (Layer layer : {Layer::Metal1, Layer::Metal2, Layer::Metal3}) {
+    for (Layer layer : {Layer::Metal1, Layer::Via1, Layer::Metal2, Layer::Metal3}) {
         std::vector<Rect> boxes;
         for (const auto& s : layout.shapes)
             if (s.layer == layer && !pin_nets.count(s.net) && !is_supply(s.net))

@@ -131,6 +131,47 @@ BOOST_AUTO_TEST_CASE(writes_the_abstract)
     BOOST_TEST(site.find("SIZE 0.48 BY 7.56 ;") != std::string::npos);
 }
 
+// Every Via1 cut of the latch, under its pin's port or in the obstructions
+BOOST_AUTO_TEST_CASE(writes_every_via1_cut)
+{
+    WireRules rules = WireRules::from_kit(cairn_test::kit());
+    GridCell grid = place(read_stick(cairn_test::root_path("cells/tspc_lath.sym")), cairn_test::kit());
+    RouteResult result = route(grid, rules);
+    BOOST_REQUIRE(result.routed);
+    CellLayout cell = assemble(grid, result, rules);
+    std::string lef = lef_macro(cell);
+
+    std::set<std::string> pin_nets;
+    for (const auto& pin : cell.pins)
+        pin_nets.insert(pin.net);
+    const std::size_t obstructions = lef.find("  OBS\n");
+    BOOST_REQUIRE(obstructions != std::string::npos);
+    int pins = 0, others = 0;
+    for (const auto& s : cell.shapes) {
+        if (s.layer != Layer::Via1)
+            continue;
+        std::string line = "RECT " + micrometres(s.box.x0) + " " + micrometres(s.box.y0) + " " +
+                           micrometres(s.box.x1) + " " + micrometres(s.box.y1) + " ;";
+        std::size_t found = lef.find(line);
+        BOOST_TEST_INFO("Via1 of " << s.net << " at " << line);
+        BOOST_TEST(found != std::string::npos);
+        if (found == std::string::npos)
+            continue;
+        if (pin_nets.count(s.net)) {
+            ++pins;
+            std::size_t port = lef.rfind("  PIN ", found);
+            BOOST_TEST(lef.compare(port, 6 + s.net.size() + 1, "  PIN " + s.net + "\n") == 0);
+        } else {
+            ++others;
+            BOOST_TEST(found > obstructions);
+        }
+        std::size_t layer = lef.rfind("LAYER ", found);
+        BOOST_TEST(lef.compare(layer, 12, "LAYER Via1 ;") == 0);
+    }
+    BOOST_TEST(pins > 0);
+    BOOST_TEST(others > 0);
+}
+
 // The storage case routed and assembled, with extra fixed shapes
 CellLayout storage_layout(const std::vector<Shape>& extra = {})
 {
