@@ -20,6 +20,9 @@ MACRO cairn_tspclath_1
         RECT 1.535 1.155 1.825 1.365 ;
         RECT 1.6 5.8 2.24 5.96 ;
         RECT 1.535 5.775 1.825 5.985 ;
+      LAYER Via1 ;
+        RECT 1.585 1.165 1.775 1.355 ;
+        RECT 1.585 5.785 1.775 5.975 ;
       LAYER Metal2 ;
         RECT 1.58 1.16 1.78 1.78 ;
         RECT 1.535 1.16 1.825 1.36 ;
@@ -42,6 +45,9 @@ MACRO cairn_tspclath_1
         RECT 2.49 5.73 2.79 6.03 ;
         RECT 2.08 6.22 3.2 6.38 ;
         RECT 2.56 5.8 2.72 6.38 ;
+      LAYER Via1 ;
+        RECT 2.545 1.585 2.735 1.775 ;
+        RECT 2.545 5.785 2.735 5.975 ;
       LAYER Metal2 ;
         RECT 2.54 1.58 2.74 2.2 ;
         RECT 2.495 1.58 2.785 1.78 ;
@@ -66,6 +72,9 @@ MACRO cairn_tspclath_1
         RECT 0.575 4.515 0.865 4.725 ;
         RECT 0.64 5.38 0.8 5.96 ;
         RECT 0.64 5.8 0.8 6.38 ;
+      LAYER Via1 ;
+        RECT 0.625 2.425 0.815 2.615 ;
+        RECT 0.625 4.525 0.815 4.715 ;
       LAYER Metal2 ;
         RECT 0.62 2.42 0.82 3.04 ;
         RECT 0.575 2.42 0.865 2.62 ;
@@ -147,6 +156,15 @@ MACRO cairn_tspclath_1
         RECT 3.52 1.18 3.68 1.76 ;
         RECT 3.52 1.6 3.68 2.18 ;
         RECT 3.52 2.02 3.68 2.6 ;
+    LAYER Via1 ;
+        RECT 3.025 2.845 3.215 3.035 ;
+        RECT 3.025 4.525 3.215 4.715 ;
+        RECT 3.025 6.625 3.215 6.815 ;
+        RECT 1.105 2.005 1.295 2.195 ;
+        RECT 1.105 2.845 1.295 3.035 ;
+        RECT 1.105 4.945 1.295 5.135 ;
+        RECT 2.065 0.745 2.255 0.935 ;
+        RECT 2.065 4.525 2.255 4.715 ;
     LAYER Metal2 ;
         RECT 3.02 2.84 3.22 4.72 ;
         RECT 2.975 2.84 3.265 3.04 ;

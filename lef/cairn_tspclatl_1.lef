@@ -22,6 +22,9 @@ MACRO cairn_tspclatl_1
         RECT 2.495 4.515 2.785 4.725 ;
         RECT 2.56 4.96 2.72 5.54 ;
         RECT 2.56 5.38 2.72 5.96 ;
+      LAYER Via1 ;
+        RECT 2.545 2.005 2.735 2.195 ;
+        RECT 2.545 4.525 2.735 4.715 ;
       LAYER Metal2 ;
         RECT 2.54 2 2.74 2.62 ;
         RECT 2.495 2 2.785 2.2 ;
@@ -46,6 +49,9 @@ MACRO cairn_tspclatl_1
         RECT 1.055 6.615 1.345 6.825 ;
         RECT 1.6 6.22 1.76 6.8 ;
         RECT 2.08 5.8 2.24 6.38 ;
+      LAYER Via1 ;
+        RECT 1.105 2.425 1.295 2.615 ;
+        RECT 1.105 6.625 1.295 6.815 ;
       LAYER Metal2 ;
         RECT 1.1 2.42 1.3 3.04 ;
         RECT 1.055 2.42 1.345 2.62 ;
@@ -71,6 +77,9 @@ MACRO cairn_tspclatl_1
         RECT 3.455 4.515 3.745 4.725 ;
         RECT 4 5.38 4.16 5.96 ;
         RECT 4 5.8 4.16 6.38 ;
+      LAYER Via1 ;
+        RECT 3.505 2.845 3.695 3.035 ;
+        RECT 3.505 4.525 3.695 4.715 ;
       LAYER Metal2 ;
         RECT 3.5 2.84 3.7 4.72 ;
         RECT 3.455 2.84 3.745 3.04 ;
@@ -151,6 +160,15 @@ MACRO cairn_tspclatl_1
         RECT 1.12 1.18 1.76 1.34 ;
         RECT 1.6 1.18 2.24 1.34 ;
         RECT 2.08 1.18 2.24 1.76 ;
+    LAYER Via1 ;
+        RECT 1.585 2.005 1.775 2.195 ;
+        RECT 1.585 4.525 1.775 4.715 ;
+        RECT 2.065 4.945 2.255 5.135 ;
+        RECT 2.065 6.625 2.255 6.815 ;
+        RECT 3.025 2.425 3.215 2.615 ;
+        RECT 3.025 5.785 3.215 5.975 ;
+        RECT 0.625 2.845 0.815 3.035 ;
+        RECT 0.625 4.525 0.815 4.715 ;
     LAYER Metal2 ;
         RECT 1.58 2 1.78 2.62 ;
         RECT 1.535 2 1.825 2.2 ;
