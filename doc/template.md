@@ -88,7 +88,7 @@ The router stops with the names of the nets left unrouted and writes nothing whe
 
 ## The abstract
 
-The LEF gives each pin all the Metal1 and Metal2 of its net, so that the block router may land on any of it. VDD and VSS are the rails and the Metal1 joined to them. All other metal is obstruction.
+The LEF gives each pin all the Metal1, Via1 and Metal2 of its net, so that the block router may land on any of it. VDD and VSS are the rails and the Metal1 joined to them. All other metal, and every other Via1 cut, is obstruction. The router needs the cuts to keep V1.b from them. Without them, the block of commit 73bf8ce put a block Via1 on pin D of cairn_tspclatl_1 0.05 um from the pin's own Via1, and sign-off's routed check failed it.
 
 A block wire that runs over or beside a storage node couples onto it, and nothing restores the node. So the LEF also obstructs these, each widened by the layer's spacing and clipped to the cell, short of its left and right sides by the wide-line spacing (Mn.e, 0.24 um). A block wire or via on a neighbour's pin in that neighbour's edge column then keeps its spacing from them. The router keeps storage nodes off Metal2 in the edge columns (Routing), because the LEF cannot obstruct the tracks beyond the cell's side.
 
