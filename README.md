@@ -18,8 +18,9 @@ The packages that the build needs are installed by `.ci/run`, which then runs `m
 | Cell | Stick | Circuit | Pins | Storage nodes | Sites | Area |
 | --- | --- | --- | --- | --- | --- | --- |
 | cairn_tspclath_1 | `cells/tspc_lath.sym` | TSPC transparent-high latch with a weak PFET half latch on Y, two output inverters | D CLK Q | Y, stage2 | 8 | 29.03 um² |
+| cairn_tspclatl_1 | `cells/tspc_latl.sym` | TSPC transparent-low latch with a weak NFET half latch on Y, a stack of three minimum gates, two output inverters | D CLK Q | Y, stage2 | 9 | 32.66 um² |
 
-cairn_tspclath_1 passes sign-off's drc, lvs, pex, lef, abutment and original checks, its logic, liberty and arcs checks at the corners of its Liberty files, OpenROAD's pin-access and abutment fixtures, and the routed check of the block that uses it. The other cells of the plan, and everything not yet met, are listed in `signoff/pending`.
+Each cell passes sign-off's drc, lvs, pex, lef, abutment and original checks, its logic, liberty and arcs checks at the corners of its Liberty files, OpenROAD's pin-access and abutment fixtures, and the routed check of the block that uses it. The other cells of the plan, and everything not yet met, are listed in `signoff/pending`.
 
 ### Width of cairn_tspclath_1
 
@@ -32,6 +33,16 @@ The top half starts at column 1, so that no pin or storage node needs Metal2 in 
 The half latch is one minimum-width PMOS, 0.3 um long. A longer gate would crowd the CLK gate contact in the next column (Gat.b). Its strength against the stage-1 pull-down is judged by the halflatch_ratio row once the half-latch bench exists.
 
 Metal2 of other nets crosses the ends of the bars of CLK and Q, which `signoff/pending` lists. OpenROAD reaches both pins at every placement (`doc/pin_access/cairn_tspclath_1.md`).
+
+A search from six sites up found no narrower latch (Searching a stick). At six sites no arrangement of the rows fits, and at seven sites none of the 112 candidates routes.
+
+### Width of cairn_tspclatl_1
+
+The transparent-low latch is the high latch's mirror, with clocked PMOS in both stages and an NMOS half latch that holds Y at 0 while stage2 is 1 (*Dynamic flip-flops and clocking domino*, section 5). Its top half holds stage 1, the half latch and the output inverter that drives Q. Its bottom half holds stage 2 and the first output inverter.
+
+The half latch is three minimum-width NMOS gates, 0.3 um long, in series on uncontacted diffusion, in the schematic as in the stick. An NMOS of that size fights two PMOS in series, and the gates were stacked until the half latch is weak enough for the halflatch_ratio row. The stage-1 PMOS fill their row (1.12 um) for the same reason. The ratio is judged once the half-latch bench exists (`signoff/pending`).
+
+The top NMOS row then holds four devices that meet VSS three times, and the shortest order of them takes nine columns, so the cell is nine sites wide. `make search CELL=cairn_tspclatl_1` found the order of all four rows and the pin places (Searching a stick).
 
 ## Cell template
 
@@ -138,12 +149,13 @@ cairn template
 
 | Command | What it does |
 | --- | --- |
-| `cairn place STICK.sym -o CELL.grid` | places the stick and writes the fixed geometry and the terminals of each net |
+| `cairn place STICK.sym -o CELL.grid` | places the stick and writes the fixed geometry and the terminals of each net. It orders each open row first, and prints the order it chose |
+| `cairn trails STICK.sym` | prints the Euler trails of each row with a devices line, one line each, as `trail ROW INDEX COLUMN...` |
 | `cairn route CELL.grid --layers Metal1,Metal2 -o CELL.gds` | routes the cell and writes its GDS, and its LEF beside the GDS or where `--lef CELL.lef` says |
 | `cairn site -o SITE.lef` | writes the site LEF |
 | `cairn template` | prints the cell template table |
 
-Every command takes `--kit DIR` for the kit's `ihp-sg13g2` folder, which is `$PDK_ROOT/ihp-sg13g2` unless you give it. `cairn route` takes `--passes N` for its most rip-up passes, 60 unless you give it. A command writes its files under temporary names in their own folders and renames them into place only when all are written, so a failure leaves no new or partial file. A path that cannot be written stops the command with the path and the reason.
+Every command takes `--kit DIR` for the kit's `ihp-sg13g2` folder, which is `$PDK_ROOT/ihp-sg13g2` unless you give it. `cairn route` takes `--passes N` for its most rip-up passes, 60 unless you give it. `cairn trails` takes `--limit N` for the most trails that it finds per group of a devices line. `doc/template.md` describes devices lines and open rows. A command writes its files under temporary names in their own folders and renames them into place only when all are written, so a failure leaves no new or partial file. A path that cannot be written stops the command with the path and the reason.
 
 ## Pin access and abutment
 
@@ -162,13 +174,55 @@ OpenROAD judges whether a block can reach and route every cell, on two fixtures 
 
 The pin-access report gives, for each pin, the placements at which it has an access point, its least count of access points and the placement where that count is least, and its count at every placement. `pin_access` stops at a pin with no access point after naming every such pin, so the fixture runs it again without those pins and reports them as having none. `make fixtures` and the abutment fixture run OpenROAD with `JOBS` threads.
 
-| Fixture | cairn_tspclath_1 | Run |
-| --- | --- | --- |
-| pin access | D, CLK and Q each reached at all 224 placements, with at least 3 access points | `make fixtures` on the layout of commit bf3ed61, `doc/pin_access/cairn_tspclath_1.md` |
-| abutment | 152 nets routed, no violation left, every pin reached | `.ci/run` on commit bf3ed61 pinned to 2 cores, 30 s |
-| both, on the seven-site stick of `tests/cases/access/` | D has no access point at the one placement that the pin-access test tries, nor in the abutment fixture, so both fail | `make test-access` |
+| Fixture | Cell | Result | Run |
+| --- | --- | --- | --- |
+| pin access | cairn_tspclath_1 | D, CLK and Q each reached at all 224 placements, with at least 3 access points | `make fixtures` on the layout of commit bf3ed61, `doc/pin_access/cairn_tspclath_1.md` |
+| pin access | cairn_tspclatl_1 | D, CLK and Q each reached at all 224 placements, with at least 3 access points | the search that found its stick, `doc/pin_access/cairn_tspclatl_1.md` |
+| abutment | cairn_tspclath_1 | 152 nets routed, no violation left, every pin reached | `.ci/run` on commit bf3ed61 pinned to 2 cores, 30 s |
+| abutment | cairn_tspclatl_1 | 152 nets routed, no violation left, every pin reached | the search that found its stick, 10 iterations of `detailed_route` |
+| both | the seven-site stick of `tests/cases/access/` | D has no access point at the one placement that the pin-access test tries, nor in the abutment fixture, so both fail | `make test-access` |
 
 `pin_access` judges an access via against the pin's own cell only, so only the abutment fixture sees a neighbour. `detailed_route` judges the shapes that it routes, and not the fixed metal of two abutted cells against each other, which sign-off's abutment check judges. The tool no longer counts landings of its own. A pin that OpenROAD cannot reach fails the fixtures, and nothing in `cairn` passes a cell on pin access.
+
+## Searching a stick
+
+You give a row's devices on a `devices` line and leave its order to the tool (`doc/template.md`, Open rows). `cairn place` takes the first order that passes its own checks, but it does not route. `make search` finds an order that routes and that OpenROAD can reach, and writes it into the stick as row lines, so that `make cells` and every later build use fixed columns.
+
+```
+make search CELL=cairn_tspclatl_1
+```
+
+| Variable | Meaning | Default |
+| --- | --- | --- |
+| `CELL` | the cell, found by the `cell` line of a stick in `cells/` | none |
+| `FROM` | the least width tried, in sites | the least that holds every row |
+| `TO` | the greatest width tried | two sites over `FROM` |
+| `LIMIT` | the candidates judged before the search stops | 40 |
+| `JOBS` | candidates placed and routed at once, and OpenROAD's threads | 2 |
+
+`access/search.py` tries widths from the least upward. At each width it takes the Euler trails of every row with a devices line from `cairn trails`, in their order, and every start column of each. An arrangement that `cairn place` rejects is counted with the placer's reason and is not a candidate. Each arrangement that places is then tried with the stick's own pin places first and then with each pin moved to every column where its net has a gate or a contact, its track left to the placer. Every such stick that places is a candidate, and candidates are judged in this order.
+
+| Step | A candidate fails when |
+| --- | --- |
+| `cairn route` | the router leaves a net unrouted |
+| abutment fixture, with `detailed_route` stopped after 10 iterations | the fixture fails |
+| pin-access screen, every orientation at x phases 1, 3 and 5 and y phases 2 and 5 | a pin has no access point at one of these 24 placements |
+| pin-access fixture | a pin has no access point at one of the 224 placements |
+
+The first candidate that passes every step is written back to the stick, with its width, its pin places and its row lines under their devices lines, and its pin-access report goes to `doc/pin_access/CELL.md`. The search stops and fails after `LIMIT` candidates, or when no width up to `TO` holds one that passes. Either way it prints and writes `build/search/CELL/search.md`, which lists every candidate with its width, trails, start columns, pin places and the reason it failed, and counts the arrangements that the placer rejected by reason.
+
+A search rewrites the stick, so you commit it and rebuild the views as after any layout change. A stick whose row line is not an order of its devices line fails `cairn place`.
+
+The two searches below ran at commit 8f9f5ce, each on a copy of its stick in `tests/cases/access/`, as `python3 access/search.py --stick COPY --work FOLDER --limit 600 --jobs 3 --threads 3`, with `--least 6 --most 8` for the high latch. They ran side by side, each pinned to 3 cores of this 8-core machine with `taskset`.
+
+| Latch | Stick | Widths tried | Candidates | Kept | Wall time |
+| --- | --- | --- | --- | --- | --- |
+| cairn_tspclatl_1 | `tspc_latl_open.sym` | 9 | 42 | the 42nd, 9 sites, now `cells/tspc_latl.sym` | 473 s |
+| cairn_tspclath_1 | `tspc_lath_open.sym` | 6 to 8 | 159 | the 159th, 8 sites | 464 s |
+
+For the low latch, 76 of the 2560 arrangements of rows at nine sites place. Of the 42 candidates, 39 left a net unrouted, 2 failed the abutment fixture with no access point for D, and the last passed all four steps.
+
+For the high latch, whose stick case puts the bottom NMOS row in one group, no arrangement places at six sites, and all 112 candidates at seven sites left a net unrouted. At eight sites the 47th candidate passed all four steps. It is no narrower than the drawn latch, so `cells/tspc_lath.sym` keeps its rows.
 
 ## Characterisation
 
@@ -178,7 +232,7 @@ The pin-access report gives, for each pin, the placements at which it has an acc
 | --- | --- |
 | `make lib` | rebuilds the cells, extracts them, takes each area from the LEF just built, and writes `build/lib/cairn_mos_tt.lib`, `cairn_mos_ss.lib` and `cairn_mos_ff.lib`, the report `build/lib/CELL.storage.md` and the Verilog model `build/verilog/CELL.v` |
 | `make lib CORNERS="mos_tt mos_ss"` | the same at the corners named. The Verilog model takes its delays from mos_tt, so it is rebuilt only when mos_tt is named |
-| `make check-lib` | simulates a CLK to Q delay, a hold entry and the leakage of every state of the committed tt Liberty again, in decks written apart from the characteriser |
+| `make check-lib` | simulates a CLK to Q delay of each latch, and a hold entry and the leakage of every state of cairn_tspclath_1, from the committed tt Liberty again, in decks written apart from the characteriser |
 | `make views` | copies the built Liberty files, storage reports and Verilog into `lib/` and `verilog/` |
 | `make datasheets` | writes `doc/datasheets/CELL.md` from the committed Liberty files, beside the kit's latch |
 
@@ -186,7 +240,7 @@ A corner `mos_NAME` is the specification's corner NAME, with its supply and temp
 
 ### The recipe
 
-A recipe gives the cell's function (a latch, with its enable, data and output pins), its storage nodes with the stage that reads each, and its states. A state names its pin levels, the input walk that reaches it from a DC operating point, and the level of each internal net. The hold states of cairn_tspclath_1 are the reference's cases a, b and c (*Dynamic flip-flops and clocking domino*, section 5), case c after D has fallen, and that state after D rises again.
+A recipe gives the cell's function (a latch, with its enable, data and output pins), its storage nodes with the stage that reads each, and its states. You write the enable as Liberty does, `enable = "CLK"` for a latch transparent while CLK is 1 and `enable = "!CLK"` for one transparent while CLK is 0. A state names its pin levels, the input walk that reaches it from a DC operating point, and the level of each internal net. The hold states of cairn_tspclath_1 are the reference's cases a, b and c (*Dynamic flip-flops and clocking domino*, section 5), case c after D has fallen, and that state after D rises again. Those of cairn_tspclatl_1 are the same cases with every level turned over, under the same names, so that the CLK slew sweep walks the same cases on both latches.
 
 At each corner the characteriser first walks every state from a DC operating point and checks that its storage nodes and Q end where the recipe says. The voltages that the walk leaves on every net, including what a clock edge couples onto a floating node, are the `.ic` values from which every later copy of the cell starts. Several copies share one deck, each with its own load, slew or offset.
 
@@ -194,9 +248,9 @@ At each corner the characteriser first walks every state from a DC operating poi
 
 | Figure | How it is found |
 | --- | --- |
-| Allowed droop of a storage node | the move of the node toward the other rail that moves its reader's output by 10% of VDD, from the reader's DC transfer with CLK at 1 |
+| Allowed droop of a storage node | the move of the node toward the other rail that moves its reader's output by 10% of VDD, from the reader's DC transfer with CLK at the level that makes the latch transparent |
 | Delay and transition | input 50% to output 50%, and output 20% to 80%, with a straight input ramp lasting slew / 0.6, at the kit's 7 slews and 7 loads |
-| Setup, hold and CLK pulse width | bisections of D against CLK's falling edge, and of CLK's high pulse, on 3 slews of each pin. A low pulse of CLK writes nothing, so no low width is given, as in the kit's latch. A trial passes only if, 0.5 ns after its last edge, Q is within 10% of VDD of its rail and every storage node is within a quarter of its allowed droop of the rail that it should hold, with 1 fF on Q. A node pushed past its own rail has lost nothing. The first entry is searched from -0.6 to 1.4 ns, and every other one about the entries beside it, each to 5 ps |
+| Setup, hold and CLK pulse width | bisections of D against the CLK edge that closes the latch, and of the CLK pulse that opens it, on 3 slews of each pin. For cairn_tspclath_1 that is CLK falling and a high pulse, given as the min_pulse_width rise_constraint, and for cairn_tspclatl_1 CLK rising and a low pulse, given as its fall_constraint. The other pulse writes nothing, so no width is given for it, as in the kit's latch. A trial passes only if, 0.5 ns after its last edge, Q is within 10% of VDD of its rail and every storage node is within a quarter of its allowed droop of the rail that it should hold, with 1 fF on Q. A node pushed past its own rail has lost nothing. The first entry is searched from -0.6 to 1.4 ns, and every other one about the entries beside it, each to 5 ps |
 | CLK max_transition | the walks of cases a, b and c at the kit's slews on CLK, at every corner of the specification, refined by bisection after the first failure. A slew fails if a stored level is lost, if a storage node ends more than a quarter of its allowed droop off its rail, or if Q moves by more than 0.1 of VDD at an edge where it must hold. The least over the corners clips every CLK table |
 | Pin capacitance | charge from the pin's source over the swing, at the sharpest slew |
 | Internal energy | the mean of the energy from VDD and the energy into VSS, less the current standing at the end of the window and half of C V² of the load |
@@ -208,32 +262,34 @@ Sign-off's arcs check simulates every figure again but two, which the configurat
 
 ### Results
 
-The datasheet `doc/datasheets/cairn_tspclath_1.md` sets the figures beside sg13g2_dlhq_1 at tt, ss and ff. The counts below are from `.ci/run` on a fresh clone of commit bf3ed61, pinned to 2 cores with `taskset`, which made the same Liberty figures as the committed files.
+The datasheets `doc/datasheets/cairn_tspclath_1.md` and `doc/datasheets/cairn_tspclatl_1.md` set the figures beside sg13g2_dlhq_1 at tt, ss and ff. The counts below are from `make lib JOBS=2` for both latches, pinned to 2 cores with `taskset`, on the cells of commit LIBRUN, which made the committed Liberty files.
 
 | Corner | ngspice runs | Copy-nanoseconds |
 | --- | --- | --- |
-| tt | 76 | 2751 |
-| ss | 86 | 3036 |
-| ff | 76 | 2788 |
-| ff_hot, fs, sf, each | 9 | 223 |
+| tt | 152 | 5494 |
+| ss | 172 | 6027 |
+| ff | 152 | 5562 |
+| ff_hot, fs, sf, each | 18 | 445 |
 
-The characterisation stage took 194 s of wall time on those 2 cores, of which the characteriser took 189 s, and `make check-lib` took 9 s more. The CLK slew sweep failed at no slew of the kit's index at any corner, so the CLK max_transition is the index's last slew. Ten cells that each cost what cairn_tspclath_1 costs would take about 34 minutes, against the plan's 22 minutes for ten cells on 2 cores, which `signoff/pending` keeps open (`plan:budget:characterisation`).
+The characteriser took 320 s of wall time on those 2 cores for the two latches, and `make check-lib` took 9 s more. The CLK slew sweep failed at no slew of the kit's index at any corner for either latch, so each CLK max_transition is the index's last slew. Ten cells that each cost what a latch costs would take about 27 minutes, against the plan's 22 minutes for ten cells on 2 cores, which `signoff/pending` keeps open (`plan:budget:characterisation`).
 
-The sign-off run in CI judged liberty and arcs items of cairn_tspclath_1 at tt, ss and ff only, and logic items at all six corners. `make check-lib` on commit bf3ed61 gave these.
+The sign-off run in CI judged liberty and arcs items of both latches at tt, ss and ff only, and logic items at all six corners. `make check-lib` on commit LIBRUN gave these.
 
 | Figure | Liberty | Second simulation |
 | --- | --- | --- |
-| CLK to Q delay at 0.25 ns and 0.05 pF, Q rising | 0.4114 ns | 0.4123 ns |
-| CLK to Q delay at 0.25 ns and 0.05 pF, Q falling | 0.3524 ns | 0.3511 ns |
-| hold of D falling, D at 0.0186 ns, CLK at 1.263 ns | 12.32 ps | passes at 12.32 ps, fails 12 ps short |
-| leakage, the two transparent states | 217.0 and 212.0 pW | 217.1 and 212.0 pW |
-| leakage, the four holding `when`s | 131.0 to 160.4 pW | 0.92 to 1.27 times the Liberty figure |
+| cairn_tspclath_1, CLK rising to Q at 0.25 ns and 0.05 pF, Q rising | 0.4114 ns | 0.4123 ns |
+| cairn_tspclath_1, CLK rising to Q at 0.25 ns and 0.05 pF, Q falling | 0.3524 ns | 0.3511 ns |
+| cairn_tspclatl_1, CLK falling to Q at 0.25 ns and 0.05 pF, Q rising | 0.3775 ns | 0.3785 ns |
+| cairn_tspclatl_1, CLK falling to Q at 0.25 ns and 0.05 pF, Q falling | 0.3887 ns | 0.3899 ns |
+| cairn_tspclath_1, hold of D falling, D at 0.0186 ns, CLK at 1.263 ns | 12.32 ps | passes at 12.32 ps, fails 12 ps short |
+| cairn_tspclath_1, leakage, the two transparent states | 217.0 and 212.0 pW | 217.1 and 212.0 pW |
+| cairn_tspclath_1, leakage, the four holding `when`s | 131.0 to 160.4 pW | 0.92 to 1.27 times the Liberty figure |
 
 The second simulation of leakage holds each floating storage node at its rail with a source, and in the holding states it reads up to 27% more than the characteriser's transient, in which the node floats within a few millivolts of its rail. What carries that difference is not known.
 
 ## Routed block
 
-`block/` holds `cairn_block`, a small design that places cairn_tspclath_1 among the kit's cells in an OpenROAD-flow-scripts run on the ihp-sg13g2 platform. Kit flip-flops launch eight bits on the rising edge of `clk`, kit logic mixes them, eight Cairn latches pass them while `clk` is high, and kit flip-flops capture their sum with the launched bits. The clock period is 5 ns.
+`block/` holds `cairn_block`, a small design that places both Cairn latches among the kit's cells in an OpenROAD-flow-scripts run on the ihp-sg13g2 platform. Kit flip-flops launch eight bits on the rising edge of `clk`, kit logic mixes them, and eight cairn_tspclath_1 pass them while `clk` is high. Four of those feed cairn_tspclatl_1, which pass them while `clk` is low, so that each pair takes its bit on the falling edge. Kit flip-flops capture the sum of the latched bits and the launched bits. The clock period is 5 ns.
 
 | File | What it is |
 | --- | --- |
@@ -243,7 +299,7 @@ The second simulation of leakage holds each floating storage node at its rail wi
 | `block/pdn.tcl` | the block's own power grid |
 | `block/post_pdn.tcl` | the steps after the power grid, which run the two files below |
 | `block/after_pdn.tcl` | the CairnSite rows, cut under the stripes, and the rail check |
-| `block/abutted.tcl` | two pairs of latches fixed abutted |
+| `block/abutted.tcl` | four pairs of latches fixed abutted |
 | `block/after_place.tcl` | the Metal2 clearance check, after detailed placement and after clock tree synthesis |
 | `block/checks.tcl` | the two checks, which `block/check.tcl` also runs on a database file |
 | `block/timing.tcl` | OpenSTA at tt, ss and ff |
@@ -264,7 +320,7 @@ The floorplanner makes the CairnSite rows before the CoreSite rows, and followpi
 | rail check | after the power grid | the Metal1 rails do not alternate VSS and VDD one CoreSite row height apart, miss a row edge or part of one, or disagree with a row: a CoreSite row in R0 wants VSS below and VDD above, in MX the other way round, and a CairnSite row wants VSS at both edges and VDD in the middle |
 | Metal2 clearance check | after detailed placement and after clock tree synthesis | any Metal2 of a Cairn cell, pin or obstruction, touches a power shape on Metal2 or comes nearer to it than the kit's Metal2 spacing table asks for their widths and run, or the block holds no Cairn cell |
 
-The block places its cells with no padding, as a user's block would, so Cairn cells abut each other and kit cells. `block/abutted.tcl` fixes the first four latches in two abutted pairs in the lowest CairnSite rows of orientation R0, R0 beside R0 and R0 beside MY, so that every run routes abutted latches.
+The block places its cells with no padding, as a user's block would, so Cairn cells abut each other and kit cells. `block/abutted.tcl` fixes four abutted pairs in the lowest CairnSite rows of orientation R0, so that every run routes abutted latches. They are cairn_tspclath_1 R0 beside R0 and R0 beside MY, cairn_tspclatl_1 R0 beside MY, and cairn_tspclath_1 MY beside cairn_tspclatl_1 R0.
 
 Either check stops the flow with its faults listed. To run one on a database yourself, type `CAIRN_CHECK=rails CAIRN_DB=FILE openroad -no_init -exit block/check.tcl` (or `CAIRN_CHECK=metal2`).
 
