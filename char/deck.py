@@ -11,12 +11,18 @@ class Copy:
     """One copy of the cell: a start state, input edges and a load on the output.
 
     Each edge is (pin, time of its 50% crossing, slew). Slews are 20% to 80% times, as in the library,
-    so an edge is a straight ramp of slew / 0.6 rail to rail.
+    so an edge is a straight ramp of slew / 0.6 rail to rail. Each net of held is held at its level in
+    the state by a source of its own.
     """
 
-    def __init__(self, state, edges, load, end, start=None):
+    def __init__(self, state, edges, load, end, start=None, held=()):
         self.state, self.edges, self.load, self.end = state, sorted(edges, key=lambda edge: edge[1]), load, end
-        self.start = start
+        self.start, self.held = start, tuple(held)
+
+
+def holding_current(net):
+    """The signal name of the current into the source that holds net."""
+    return f"{net} source"
 
 
 def ramp(slew):
@@ -61,12 +67,23 @@ class Bench:
     def run(self, name, copies, step=100e-12, every_net=False, tolerance=1e-3):
         """Simulate copies in one deck; returns, for each, {signal: values} with the time as 'time'.
 
-        A copy starts from its start values where it has them, else from its state's levels.
-        every_net probes each internal net of the cell as well. tolerance is ngspice's reltol. A run
-        that judges levels against a quarter of the allowed droop takes 1e-3, and a run that times an
-        output edge takes 1e-4, since a fast output edge inside a slow input ramp needs it.
+        A copy starts from its start values where it has them, else from its state's levels. The current
+        into the source that holds a net is read as holding_current(net). every_net probes each internal
+        net of the cell as well. tolerance is ngspice's reltol. A run that judges levels against a
+        quarter of the allowed droop takes 1e-3, and a run that times an output edge takes 1e-4, since a
+        fast output edge inside a slow input ramp needs it.
         """
         vdd, recipe = self.corner.vdd, self.recipe
+
+        # held nets
+        # ngspice would take a source on a net that the cell lacks as a new net of its own, and hold nothing.
+        for copy in copies:
+            for net in copy.held:
+                if net not in self.nets:
+                    raise ngspice.SimulationError(f"a copy of {recipe.cell} holds net {net}, which the cell lacks")
+                if net not in copy.state.nets:
+                    raise ngspice.SimulationError(f"a copy of {recipe.cell} holds net {net}, and state {copy.state.name} gives it no level")
+
         lines = [f"* {recipe.cell} {name} at {self.corner.name}", *self.corner.header(), f'.include "{self.netlist}"']
         probes = []
         for index, copy in enumerate(copies):
@@ -76,15 +93,19 @@ class Bench:
             for pin in recipe.inputs:
                 lines.append(f"v{index}_{pin.lower()} {nodes[pin]} 0 pwl({source(copy.state.pins, copy.edges, pin, vdd)})")
             lines.append(f"c{index}_load {nodes[recipe.output]} 0 {copy.load:.6g}")
+            for net in copy.held:
+                lines.append(f"v{index}_hold_{net.lower()} x{index}.{net} 0 {copy.state.nets[net] * vdd:g}")
             start = copy.start or {**{net: level * vdd for net, level in copy.state.nets.items()},
                                    recipe.output: copy.state.pins[recipe.output] * vdd}
-            levels = [f"v({nodes[net] if net in nodes else f'x{index}.{net}'})={volts:.6g}" for net, volts in start.items()]
+            levels = [f"v({nodes[net] if net in nodes else f'x{index}.{net}'})={volts:.6g}"
+                      for net, volts in start.items() if net not in copy.held]
             lines.append(".ic " + " ".join(levels))
             watched = self.nets if every_net else [net for net, _, _ in recipe.storage]
             probes.append({recipe.output: f"v({nodes[recipe.output]})",
                            **{net: f"v(x{index}.{net})" for net in watched},
                            "VDD": f"i(v{index}_vdd)", "VSS": f"i(v{index}_vss)",
-                           **{pin: f"i(v{index}_{pin.lower()})" for pin in recipe.inputs}})
+                           **{pin: f"i(v{index}_{pin.lower()})" for pin in recipe.inputs},
+                           **{holding_current(net): f"i(v{index}_hold_{net.lower()})" for net in copy.held}})
         end = max(copy.end for copy in copies)
         vectors = [vector for probe in probes for vector in probe.values()]
         lines += [f".option method=gear reltol={tolerance:g} chgtol=1e-16 abstol=1e-13",

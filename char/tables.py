@@ -198,20 +198,35 @@ class Characterisation:
     # Leakage
 
     def leakage(self, window=1e-9):
-        """Power drawn from the supply and inputs in each state, over the second half of a window after its .ic start.
+        """Power that the cell draws from VDD in each state, with every storage node held at its level.
 
         A DC operating point would let a floating storage node drift to where its leakages balance,
-        which a clocked cell never waits for, so the state is read while its nodes are at their levels.
+        which a clocked cell never waits for, so a source holds each storage node at its level in the
+        state. The power is the mean over the second half of a window after the .ic start.
         """
-        recipe, states = self.recipe, list(self.recipe.states.values())
-        waves = self.bench.run("leakage", [deck.Copy(state, [], 1e-15, window) for state in states])
-        found = {}
-        for state, wave in zip(states, waves):
-            power = [-self.vdd * current for current in wave["VDD"]]
-            for pin in recipe.inputs:
-                power = [total - state.pins[pin] * self.vdd * current for total, current in zip(power, wave[pin])]
-            found[state.name] = waveform.integral(wave["time"], power, window / 2, window) / (window / 2)
-        return found
+        nodes = [node for node, _, _ in self.recipe.storage]
+        states = list(self.recipe.states.values())
+        waves = self.bench.run("leakage", [deck.Copy(state, [], 1e-15, window, held=nodes) for state in states])
+        return {state.name: self.drawn_power(state, wave, window) for state, wave in zip(states, waves)}
+
+    def drawn_power(self, state, wave, window):
+        """Mean power over the second half of the window from VDD, the inputs at 1 and the sources holding a node at 1.
+
+        A node held at 1 leaks through its source what the clock would recharge from VDD. A node held
+        at 0 adds nothing, since what flows into it has come from VDD already.
+        """
+        recipe = self.recipe
+        sources = [("VDD", 1), *((pin, state.pins[pin]) for pin in recipe.inputs)]
+        for node, _, _ in recipe.storage:
+            if deck.holding_current(node) not in wave:
+                raise ngspice.SimulationError(f"the leakage copy of state {state.name} does not hold storage node {node}")
+            sources.append((deck.holding_current(node), state.nets[node]))
+
+        # Each current is into its source, so a source that gives current reads negative.
+        power = [0.0] * len(wave["time"])
+        for signal, level in sources:
+            power = [total - level * self.vdd * current for total, current in zip(power, wave[signal])]
+        return waveform.integral(wave["time"], power, window / 2, window) / (window / 2)
 
     # Setup and hold
 

@@ -50,7 +50,7 @@ The plan's design review found twelve faults, its second part nine more about st
      - the stick's ``storage`` line and the LEF's storage obstructions, with the hand-worked case ``layout/writes_storage_obstructions_as_worked_out_by_hand`` and ``layout/keeps_storage_obstructions_off_the_pins_of_the_latch``. The coupling that remains is pending (``cairn:spec:storage_coupling``, ``plan:bench:coupling``).
    * - 14
      - a search trial can leave a storage node half written
-     - the characteriser's trial judgement, tested in ``Judgement`` of ``char/tests/test_search.py`` just inside and just past a quarter on each rail, and a hold entry of the tt Liberty simulated again at its value and 12 ps short of it (``char/tests/simulation_figures.py``). Retention from three quarters of the droop is pending (``plan:tool:retention``)
+     - the characteriser's trial judgement, tested in ``Judgement`` of ``char/tests/test_search.py`` just inside and just past a quarter on each rail, and a hold entry of each latch in the tt Liberty simulated again at its value and 12 ps short of it (``char/tests/simulation_figures.py``). Retention from three quarters of the droop is pending (``plan:tool:retention``)
    * - 15
      - the TSPC flip-flop pulses Q at every rising edge while it stores 0
      - pending: ``cairn:spec:tspcdff_q_glitch`` and the other q_glitch rows, with ``plan:bench:walks``

@@ -18,8 +18,6 @@ CASES = ROOT / "tests" / "cases" / "char"
 EXTRACTED = ROOT / "build" / "extracted"
 LIBERTY = ROOT / "lib" / "cairn_mos_tt.lib"
 
-CELL = "cairn_tspclath_1"
-NETLIST = EXTRACTED / f"{CELL}.spice"
 NGSPICE_TIMEOUT = 600
 
 VALUE_LINE = re.compile(r"\s*(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(?:\s|$)")

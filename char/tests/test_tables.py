@@ -10,6 +10,8 @@ ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "char"))
 
 import characterise  # noqa: E402
+import deck  # noqa: E402
+import ngspice  # noqa: E402
 import recipe as recipes  # noqa: E402
 import search  # noqa: E402
 import tables  # noqa: E402
@@ -162,6 +164,99 @@ class RunStates(unittest.TestCase):
                 self.assertEqual((copy.state.name, found.name), (start, finish))
                 self.assertEqual(copy.state.pins["CLK"], 1)
                 self.assertEqual([pin for pin, _, _ in copy.edges], ["CLK", "CLK"])
+
+
+class Leakage(unittest.TestCase):
+    """The leakage sum of the low latch on stand-in waves, each current into its source as ngspice gives it."""
+
+    # Over the first half of the window every current is ten times its value, and the sum must not see it.
+    TIMES = [index * 0.1e-9 for index in range(11)]
+
+    def leakage(self, currents):
+        """Leakage of every state with each source's current constant over the second half; keeps the copies."""
+        def run(name, copies):
+            self.copies = copies
+            waves = []
+            for _ in copies:
+                wave = {"time": self.TIMES}
+                for signal, amperes in currents.items():
+                    wave[signal] = [amperes * (10 if time < 0.45e-9 else 1) for time in self.TIMES]
+                waves.append(wave)
+            return waves
+
+        bench = types.SimpleNamespace(recipe=recipes.Recipe(LOW_RECIPE), corner=types.SimpleNamespace(vdd=VDD), run=run)
+        return tables.Characterisation(bench, DROOP).leakage()
+
+    @staticmethod
+    def currents(supply=0.0, data=0.0, clock=0.0, y=0.0, stage2=0.0):
+        return {"VDD": supply, "D": data, "CLK": clock, deck.holding_current("y"): y, deck.holding_current("stage2"): stage2}
+
+    def test_every_storage_node_is_held(self):
+        print("leakage: each copy holds y and stage2 at the levels of its state")
+        self.leakage(self.currents())
+        self.assertEqual([copy.held for copy in self.copies], [("y", "stage2")] * 7)
+        self.assertEqual([copy.state.name for copy in self.copies], ["open_0", "open_1", "hold_a", "hold_b", "hold_c", "hold_d", "hold_e"])
+
+    def test_supply_counts_in_every_state(self):
+        print("leakage: VDD gives 100 pA, 120 pW in every state")
+        found = self.leakage(self.currents(supply=-100e-12))
+        for name, watts in found.items():
+            with self.subTest(state=name):
+                self.assertAlmostEqual(watts, 120e-12, delta=1e-18)
+
+    def test_node_held_at_1_counts(self):
+        print("leakage: the source holding y gives 50 pA, 60 pW where y is at 1 (open_0 and hold_c)")
+        found = self.leakage(self.currents(y=-50e-12))
+        self.assertAlmostEqual(found["hold_c"], 60e-12, delta=1e-18)
+        self.assertAlmostEqual(found["open_0"], 60e-12, delta=1e-18)
+        self.assertEqual(found["hold_e"], 0.0)
+
+    def test_node_held_at_0_adds_nothing(self):
+        print("leakage: the source holding stage2 takes 50 pA, nothing where stage2 is at 0 (hold_c, hold_d, hold_e)")
+        found = self.leakage(self.currents(stage2=50e-12))
+        for name in ("hold_c", "hold_d", "hold_e"):
+            with self.subTest(state=name):
+                self.assertEqual(found[name], 0.0)
+        self.assertAlmostEqual(found["hold_a"], -60e-12, delta=1e-18)
+
+    def test_input_at_1_counts_and_at_0_does_not(self):
+        print("leakage: D gives 10 pA, 12 pW where D is at 1 (hold_d) and nothing where it is at 0 (hold_c)")
+        found = self.leakage(self.currents(data=-10e-12))
+        self.assertAlmostEqual(found["hold_d"], 12e-12, delta=1e-18)
+        self.assertEqual(found["hold_c"], 0.0)
+
+        print("leakage: CLK gives 10 pA, 12 pW where CLK is at 1 (hold_c) and nothing where it is at 0 (open_0)")
+        found = self.leakage(self.currents(clock=-10e-12))
+        self.assertAlmostEqual(found["hold_c"], 12e-12, delta=1e-18)
+        self.assertEqual(found["open_0"], 0.0)
+
+    def test_sum_of_every_source(self):
+        print("leakage: in hold_c, VDD 100 pA, CLK 10 pA and y's source 50 pA give 192 pW, and D and stage2 add nothing")
+        found = self.leakage(self.currents(supply=-100e-12, clock=-10e-12, data=-20e-12, y=-50e-12, stage2=30e-12))
+        self.assertAlmostEqual(found["hold_c"], 192e-12, delta=1e-18)
+
+    def test_storage_node_that_the_copy_lacks_fails(self):
+        print("leakage: waves without the current of stage2's source")
+        currents = self.currents()
+        del currents[deck.holding_current("stage2")]
+        with self.assertRaisesRegex(ngspice.SimulationError, "does not hold storage node stage2"):
+            self.leakage(currents)
+
+    def test_held_net_that_the_cell_lacks_fails(self):
+        print("leakage: a copy that holds stage3, which the cell lacks, fails before ngspice runs")
+        lines = [".subckt cairn_tspclatl_1 D CLK Q VDD VSS",
+                 "XP1 y CLK stage1_head VDD sg13_lv_pmos w=1.12u l=0.13u",
+                 "XN3 stage2 y VSS VSS sg13_lv_nmos w=0.56u l=0.13u",
+                 "XP4 output_b stage2 VDD VDD sg13_lv_pmos w=0.96u l=0.13u",
+                 "XN5 Q output_b VSS VSS sg13_lv_nmos w=0.74u l=0.13u", ".ends"]
+        netlist = scratch_file(self, "cairn_tspclatl_1.spice", "\n".join(lines) + "\n")
+        recipe = recipes.Recipe(LOW_RECIPE)
+        corner = types.SimpleNamespace(name="tt", vdd=VDD)
+        bench = deck.Bench(recipe, netlist, corner, netlist.parent / "work", ngspice.Tally())
+        state = recipe.states["hold_c"]
+        with self.assertRaisesRegex(ngspice.SimulationError, "holds net stage3, which the cell lacks"):
+            bench.run("leakage", [deck.Copy(state, [], 1e-15, 1e-9, held=["y", "stage3"])])
+        self.assertFalse((netlist.parent / "work").exists())
 
 
 class Recipe(unittest.TestCase):

@@ -232,7 +232,7 @@ For the high latch, whose stick case puts the bottom NMOS row in one group, no a
 | --- | --- |
 | `make lib` | rebuilds the cells, extracts them, takes each area from the LEF just built, and writes `build/lib/cairn_mos_tt.lib`, `cairn_mos_ss.lib` and `cairn_mos_ff.lib`, the report `build/lib/CELL.storage.md` and the Verilog model `build/verilog/CELL.v` |
 | `make lib CORNERS="mos_tt mos_ss"` | the same at the corners named. The Verilog model takes its delays from mos_tt, so it is rebuilt only when mos_tt is named |
-| `make check-lib` | simulates a CLK to Q delay of each latch, and a hold entry and the leakage of every state of cairn_tspclath_1, from the committed tt Liberty again, in decks written apart from the characteriser |
+| `make check-lib` | simulates a CLK to Q delay, a hold entry and the leakage of every state of each latch in the committed tt Liberty again, in decks written apart from the characteriser |
 | `make views` | copies the built Liberty files, storage reports and Verilog into `lib/` and `verilog/` |
 | `make datasheets` | writes `doc/datasheets/CELL.md` from the committed Liberty files, beside the kit's latch |
 
@@ -254,7 +254,7 @@ At each corner the characteriser first walks every state from a DC operating poi
 | CLK max_transition | the walks of cases a, b and c at the kit's slews on CLK, at every corner of the specification, refined by bisection after the first failure. A slew fails if a stored level is lost, if a storage node ends more than a quarter of its allowed droop off its rail, or if Q moves by more than 0.1 of VDD at an edge where it must hold. The least over the corners clips every CLK table |
 | Pin capacitance | charge from the pin's source over the swing, at the sharpest slew |
 | Internal energy | the mean of the energy from VDD and the energy into VSS, less the current standing at the end of the window and half of C V² of the load |
-| Leakage | the power from the supply and inputs over the second half of 1 ns, started at the recipe's levels. Where states share pin levels, the greatest is given |
+| Leakage | the power that the cell draws from VDD in the state, with a source holding each storage node at its level, over the second half of 1 ns started at the recipe's levels. It sums the power from VDD, from each input at 1 and from each source that holds a node at 1, since in use the clock recharges such a node from VDD. A node held at 0 adds nothing, because what flows into it has come from VDD. Where states share pin levels, the greatest is given |
 
 The report `lib/CELL.storage.md` gives the allowed droop of each node at each corner and the slew sweep's result.
 
@@ -273,7 +273,7 @@ The datasheets `doc/datasheets/cairn_tspclath_1.md` and `doc/datasheets/cairn_ts
 
 The characteriser took 320 s of wall time on those 2 cores for the two latches, and `make check-lib` took 9 s more. The CLK slew sweep failed at no slew of the kit's index at any corner for either latch, so each CLK max_transition is the index's last slew. Ten cells that each cost what a latch costs would take about 27 minutes, against the plan's 22 minutes for ten cells on 2 cores, which `signoff/pending` keeps open (`plan:budget:characterisation`).
 
-The sign-off run in CI judged liberty and arcs items of both latches at tt, ss and ff only, and logic items at all six corners. `make check-lib` on commit LIBRUN gave these.
+The sign-off run in CI judged liberty and arcs items of both latches at tt, ss and ff only, and logic items at all six corners. `make check-lib` on commit CHECKRUN gave these.
 
 | Figure | Liberty | Second simulation |
 | --- | --- | --- |
@@ -281,11 +281,12 @@ The sign-off run in CI judged liberty and arcs items of both latches at tt, ss a
 | cairn_tspclath_1, CLK rising to Q at 0.25 ns and 0.05 pF, Q falling | 0.3524 ns | 0.3511 ns |
 | cairn_tspclatl_1, CLK falling to Q at 0.25 ns and 0.05 pF, Q rising | 0.3775 ns | 0.3785 ns |
 | cairn_tspclatl_1, CLK falling to Q at 0.25 ns and 0.05 pF, Q falling | 0.3887 ns | 0.3899 ns |
-| cairn_tspclath_1, hold of D falling, D at 0.0186 ns, CLK at 1.263 ns | 12.32 ps | passes at 12.32 ps, fails 12 ps short |
-| cairn_tspclath_1, leakage, the two transparent states | 217.0 and 212.0 pW | 217.1 and 212.0 pW |
-| cairn_tspclath_1, leakage, the four holding `when`s | 131.0 to 160.4 pW | 0.92 to 1.27 times the Liberty figure |
+| cairn_tspclath_1, hold of D falling after CLK falling, D at 0.0186 ns, CLK at 1.263 ns | 12.32 ps | passes at 12.32 ps, fails 12 ps short |
+| cairn_tspclatl_1, hold of D rising after CLK rising, D at 0.0186 ns, CLK at 1.263 ns | 60.78 ps | passes at 60.78 ps, fails 12 ps short |
+| cairn_tspclath_1, leakage of the six `when`s | 149.6 to 217.1 pW | 1.000 times the Liberty figure in each |
+| cairn_tspclatl_1, leakage of the six `when`s | 202.0 to 304.0 pW | 0.998 to 1.000 times the Liberty figure |
 
-The second simulation of leakage holds each floating storage node at its rail with a source, and in the holding states it reads up to 27% more than the characteriser's transient, in which the node floats within a few millivolts of its rail. What carries that difference is not known.
+The characteriser holds every storage node at its level with a source while it reads leakage, and counts the current of a source that holds a node at 1 as drawn from VDD, because the clock recharges that node from VDD. The second simulation holds only the nodes that float in each state, from an operating point, and sums the same sources. Before commit CHECKRUN the characteriser left the floating nodes free in its transient. Part of a node's leakage then flowed through its capacitance to CLK, D or VDD and back into that source, so it counted too little for a node floating at 0 and too much for one floating at 1. The low latch's `CLK&!D&!Q` read 157.7 pW that way, where 244.0 pW is drawn, and the second simulation failed it.
 
 ## Routed block
 
