@@ -273,7 +273,7 @@ The datasheets `doc/datasheets/cairn_tspclath_1.md` and `doc/datasheets/cairn_ts
 
 The characteriser took 320 s of wall time on those 2 cores for the two latches, and `make check-lib` took 9 s more. The CLK slew sweep failed at no slew of the kit's index at any corner for either latch, so each CLK max_transition is the index's last slew. Ten cells that each cost what a latch costs would take about 27 minutes, against the plan's 22 minutes for ten cells on 2 cores, which `signoff/pending` keeps open (`plan:budget:characterisation`).
 
-The sign-off run in CI judged liberty and arcs items of both latches at tt, ss and ff only, and logic items at all six corners. `make check-lib` on commit CHECKRUN gave these.
+The sign-off run in CI judged liberty and arcs items of both latches at tt, ss and ff only, and logic items at all six corners. `make check-lib` on commit ea0cef2 gave these.
 
 | Figure | Liberty | Second simulation |
 | --- | --- | --- |
@@ -286,7 +286,7 @@ The sign-off run in CI judged liberty and arcs items of both latches at tt, ss a
 | cairn_tspclath_1, leakage of the six `when`s | 149.6 to 217.1 pW | 1.000 times the Liberty figure in each |
 | cairn_tspclatl_1, leakage of the six `when`s | 202.0 to 304.0 pW | 0.998 to 1.000 times the Liberty figure |
 
-The characteriser holds every storage node at its level with a source while it reads leakage, and counts the current of a source that holds a node at 1 as drawn from VDD, because the clock recharges that node from VDD. The second simulation holds only the nodes that float in each state, from an operating point, and sums the same sources. Before commit CHECKRUN the characteriser left the floating nodes free in its transient. Part of a node's leakage then flowed through its capacitance to CLK, D or VDD and back into that source, so it counted too little for a node floating at 0 and too much for one floating at 1. The low latch's `CLK&!D&!Q` read 157.7 pW that way, where 244.0 pW is drawn, and the second simulation failed it.
+The characteriser holds every storage node at its level with a source while it reads leakage, and counts the current of a source that holds a node at 1 as drawn from VDD, because the clock recharges that node from VDD. The second simulation holds only the nodes that float in each state, from an operating point, and sums the same sources. Before commit ea0cef2 the characteriser left the floating nodes free in its transient. Part of a node's leakage then flowed through its capacitance to CLK, D or VDD and back into that source, so it counted too little for a node floating at 0 and too much for one floating at 1. The low latch's `CLK&!D&!Q` read 157.7 pW that way, where 244.0 pW is drawn, and the second simulation failed it.
 
 ## Routed block
 

@@ -14,7 +14,7 @@ cairn_tspclath_1 is a latch that is transparent while CLK is high. While CLK is 
 
 You read every figure of both cells at an input slew of 0.0966 ns and a load of 0.0234 pF, interpolated between the entries of each Liberty table. Setup and hold are read with D and CLK both at that slew. The CLK energy is the rise_power plus the fall_power of the CLK pin, in the state of its internal_power groups where that sum is greatest, named by its `when`. The leakage rows read the cell's leakage_power groups. The ratio is cairn_tspclath_1 over sg13g2_dlhq_1, given where both figures are positive.
 
-The figures come from `make lib` at commit bfcc06c. char/datasheet.py writes this page from the Liberty files, so you regenerate it rather than edit it.
+The figures come from `make lib` at commit ea0cef2. char/datasheet.py writes this page from the Liberty files, so you regenerate it rather than edit it.
 
 ## tt
 
@@ -34,8 +34,8 @@ cairn_mos_tt (`lib/cairn_mos_tt.lib`) beside the kit's sg13g2_stdcell_typ_1p20V_
 | CLK capacitance | fF | 3.29 | 2.28 | 1.44 |
 | CLK energy, rise plus fall, worst state | fJ | -0.09 | 22.93 | n/a |
 | CLK energy state | when | `D&Q` | `(!D * !Q)` |  |
-| Leakage, mean of the states | pW | 171.7 | 368.5 | 0.47 |
-| Leakage, worst state | pW | 217.0 | 417.2 | 0.52 |
+| Leakage, mean of the states | pW | 193.7 | 368.5 | 0.53 |
+| Leakage, worst state | pW | 217.1 | 417.2 | 0.52 |
 | Leakage worst state | when | `CLK&!D&!Q` | `D&!GATE&!Q` |  |
 | CLK max_transition | ps | 2507.4 | 2507.4 | 1.00 |
 
@@ -57,8 +57,8 @@ cairn_mos_ss (`lib/cairn_mos_ss.lib`) beside the kit's sg13g2_stdcell_slow_1p08V
 | CLK capacitance | fF | 3.24 | 2.13 | 1.52 |
 | CLK energy, rise plus fall, worst state | fJ | -0.08 | 19.03 | n/a |
 | CLK energy state | when | `D&Q` | `(!D * !Q)` |  |
-| Leakage, mean of the states | pW | 845.7 | 1700.6 | 0.50 |
-| Leakage, worst state | pW | 1064.3 | 2124.8 | 0.50 |
+| Leakage, mean of the states | pW | 973.5 | 1700.6 | 0.57 |
+| Leakage, worst state | pW | 1064.4 | 2124.8 | 0.50 |
 | Leakage worst state | when | `CLK&D&Q` | `D&!GATE&!Q` |  |
 | CLK max_transition | ps | 2507.4 | 2507.4 | 1.00 |
 
@@ -80,7 +80,7 @@ cairn_mos_ff (`lib/cairn_mos_ff.lib`) beside the kit's sg13g2_stdcell_fast_1p32V
 | CLK capacitance | fF | 3.36 | 2.48 | 1.36 |
 | CLK energy, rise plus fall, worst state | fJ | -0.10 | 28.46 | n/a |
 | CLK energy state | when | `D&Q` | `(!D * !Q)` |  |
-| Leakage, mean of the states | pW | 349.8 | 747.9 | 0.47 |
+| Leakage, mean of the states | pW | 384.1 | 747.9 | 0.51 |
 | Leakage, worst state | pW | 452.5 | 843.2 | 0.54 |
 | Leakage worst state | when | `CLK&!D&!Q` | `!D&GATE&!Q` |  |
 | CLK max_transition | ps | 2507.4 | 2507.4 | 1.00 |

@@ -16,7 +16,7 @@ You read every figure of both cells at an input slew of 0.0966 ns and a load of 
 
 sg13g2_dlhq_1 is transparent while GATE is high, so you read its figures at its own edges. GATE rising opens it where CLK falling opens cairn_tspclatl_1, and GATE falling closes it where CLK rising closes cairn_tspclatl_1.
 
-The figures come from `make lib` at commit bfcc06c. char/datasheet.py writes this page from the Liberty files, so you regenerate it rather than edit it.
+The figures come from `make lib` at commit ea0cef2. char/datasheet.py writes this page from the Liberty files, so you regenerate it rather than edit it.
 
 ## tt
 
@@ -36,8 +36,8 @@ cairn_mos_tt (`lib/cairn_mos_tt.lib`) beside the kit's sg13g2_stdcell_typ_1p20V_
 | CLK capacitance | fF | 3.79 | 2.28 | 1.66 |
 | CLK energy, rise plus fall, worst state | fJ | -0.06 | 22.93 | n/a |
 | CLK energy state | when | `!D&!Q` | `(!D * !Q)` |  |
-| Leakage, mean of the states | pW | 206.9 | 368.5 | 0.56 |
-| Leakage, worst state | pW | 303.9 | 417.2 | 0.73 |
+| Leakage, mean of the states | pW | 254.2 | 368.5 | 0.69 |
+| Leakage, worst state | pW | 304.0 | 417.2 | 0.73 |
 | Leakage worst state | when | `!CLK&D&Q` | `D&!GATE&!Q` |  |
 | CLK max_transition | ps | 2507.4 | 2507.4 | 1.00 |
 
@@ -59,9 +59,9 @@ cairn_mos_ss (`lib/cairn_mos_ss.lib`) beside the kit's sg13g2_stdcell_slow_1p08V
 | CLK capacitance | fF | 3.73 | 2.13 | 1.75 |
 | CLK energy, rise plus fall, worst state | fJ | 0.00 | 19.03 | 0.00 |
 | CLK energy state | when | `!D&!Q` | `(!D * !Q)` |  |
-| Leakage, mean of the states | pW | 1044.5 | 1700.6 | 0.61 |
-| Leakage, worst state | pW | 1279.5 | 2124.8 | 0.60 |
-| Leakage worst state | when | `!CLK&D&Q` | `D&!GATE&!Q` |  |
+| Leakage, mean of the states | pW | 1200.1 | 1700.6 | 0.71 |
+| Leakage, worst state | pW | 1449.0 | 2124.8 | 0.68 |
+| Leakage worst state | when | `CLK&!D&!Q` | `D&!GATE&!Q` |  |
 | CLK max_transition | ps | 2507.4 | 2507.4 | 1.00 |
 
 ## ff
@@ -82,7 +82,7 @@ cairn_mos_ff (`lib/cairn_mos_ff.lib`) beside the kit's sg13g2_stdcell_fast_1p32V
 | CLK capacitance | fF | 3.87 | 2.48 | 1.56 |
 | CLK energy, rise plus fall, worst state | fJ | -0.08 | 28.46 | n/a |
 | CLK energy state | when | `!D&!Q` | `(!D * !Q)` |  |
-| Leakage, mean of the states | pW | 434.8 | 747.9 | 0.58 |
-| Leakage, worst state | pW | 747.7 | 843.2 | 0.89 |
+| Leakage, mean of the states | pW | 548.5 | 747.9 | 0.73 |
+| Leakage, worst state | pW | 747.8 | 843.2 | 0.89 |
 | Leakage worst state | when | `!CLK&D&Q` | `!D&GATE&!Q` |  |
 | CLK max_transition | ps | 2507.4 | 2507.4 | 1.00 |
