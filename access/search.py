@@ -92,9 +92,11 @@ class Stick:
 def read_trails(cairn, stick, limit):
     """Each searched row's trails as column tokens, in the tool's enumeration order."""
     run = subprocess.run([str(cairn), "trails", str(stick.path), "--limit", str(limit)],
-                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+                         stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
     if run.returncode != 0:
-        raise SearchError(f"cairn trails failed: {run.stdout.strip()}")
+        raise SearchError(f"cairn trails failed: {(run.stderr + run.stdout).strip()}")
+    for line in run.stderr.splitlines():
+        print(f"search: cairn trails: {line}", flush=True)
     trails = {name: [] for name in stick.devices}
     for line in run.stdout.splitlines():
         words = line.split()

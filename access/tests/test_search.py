@@ -170,6 +170,15 @@ class Trails(unittest.TestCase):
         with self.assertRaisesRegex(search.SearchError, "no trail for row top-pmos"):
             self.trails("trail top-nmos 0 X A:0.5 VSS")
 
+    def test_a_note_on_stderr_is_passed_on(self):
+        print("trails: the tool's note that a limit bit is printed, and the trails still read")
+        folder = scratch(self)
+        (folder / "pair.sym").write_text(STICK)
+        cairn = stand_in(folder, "cairn", "echo 'trail top-nmos 0 X A:0.5 VSS'\necho 'trail top-pmos 0 X A:0.9 VDD'\n"
+                                          "echo 'place: row top-nmos: the search stopped at the limit of 1 trail' >&2\n")
+        trails = search.read_trails(cairn, search.Stick(folder / "pair.sym"), 1)
+        self.assertEqual(len(trails["top-nmos"]), 1)
+
     def test_tool_failure_fails(self):
         print("trails: the tool's error is passed on")
         with self.assertRaisesRegex(search.SearchError, "no Euler trail"):
