@@ -22,41 +22,21 @@ RECIPE = ROOT / "char" / "cells" / "cairn_tspclath_1.toml"
 LOW_CASE = ROOT / "tests" / "cases" / "char" / "cairn_tspclatl_1_tt.lib"
 LOW_RECIPE = ROOT / "char" / "cells" / "cairn_tspclatl_1.toml"
 
-# Bench of the functional model: Q unknown before CLK is high, then follows D and holds
-BENCH = """`timescale 1ns/1ps
+# Bench of the functional model: Q unknown before CLK is first at its active level, then follows D and holds
+def bench(cell, active):
+    return f"""`timescale 1ns/1ps
 module bench;
   reg D, CLK;
   wire Q;
-  cairn_tspclath_1 latch (.Q(Q), .D(D), .CLK(CLK));
+  {cell} latch (.Q(Q), .D(D), .CLK(CLK));
   initial begin
-    D = 1; CLK = 0;
+    D = 1; CLK = {1 - active};
     #1 $display("before %b", Q);
-    CLK = 1;
+    CLK = {active};
     #1 $display("open %b", Q);
     D = 0;
     #1 $display("follows %b", Q);
-    CLK = 0;
-    #1 D = 1;
-    #1 $display("holds %b", Q);
-    $finish;
-  end
-endmodule
-"""
-
-# The same for the latch enabled low: Q unknown before CLK is low, then follows D and holds
-LOW_BENCH = """`timescale 1ns/1ps
-module bench;
-  reg D, CLK;
-  wire Q;
-  cairn_tspclatl_1 latch (.Q(Q), .D(D), .CLK(CLK));
-  initial begin
-    D = 1; CLK = 1;
-    #1 $display("before %b", Q);
-    CLK = 0;
-    #1 $display("open %b", Q);
-    D = 0;
-    #1 $display("follows %b", Q);
-    CLK = 1;
+    CLK = {1 - active};
     #1 D = 1;
     #1 $display("holds %b", Q);
     $finish;
@@ -138,7 +118,7 @@ class Model(unittest.TestCase):
         self.assertEqual(result.returncode, 0, result.stderr)
 
     def test_function_in_simulation(self):
-        self.assertEqual(simulate(self.folder.name, self.output, BENCH),
+        self.assertEqual(simulate(self.folder.name, self.output, bench("cairn_tspclath_1", 1)),
                          [("before", "x"), ("open", "1"), ("follows", "0"), ("holds", "0")])
 
 
@@ -173,7 +153,7 @@ class LowModel(unittest.TestCase):
 
     def test_function_in_simulation(self):
         print("low model: iverilog runs the model through CLK low, D changing and CLK high")
-        self.assertEqual(simulate(self.folder.name, self.output, LOW_BENCH),
+        self.assertEqual(simulate(self.folder.name, self.output, bench("cairn_tspclatl_1", 0)),
                          [("before", "x"), ("open", "1"), ("follows", "0"), ("holds", "0")])
 
 
