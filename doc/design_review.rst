@@ -17,7 +17,7 @@ The plan's design review found twelve faults, its second part nine more about st
      - the CairnSite rows are cut under each TopMetal1 stripe, and the Metal2 clearance check after detailed placement and after clock tree synthesis stops the flow if a Cairn cell's Metal2 touches a power shape or comes within the Metal2 spacing of one. Its tests fail it on a latch fixed under a stripe and pass it once the latch is legalised into the cut rows, and hold it to the kit's Metal2 spacing table one database unit either side of each limit. Sign-off's routed check runs DRC and LVS on the routed block in CI
    * - 3
      - six sites cannot hold a latch
-     - the stick reader rejects a row longer than its cell, naming the row and line (``stick/rejects_a_row_longer_than_the_cell``). cairn_tspclath_1 is drawn in eight sites, one more than the aim, so that the block reaches pin D (README, Width of cairn_tspclath_1). Area goals are not locked yet (``plan:datasheets``).
+     - the stick reader rejects a row longer than its cell, naming the row and line (``stick/rejects_a_row_longer_than_the_cell``). cairn_tspclath_1 is drawn in eight sites, one more than the aim, so that the block reaches pin D (README, Width of cairn_tspclath_1). A search of its rows from six sites up found none that places at six and none that routes at seven (README, Searching a stick). Area goals are not locked yet (``plan:datasheets``).
    * - 4
      - a contact in an edge column breaks Act.b between abutted cells
      - the placer test ``placer/keeps_edge_activ_off_the_cell_side``, and sign-off's abutment check on cairn_tspclath_1, which has contacts in both edge columns, beside itself in every flip and beside the three kit cells that ``library.abuts`` names

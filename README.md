@@ -40,9 +40,9 @@ A search from six sites up found no narrower latch (Searching a stick). At six s
 
 The transparent-low latch is the high latch's mirror, with clocked PMOS in both stages and an NMOS half latch that holds Y at 0 while stage2 is 1 (*Dynamic flip-flops and clocking domino*, section 5). Its top half holds stage 1, the half latch and the output inverter that drives Q. Its bottom half holds stage 2 and the first output inverter.
 
-The half latch is three minimum-width NMOS gates, 0.3 um long, in series on uncontacted diffusion, in the schematic as in the stick. An NMOS of that size fights two PMOS in series, and the gates were stacked until the half latch is weak enough for the halflatch_ratio row. The stage-1 PMOS fill their row (1.12 um) for the same reason. The ratio is judged once the half-latch bench exists (`signoff/pending`).
+The half latch is three minimum-width NMOS gates, 0.3 um long, in series on uncontacted diffusion, in the schematic as in the stick. An NMOS of that size fights two PMOS in series, so the gates were stacked until a DC trial of the schematic's devices at tt, with Y at VDD/2, put the half latch's current under the halflatch_ratio row's limit. That trial is not kept in the project. The stage-1 PMOS fill their row (1.12 um) for the same reason. The ratio is judged once the half-latch bench exists (`signoff/pending`).
 
-The top NMOS row then holds four devices that meet VSS three times, and the shortest order of them takes nine columns, so the cell is nine sites wide. `make search CELL=cairn_tspclatl_1` found the order of all four rows and the pin places (Searching a stick).
+The top NMOS row then holds the NMOS of the output inverter and of stage 1 and the three gates of the half latch, which meet VSS three times. Its shortest order takes nine columns, so the cell is nine sites wide. `make search CELL=cairn_tspclatl_1` found the order of all four rows and the pin places (Searching a stick).
 
 ## Cell template
 
@@ -127,6 +127,7 @@ You need cmake, g++, Boost Graph, LEMON, KLayout, Magic, netgen, ngspice, Icarus
 | `make layout` | rebuilds every cell from its stick |
 | `make cells` | rebuilds every cell, checks its pin-access report and runs the abutment fixture (Pin access and abutment) |
 | `make fixtures` | runs the pin-access fixture of every cell whose report is out of date |
+| `make search CELL=NAME` | searches a stick's row orders, pin places and widths, and writes the first that passes both fixtures into the stick (Searching a stick) |
 | `make lvs` | runs `signoff run signoff/cairn.toml --only lvs` |
 | `make drc` | runs `signoff run signoff/cairn.toml --only drc` |
 | `make pex` | runs `signoff extract signoff/cairn.toml`, which writes `build/extracted/CELL.spice` |
