@@ -86,7 +86,7 @@ fixtures: layout
 # A cell's rows, pin places and width searched from its stick's devices lines, and the first
 # candidate that routes and passes both fixtures written back to the stick
 CELL ?=
-LIMIT ?= 40
+LIMIT ?= 200
 FROM ?=
 TO ?=
 search: tool

@@ -34,7 +34,7 @@ class Stick:
         if not self.path.is_file():
             raise SearchError(f"no stick {self.path}")
         self.lines = self.path.read_text().splitlines()
-        self.cell = self.sites_line = None
+        self.cell = self.sites_line = self.sites = None
         self.pins, self.rows, self.devices = [], {}, {}
         for index, raw in enumerate(self.lines):
             words = raw.split("#", 1)[0].split()
@@ -44,14 +44,15 @@ class Stick:
                 self.cell = words[1]
             elif words[0] == "sites":
                 self.sites_line = index
+                self.sites = int(words[1]) if len(words) == 2 and words[1].isdigit() else None
             elif words[0] == "pin":
                 self.pins.append(self._pin(words, index))
             elif words[0] == "row" and len(words) >= 2:
                 self.rows[words[1]] = (index, words[2:])
             elif words[0] == "devices" and len(words) >= 2:
                 self.devices[words[1]] = index
-        if self.cell is None or self.sites_line is None:
-            raise SearchError(f"{self.path} has no cell or sites line")
+        if self.cell is None or self.sites is None:
+            raise SearchError(f"{self.path} has no cell line or no 'sites N' line")
         if not self.devices:
             raise SearchError(f"{self.path} has no devices line, so there is nothing to search")
 
@@ -146,7 +147,20 @@ def least_width(trails, fixed_rows):
                [len(tokens) for tokens in fixed_rows.values()])
 
 
+def trimmed(rows):
+    """Rows without the breaks at their right ends, for comparing arrangements."""
+    out = {}
+    for name, tokens in rows.items():
+        tokens = list(tokens)
+        while tokens and tokens[-1] == ".":
+            tokens.pop()
+        out[name] = tuple(tokens)
+    return tuple(sorted(out.items()))
+
+
 def describe_rows(choice):
+    if choice is None:
+        return "as drawn"
     return ", ".join(f"{name} trail {index} from {start}" for name, (index, start) in choice.items())
 
 
@@ -258,7 +272,16 @@ class Search:
         choices = {id(rows): choice for choice, rows in arranged}
         print(f"search: {sites} sites: {len(arranged)} arrangements of rows, {len(rows_kept)} place, "
               f"{len(found)} candidates with their pin places", flush=True)
-        return [(choices[id(rows)], rows, pins) for _, rows, pins in found]
+        candidates = [(choices[id(rows)], rows, pins) for _, rows, pins in found]
+
+        # The stick as drawn goes first at its own width, so that a search keeps a drawing that passes
+        drawn = {name: self.stick.rows[name][1] for name in self.trails if name in self.stick.rows}
+        if sites == self.stick.sites and len(drawn) == len(self.trails):
+            pins = tuple((pin["column"], pin["track"]) for pin in self.stick.pins)
+            key = (trimmed(drawn), pins)
+            candidates = [(None, drawn, pins)] + [candidate for candidate in candidates
+                                                  if (trimmed(candidate[1]), candidate[2]) != key]
+        return candidates
 
     def run(self):
         start = datetime.datetime.now()
@@ -309,9 +332,11 @@ class Search:
         return 0
 
     def write_back(self, kept):
-        text = kept["folder"] / "stick.sym"
-        shutil.copyfile(text, self.stick.path)
-        print(f"search: wrote try{kept['number']} back to {self.stick.path}")
+        if kept["choice"] is None:
+            print(f"search: try{kept['number']} is the stick as drawn, so {self.stick.path} is left as it is")
+        else:
+            shutil.copyfile(kept["folder"] / "stick.sym", self.stick.path)
+            print(f"search: wrote try{kept['number']} back to {self.stick.path}")
         if self.args.report:
             shutil.copyfile(kept["folder"] / "pin_access.md", self.args.report)
             print(f"search: wrote its pin-access report to {self.args.report}")
@@ -345,7 +370,7 @@ def main(argv=None):
     parser.add_argument("--report", help="where the kept candidate's pin-access report is copied")
     parser.add_argument("--least", type=int, help="the least width tried; the longest row's least by default")
     parser.add_argument("--most", type=int, help="the greatest width tried; two sites over the least by default")
-    parser.add_argument("--limit", type=int, default=40, help="candidates tried before the search stops")
+    parser.add_argument("--limit", type=int, default=200, help="candidates tried before the search stops")
     parser.add_argument("--trail-limit", type=int, default=1000)
     parser.add_argument("--iterations", type=int, default=10, help="detailed_route's last iteration in the screen")
     parser.add_argument("--threads", type=int, default=2)

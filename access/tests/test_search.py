@@ -190,12 +190,21 @@ class Search(unittest.TestCase):
     routes each candidate. A stand-in for OpenROAD passes or fails every fixture run, so these tests
     judge the search and not the fixtures, which test_fixtures.py tests."""
 
-    def search(self, openroad, *more):
+    DRAWN = "row bottom-nmos  . stage2 Y:0.55 VSS stage2:0.55 output_b\n"
+
+    def search(self, openroad, *more, drawn=None, pins=None):
         if not TOOL.is_file():
             raise AssertionError(f"{TOOL} is not built; make test-tool builds it")
         folder = scratch(self)
         stick = folder / "latch.sym"
-        shutil.copyfile(CASES / "search_latch.sym", stick)
+        text = (CASES / "search_latch.sym").read_text()
+        if drawn:
+            text = text.replace("devices bottom-nmos", drawn + "devices bottom-nmos")
+        if pins:
+            net, column = pins.split()
+            text = text.replace(f"pin {net} output column 1", f"pin {net} output column {column}")
+        self.text = text
+        stick.write_text(text)
         command = [sys.executable, str(ROOT / "access" / "search.py"), "--stick", str(stick), "--work",
                    str(folder / "work"), "--cairn", str(TOOL), "--openroad", str(CASES / openroad),
                    "--jobs", "2", "--threads", "1"] + [str(word) for word in more]
@@ -220,14 +229,30 @@ class Search(unittest.TestCase):
         self.assertIn("search: FAIL, the limit of 1 candidates was reached after trying 1 candidates", output)
         self.assertRegex(output, r"\| try0 \| .* \| route: .*unrouted")
         self.assertNotIn("| try1 |", output)
-        self.assertEqual(stick, (CASES / "search_latch.sym").read_text())
+        self.assertEqual(stick, self.text)
 
     def test_a_failing_fixture_fails_its_candidate(self):
         print("search: OpenROAD failing every run fails the candidate that routes")
         status, output, stick = self.search("failing_openroad", "--limit", 2)
         self.assertEqual(status, 1, output)
         self.assertRegex(output, r"\| try1 \| .* \| abutment: FAIL, OpenROAD exited with 3")
-        self.assertEqual(stick, (CASES / "search_latch.sym").read_text())
+        self.assertEqual(stick, self.text)
+
+    def test_a_drawing_that_passes_is_kept_as_it_is(self):
+        print("search: the stick as drawn, with Q on column 8, is try0, passes and is left untouched")
+        status, output, stick = self.search("passing_openroad", "--limit", 1, drawn=self.DRAWN, pins="Q 8")
+        self.assertEqual(status, 0, output)
+        self.assertRegex(output, r"\| try0 \| 9 \| as drawn \| D 3, CLK 4, Q 8 \| pass \|")
+        self.assertIn("is the stick as drawn", output)
+        self.assertEqual(stick, self.text)
+
+    def test_a_drawing_that_fails_is_not_tried_again(self):
+        print("search: the stick as drawn fails to route, and its arrangement is not tried a second time")
+        status, output, stick = self.search("passing_openroad", "--limit", 2, drawn=self.DRAWN)
+        self.assertEqual(status, 0, output)
+        self.assertRegex(output, r"\| try0 \| 9 \| as drawn \| D 3, CLK 4, Q 1 \| route: .*unrouted")
+        self.assertRegex(output, r"\| try1 \| 9 \| bottom-nmos trail 0 from 1 \| D 3, CLK 4, Q 8 \| pass \|")
+        self.assertIn("pin Q output column 8", stick.splitlines())
 
     def test_no_width_that_places_fails(self):
         print("search: widths too narrow for every row fail")

@@ -177,10 +177,10 @@ The pin-access report gives, for each pin, the placements at which it has an acc
 
 | Fixture | Cell | Result | Run |
 | --- | --- | --- | --- |
-| pin access | cairn_tspclath_1 | D, CLK and Q each reached at all 224 placements, with at least 3 access points | `make fixtures` on the layout of commit bf3ed61, `doc/pin_access/cairn_tspclath_1.md` |
-| pin access | cairn_tspclatl_1 | D, CLK and Q each reached at all 224 placements, with at least 3 access points | the search that found its stick, `doc/pin_access/cairn_tspclatl_1.md` |
-| abutment | cairn_tspclath_1 | 152 nets routed, no violation left, every pin reached | `.ci/run` on commit bf3ed61 pinned to 2 cores, 30 s |
-| abutment | cairn_tspclatl_1 | 152 nets routed, no violation left, every pin reached | the search that found its stick, 10 iterations of `detailed_route` |
+| pin access | cairn_tspclath_1 | D, CLK and Q each reached at all 224 placements, with at least 3 access points | `make fixtures` on the layout of commit b8a10a5, `doc/pin_access/cairn_tspclath_1.md` |
+| pin access | cairn_tspclatl_1 | D, CLK and Q each reached at all 224 placements, with at least 3 access points | `make fixtures` on the layout of commit b8a10a5, `doc/pin_access/cairn_tspclatl_1.md` |
+| abutment | cairn_tspclath_1 | 152 nets routed, no violation left, every pin reached | `.ci/run` on commit d535f02 pinned to 2 cores, 26 s |
+| abutment | cairn_tspclatl_1 | 152 nets routed, no violation left, every pin reached | `.ci/run` on commit d535f02 pinned to 2 cores, 24 s |
 | both | the seven-site stick of `tests/cases/access/` | D has no access point at the one placement that the pin-access test tries, nor in the abutment fixture, so both fail | `make test-access` |
 
 `pin_access` judges an access via against the pin's own cell only, so only the abutment fixture sees a neighbour. `detailed_route` judges the shapes that it routes, and not the fixed metal of two abutted cells against each other, which sign-off's abutment check judges. The tool no longer counts landings of its own. A pin that OpenROAD cannot reach fails the fixtures, and nothing in `cairn` passes a cell on pin access.
@@ -198,10 +198,10 @@ make search CELL=cairn_tspclatl_1
 | `CELL` | the cell, found by the `cell` line of a stick in `cells/` | none |
 | `FROM` | the least width tried, in sites | the least that holds every row |
 | `TO` | the greatest width tried | two sites over `FROM` |
-| `LIMIT` | the candidates judged before the search stops | 40 |
+| `LIMIT` | the candidates judged before the search stops | 200 |
 | `JOBS` | candidates placed and routed at once, and OpenROAD's threads | 2 |
 
-`access/search.py` tries widths from the least upward. At each width it takes the Euler trails of every row with a devices line from `cairn trails`, in their order, and every start column of each. An arrangement that `cairn place` rejects is counted with the placer's reason and is not a candidate. Each arrangement that places is then tried with the stick's own pin places first and then with each pin moved to every column where its net has a gate or a contact, its track left to the placer. Every such stick that places is a candidate, and candidates are judged in this order.
+`access/search.py` tries widths from the least upward. At each width it takes the Euler trails of every row with a devices line from `cairn trails`, in their order, and every start column of each. An arrangement that `cairn place` rejects is counted with the placer's reason and is not a candidate. Each arrangement that places is then tried with the stick's own pin places first and then with each pin moved to every column where its net has a gate or a contact, its track left to the placer. Every such stick that places is a candidate, and candidates are judged in this order. At the stick's own width, the stick as drawn comes first when every searched row has a row line, so a search keeps a drawing that passes and leaves its file as it is.
 
 | Step | A candidate fails when |
 | --- | --- |
@@ -263,7 +263,7 @@ Sign-off's arcs check simulates every figure again but two, which the configurat
 
 ### Results
 
-The datasheets `doc/datasheets/cairn_tspclath_1.md` and `doc/datasheets/cairn_tspclatl_1.md` set the figures beside sg13g2_dlhq_1 at tt, ss and ff. The counts below are from `make lib JOBS=2` for both latches, pinned to 2 cores with `taskset`, on the cells of commit LIBRUN, which made the committed Liberty files.
+The datasheets `doc/datasheets/cairn_tspclath_1.md` and `doc/datasheets/cairn_tspclatl_1.md` set the figures beside sg13g2_dlhq_1 at tt, ss and ff. The counts below are from `.ci/run` on a fresh clone of commit d535f02, pinned to 2 cores with `taskset`, for both latches, which made the same Liberty files as the committed ones.
 
 | Corner | ngspice runs | Copy-nanoseconds |
 | --- | --- | --- |
@@ -272,7 +272,7 @@ The datasheets `doc/datasheets/cairn_tspclath_1.md` and `doc/datasheets/cairn_ts
 | ff | 152 | 5562 |
 | ff_hot, fs, sf, each | 18 | 445 |
 
-The characteriser took 320 s of wall time on those 2 cores for the two latches, and `make check-lib` took 9 s more. The CLK slew sweep failed at no slew of the kit's index at any corner for either latch, so each CLK max_transition is the index's last slew. Ten cells that each cost what a latch costs would take about 27 minutes, against the plan's 22 minutes for ten cells on 2 cores, which `signoff/pending` keeps open (`plan:budget:characterisation`).
+The characterisation stage took 329 s of wall time on those 2 cores, of which the characteriser took 326 s, and `make check-lib` took 16 s more. The CLK slew sweep failed at no slew of the kit's index at any corner for either latch, so each CLK max_transition is the index's last slew. Ten cells that each cost what a latch costs would take about 29 minutes, against the plan's 22 minutes for ten cells on 2 cores, which `signoff/pending` keeps open (`plan:budget:characterisation`).
 
 The sign-off run in CI judged liberty and arcs items of both latches at tt, ss and ff only, and logic items at all six corners. `make check-lib` on commit ea0cef2 gave these.
 
@@ -330,7 +330,7 @@ Either check stops the flow with its faults listed. To run one on a database you
 
 `block/timing.tcl` reads the kit's Liberty and Cairn's Liberty of each corner and the SPEF that the flow extracts. It judges setup at tt and ss and hold at tt, ss and ff, after `check_setup` finds every register clocked and every endpoint constrained. A negative slack fails the command. `block/timing.md` is the committed report, a copy of `build/block/timing/timing.md`, and it names the run that made it.
 
-In `.ci/run` on a fresh clone of commit bf3ed61 pinned to 2 cores, the routed block stage took 289 s, and with 6 cores 211 s. A run pinned to 2 cores with the cell padding of commit e279b81 took 278 s. The flow reports 16% utilisation (cell area over core area) with or without the padding, which only kept a site free beside each cell. The routed block gave the slacks of `block/timing.md`.
+In `.ci/run` on a fresh clone of commit d535f02 pinned to 2 cores, the routed block stage took 251 s, and with 6 cores 164 s. The flow reports 18% utilisation (cell area over core area). The routed block gave the slacks of `block/timing.md`.
 
 ## Sign-off
 
@@ -338,19 +338,19 @@ The project needs the `signoff` command installed on the machine. `make signoff`
 
 ## CI and budgets
 
-`.ci/run` installs the packages, then runs `make test` with a job for each core of the machine, and prints each stage's wall time. The plan's budgets hold for a machine of 2 cores. The figures below are the stage times of `.ci/run` on a fresh clone of commit bf3ed61, pinned to 2 cores of this 8-core machine with `taskset` while a second `.ci/run` used the other 6, beside the plan's rows. The pin-access fixture ran on its own, pinned to 2 cores.
+`.ci/run` installs the packages, then runs `make test` with a job for each core of the machine, and prints each stage's wall time. The plan's budgets hold for a machine of 2 cores. The figures below are the stage times of `.ci/run` on a fresh clone of commit d535f02, with both latches, pinned to 2 cores of this 8-core machine with `taskset` while a second `.ci/run` used 6 others, beside the plan's rows. The pin-access fixture ran on its own, on 6 threads.
 
 | Plan's row | Budget | Run on 2 cores |
 | --- | --- | --- |
-| install, tool build, unit and Python tests | 3 min | 163 s |
-| ten cells: layout, the abutment fixture and the pin-access reports' LEF check | 4 min | 31 s for one cell |
-| characterisation of ten cells at three corners, with the second simulations | 22 min | 203 s for one cell |
-| routed block | 4 min | 289 s |
-| sign-off, whole, with its fault runs | 15 min | 321 s |
-| pin-access fixture, one cell (`make fixtures`, outside CI) | 4 min on 2 cores | 7 min 18 s |
-| CI, whole | 60 min on 2 cores | 16 min 47 s |
+| install, tool build, unit and Python tests | 3 min | 152 s |
+| ten cells: layout, the abutment fixture and the pin-access reports' LEF check | 4 min | 51 s for two cells |
+| characterisation of ten cells at three corners, with the second simulations | 22 min | 345 s for two cells |
+| routed block | 4 min | 251 s |
+| sign-off, whole, with its fault runs | 15 min | 310 s |
+| pin-access fixture, one cell (`make fixtures`, outside CI) | 4 min on 2 cores | 126 s for cairn_tspclatl_1 on 6 threads, run at commit b8a10a5 |
+| CI, whole | 60 min on 2 cores | 18 min 28 s |
 
-Ten cells of this cost would overrun the rows of the cells and of characterisation, and the routed block and the pin-access fixture are over their rows already. All four stay open in `signoff/pending` under `plan:budget:`. The gcd block and the upset study are not built yet, so their rows are not measured.
+The run on 6 cores took 10 min 25 s in all. Ten cells of a latch's cost would overrun the rows of the cells (about 4.3 minutes) and of characterisation (about 29 minutes), and the routed block is 11 s over its row. All three stay open in `signoff/pending` under `plan:budget:`, with the pin-access fixture, which was last timed on 2 cores at 7 min 18 s (commit bf3ed61). The gcd block and the upset study are not built yet, so their rows are not measured.
 
 ## Test command
 
