@@ -338,7 +338,7 @@ The project needs the `signoff` command installed on the machine. `make signoff`
 
 ## CI and budgets
 
-`.ci/run` installs the packages, then runs `make test` with a job for each core of the machine, and prints each stage's wall time. The plan's budgets hold for a machine of 2 cores. The figures below are the stage times of `.ci/run` on a fresh clone of commit d535f02, with both latches, pinned to 2 cores of this 8-core machine with `taskset` while a second `.ci/run` used 6 others, beside the plan's rows. The pin-access fixture ran on its own, on 6 threads.
+`.ci/run` installs the packages, then runs `make test` with a job for each core of the machine, and prints each stage's wall time. The plan's budgets hold for a machine of 2 cores. The figures below are the stage times of `.ci/run` on a fresh clone of commit d535f02, with both latches, pinned to 2 cores of this 8-core machine with `taskset` while a second `.ci/run` used 6 others, beside the plan's rows. The pin-access fixture ran on its own.
 
 | Plan's row | Budget | Run on 2 cores |
 | --- | --- | --- |
@@ -347,10 +347,10 @@ The project needs the `signoff` command installed on the machine. `make signoff`
 | characterisation of ten cells at three corners, with the second simulations | 22 min | 345 s for two cells |
 | routed block | 4 min | 251 s |
 | sign-off, whole, with its fault runs | 15 min | 310 s |
-| pin-access fixture, one cell (`make fixtures`, outside CI) | 4 min on 2 cores | 126 s for cairn_tspclatl_1 on 6 threads, run at commit b8a10a5 |
+| pin-access fixture, one cell (`make fixtures`, outside CI) | 4 min on 2 cores | 4 min 56 s for cairn_tspclatl_1, pinned to 2 cores, on the layout of commit 38671bd |
 | CI, whole | 60 min on 2 cores | 18 min 28 s |
 
-The run on 6 cores took 10 min 25 s in all. Ten cells of a latch's cost would overrun the rows of the cells (about 4.3 minutes) and of characterisation (about 29 minutes), and the routed block is 11 s over its row. All three stay open in `signoff/pending` under `plan:budget:`, with the pin-access fixture, which was last timed on 2 cores at 7 min 18 s (commit bf3ed61). The gcd block and the upset study are not built yet, so their rows are not measured.
+The run on 6 cores took 10 min 25 s in all. Ten cells of a latch's cost would overrun the rows of the cells (about 4.3 minutes) and of characterisation (about 29 minutes), and the routed block is 11 s over its row. The pin-access fixture is over its row too, and for cairn_tspclath_1 it took 7 min 18 s on 2 cores at commit bf3ed61. All four stay open in `signoff/pending` under `plan:budget:`. The gcd block and the upset study are not built yet, so their rows are not measured.
 
 ## Test command
 
