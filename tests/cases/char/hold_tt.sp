@@ -20,7 +20,8 @@ Cairn cairn_tspclath_1 D fall hold after CLK fall, tt
 
 * trials
 * The copy named table takes the Liberty hold and the copy named early takes
-* it less a margin of three times the characteriser's 4 ps search resolution.
+* it less a margin of over twice the 5 ps to which the characteriser searches
+* each entry.
 .param margin=12p
 .param clock_fall=2n
 .param data_fall_table={clock_fall+hold}
