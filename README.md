@@ -214,7 +214,7 @@ The first candidate that passes every step is written back to the stick, with it
 
 A search rewrites the stick, so you commit it and rebuild the views as after any layout change. A stick whose row line is not an order of its devices line fails `cairn place`.
 
-The two searches below ran at commit 8f9f5ce, each on a copy of its stick in `tests/cases/access/`, as `python3 access/search.py --stick COPY --work FOLDER --limit 600 --jobs 3 --threads 3`, with `--least 6 --most 8` for the high latch. They ran side by side, each pinned to 3 cores of this 8-core machine with `taskset`.
+The two searches below ran at commit 8f9f5ce, each on a copy of its stick in `tests/cases/access/`, as `python3 access/search.py --stick COPY --work FOLDER --limit 600 --jobs 3 --threads 3`, with `--least 6 --most 8` for the high latch. They ran side by side, each pinned to 3 cores of this 8-core machine with `taskset`. That commit's LEF had no Via1 cuts yet (`doc/template.md`, The abstract). With them, both latches pass both fixtures (`make fixtures` and `make cells` at commit b8a10a5), and at commit 38671bd `make search` on each committed stick keeps it as drawn, its first candidate.
 
 | Latch | Stick | Widths tried | Candidates | Kept | Wall time |
 | --- | --- | --- | --- | --- | --- |
