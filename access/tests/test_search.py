@@ -1,5 +1,6 @@
 """Stick search tests"""
 
+import argparse
 import os
 import pathlib
 import shutil
@@ -183,6 +184,43 @@ class Trails(unittest.TestCase):
         print("trails: the tool's error is passed on")
         with self.assertRaisesRegex(search.SearchError, "no Euler trail"):
             self.trails("row top-nmos has no Euler trail", status=1)
+
+
+class Verdicts(unittest.TestCase):
+    """A fixture's verdict as the search reads it, from stand-ins for access/fixtures.py."""
+
+    def verdict(self, script):
+        folder = scratch(self)
+        (folder / "fixtures.py").write_text(script)
+        (folder / "pair.sym").write_text(STICK)
+        args = argparse.Namespace(cairn=sys.executable, stick=str(folder / "pair.sym"), work=str(folder / "work"),
+                                         site_lef=str(folder / "site.lef"), threads=1, openroad=None)
+        finder = search.Search(args)
+        saved = search.HERE
+        search.HERE = folder
+        self.addCleanup(setattr, search, "HERE", saved)
+        return finder.fixture(folder, ["abutment", "--work", str(folder / "abutment")])
+
+    def test_pass_line_and_exit_0_pass(self):
+        print("verdicts: a pass line and exit 0 pass")
+        self.assertEqual(self.verdict("print('abutment: pass, report in here')\n"),
+                         (True, "abutment: pass, report in here"))
+
+    def test_exit_0_without_a_pass_line_fails(self):
+        print("verdicts: exit 0 with no pass line is an error, not a pass")
+        with self.assertRaisesRegex(search.SearchError, "exited 0 without a pass line"):
+            self.verdict("print('abutment: routed something')\n")
+
+    def test_exit_1_after_a_pass_line_fails(self):
+        print("verdicts: a pass line followed by a non-zero exit fails the candidate")
+        passed, _ = self.verdict("import sys\nprint('abutment: pass, report in here')\nsys.exit(1)\n")
+        self.assertFalse(passed)
+
+    def test_exit_1_without_a_verdict_fails(self):
+        print("verdicts: a crash with no verdict fails the candidate and names its log")
+        passed, why = self.verdict("raise SystemExit(3)\n")
+        self.assertFalse(passed)
+        self.assertRegex(why, r"exit 3 with no verdict, see .*abutment\.log")
 
 
 class Search(unittest.TestCase):
