@@ -8,11 +8,15 @@ XP1 X CLK stage1_head VDD sg13_lv_pmos w=960.00n l=130.00n ng=1 m=1
 XN0 X D VSS VSS sg13_lv_nmos w=560.00n l=130.00n ng=1 m=1
 
 * stage 2
-* A strong pull-down lets Y fall early at each rising edge while a 0 is
+* The clocked NFET sits next to Y, the mirror of the reference's order. With
+* the X NFET next to Y, the falling drain of that NFET pulls a floating X
+* down through its gate at each rising edge that samples a 0, by more than a
+* quarter of X's allowed droop. Here stage2_foot is already low whenever X is
+* high. A strong pull-down lets Y fall early at each rising edge while a 0 is
 * stored, before stage 3's clocked NFET can discharge stage3 far.
 XP2 Y CLK VDD VDD sg13_lv_pmos w=960.00n l=130.00n ng=1 m=1
-XN1 Y X stage2_foot VSS sg13_lv_nmos w=740.00n l=130.00n ng=1 m=1
-XN2 stage2_foot CLK VSS VSS sg13_lv_nmos w=740.00n l=130.00n ng=1 m=1
+XN1 Y CLK stage2_foot VSS sg13_lv_nmos w=740.00n l=130.00n ng=1 m=1
+XN2 stage2_foot X VSS VSS sg13_lv_nmos w=740.00n l=130.00n ng=1 m=1
 
 * half latch
 * One minimum-width gate of 300 nm holds Y at 1 while stage3 is 0, weak
