@@ -1,7 +1,7 @@
-# Abutted Cairn latches
-# Runs after after_pdn.tcl has made the CairnSite rows. Pairs of Cairn latches
-# are fixed side by side, so that every run of the block routes latches that
-# abut: each latch beside itself in R0 and MY, and the two latches together.
+# Abutted Cairn cells
+# Runs after after_pdn.tcl has made the CairnSite rows. Pairs of Cairn cells
+# are fixed side by side, so that every run of the block routes cells that
+# abut: each cell beside itself in R0 and MY, and the cells beside each other.
 
 set block [ord::get_db_block]
 set pairs {
@@ -9,12 +9,14 @@ set pairs {
   {{cairn_tspclath_1 R0} {cairn_tspclath_1 MY}}
   {{cairn_tspclatl_1 R0} {cairn_tspclatl_1 MY}}
   {{cairn_tspclath_1 MY} {cairn_tspclatl_1 R0}}
+  {{cairn_tspcdff_1 R0} {cairn_tspcdff_1 MY}}
+  {{cairn_tspcdff_1 MY} {cairn_tspclath_1 R0}}
 }
 
-# Latches of each cell, in name order
-set latches [dict create]
+# Instances of each cell, in name order
+set instances [dict create]
 foreach inst [$block getInsts] {
-  dict lappend latches [[$inst getMaster] getName] [list [$inst getName] $inst]
+  dict lappend instances [[$inst getMaster] getName] [list [$inst getName] $inst]
 }
 set needed [dict create]
 foreach pair $pairs {
@@ -23,11 +25,11 @@ foreach pair $pairs {
   }
 }
 dict for {cell count} $needed {
-  set found [expr {[dict exists $latches $cell] ? [llength [dict get $latches $cell]] : 0}]
+  set found [expr {[dict exists $instances $cell] ? [llength [dict get $instances $cell]] : 0}]
   if { $found < $count } {
     error "abutted: $found $cell found, $count needed"
   }
-  dict set latches $cell [lsort -index 0 [dict get $latches $cell]]
+  dict set instances $cell [lsort -index 0 [dict get $instances $cell]]
 }
 
 # R0 rows, bottom up
@@ -49,7 +51,7 @@ foreach pair $pairs {
     lassign $member cell orient
     set index [expr {[dict exists $taken $cell] ? [dict get $taken $cell] : 0}]
     dict set taken $cell [expr {$index + 1}]
-    lassign [lindex [dict get $latches $cell] $index] name inst
+    lassign [lindex [dict get $instances $cell] $index] name inst
     lappend members [list $name $inst $orient]
     incr width [[$inst getMaster] getWidth]
   }

@@ -1,8 +1,8 @@
 // Cairn block
-// Kit flip-flops launch and capture. Eight Cairn latches transparent while
-// clk is high sit in the middle of the path, and four of them feed Cairn
-// latches transparent while clk is low, each pair making a flip-flop that
-// takes its data on the falling edge.
+// Kit flip-flops launch, and kit and Cairn flip-flops capture. Eight Cairn
+// latches transparent while clk is high sit in the middle of the path, and
+// four of them feed Cairn latches transparent while clk is low, each pair
+// making a flip-flop that takes its data on the falling edge.
 module cairn_block (
   input        clk,
   input  [7:0] data_in,
@@ -34,11 +34,19 @@ module cairn_block (
     end
   endgenerate
 
-  // Capture
-  reg [7:0] capture;
+  // Capture, the low half in Cairn flip-flops
+  wire [7:0] sum = {held[7:4], settled} + launch;
+  reg [7:4] capture;
   always @(posedge clk)
-    capture <= {held[7:4], settled} + launch;
+    capture <= sum[7:4];
 
-  assign data_out = capture;
+  wire [3:0] sampled;
+  generate
+    for (index = 0; index < 4; index = index + 1) begin : flip_flop
+      cairn_tspcdff_1 cell (.D(sum[index]), .CLK(clk), .Q(sampled[index]));
+    end
+  endgenerate
+
+  assign data_out = {capture, sampled};
 
 endmodule

@@ -9,7 +9,7 @@ export VERILOG_FILES = $(CAIRN_HOME)/block/cairn_block.v
 export SDC_FILE = $(CAIRN_HOME)/block/cairn_block.sdc
 
 # Cairn views
-CAIRN_CELLS = cairn_tspclath_1 cairn_tspclatl_1
+CAIRN_CELLS = cairn_tspclath_1 cairn_tspclatl_1 cairn_tspcdff_1
 export ADDITIONAL_SITES = CairnSite
 export ADDITIONAL_LEFS = $(CAIRN_HOME)/lef/cairn_site.lef $(foreach cell,$(CAIRN_CELLS),$(CAIRN_HOME)/lef/$(cell).lef)
 export ADDITIONAL_LIBS = $(CAIRN_HOME)/lib/cairn_mos_tt.lib
@@ -25,7 +25,7 @@ export DIE_AREA = 0 0 160 160
 export CORE_AREA = 20 20 140 140
 
 # Power grid drawn from the CoreSite rows, with CairnSite rows cut under the stripes,
-# and two pairs of latches fixed abutted
+# and pairs of Cairn cells fixed abutted
 export PDN_TCL = $(CAIRN_HOME)/block/pdn.tcl
 export POST_PDN_TCL = $(CAIRN_HOME)/block/post_pdn.tcl
 

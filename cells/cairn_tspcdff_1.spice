@@ -8,7 +8,7 @@ XP1 X CLK stage1_head VDD sg13_lv_pmos w=960.00n l=130.00n ng=1 m=1
 XN0 X D VSS VSS sg13_lv_nmos w=560.00n l=130.00n ng=1 m=1
 
 * stage 2
-* The clocked NFET sits next to Y, the mirror of the reference's order. With
+* The clocked NFET sits next to Y, the reverse of the reference's order. With
 * the X NFET next to Y, the falling drain of that NFET pulls a floating X
 * down through its gate at each rising edge that samples a 0, by more than a
 * quarter of X's allowed droop. Here stage2_foot is already low whenever X is
