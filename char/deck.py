@@ -58,8 +58,12 @@ class Bench:
         text = netlist.read_text()
         recipe.check_nets(text)
         self.ports = ports(text, recipe.cell)
-        self.nets = sorted({word for line in text.splitlines() if line[:1].lower() in ("x", "c", "r")
-                            for word in line.split()[1:3 if line[:1].lower() in ("c", "r") else 5]} - set(self.ports))
+
+        # Internal nets, spelled as the recipe spells them, since ngspice reads a name in any case
+        spelling = {net.lower(): net for net in recipe.named_nets}
+        words = {word.lower() for line in text.splitlines() if line[:1].lower() in ("x", "c", "r")
+                 for word in line.split()[1:3 if line[:1].lower() in ("c", "r") else 5]}
+        self.nets = sorted(spelling.get(word, word) for word in words - {port.lower() for port in self.ports})
         wanted = {*recipe.inputs, recipe.output, "VDD", "VSS"}
         if set(self.ports) != wanted:
             raise ngspice.SimulationError(f"{recipe.cell} has ports {self.ports}, not {sorted(wanted)}")
@@ -139,8 +143,13 @@ class Bench:
                 if pin not in bias:
                     raise ngspice.SimulationError(f"storage node {node} has no bias for {pin}")
                 lines.append(f"v{index}_{pin.lower()} {pins[pin]} 0 {bias[pin] * vdd:g}")
-            # A reader that is itself a storage node is a port of the probe cell.
-            seen = dict(zip(nodes, forced)).get(reader, f"x{index}.{reader}")
+            # A reader that is itself a storage node is a port of the probe cell, and so is a reader that is a pin.
+            pin = {port.lower(): port for port in self.ports}.get(reader.lower())
+            seen = pins[pin] if pin else dict(zip(nodes, forced)).get(reader, f"x{index}.{reader}")
+
+            # A reader held by a half latch has two stable levels with the node at 0, and the operating point
+            # could settle between them, so it is started at the high level that an inverting reader gives there.
+            lines.append(f".nodeset v({seen})={vdd:g}")
             control += [f"dc v{index}_force 0 {vdd:g} {vdd / points:.6g}", f"wrdata {name}.{index}.txt v({seen})", "destroy all"]
         lines += [".control", "set wr_singlescale", "set wr_vecnames", *control, "quit", ".endc", ".end"]
         ngspice.run(self.folder, name, lines)

@@ -30,6 +30,11 @@ def settle(load):
     return 0.4e-9 + 12e3 * load
 
 
+def slowest(edges):
+    """The (delay, transition, energy) of greatest delay."""
+    return search.worst(edges, key=lambda edge: edge[0])
+
+
 def edge_name(level):
     return "rise" if level else "fall"
 
@@ -45,6 +50,7 @@ class Characterisation:
     def __init__(self, bench, droop=None, starts=None):
         self.bench, self.recipe, self.vdd = bench, bench.recipe, bench.corner.vdd
         self.droop, self.starts = droop, starts or {}
+        self.excursions = {}
 
     def copy(self, state, edges, load, end):
         """A copy that starts from the state's walked net voltages where they are known."""
@@ -71,7 +77,13 @@ class Characterisation:
         for state in recipe.states.values():
             moves = [dict(word.split("=") for word in step.split()) for step in state.walk]
             levels = {pin: int(level) for pin, level in moves[0].items()}
-            if set(levels) != set(recipe.inputs) or levels[recipe.enable] != recipe.active_level:
+            if recipe.kind == "flip_flop":
+                # Q is unknown until the first active edge. The copy starts in the state with the clock
+                # inactive and Q already at the D that the first edge samples, so that it starts at rest on
+                # the recipe's levels and the first edge writes no new level into the floating stage-3 output.
+                if set(levels) != set(recipe.inputs) or levels[recipe.clock] != recipe.inactive_level:
+                    raise search.JudgementError(f"state {state.name} walk does not start with the clock inactive and every input set")
+            elif set(levels) != set(recipe.inputs) or levels[recipe.enable] != recipe.active_level:
                 raise search.JudgementError(f"state {state.name} walk does not start transparent with every input set")
             begin = recipe.state(**{**levels, recipe.output: levels[recipe.data]})
             edges, time = [], LEAD + pause
@@ -100,35 +112,58 @@ class Characterisation:
         recipe = self.recipe
         return recipe.open_state(1 - level) if pin == recipe.data else recipe.holding_state(level, 1 - level)
 
+    def arc_starts(self, pin, level):
+        """The states from which an edge of pin moves the output to level.
+
+        A flip-flop's output moves only at the clock's active edge, from every state with the clock
+        inactive, D at the new level and Q at the old one.
+        """
+        recipe = self.recipe
+        if recipe.kind != "flip_flop":
+            return [self.arc_start(pin, level)]
+        if pin != recipe.clock:
+            raise search.JudgementError(f"{recipe.cell} is a flip-flop, and an edge of {pin} does not move {recipe.output}")
+        starts = recipe.states_with(**{recipe.clock: recipe.inactive_level, recipe.data: level, recipe.output: 1 - level})
+        if not starts:
+            raise search.JudgementError(f"no state of {recipe.cell} has {recipe.clock} inactive, {recipe.data} at {level} "
+                                        f"and {recipe.output} at {1 - level}")
+        return starts
+
     def arc(self, pin, slews, loads):
-        """Delay, transition and internal energy of the output for each output edge, slew and load."""
+        """Delay, transition and internal energy of the output for each output edge, slew and load.
+
+        Where an edge has several start states, each entry is the slowest of them, with the transition
+        and energy of the same run.
+        """
         tables = {}
         for level in (1, 0):
-            tables[edge_name(level)] = {"start": self.arc_start(pin, level), "delay": [], "transition": [], "energy": []}
+            tables[edge_name(level)] = {"starts": self.arc_starts(pin, level), "delay": [], "transition": [], "energy": []}
         for row, slew in enumerate(slews):
             time = LEAD + deck.ramp(slew) / 2
-            found, waiting = {}, [(name, load) for name in tables for load in loads]
+            found, waiting = {}, [(name, start, load) for name in tables for start in tables[name]["starts"] for load in loads]
 
             # An output that has not settled is run again alone, with twice the time
             for attempt in range(SETTLE_ATTEMPTS):
                 if not waiting:
                     break
-                copies = [self.copy(tables[name]["start"], [(pin, time, slew)], load,
-                                    time + deck.ramp(slew) / 2 + settle(load) * 2 ** attempt) for name, load in waiting]
+                copies = [self.copy(start, [(pin, time, slew)], load, time + deck.ramp(slew) / 2 + settle(load) * 2 ** attempt)
+                          for name, start, load in waiting]
                 waves = self.bench.run(f"arc_{pin}_{row}_{attempt}", copies, tolerance=TIMED)
                 still = []
-                for (name, load), copy, wave in zip(waiting, copies, waves):
+                for (name, start, load), copy, wave in zip(waiting, copies, waves):
                     try:
-                        found[name, load] = self._edge(copy, wave, name)
+                        found[name, start.name, load] = self._edge(copy, wave, name)
                     except search.JudgementError:
-                        still.append((name, load))
+                        still.append((name, start, load))
                 waiting = still
             if waiting:
-                name, load = waiting[0]
-                raise search.JudgementError(f"the output of {pin} {name} at {load * 1e12:.4g} pF has not settled after {SETTLE_ATTEMPTS} runs")
+                name, start, load = waiting[0]
+                raise search.JudgementError(f"the output of {pin} {name} from {start.name} at {load * 1e12:.4g} pF "
+                                            f"has not settled after {SETTLE_ATTEMPTS} runs")
             for name, table in tables.items():
+                picked = [slowest([found[name, start.name, load] for start in table["starts"]]) for load in loads]
                 for index, kind in enumerate(("delay", "transition", "energy")):
-                    table[kind].append([found[name, load][index] for load in loads])
+                    table[kind].append([entry[index] for entry in picked])
         return tables
 
     def _edge(self, copy, wave, name):
@@ -163,6 +198,8 @@ class Characterisation:
     def quiet_cases(self):
         """(pin moved, when, start state) of each input edge that leaves the output where it is."""
         recipe, cases = self.recipe, []
+        if recipe.kind == "flip_flop":
+            return self._flip_flop_quiet_cases()
         enable, data, output = recipe.enable, recipe.data, recipe.output
         for stored in (0, 1):
             holding = f"{at_level(enable, recipe.holding_level)}&{at_level(output, stored)}"
@@ -171,6 +208,33 @@ class Characterisation:
                       (data, holding, recipe.holding_state(stored, stored, last=enable)),
                       (enable, matching, recipe.open_state(stored)),
                       (enable, matching, recipe.holding_state(stored, stored, last=enable))]
+        return cases
+
+    def _flip_flop_quiet_cases(self):
+        """D in either clock phase, the clock's active edge where D equals Q, and every inactive edge.
+
+        Where several states share a start's pins, the first that the recipe lists is taken.
+        """
+        recipe, cases = self.recipe, []
+        clock, data, output = recipe.clock, recipe.data, recipe.output
+
+        def first(clock_level, data_level, stored):
+            found = recipe.states_with(**{clock: clock_level, data: data_level, output: stored})
+            if not found:
+                raise search.JudgementError(f"no state of {recipe.cell} has {clock} at {clock_level}, {data} at {data_level} "
+                                            f"and {output} at {stored}")
+            return found[0]
+
+        for clock_level in (recipe.inactive_level, recipe.edge_level):
+            for stored in (0, 1):
+                when = f"{at_level(clock, clock_level)}&{at_level(output, stored)}"
+                cases += [(data, when, first(clock_level, level, stored)) for level in (0, 1)]
+        for stored in (0, 1):
+            for level in (stored, 1 - stored):
+                when = f"{at_level(data, level)}&{at_level(output, stored)}"
+                if level == stored:
+                    cases.append((clock, when, first(recipe.inactive_level, level, stored)))
+                cases.append((clock, when, first(recipe.edge_level, level, stored)))
         return cases
 
     def quiet_inputs(self, pin, slews):
@@ -230,21 +294,36 @@ class Characterisation:
 
     # Setup and hold
 
+    def _race_states(self, kind, level):
+        """Start and finish states of a trial in which D moves to level about the closing or active edge.
+
+        A flip-flop starts with the clock inactive and Q at the level other than the one that the edge
+        must store, so that the edge writes a new level. In setup D moves from the other level to level,
+        and the edge must store level. In hold D moves away from the level that the edge must store.
+        """
+        recipe = self.recipe
+        if recipe.kind != "flip_flop":
+            start = recipe.open_state(1 - level)
+            if kind == "setup":
+                return start, recipe.holding_state(level, level, last=recipe.enable)
+            return start, recipe.holding_state(level, 1 - level, last=recipe.data)
+        clock, data, output = recipe.clock, recipe.data, recipe.output
+        stored = level if kind == "setup" else 1 - level
+        start = recipe.state(**{clock: recipe.inactive_level, data: 1 - level, output: 1 - stored})
+        finish = recipe.state(last=clock if kind == "setup" else data, **{clock: recipe.edge_level, data: level, output: stored})
+        return start, finish
+
     def _race(self, kind, level, first_slew, second_slew, value):
         """A copy for one trial: D moves to level value before (setup) or after (hold) the closing edge."""
         recipe = self.recipe
-        start = recipe.open_state(1 - level)
+        start, finish = self._race_states(kind, level)
         data_slew, clock_slew = first_slew, second_slew
         data_ramp, clock_ramp = deck.ramp(data_slew), deck.ramp(clock_slew)
         offset = -value if kind == "setup" else value
         clock = LEAD + max(clock_ramp / 2, data_ramp / 2 - offset)
         data = clock + offset
         end = max(data + data_ramp / 2, clock + clock_ramp / 2) + AFTER
-        if kind == "setup":
-            finish = recipe.holding_state(level, level, last=recipe.enable)
-        else:
-            finish = recipe.holding_state(level, 1 - level, last=recipe.data)
-        return self.copy(start, [(recipe.data, data, data_slew), (recipe.enable, clock, clock_slew)], 1e-15, end), finish
+        return self.copy(start, [(recipe.data, data, data_slew), (recipe.clock_input, clock, clock_slew)], 1e-15, end), finish
 
     def _pulse(self, level, clock_slew, value):
         """A copy for one trial: a pulse of the enable to its active level, value wide at 50%, writes level."""
@@ -254,6 +333,30 @@ class Characterisation:
         opening = LEAD + deck.ramp(clock_slew) / 2
         end = opening + value + deck.ramp(clock_slew) / 2 + AFTER
         return self.copy(start, [(recipe.enable, opening, clock_slew), (recipe.enable, opening + value, clock_slew)], 1e-15, end), finish
+
+    def _flip_flop_pulse(self, pulse_level, level, clock_slew, value):
+        """A copy for one trial: the clock pulses to pulse_level, value wide at 50%, and the flip-flop must end storing level.
+
+        A pulse to the clock's edge level starts with the clock inactive, D at level and Q at the other
+        level. Its leading edge samples D, and stage 3 must write level before the trailing edge leaves
+        the stage-3 output floating.
+
+        A pulse to the inactive level starts just after an edge that stored the other level, with D
+        already at level. Within the pulse stage 2 must precharge y and stage 1 must drive x to the
+        inverse of D, so that the trailing edge, an active one, samples level. With D at 1, y rises from
+        0, where it floats after the stored 0. With D at 0, x rises from 0, where it floats after the stored 1.
+        """
+        recipe = self.recipe
+        clock, data, output = recipe.clock, recipe.data, recipe.output
+        if pulse_level == recipe.edge_level:
+            start = recipe.state(**{clock: recipe.inactive_level, data: level, output: 1 - level})
+            finish = recipe.state(**{clock: recipe.inactive_level, data: level, output: level})
+        else:
+            start = recipe.state(last=data, **{clock: recipe.edge_level, data: level, output: 1 - level})
+            finish = recipe.state(last=clock, **{clock: recipe.edge_level, data: level, output: level})
+        opening = LEAD + deck.ramp(clock_slew) / 2
+        end = opening + value + deck.ramp(clock_slew) / 2 + AFTER
+        return self.copy(start, [(clock, opening, clock_slew), (clock, opening + value, clock_slew)], 1e-15, end), finish
 
     def _evaluate(self, name, made):
         """Run trials given as (copy, state it must end in); one verdict each."""
@@ -327,7 +430,12 @@ class Characterisation:
         return table[row][column - 1], NEIGHBOUR_HALF_WIDTH + 0.25 * abs(change)
 
     def pulse_widths(self, clock_slews):
-        """Least pulse of the enable to its active level that writes either level, per clock slew."""
+        """Least pulse of the enable to its active level that writes either level, per clock slew.
+
+        A flip-flop's are {"high": [...], "low": [...]}, the least pulse of the clock at 1 and at 0.
+        """
+        if self.recipe.kind == "flip_flop":
+            return self._flip_flop_pulse_widths(clock_slews)
         runs, found = [0], {}
 
         def evaluate(trials):
@@ -347,29 +455,66 @@ class Characterisation:
         found.update(search.drive(searches, evaluate))
         return [search.worst([found[0, column], found[1, column]], key=lambda width: width) for column in range(len(clock_slews))]
 
+    def _flip_flop_pulse_widths(self, clock_slews):
+        """Least pulse of the clock at each level after which the flip-flop stores either level, per clock slew."""
+        runs, found = [0], {}
+        phases = {"high": 1, "low": 0}
+        keys = [(phase, level, column) for phase in phases for column in range(len(clock_slews)) for level in (0, 1)]
+
+        def evaluate(trials):
+            runs[0] += 1
+            return self._evaluate(f"pulse_{runs[0]}", [self._flip_flop_pulse(phases[phase], level, clock_slews[column], value)
+                                                       for (phase, level, column), value in trials])
+
+        # A pulse cannot be shorter than its own edges, so a pulse that works at that width is given as that width.
+        least = [deck.ramp(slew) * 1.001 for slew in clock_slews]
+        floor = dict(zip(keys, evaluate([(key, least[key[2]]) for key in keys])))
+        searches = {}
+        for key in keys:
+            if floor[key]:
+                found[key] = least[key[2]]
+            else:
+                searches[key] = search.bisection(least[key[2]], least[key[2]] + 1.5e-9, steps(1.5e-9))
+        found.update(search.drive(searches, evaluate))
+        return {phase: [search.worst([found[phase, 0, column], found[phase, 1, column]], key=lambda width: width)
+                        for column in range(len(clock_slews))] for phase in phases}
+
     # CLK slew sweep
 
-    # Each walk is the states that it passes through, each one input edge from the last, after the reference's
-    # hold cases. A walk starts in the open state with the data of its first state, and "open" is the open state
-    # with the data of the state before it. Q must hold at every enable edge that leaves it where it was.
+    # A latch's walks are the states that each passes through, each one input edge from the last, after the
+    # reference's hold cases. A walk starts in the open state with the data of its first state, and "open" is the
+    # open state with the data of the state before it. A flip-flop's walks are the sweep entries of its recipe.
+    # Q must hold at every clock or enable edge that leaves it where it was.
     WALKS = {
         "a": ["hold_a", "open"],
         "b": ["hold_a", "hold_b", "open"],
         "c": ["hold_c", "open", "hold_c", "hold_d", "open"],
     }
 
+    def walk_names(self):
+        return sorted(self.recipe.sweeps if self.recipe.kind == "flip_flop" else self.WALKS)
+
+    def walk_states(self, name):
+        """The states that a walk passes through, its start first."""
+        recipe = self.recipe
+        if recipe.kind == "flip_flop":
+            return list(recipe.sweeps[name])
+        names = self.WALKS[name]
+        states = [recipe.open_state(recipe.states[names[0]].pins[recipe.data])]
+        for step in names:
+            states.append(recipe.open_state(states[-1].pins[recipe.data]) if step == "open" else recipe.states[step])
+        return states
+
     def _walk(self, name, slew):
         """A copy for one walk with clock edges of this slew; returns it with its checks."""
         recipe = self.recipe
-        names = self.WALKS[name]
-        first = recipe.open_state(recipe.states[names[0]].pins[recipe.data])
+        first, *states = self.walk_states(name)
         state, time, edges, checks = first, LEAD, [], []
-        for step in names:
-            following = recipe.open_state(state.pins[recipe.data]) if step == "open" else recipe.states[step]
+        for following in states:
             moved = [pin for pin in recipe.inputs if following.pins[pin] != state.pins[pin]]
             if len(moved) != 1:
                 raise search.JudgementError(f"walk {name} goes from {state.name} to {following.name} by {len(moved)} input edges, not one")
-            clock = moved[0] == recipe.enable
+            clock = moved[0] == recipe.clock_input
             holds = clock and following.pins[recipe.output] == state.pins[recipe.output]
             used = slew if clock else QUICK
             centre = time + deck.ramp(used) / 2
@@ -397,8 +542,25 @@ class Characterisation:
                 return f"{why} in {state.name}"
         return None
 
+    def q_excursion(self, wave, checks):
+        """Q's largest distance from its stored level at the edges where it must hold, as a share of VDD."""
+        output, time = self.recipe.output, wave["time"]
+        found = [waveform.extreme_excursion(time, wave[output], state.pins[output] * self.vdd, begin, end) / self.vdd
+                 for begin, end, holds, state in checks if holds]
+        if not found:
+            raise search.JudgementError("the walk has no edge where Q must hold")
+        return max(found)
+
+    def excursion(self, name, slew):
+        """Q's largest excursion in one walk at one clock slew, from the sweep where it ran there, else from a run of its own."""
+        if name in self.excursions.get(slew, {}):
+            return self.excursions[slew][name]
+        copy, checks = self._walk(name, slew)
+        (wave,) = self.bench.run(f"excursion_{name}", [copy])
+        return self.q_excursion(wave, checks)
+
     def sweep(self, slews):
-        """max_transition of the enable: walks a, b and c at each slew, refined by bisection after the first failure."""
+        """max_transition of the clock or enable: every walk at each slew, refined by bisection after the first failure."""
         failures = self._sweep_at(list(slews), "sweep")
         ordered = sorted(failures)
         failing = [slew for slew in ordered if failures[slew]]
@@ -416,12 +578,17 @@ class Characterisation:
         return search.least_passing_slew(list(failures), failures), failures
 
     def _sweep_at(self, slews, name):
-        """Each slew in a deck of its own, so that sharp edges are not simulated for as long as slow ones."""
+        """Each slew in a deck of its own, so that sharp edges are not simulated for as long as slow ones.
+
+        Q's largest excursion in each walk is kept in excursions, by slew and walk.
+        """
         failures = {}
         for index, slew in enumerate(slews):
-            made = [self._walk(walk, slew) for walk in sorted(self.WALKS)]
+            names = self.walk_names()
+            made = [self._walk(walk, slew) for walk in names]
             waves = self.bench.run(f"{name}_{index}", [copy for copy, _ in made])
             failures[slew] = None
-            for (_, checks), wave in zip(made, waves):
+            for walk, (_, checks), wave in zip(names, made, waves):
                 failures[slew] = failures[slew] or self.walk_failure(wave, checks)
+                self.excursions.setdefault(slew, {})[walk] = self.q_excursion(wave, checks)
         return failures

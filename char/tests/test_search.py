@@ -98,6 +98,15 @@ class Judgement(unittest.TestCase):
         self.assertTrue(search.judge({"Q": 0.11, "y": VDD, "stage2": 0.0}, {"Q": 0}, storage, VDD, DROOP)[0])
         self.assertFalse(search.judge({"Q": 0.13, "y": VDD, "stage2": 0.0}, {"Q": 0}, storage, VDD, DROOP)[0])
 
+    def test_third_node_inside_and_past_a_quarter(self):
+        print("judge: the flip-flop's stage3 holding 0 at 0.139 V passes and at 0.141 V fails (quarter 0.14 V), x and y on their rails")
+        droop = {("x", 0): 0.56, ("y", 1): 0.56, ("stage3", 0): 0.56}
+        storage = {"x": 0, "y": 1, "stage3": 0}
+        self.assertTrue(search.judge({"Q": VDD, "x": 0.0, "y": VDD, "stage3": 0.139}, {"Q": 1}, storage, VDD, droop)[0])
+        passed, why = search.judge({"Q": VDD, "x": 0.0, "y": VDD, "stage3": 0.141}, {"Q": 1}, storage, VDD, droop)
+        self.assertFalse(passed)
+        self.assertIn("stage3 ends 0.141 V off 0", why)
+
     def test_node_that_the_trial_lacks_fails(self):
         print("judge: a storage node with no value")
         with self.assertRaises(search.JudgementError):

@@ -1,6 +1,7 @@
-"""Recipe, walk, run state, slew sweep and corner tests"""
+"""Recipe, walk, run state, slew sweep, corner, flip-flop and deck tests"""
 
 import pathlib
+import shutil
 import sys
 import tempfile
 import types
@@ -8,6 +9,8 @@ import unittest
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "char"))
+
+import concurrent.futures  # noqa: E402
 
 import characterise  # noqa: E402
 import deck  # noqa: E402
@@ -21,11 +24,37 @@ VDD = 1.2
 RECIPE = ROOT / "char" / "cells" / "cairn_tspclath_1.toml"
 LOW_RECIPE = ROOT / "char" / "cells" / "cairn_tspclatl_1.toml"
 DROOP = {("y", 0): 0.59, ("y", 1): 0.55, ("stage2", 0): 0.58, ("stage2", 1): 0.55}
+FLIP_FLOP = ROOT / "char" / "cells" / "cairn_tspcdff_1.toml"
+FLIP_FLOP_NETLIST = ROOT / "cells" / "cairn_tspcdff_1.spice"
+
+# Every storage node of the flip-flop may droop 0.56 V, so a quarter is 0.14 V.
+FLIP_FLOP_DROOP = {(node, level): 0.56 for node in ("x", "y", "stage3") for level in (0, 1)}
 
 
 def characterisation(path=RECIPE):
     bench = types.SimpleNamespace(recipe=recipes.Recipe(path), corner=types.SimpleNamespace(vdd=VDD))
     return tables.Characterisation(bench, DROOP)
+
+
+def flip_flop(path=FLIP_FLOP, run=None):
+    """The flip-flop's runs on a stand-in bench, whose run is given where the test simulates."""
+    bench = types.SimpleNamespace(recipe=recipes.Recipe(path), corner=types.SimpleNamespace(name="tt", vdd=VDD), run=run)
+    return tables.Characterisation(bench, FLIP_FLOP_DROOP)
+
+
+def flip_flop_with(test, extra):
+    """A copy of the flip-flop's recipe with more states after its own, removed when the test ends."""
+    return scratch_file(test, "cairn_tspcdff_1.toml", FLIP_FLOP.read_text() + extra)
+
+
+# A second state with CLK at 0, D at 1 and Q at 0, reached by a walk whose last edge is CLK's
+LATE_STATE = """
+[[state]]
+name = "low_d1_q0_late"
+pins = { CLK = 0, D = 1, Q = 0 }
+walk = ["CLK=0 D=0", "CLK=1", "D=1", "CLK=0"]
+nets = { x = 0, y = 1, stage3 = 1 }
+"""
 
 
 def walk_outline(run, name):
@@ -392,6 +421,405 @@ class Corners(unittest.TestCase):
         print("pulse: the wider of the two levels' pulses, in both orders")
         for pair in ((80e-12, 95e-12), (95e-12, 80e-12)):
             self.assertEqual(search.worst(list(pair), key=lambda width: width), 95e-12)
+
+
+def ramp_wave(copy, delay, transition, current, step=1e-12):
+    """Q moving from the start state's level in a straight ramp delay after the first edge, and VDD giving current for 100 ps."""
+    _, centre, _ = copy.edges[0]
+    old, full = copy.state.pins["Q"], transition / 0.6
+    times = [index * step for index in range(int(copy.end / step) + 2)]
+    share = [min(1.0, max(0.0, (time - (centre + delay - full / 2)) / full)) for time in times]
+    return {"time": times, "Q": [VDD * (old + (1 - 2 * old) * part) for part in share],
+            "VDD": [-current if centre <= time < centre + 100e-12 else 0.0 for time in times], "VSS": [0.0] * len(times)}
+
+
+class FlipFlopArcs(unittest.TestCase):
+    """CLK to Q on stand-in waves: each start state gives its own delay, transition and supply current."""
+
+    LOAD = 1e-15
+
+    def arc(self, shapes, path=None):
+        def run(name, copies, **options):
+            return [ramp_wave(copy, *shapes[copy.state.name]) for copy in copies]
+        self.run = flip_flop(path or flip_flop_with(self, LATE_STATE), run)
+        return self.run.arc("CLK", [0.0186e-9], [self.LOAD])
+
+    def energy(self, current):
+        return VDD * current * 100e-12 / 2 - self.LOAD * VDD ** 2 / 2
+
+    def test_arc_starts(self):
+        print("arcs: Q rises from every state with CLK at 0, D at 1 and Q at 0, and falls from the one with D at 0 and Q at 1")
+        run = flip_flop(flip_flop_with(self, LATE_STATE))
+        self.assertEqual([state.name for state in run.arc_starts("CLK", 1)], ["low_d1_q0", "low_d1_q0_late"])
+        self.assertEqual([state.name for state in run.arc_starts("CLK", 0)], ["low_d0_q1"])
+        with self.assertRaisesRegex(search.JudgementError, "does not move Q"):
+            run.arc_starts("D", 1)
+
+    def test_slowest_start_state_in_both_orders(self):
+        print("arcs: of two rising starts, 60 and 80 ps, the 80 ps one is kept with its own 20 ps transition and energy, in both orders")
+        slow, fast = (80e-12, 20e-12, 10e-6), (60e-12, 30e-12, 20e-6)
+        for first, second in ((fast, slow), (slow, fast)):
+            with self.subTest(first=first[0]):
+                found = self.arc({"low_d1_q0": first, "low_d1_q0_late": second, "low_d0_q1": (50e-12, 25e-12, 15e-6)})
+                self.assertAlmostEqual(found["rise"]["delay"][0][0], 80e-12, delta=0.5e-12)
+                self.assertAlmostEqual(found["rise"]["transition"][0][0], 20e-12, delta=0.5e-12)
+                self.assertAlmostEqual(found["rise"]["energy"][0][0], self.energy(10e-6), delta=1e-18)
+                self.assertAlmostEqual(found["fall"]["delay"][0][0], 50e-12, delta=0.5e-12)
+
+    def test_slowest_of_equal_and_none(self):
+        print("arcs: the slowest of (delay, transition, energy) entries in both orders, and of none")
+        for edges in ([(6e-11, 3e-11, 1e-15), (8e-11, 2e-11, 2e-15)], [(8e-11, 2e-11, 2e-15), (6e-11, 3e-11, 1e-15)]):
+            self.assertEqual(tables.slowest(edges), (8e-11, 2e-11, 2e-15))
+        with self.assertRaises(search.JudgementError):
+            tables.slowest([])
+
+    def test_flip_flop_without_a_start_state_fails(self):
+        print("arcs: a flip-flop with no state of CLK at 0, D at 0 and Q at 1 has no start for Q falling")
+        run = flip_flop()
+        del run.recipe.states["low_d0_q1"]
+        with self.assertRaisesRegex(search.JudgementError, "no state of cairn_tspcdff_1 has CLK inactive, D at 0 and Q at 1"):
+            run.arc_starts("CLK", 0)
+
+
+class FlipFlopStates(unittest.TestCase):
+    def wave_at(self, copy, changed=None):
+        """A wave that ends on the levels of the walk's state; changed replaces some of them."""
+        state = self.targets[copy.state.name].pop(0)
+        final = {**{net: level * VDD for net, level in state.nets.items()}, "Q": state.pins["Q"] * VDD, **(changed or {})}
+        return {"time": [0.0, copy.end], **{net: [volts, volts] for net, volts in final.items()},
+                "VDD": [0.0, 0.0], "VSS": [0.0, 0.0], "D": [0.0, 0.0], "CLK": [0.0, 0.0]}
+
+    def check(self, changed=None):
+        recipe = recipes.Recipe(FLIP_FLOP)
+        self.targets = {}
+        for state in recipe.states.values():
+            first = dict(word.split("=") for word in state.walk[0].split())
+            begin = recipe.state(CLK=0, D=int(first["D"]), Q=int(first["D"]))
+            self.targets.setdefault(begin.name, []).append(state)
+        self.copies = []
+
+        def run(name, copies, **options):
+            self.copies = copies
+            return [self.wave_at(copy, changed if index == 4 else None) for index, copy in enumerate(copies)]
+        return flip_flop(run=run).check_states()
+
+    def test_walks_start_with_q_at_the_first_sample(self):
+        print("states: each walk starts with CLK at 0 and Q at the D that its first rising edge samples")
+        starts = self.check()
+        self.assertEqual([copy.state.name for copy in self.copies],
+                         ["low_d0_q0", "low_d0_q0", "low_d1_q1", "low_d1_q1", "low_d0_q0", "low_d0_q0", "low_d1_q1", "low_d1_q1", "low_d0_q0"])
+        edges = [[(pin, slew) for pin, _, slew in copy.edges] for copy in self.copies]
+        self.assertEqual(edges[1], [("CLK", tables.QUICK), ("CLK", tables.QUICK), ("D", tables.QUICK)])
+        self.assertEqual(starts["high_d0_q0"], {"x": VDD, "y": 0.0, "stage3": VDD, "Q": 0.0})
+
+    def test_node_past_the_quarter_fails(self):
+        print("states: x ends 0.15 V below 1 in high_d0_q0, past the quarter of 0.14 V")
+        with self.assertRaisesRegex(search.JudgementError, "state high_d0_q0: its walk ends with x ends 0.150 V off 1"):
+            self.check({"x": VDD - 0.15})
+
+    def test_walk_starting_with_the_clock_active_fails(self):
+        print("states: a walk that starts with CLK at 1 does not start a copy")
+        run = flip_flop(run=lambda name, copies, **options: self.fail("no copy should run"))
+        run.recipe.states["high_d1_q1"].walk = ["CLK=1 D=1", "CLK=0", "CLK=1"]
+        with self.assertRaisesRegex(search.JudgementError, "state high_d1_q1 walk does not start with the clock inactive"):
+            run.check_states()
+
+
+class FlipFlopRuns(unittest.TestCase):
+    """Start and finish states of the flip-flop's runs."""
+
+    def test_quiet_cases(self):
+        print("quiet: D moves in either clock phase, CLK rises where D equals Q, and CLK falls in every state")
+        cases = [(pin, when, state.name) for pin, when, state in flip_flop().quiet_cases()]
+        self.assertEqual(cases, [
+            ("D", "!CLK&!Q", "low_d0_q0"), ("D", "!CLK&!Q", "low_d1_q0"), ("D", "!CLK&Q", "low_d0_q1"), ("D", "!CLK&Q", "low_d1_q1"),
+            ("D", "CLK&!Q", "high_d0_q0"), ("D", "CLK&!Q", "high_d1_q0"), ("D", "CLK&Q", "high_d0_q1"), ("D", "CLK&Q", "high_d1_q1"),
+            ("CLK", "!D&!Q", "low_d0_q0"), ("CLK", "!D&!Q", "high_d0_q0"), ("CLK", "D&!Q", "high_d1_q0"),
+            ("CLK", "D&Q", "low_d1_q1"), ("CLK", "D&Q", "high_d1_q1"), ("CLK", "!D&Q", "high_d0_q1")])
+
+    def test_quiet_case_without_a_state_fails(self):
+        print("quiet: a flip-flop with no state of CLK at 1, D at 1 and Q at 1 has no start for D falling while CLK is 1")
+        run = flip_flop()
+        del run.recipe.states["high_d1_q1"]
+        with self.assertRaisesRegex(search.JudgementError, "no state of cairn_tspcdff_1 has CLK at 1, D at 1 and Q at 1"):
+            run.quiet_cases()
+
+    def test_quiet_cases_of_a_falling_edge(self):
+        print("quiet: on a falling-edge flip-flop CLK falls where D equals Q and rises in every state")
+        text = FLIP_FLOP.read_text()
+        for old, new in (("CLK=0", "CLK=@"), ("CLK=1", "CLK=0"), ("CLK=@", "CLK=1"), ("CLK = 0", "CLK = @"), ("CLK = 1", "CLK = 0"),
+                         ("CLK = @", "CLK = 1"), ('edge = "rising"', 'edge = "falling"')):
+            text = text.replace(old, new)
+        run = flip_flop(scratch_file(self, "cell.toml", text))
+        clock = [(when, state.pins["CLK"]) for pin, when, state in run.quiet_cases() if pin == "CLK"]
+        self.assertEqual(clock, [("!D&!Q", 1), ("!D&!Q", 0), ("D&!Q", 0), ("D&Q", 1), ("D&Q", 0), ("!D&Q", 0)])
+
+    def test_setup_and_hold_races(self):
+        print("races: setup writes the new level over the other, hold keeps the level sampled while D moves after CLK rises")
+        run = flip_flop()
+        for kind, level, start, finish in (("setup", 1, "low_d0_q0", "high_d1_q1"), ("setup", 0, "low_d1_q1", "high_d0_q0"),
+                                           ("hold", 1, "low_d0_q1", "high_d1_q0"), ("hold", 0, "low_d1_q0", "high_d0_q1")):
+            with self.subTest(kind=kind, level=level):
+                copy, found = run._race(kind, level, 0.1e-9, 0.1e-9, 50e-12)
+                self.assertEqual((copy.state.name, found.name), (start, finish))
+                data, clock = sorted(copy.edges, key=lambda edge: edge[0] != "D")
+                self.assertEqual((data[0], clock[0]), ("D", "CLK"))
+                self.assertAlmostEqual(data[1] - clock[1], -50e-12 if kind == "setup" else 50e-12, delta=1e-18)
+
+    def setup_verdict(self, level, stage3):
+        """The verdict of one setup trial whose copy ends with stage3 at the volts given and every other net on its rail."""
+        def run(name, copies, **options):
+            finish = run.finish
+            final = {**{net: volts * VDD for net, volts in finish.nets.items()}, "Q": finish.pins["Q"] * VDD, "stage3": stage3}
+            return [{"time": [0.0, copies[0].end], **{net: [volts, volts] for net, volts in final.items()}}]
+        trial = flip_flop(run=run)
+        made = trial._race("setup", level, 0.1e-9, 0.1e-9, 80e-12)
+        run.finish = made[1]
+        return trial._evaluate("setup", [made])[0]
+
+    def test_setup_trial_about_a_quarter_on_stage3(self):
+        print("races: a setup trial passes with stage3 0.139 V off its rail and fails at 0.141 V (quarter 0.14 V), for either level")
+        self.assertTrue(self.setup_verdict(1, 0.139))
+        self.assertFalse(self.setup_verdict(1, 0.141))
+        self.assertTrue(self.setup_verdict(0, VDD - 0.139))
+        self.assertFalse(self.setup_verdict(0, VDD - 0.141))
+
+    def test_pulses(self):
+        print("pulse: a high pulse writes from CLK at 0, and a low pulse precharges and samples again from CLK at 1")
+        run = flip_flop()
+        for pulse, level, start, finish in ((1, 1, "low_d1_q0", "low_d1_q1"), (1, 0, "low_d0_q1", "low_d0_q0"),
+                                            (0, 1, "high_d1_q0", "high_d1_q1"), (0, 0, "high_d0_q1", "high_d0_q0")):
+            with self.subTest(pulse=pulse, level=level):
+                copy, found = run._flip_flop_pulse(pulse, level, 0.1e-9, 0.2e-9)
+                self.assertEqual((copy.state.name, found.name), (start, finish))
+                self.assertEqual([pin for pin, _, _ in copy.edges], ["CLK", "CLK"])
+                self.assertAlmostEqual(copy.edges[1][1] - copy.edges[0][1], 0.2e-9, delta=1e-18)
+
+    def test_pulse_widths_take_the_wider_level(self):
+        print("pulse: each phase keeps the wider of its two levels' least pulses, 90 or 120 ps high and 150 or 70 ps low, in both orders")
+        for high, low in (((90e-12, 120e-12), (150e-12, 70e-12)), ((120e-12, 90e-12), (70e-12, 150e-12))):
+            with self.subTest(high=high):
+                least = {(1, 0): high[0], (1, 1): high[1], (0, 0): low[0], (0, 1): low[1]}
+                run = flip_flop()
+
+                def evaluate(name, made):
+                    return [copy.edges[1][1] - copy.edges[0][1] >= least[1 - copy.state.pins["CLK"], finish.pins["D"]]
+                            for copy, finish in made]
+                run._evaluate = evaluate
+                found = run.pulse_widths([0.0186e-9, 0.03e-9])
+                self.assertEqual(sorted(found), ["high", "low"])
+                for phase, wanted in (("high", 120e-12), ("low", 150e-12)):
+                    for width in found[phase]:
+                        self.assertGreaterEqual(width, wanted)
+                        self.assertLess(width - wanted, tables.RESOLUTION)
+
+
+class FlipFlopSweep(unittest.TestCase):
+    def test_walks(self):
+        print("sweep: Q holds at both CLK edges while storing, and at CLK falling after D has moved")
+        run = flip_flop()
+        self.assertEqual(walk_outline(run, "storing_0"), ("low_d0_q0", ["CLK rises", "CLK falls"], [("high_d0_q0", True), ("low_d0_q0", True)]))
+        self.assertEqual(walk_outline(run, "storing_1"), ("low_d1_q1", ["CLK rises", "CLK falls"], [("high_d1_q1", True), ("low_d1_q1", True)]))
+        self.assertEqual(walk_outline(run, "d_falls_after_1"), ("low_d1_q0", ["CLK rises", "D falls", "CLK falls"],
+                                                                [("high_d1_q1", False), ("high_d0_q1", False), ("low_d0_q1", True)]))
+        self.assertEqual(walk_outline(run, "d_rises_after_0"), ("low_d0_q1", ["CLK rises", "D rises", "CLK falls"],
+                                                                [("high_d0_q0", False), ("high_d1_q0", False), ("low_d1_q0", True)]))
+        self.assertEqual(run.walk_names(), ["d_falls_after_1", "d_rises_after_0", "storing_0", "storing_1"])
+
+    def storing_zero(self, pulse):
+        """The storing-0 walk over 0 to 1 ns (CLK rising) and 1 to 2 ns (CLK falling), Q pulsing at 0.4 ns, every node on its rail."""
+        run = flip_flop()
+        states = run.recipe.states
+        checks = [(0.0, 1e-9, True, states["high_d0_q0"]), (1e-9, 2e-9, True, states["low_d0_q0"])]
+        time = [index * 0.1e-9 for index in range(21)]
+        wave = {"time": time, "Q": [pulse * VDD if index == 4 else 0.0 for index in range(21)],
+                "x": [VDD] * 21, "y": [0.0 if index <= 10 else VDD for index in range(21)], "stage3": [VDD] * 21}
+        return run, wave, checks
+
+    def test_q_pulse_just_past_the_limit_fails(self):
+        print("sweep: storing 0, Q pulses to 0.11 of VDD at CLK rising while x, y and stage3 hold")
+        run, wave, checks = self.storing_zero(0.11)
+        self.assertEqual(run.walk_failure(wave, checks), "Q moves 0.11 of VDD at an edge where it must hold (high_d0_q0)")
+
+    def test_q_pulse_just_inside_the_limit_passes(self):
+        print("sweep: storing 0, Q pulses to 0.09 of VDD at CLK rising while x, y and stage3 hold")
+        run, wave, checks = self.storing_zero(0.09)
+        self.assertIsNone(run.walk_failure(wave, checks))
+        self.assertAlmostEqual(run.q_excursion(wave, checks), 0.09)
+
+    def test_node_past_the_quarter_after_the_falling_edge_fails(self):
+        print("sweep: storing 0, stage3 ends 0.15 V low after CLK falls while Q stays at 0")
+        run, wave, checks = self.storing_zero(0.0)
+        wave["stage3"] = [VDD if index <= 10 else VDD - 0.15 for index in range(21)]
+        self.assertIn("stage3 ends 0.150 V off 1", run.walk_failure(wave, checks))
+
+    def test_greatest_excursion_in_both_orders(self):
+        print("sweep: Q's excursion is the greater of 0.05 and 0.08 of VDD at two holding edges, in both orders")
+        for first, second in ((0.05, 0.08), (0.08, 0.05)):
+            run, wave, checks = self.storing_zero(first)
+            wave["Q"][14] = second * VDD
+            self.assertAlmostEqual(run.q_excursion(wave, checks), 0.08)
+
+    def test_walk_without_a_holding_edge_fails(self):
+        print("sweep: an excursion asked of a walk with no edge where Q must hold")
+        run, wave, checks = self.storing_zero(0.0)
+        with self.assertRaises(search.JudgementError):
+            run.q_excursion(wave, [(begin, end, False, state) for begin, end, _, state in checks])
+
+    def test_sweep_keeps_excursions_by_slew_and_walk(self):
+        print("sweep: waves in which Q never moves lose the 1 written in d_falls_after_1, each walk's excursion is kept, "
+              "and a slew not swept is run alone")
+        copies = []
+
+        def run(name, made, **options):
+            copies.append((name, len(made)))
+            waves = []
+            for copy in made:
+                time = [0.0, copy.end / 2, copy.end]
+                final = {**{net: level * VDD for net, level in copy.state.nets.items()}, "Q": copy.state.pins["Q"] * VDD}
+                waves.append({"time": time, **{net: [volts] * 3 for net, volts in final.items()}})
+            return waves
+        characterisation = flip_flop(run=run)
+        failures = characterisation._sweep_at([0.0186e-9], "sweep")
+        self.assertEqual(failures, {0.0186e-9: "the stored level is lost in high_d1_q1"})
+        self.assertEqual(sorted(characterisation.excursions[0.0186e-9]), ["d_falls_after_1", "d_rises_after_0", "storing_0", "storing_1"])
+        self.assertEqual(copies, [("sweep_0", 4)])
+        characterisation.excursions[0.0186e-9]["storing_0"] = 0.07
+        self.assertEqual(characterisation.excursion("storing_0", 0.0186e-9), 0.07)
+        self.assertEqual(characterisation.excursion("storing_0", 0.5e-9), 0.0)
+        self.assertEqual(copies[-1], ("excursion_storing_0", 1))
+
+
+class FlipFlopCell(unittest.TestCase):
+    """The cell dict that gather hands to the writer, and the storage report."""
+
+    @staticmethod
+    def done(result):
+        future = concurrent.futures.Future()
+        future.set_result((result, ngspice.Tally()))
+        return future
+
+    def test_gather(self):
+        print("gather: only CLK has an arc, the pulse widths are high and low, and CLK's quiet when D&!Q has only a falling edge")
+        recipe = recipes.Recipe(FLIP_FLOP)
+        run = characterise.Run(recipe, FLIP_FLOP_NETLIST, pathlib.Path("/nonexistent"), None, 36.2880)
+        slews, loads = [0.0186e-9, 0.0966e-9], [1e-15, 5e-15]
+        table = [[1e-10, 2e-10], [3e-10, 4e-10]]
+        arc = {edge: {"starts": [], "delay": [row], "transition": [row], "energy": [row]} for edge in ("rise", "fall") for row in table[:1]}
+        found = {}
+        for pin, when, state in flip_flop().quiet_cases():
+            for slew in slews:
+                found[pin, when, tables.edge_name(1 - state.pins[pin]), slew] = (2e-15, 1e-15)
+        pulse = {"high": [8e-11, 9e-11], "low": [1e-10, 1.1e-10]}
+        constraints = {(kind, level): table for kind in ("setup", "hold") for level in (1, 0)}
+        cell = run.gather(recipe, slews, slews, loads, slews, slews, self.done(constraints), self.done(pulse),
+                                      {"CLK": [self.done(arc), self.done(arc)]},
+                                      {pin: self.done({key: value for key, value in found.items() if key[0] == pin}) for pin in ("D", "CLK")},
+                                      self.done({name: 1e-10 for name in recipe.states}))
+        self.assertEqual(sorted(cell["arcs"]), ["CLK"])
+        self.assertEqual(sorted(cell["arcs"]["CLK"]["rise"]), ["delay", "energy", "transition"])
+        self.assertEqual(cell["arcs"]["CLK"]["rise"]["delay"], [table[0], table[0]])
+        self.assertEqual(cell["pulse"], pulse)
+        self.assertEqual(cell["constraints"], constraints)
+        self.assertEqual(sorted(cell["quiet"]["D"]), ["!CLK&!Q", "!CLK&Q", "CLK&!Q", "CLK&Q"])
+        self.assertEqual(cell["quiet"]["CLK"]["D&!Q"], {"fall": [1e-15, 1e-15]})
+        self.assertEqual(sorted(cell["quiet"]["CLK"]["D&Q"]), ["fall", "rise"])
+        self.assertEqual(cell["capacitance"]["CLK"], (2e-15, 2e-15))
+        self.assertEqual(len(cell["leakage"]), 8)
+
+    def test_worst_leakage_of_the_two_states_with_the_same_pins(self):
+        print("leakage: high_d0_q0 and high_d0_q0_pulsed share CLK&!D&!Q, the greater is kept, in both orders")
+        recipe = recipes.Recipe(FLIP_FLOP)
+        base = {name: 100e-12 for name in recipe.states}
+        for first, second in ((150e-12, 220e-12), (220e-12, 150e-12)):
+            found = characterise.leakage_by_when(recipe, {**base, "high_d0_q0": first, "high_d0_q0_pulsed": second})
+            self.assertEqual(found["CLK&!D&!Q"], 220e-12)
+
+    def storage(self):
+        droop = {("x", 0): 0.5, ("x", 1): 0.6}
+        excursions = {0.0186e-9: {"storing_0": 0.031}, 0.5e-9: {"storing_0": 0.052}}
+        return {"tt": ((droop, {}), 0.5e-9, {0.0186e-9: None, 0.5e-9: None, 1.0e-9: "Q moves 0.12 of VDD at an edge where it must hold"},
+                       excursions),
+                "ss": ((droop, {}), 1.0e-9, {0.0186e-9: None, 1.0e-9: None}, {1.0e-9: {"storing_0": 0.04}, 0.0186e-9: {"storing_0": 0.027}})}
+
+    def test_storing_zero_excursions(self):
+        print("storage: the storing-0 excursion at tt comes from its sweep, and ss, which did not sweep 0.5 ns, runs once; "
+              "each corner's sharpest slew is found with its slews in either order")
+        recipe = recipes.Recipe(FLIP_FLOP)
+        run = characterise.Run(recipe, FLIP_FLOP_NETLIST, pathlib.Path("/nonexistent"), None, 36.2880)
+        asked = []
+
+        def task(corner, name, known, job):
+            asked.append((corner.name, name))
+            return self.done(job(types.SimpleNamespace(excursion=lambda walk, slew: (walk, slew))))
+        run.task = task
+        corners = [types.SimpleNamespace(name="tt"), types.SimpleNamespace(name="ss")]
+        found = run.storing_zero(corners, self.storage(), 0.5e-9)
+        self.assertEqual(found, {"tt": (0.031, 0.052), "ss": (0.027, ("storing_0", 0.5e-9))})
+        self.assertEqual(asked, [("ss", "excursion")])
+
+    def test_report(self):
+        print("storage: the report gives the first failure at tt and the storing-0 excursions at 0.0186 and 0.5 ns")
+        path = scratch_file(self, "cairn_tspcdff_1.storage.md", "")
+        corners = [types.SimpleNamespace(name="tt"), types.SimpleNamespace(name="ss")]
+        characterise.storage_report(path, "cairn_tspcdff_1", self.storage(), corners, 0.5e-9, {"tt": (0.031, 0.052), "ss": (0.027, 0.033)})
+        text = path.read_text()
+        self.assertIn("| tt | 0.5 | 1 ns: Q moves 0.12 of VDD at an edge where it must hold |", text)
+        self.assertIn("| Corner | At 0.0186 ns (share of VDD) | At 0.5 ns (share of VDD) |", text)
+        self.assertIn("| tt | 0.031 | 0.052 |", text)
+        self.assertIn("| ss | 0.027 | 0.033 |", text)
+        characterise.storage_report(path, "cairn_tspclath_1", self.storage(), corners, 0.5e-9)
+        self.assertNotIn("storing-0", path.read_text())
+
+
+class FlipFlopDeck(unittest.TestCase):
+    """Decks of the flip-flop's schematic, with ngspice stood in for by a writer of its tables."""
+
+    def bench(self):
+        recipe = recipes.Recipe(FLIP_FLOP)
+        folder = pathlib.Path(tempfile.mkdtemp(prefix="cairn_test_"))
+        self.addCleanup(shutil.rmtree, folder, ignore_errors=True)
+        corner = types.SimpleNamespace(name="tt", vdd=VDD, header=lambda: [])
+        return deck.Bench(recipe, FLIP_FLOP_NETLIST, corner, folder, ngspice.Tally())
+
+    def test_nets_are_spelled_as_the_recipe_spells_them(self):
+        print("deck: the schematic's X and Y are the recipe's x and y")
+        bench = self.bench()
+        self.assertEqual(bench.nets, ["stage1_head", "stage2_foot", "stage3", "stage3_foot", "x", "y"])
+
+    def test_transfer_of_a_reader_that_is_a_pin(self):
+        print("deck: stage3's transfer reads Q at the copy's pin, x's and y's read the next storage node, and each reader starts high")
+        bench, decks = self.bench(), []
+
+        def run(folder, name, lines):
+            decks.append(lines)
+            for index in range(3):
+                rows = ["v-sweep value"] + [f"{step * VDD / 4:.6g} {VDD - step * VDD / 4:.6g}" for step in range(5)]
+                (folder / f"{name}.{index}.txt").write_text("\n".join(rows) + "\n")
+        original = deck.ngspice.run
+        deck.ngspice.run = run
+        try:
+            found = bench.transfers("transfer")
+        finally:
+            deck.ngspice.run = original
+        lines = decks[0]
+        self.assertIn("wrdata transfer.2.txt v(n2_q)", lines)
+        self.assertIn("wrdata transfer.0.txt v(n0_free_y)", lines)
+        self.assertIn("wrdata transfer.1.txt v(n1_free_stage3)", lines)
+        self.assertEqual([line for line in lines if line.startswith(".nodeset")],
+                         [".nodeset v(n0_free_y)=1.2", ".nodeset v(n1_free_stage3)=1.2", ".nodeset v(n2_q)=1.2"])
+        self.assertEqual(sorted(found), ["stage3", "x", "y"])
+
+    def test_transfer_that_leaves_no_table_fails(self):
+        print("deck: a transfer run that writes no table")
+        bench = self.bench()
+        original = deck.ngspice.run
+        deck.ngspice.run = lambda folder, name, lines: None
+        try:
+            with self.assertRaisesRegex(ngspice.SimulationError, "the transfer of x left no table"):
+                bench.transfers("transfer")
+        finally:
+            deck.ngspice.run = original
 
 
 if __name__ == "__main__":
