@@ -124,7 +124,7 @@ lib: layout pex
 	else echo "lib: Verilog takes its delays from mos_tt, which was not characterised, so it was not rebuilt"; fi
 
 # Figures of the committed tt Liberty against decks written apart from the characteriser: one CLK to Q
-# delay, one hold entry and the leakage of every state of each latch
+# delay, one hold entry and the leakage of every state of each latch and of the flip-flop
 check-lib:
 	$(PYTHON) -m unittest char/tests/simulation_clk_to_q.py char/tests/simulation_figures.py -v
 

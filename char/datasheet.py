@@ -1,4 +1,4 @@
-"""Latch datasheet writer"""
+"""Latch and flip-flop datasheet writer"""
 
 import argparse
 import os
@@ -12,6 +12,7 @@ from outputs import write_atomically
 KIT = "ihp-sg13g2"
 KIT_LIBERTY_FOLDER = ("libs.ref", "sg13g2_stdcell", "lib")
 REFERENCE_CELL = "sg13g2_dlhq_1"
+FLIP_FLOP_REFERENCES = ("sg13g2_dfrbpq_1", "sg13g2_dfrbp_1")
 
 # The kit's Liberty file of each corner
 KIT_LIBERTY = {
@@ -156,13 +157,19 @@ def conditions(library):
     return library.number("nom_voltage"), library.number("nom_temperature")
 
 
-def corner_section(corner, cell_name, ours, ours_path, kit_library, slew, load):
+def same_conditions(corner, ours, ours_path, kit_library):
+    """Voltage and temperature of a corner, which our library and the kit's must share."""
     voltage, temperature = conditions(ours)
     kit_voltage, kit_temperature = conditions(kit_library)
     if (abs(voltage - kit_voltage) > CONDITION_TOLERANCE
             or abs(temperature - kit_temperature) > CONDITION_TOLERANCE):
         raise DatasheetError(f"corner {corner}: {ours_path} is at {voltage:g} V and {temperature:g} C, "
                              f"the kit's {kit_library.name} at {kit_voltage:g} V and {kit_temperature:g} C")
+    return voltage, temperature
+
+
+def corner_section(corner, cell_name, ours, ours_path, kit_library, slew, load):
+    voltage, temperature = same_conditions(corner, ours, ours_path, kit_library)
 
     cell = ours.cell(cell_name)
     reference = kit_library.cell(REFERENCE_CELL)
@@ -203,6 +210,12 @@ def render(cell_name, corners, kit, command, commit, slew=SLEW, load=LOAD):
         kit_path = kit_liberty_path(kit, corner)
         libraries.append((corner, path, Library.read(path), Library.read(kit_path)))
 
+    if libraries[0][2].cell(cell_name).kind == "flip_flop":
+        return render_flip_flop(cell_name, libraries, command, commit, slew, load)
+    return render_latch(cell_name, libraries, command, commit, slew, load)
+
+
+def render_latch(cell_name, libraries, command, commit, slew, load):
     slew_seconds = slew * NANOSECOND
     load_farads = load * PICOFARAD
     first = libraries[0][2].cell(cell_name)
@@ -260,6 +273,162 @@ def render(cell_name, corners, kit, command, commit, slew=SLEW, load=LOAD):
     return "\n".join(lines)
 
 
+def pin_energy(power, kind, slew):
+    """One energy table of a pin's internal_power group at slew, a scalar table being one figure for every slew."""
+    table = power.table(kind)
+    if not table.variables:
+        return table.lookup()
+    return table.require(PIN_ENERGY_VARIABLES).lookup(slew)
+
+
+def flip_flop_figures(cell, slew, load):
+    """The datasheet figures of a flip-flop, in SI units, read in the states where its clear and preset are idle."""
+    flip_flop = cell.flip_flop()
+    data, clock, output = flip_flop.pins
+    clock_pin = cell.pin(clock)
+    result = {"area": cell.area}
+
+    # Delays
+    arc = flip_flop.arc()
+    for kind in ("cell_rise", "cell_fall"):
+        result["edge", kind] = arc.table(kind).require(DELAY_VARIABLES).lookup(slew, load)
+
+    # Setup and hold, D and CLK at the same slew
+    for check in ("setup", "hold"):
+        timing = flip_flop.constraint(check)
+        for kind in ("rise_constraint", "fall_constraint"):
+            result[check, kind] = timing.table(kind).require(CONSTRAINT_VARIABLES).lookup(slew, slew)
+
+    # Pins
+    result["data capacitance"] = cell.pin(data).capacitance
+    result["clock capacitance"] = clock_pin.capacitance
+    result["clock max_transition"] = clock_pin.max_transition
+    for level in ("high", "low"):
+        result["pulse", level] = flip_flop.pulse_width(level).lookup(slew)
+
+    # Clock energy
+    energies = [(power.when, sum(pin_energy(power, kind, slew) for kind in ("rise_power", "fall_power")))
+                for power in clock_pin.internal_powers() if flip_flop.idle_when(power.when)]
+    result["clock energy state"], result["clock energy"] = worst(energies)
+
+    # Leakage
+    states = [watts for when, watts in cell.leakage_states() if flip_flop.idle_when(when)]
+    if not states:
+        raise DatasheetError(f"{cell.name} has no leakage_power group with its clear and preset idle")
+    result["leakage mean"] = sum(states) / len(states)
+    return result
+
+
+def flip_flop_rows(pins, edge):
+    """Row label, unit and figure key of each flip-flop row, the clock named by the cell's own edge."""
+    data, clock, output = pins
+    active = f"{clock} {edge}"
+    return [
+        ("Area", "um²", "area"),
+        (f"{active} to {output} delay, {output} rising", "ps", ("edge", "cell_rise")),
+        (f"{active} to {output} delay, {output} falling", "ps", ("edge", "cell_fall")),
+        (f"Setup, {data} rising, before {active}", "ps", ("setup", "rise_constraint")),
+        (f"Setup, {data} falling, before {active}", "ps", ("setup", "fall_constraint")),
+        (f"Hold, {data} rising, after {active}", "ps", ("hold", "rise_constraint")),
+        (f"Hold, {data} falling, after {active}", "ps", ("hold", "fall_constraint")),
+        (f"{data} capacitance", "fF", "data capacitance"),
+        (f"{clock} capacitance", "fF", "clock capacitance"),
+        (f"{clock} energy, rise plus fall, worst state", "fJ", "clock energy"),
+        (f"{clock} energy state", "when", "clock energy state"),
+        ("Leakage, mean of the states", "pW", "leakage mean"),
+        (f"{clock} max_transition", "ps", "clock max_transition"),
+        (f"{clock} minimum pulse width, high", "ps", ("pulse", "high")),
+        (f"{clock} minimum pulse width, low", "ps", ("pulse", "low")),
+    ]
+
+
+def flip_flop_section(corner, cell_name, ours, ours_path, kit_library, slew, load):
+    voltage, temperature = same_conditions(corner, ours, ours_path, kit_library)
+    cell = ours.cell(cell_name)
+    flip_flop = cell.flip_flop()
+    own = flip_flop_figures(cell, slew, load)
+    theirs = [flip_flop_figures(kit_library.cell(name), slew, load) for name in FLIP_FLOP_REFERENCES]
+
+    references = " | ".join(FLIP_FLOP_REFERENCES)
+    ratios = " | ".join(f"Ratio to {name}" for name in FLIP_FLOP_REFERENCES)
+    lines = [
+        f"## {corner}",
+        "",
+        f"{ours.name} (`{ours_path}`) beside the kit's {kit_library.name}, "
+        f"both at {voltage:g} V and {temperature:g} °C.",
+        "",
+        f"| Figure | Unit | {cell_name} | {references} | {ratios} |",
+        "| --- | --- | --- |" + " --- |" * 2 * len(FLIP_FLOP_REFERENCES),
+    ]
+    for label, unit, key in flip_flop_rows(flip_flop.pins, flip_flop.edge):
+        figures = " | ".join(shown(kit[key], unit) for kit in theirs)
+        shares = " | ".join(ratio(own[key], kit[key], unit) for kit in theirs)
+        lines.append(f"| {label} | {unit} | {shown(own[key], unit)} | {figures} | {shares} |")
+    lines.append("")
+    return lines
+
+
+def render_flip_flop(cell_name, libraries, command, commit, slew, load):
+    slew_seconds = slew * NANOSECOND
+    load_farads = load * PICOFARAD
+    flip_flop = libraries[0][2].cell(cell_name).flip_flop()
+    data, clock, output = flip_flop.pins
+    edge = flip_flop.edge
+    kit_cells = [libraries[0][3].cell(name).flip_flop() for name in FLIP_FLOP_REFERENCES]
+    names = " and ".join(FLIP_FLOP_REFERENCES)
+
+    # Kit cells clocked on the other edge are read at their own edge
+    counterpart = [
+        f"{kit.cell.name} is clocked on {kit.clock} {kit.edge}, so you read its figures at that edge, "
+        f"the counterpart of {clock} {edge}."
+        for kit in kit_cells if kit.edge != edge]
+
+    # Kit pins that clear or preset the state
+    idle = [f"{pin} at {level}" for kit in kit_cells for pin, level in kit.idle.items()]
+    released = []
+    if idle:
+        released = [f"The kit's cells are read only in the states that hold {' and '.join(dict.fromkeys(idle))}, "
+                    "where their reset is released, as it is in normal operation."]
+
+    lines = [
+        f"# {cell_name}",
+        "",
+        f"{cell_name} is a flip-flop that takes {data} at each {edge} edge of {clock}. "
+        f"{output} gives the value that {data} had at that edge until the next {edge} edge of {clock}. "
+        f"This page sets it beside the kit's {names}.",
+        "",
+        "## Pins",
+        "",
+        "| Pin | Direction | Role |",
+        "| --- | --- | --- |",
+        f"| {data} | input | data, taken at {clock} {edge} |",
+        f"| {clock} | input | clock, active on its {edge} edge |",
+        f"| {output} | output | the stored value |",
+        "",
+        "## Reading the figures",
+        "",
+        f"You read every figure of all three cells at an input slew of {slew:g} ns and a load of {load:g} pF, "
+        "interpolated between the entries of each Liberty table. "
+        f"Setup and hold are read with {data} and {clock} both at that slew, and the minimum pulse widths "
+        f"at that {clock} slew. "
+        f"The {clock} energy is the rise_power plus the fall_power of the {clock} pin, "
+        "in the state of its internal_power groups where that sum is greatest, named by its `when`. "
+        "The leakage row is the mean of the cell's leakage_power groups. "
+        + " ".join(released + counterpart) + (" " if released or counterpart else "")
+        + f"Each ratio is {cell_name} over the kit cell named, given where both figures are positive.",
+        "",
+        f"The kit's columns come from the kit's own Liberty files, not from Cairn's characteriser, "
+        f"so they do not compare like for like with the {cell_name} column.",
+        "",
+        f"The figures come from `{command}` at commit {commit}. "
+        "char/datasheet.py writes this page from the Liberty files, so you regenerate it rather than edit it.",
+        "",
+    ]
+    for corner, path, ours, kit_library in libraries:
+        lines.extend(flip_flop_section(corner, cell_name, ours, path, kit_library, slew_seconds, load_farads))
+    return "\n".join(lines)
+
+
 def corner_argument(text):
     corner, separator, path = text.partition("=")
     if not separator or not corner or not path:
@@ -268,7 +437,8 @@ def corner_argument(text):
 
 
 def main(arguments=None):
-    parser = argparse.ArgumentParser(description="Write a latch datasheet beside the kit's sg13g2_dlhq_1.")
+    parser = argparse.ArgumentParser(description="Write a latch datasheet beside the kit's sg13g2_dlhq_1, "
+                                                 "or a flip-flop datasheet beside its sg13g2_dfrbpq_1 and sg13g2_dfrbp_1.")
     parser.add_argument("--cell", required=True, help="cell name")
     parser.add_argument("--corner", type=corner_argument, action="append", required=True,
                         metavar="CORNER=LIBERTY", help="a corner (tt, ss or ff) and its Liberty file")

@@ -2,7 +2,7 @@
 
 import re
 
-from libertyfile import LatchEdges
+from libertyfile import PULSE_TABLES, LatchEdges
 
 NANOSECOND, PICOFARAD, PICOWATT, PICOJOULE = 1e-9, 1e-12, 1e-12, 1e-12
 
@@ -119,18 +119,22 @@ def write(path, library, corner, kit, cells, generator):
 
 
 def _cell(out, cell):
+    # A recipe without a kind is a latch's
+    kind = getattr(cell["recipe"], "kind", "latch")
+    if kind == "latch":
+        _latch(out, cell)
+    elif kind == "flip_flop":
+        _flip_flop(out, cell)
+    else:
+        raise ValueError(f"{cell['recipe'].cell}: the writer knows no cell of kind {kind!r}")
+
+
+def _latch(out, cell):
     recipe = cell["recipe"]
     data, enable, output = recipe.data, recipe.enable, recipe.output
     edges = LatchEdges(recipe.active_level)
     out.open(f"cell ({recipe.cell})")
-    out.line(f"area : {cell['area']:.6g};")
-    leakage = cell["leakage"]
-    out.line(f"cell_leakage_power : {sum(leakage.values()) / len(leakage) / PICOWATT:.6g};")
-    for when, watts in leakage.items():
-        out.open("leakage_power ()")
-        out.line(f"value : {watts / PICOWATT:.6g};")
-        out.line(f'when : "{when}";')
-        out.close()
+    _area_and_leakage(out, cell)
 
     # Output
     out.open(f"pin ({output})")
@@ -139,21 +143,9 @@ def _cell(out, cell):
     out.line(f"max_capacitance : {cell['loads'][-1] / PICOFARAD:.6g};")
     for pin, sense, kind, slews in ((data, "positive_unate", "combinational", cell["data_slews"]),
                                     (enable, "non_unate", f"{edges.opening}_edge", cell["clock_slews"])):
-        tables = cell["arcs"][pin]
-        out.open("timing ()")
-        out.line(f'related_pin : "{pin}";')
-        out.line(f"timing_sense : {sense};")
-        out.line(f"timing_type : {kind};")
-        for edge in ("rise", "fall"):
-            out.table(f"cell_{edge}", "delay_template", slews, NANOSECOND, tables[edge]["delay"], NANOSECOND, cell["loads"], PICOFARAD)
-            out.table(f"{edge}_transition", "delay_template", slews, NANOSECOND, tables[edge]["transition"], NANOSECOND, cell["loads"], PICOFARAD)
-        out.close()
+        _arc(out, cell, pin, sense, kind, slews)
     for pin, slews in ((data, cell["data_slews"]), (enable, cell["clock_slews"])):
-        out.open("internal_power ()")
-        out.line(f'related_pin : "{pin}";')
-        for edge in ("rise", "fall"):
-            out.table(f"{edge}_power", "energy_template", slews, NANOSECOND, cell["arcs"][pin][edge]["energy"], PICOJOULE, cell["loads"], PICOFARAD)
-        out.close()
+        _arc_power(out, cell, pin, slews)
     out.close()
 
     # Data input
@@ -161,14 +153,7 @@ def _cell(out, cell):
     out.line('direction : "input";')
     _capacitance(out, cell["capacitance"][data])
     out.line(f"max_transition : {cell['data_slews'][-1] / NANOSECOND:.6g};")
-    for kind in ("setup", "hold"):
-        out.open("timing ()")
-        out.line(f'related_pin : "{enable}";')
-        out.line(f"timing_type : {kind}_{edges.closing};")
-        for edge, level in (("rise", 1), ("fall", 0)):
-            out.table(f"{edge}_constraint", "constraint_template", cell["constraint_data_slews"], NANOSECOND,
-                      cell["constraints"][kind, level], NANOSECOND, cell["constraint_clock_slews"], NANOSECOND)
-        out.close()
+    _constraints(out, cell, enable, edges.closing)
     _quiet_power(out, cell, data, cell["data_slews"])
     out.close()
 
@@ -191,6 +176,102 @@ def _cell(out, cell):
     out.line(f'enable : "{recipe.enable_expression}";')
     out.close()
     out.close()
+
+
+def _flip_flop(out, cell):
+    recipe = cell["recipe"]
+    data, clock, output, edge = recipe.data, recipe.clock, recipe.output, recipe.edge
+    expressions = {"rising": clock, "falling": f"!{clock}"}
+    if edge not in expressions:
+        raise ValueError(f"{recipe.cell}: clock edge {edge!r} is neither rising nor falling")
+    if recipe.clock_expression != expressions[edge]:
+        raise ValueError(f"{recipe.cell}: clocked_on {recipe.clock_expression!r} is not that of {clock} {edge}, "
+                         f"{expressions[edge]!r}")
+    out.open(f"cell ({recipe.cell})")
+    _area_and_leakage(out, cell)
+
+    # Output
+    out.open(f"pin ({output})")
+    out.line('direction : "output";')
+    out.line('function : "IQ";')
+    out.line(f"max_capacitance : {cell['loads'][-1] / PICOFARAD:.6g};")
+    _arc(out, cell, clock, "non_unate", f"{edge}_edge", cell["clock_slews"])
+    _arc_power(out, cell, clock, cell["clock_slews"])
+    out.close()
+
+    # Data input
+    out.open(f"pin ({data})")
+    out.line('direction : "input";')
+    _capacitance(out, cell["capacitance"][data])
+    out.line(f"max_transition : {cell['data_slews'][-1] / NANOSECOND:.6g};")
+    _constraints(out, cell, clock, edge)
+    _quiet_power(out, cell, data, cell["data_slews"])
+    out.close()
+
+    # Clock input
+    out.open(f"pin ({clock})")
+    out.line("clock : true;")
+    out.line('direction : "input";')
+    _capacitance(out, cell["capacitance"][clock])
+    out.line(f"max_transition : {cell['clock_slews'][-1] / NANOSECOND:.6g};")
+    out.open("timing ()")
+    out.line(f'related_pin : "{clock}";')
+    out.line("timing_type : min_pulse_width;")
+    for level in ("high", "low"):
+        out.table(PULSE_TABLES[level], "pulse_template", cell["constraint_clock_slews"], NANOSECOND,
+                  cell["pulse"][level], NANOSECOND)
+    out.close()
+    _quiet_power(out, cell, clock, cell["clock_slews"])
+    out.close()
+
+    out.open("ff (IQ,IQN)")
+    out.line(f'clocked_on : "{recipe.clock_expression}";')
+    out.line(f'next_state : "{data}";')
+    out.close()
+    out.close()
+
+
+def _area_and_leakage(out, cell):
+    out.line(f"area : {cell['area']:.6g};")
+    leakage = cell["leakage"]
+    out.line(f"cell_leakage_power : {sum(leakage.values()) / len(leakage) / PICOWATT:.6g};")
+    for when, watts in leakage.items():
+        out.open("leakage_power ()")
+        out.line(f"value : {watts / PICOWATT:.6g};")
+        out.line(f'when : "{when}";')
+        out.close()
+
+
+def _arc(out, cell, pin, sense, kind, slews):
+    tables = cell["arcs"][pin]
+    out.open("timing ()")
+    out.line(f'related_pin : "{pin}";')
+    out.line(f"timing_sense : {sense};")
+    out.line(f"timing_type : {kind};")
+    for edge in ("rise", "fall"):
+        out.table(f"cell_{edge}", "delay_template", slews, NANOSECOND, tables[edge]["delay"], NANOSECOND, cell["loads"], PICOFARAD)
+        out.table(f"{edge}_transition", "delay_template", slews, NANOSECOND, tables[edge]["transition"], NANOSECOND, cell["loads"], PICOFARAD)
+    out.close()
+
+
+def _arc_power(out, cell, pin, slews):
+    out.open("internal_power ()")
+    out.line(f'related_pin : "{pin}";')
+    for edge in ("rise", "fall"):
+        out.table(f"{edge}_power", "energy_template", slews, NANOSECOND, cell["arcs"][pin][edge]["energy"], PICOJOULE, cell["loads"], PICOFARAD)
+    out.close()
+
+
+def _constraints(out, cell, clock, edge):
+    """Setup and hold of the data against the clock edge named, each entry keyed by the new level of the data."""
+    for kind in ("setup", "hold"):
+        out.open("timing ()")
+        out.line(f'related_pin : "{clock}";')
+        out.line(f"timing_type : {kind}_{edge};")
+        for table, level in (("rise", 1), ("fall", 0)):
+            out.table(f"{table}_constraint", "constraint_template", cell["constraint_data_slews"], NANOSECOND,
+                      cell["constraints"][kind, level], NANOSECOND, cell["constraint_clock_slews"], NANOSECOND)
+        out.close()
 
 
 def _capacitance(out, farads):

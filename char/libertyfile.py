@@ -34,6 +34,9 @@ DELAY_VARIABLES = ("input_net_transition", "total_output_net_capacitance")
 CONSTRAINT_VARIABLES = ("constrained_pin_transition", "related_pin_transition")
 PIN_ENERGY_VARIABLES = ("input_transition_time",)
 
+# min_pulse_width gives the least high pulse as rise_constraint and the least low pulse as fall_constraint
+PULSE_TABLES = {"high": "rise_constraint", "low": "fall_constraint"}
+
 # Share of an index span by which a point may miss the span's ends
 # A point given in ns and scaled to seconds can differ from the scaled index in its last bit.
 EDGE_TOLERANCE = 1e-9
@@ -329,9 +332,98 @@ class LatchEdges:
             raise LibertyError(f"enable level {level!r} is neither 0 nor 1")
         self.level = level
         self.opening, self.closing = ("rising", "falling") if level else ("falling", "rising")
+        self.pulse = PULSE_TABLES["high" if level else "low"]
 
-        # min_pulse_width gives the least high pulse as rise_constraint and the least low pulse as fall_constraint
-        self.pulse = "rise_constraint" if level else "fall_constraint"
+
+def plain_pin(text, label, inverted=False):
+    """The pin named by text, and whether a '!' stands before it where inverted allows one."""
+    name = text.removeprefix("!") if inverted else text
+    if not name.isidentifier():
+        allowed = ", or one after '!'" if inverted else ""
+        raise LibertyError(f"{label} {text!r} is not a plain pin name{allowed}")
+    return name, name != text
+
+
+def when_levels(when, label):
+    """{pin: level} of a when that is a product of pins and their complements, as "!CLK&D" or "(!CLK * D)"."""
+    product = when.strip()
+    if product.startswith("(") and product.endswith(")"):
+        product = product[1:-1]
+    levels = {}
+    for term in re.split(r"[&*]", product):
+        name, inverted = plain_pin(term.strip(), f"{label}: a term of when {when!r},", inverted=True)
+        if name in levels:
+            raise LibertyError(f"{label}: when {when!r} names {name} twice")
+        levels[name] = 0 if inverted else 1
+    return levels
+
+
+class FlipFlop:
+    """The ff group of a cell clocked on one edge of one pin, with the pins and tables that it names."""
+
+    def __init__(self, cell):
+        self.cell = cell
+        group = cell.group.child("ff")
+        if cell.group.children("latch"):
+            raise LibertyError(f"{cell.group.where()} has a latch group beside its ff group")
+        self.group = group
+        where = group.where()
+        if len(group.names) != 2 or not all(name.isidentifier() for name in group.names):
+            raise LibertyError(f"{where} does not name two state variables, as ff (IQ, IQN) does")
+        self.state = group.names[0]
+
+        # Clock and its active edge, from clocked_on "CLK" or "!CLK"
+        self.clock, inverted = plain_pin(group.attribute("clocked_on"), f"{where}: clocked_on", inverted=True)
+        self.edge = "falling" if inverted else "rising"
+        if not cell.pin(self.clock).is_clock:
+            raise LibertyError(f"{where}: clocked_on pin {self.clock} is not a clock pin")
+
+        # Data, a next_state that is one pin
+        self.data, _ = plain_pin(group.attribute("next_state"), f"{where}: next_state")
+        if cell.pin(self.data).direction != "input":
+            raise LibertyError(f"{where}: next_state pin {self.data} is not an input")
+
+        # Output, the pin whose function is the state
+        outputs = [pin.name for pin in cell.pins() if pin.function == self.state]
+        if len(outputs) != 1:
+            raise LibertyError(f"{cell.group.where()} has {len(outputs)} pins whose function is {self.state}, not one")
+        self.output = outputs[0]
+
+        # Pins that clear or preset the state, each with the level at which it leaves the state alone
+        self.idle = {}
+        for attribute in ("clear", "preset"):
+            if attribute in group.attributes:
+                name, inverted = plain_pin(group.attributes[attribute], f"{where}: {attribute}", inverted=True)
+                cell.pin(name)
+                self.idle[name] = 1 if inverted else 0
+
+    @property
+    def pins(self):
+        return self.data, self.clock, self.output
+
+    def arc(self):
+        """The output's timing group from the clock's active edge."""
+        return self.cell.pin(self.output).timing(self.clock, f"{self.edge}_edge")
+
+    def constraint(self, check):
+        """The data's setup or hold timing group against the clock's active edge."""
+        if check not in ("setup", "hold"):
+            raise LibertyError(f"{check!r} is neither setup nor hold")
+        return self.cell.pin(self.data).timing(self.clock, f"{check}_{self.edge}")
+
+    def pulse_width(self, level):
+        """The least pulse of the clock at level, high or low."""
+        if level not in PULSE_TABLES:
+            raise LibertyError(f"pulse level {level!r} is neither high nor low")
+        timing = self.cell.pin(self.clock).timing(self.clock, "min_pulse_width")
+        return timing.table(PULSE_TABLES[level])
+
+    def idle_when(self, when):
+        """Whether a when leaves every clear and preset pin at its idle level, or names none of them."""
+        if when is None:
+            return True
+        levels = when_levels(when, self.cell.group.where())
+        return all(levels.get(pin, level) == level for pin, level in self.idle.items())
 
 
 class Cell:
@@ -369,8 +461,20 @@ class Cell:
             raise LibertyError(f"{self.group.where()} has {len(clocks)} clock pins, not one")
         return clocks[0]
 
+    @property
+    def kind(self):
+        """latch or flip_flop, from the one storage group that the cell holds."""
+        found = [(group, kind) for group, kind in (("latch", "latch"), ("ff", "flip_flop"))
+                 for _ in self.group.children(group)]
+        if len(found) != 1:
+            raise LibertyError(f"{self.group.where()} holds {len(found)} latch and ff groups, not one")
+        return found[0][1]
+
     def latch(self):
         return self.group.child("latch")
+
+    def flip_flop(self):
+        return FlipFlop(self)
 
     def latch_enable(self):
         """Enable pin name of a latch and the level at which it is transparent, from enable "CLK" or "!CLK"."""

@@ -13,12 +13,15 @@ from libertyfile import DELAY_VARIABLES, Library, LibertyError  # noqa: E402
 
 CASE_LIBERTY = CASES / "cairn_tspclath_1_tt.lib"
 LOW_CASE_LIBERTY = CASES / "cairn_tspclatl_1_tt.lib"
+FLIP_FLOP_CASE_LIBERTY = CASES / "cairn_tspcdff_1_tt.lib"
 
-# Latches, each with its deck, the edge that opens it and the Liberty arc of that edge
+# Cells, each with its deck, the CLK edge that moves Q and the Liberty arc of that edge: the edge that opens
+# a latch, and the edge on which the flip-flop takes D
 # The decks are written apart from the characteriser, so that an edge or sense that it swaps differs from them.
-LATCHES = {
+CELLS = {
     "cairn_tspclath_1": (CASES / "clk_to_q_tt.sp", "rose", "rising_edge"),
     "cairn_tspclatl_1": (CASES / "clk_to_q_low_tt.sp", "fell", "falling_edge"),
+    "cairn_tspcdff_1": (CASES / "clk_to_q_dff_tt.sp", "rose", "rising_edge"),
 }
 
 TOLERANCE = 0.05
@@ -44,7 +47,7 @@ def check_units(library):
 
 def read_clk_to_q(library, cell):
     """Liberty nom_voltage and the cell_rise and cell_fall tables of the cell's CLK to Q arc."""
-    _, _, timing_type = LATCHES[cell]
+    _, _, timing_type = CELLS[cell]
     if cell not in library.cell_names():
         raise CheckError(f"{library.source} holds no cell {cell}; make lib and make views put it there")
     try:
@@ -72,13 +75,16 @@ def simulate(deck, netlist):
 
 class SecondSimulationTest(unittest.TestCase):
     def test_high_latch_delays_match_liberty(self):
-        self.check_latch("cairn_tspclath_1")
+        self.check_cell("cairn_tspclath_1")
 
     def test_low_latch_delays_match_liberty(self):
-        self.check_latch("cairn_tspclatl_1")
+        self.check_cell("cairn_tspclatl_1")
 
-    def check_latch(self, cell):
-        deck, edge, _ = LATCHES[cell]
+    def test_flip_flop_delays_match_liberty(self):
+        self.check_cell("cairn_tspcdff_1")
+
+    def check_cell(self, cell):
+        deck, edge, _ = CELLS[cell]
         try:
             report(f"reading the CLK to Q arc of {cell} in {LIBERTY}")
             voltage, tables = read_clk_to_q(read_library(LIBERTY), cell)
@@ -132,6 +138,31 @@ class LibertyTableTest(unittest.TestCase):
         self.assertAlmostEqual(tables["rise"].entry(1, 1), 0.1795e-9, delta=1e-18)
         self.assertAlmostEqual(tables["fall"].entry(1, 1), 0.1549e-9, delta=1e-18)
 
+    def test_flip_flop_case_tables(self):
+        report(f"reading the CLK rising to Q arc of {FLIP_FLOP_CASE_LIBERTY}")
+        voltage, tables = read_clk_to_q(Library.read(FLIP_FLOP_CASE_LIBERTY), "cairn_tspcdff_1")
+        self.assertEqual(voltage, 1.2)
+        self.assertAlmostEqual(tables["rise"].entry(1, 1), 0.1987e-9, delta=1e-18)
+        self.assertAlmostEqual(tables["fall"].entry(1, 1), 0.1703e-9, delta=1e-18)
+
+        # At the deck's 0.05 ns and 0.05 pF: 0.40256 of the way from 0.0186 to 0.0966 ns and 0.64251 of the
+        # way from 0.0234 to 0.0648 pF, so the rise is 0.59744 * (0.35749 * 0.1832 + 0.64251 * 0.3270)
+        # + 0.40256 * (0.35749 * 0.1987 + 0.64251 * 0.3431) = 0.281988 ns.
+        self.assertAlmostEqual(tables["rise"].lookup(0.05e-9, 0.05e-12), 0.281988e-9, delta=1e-15)
+
+    def test_flip_flop_missing_from_the_library_fails(self):
+        report(f"reading the flip-flop's arc from {CASE_LIBERTY.name}, which holds only the high latch")
+        with self.assertRaisesRegex(CheckError, "holds no cell cairn_tspcdff_1; make lib and make views put it there"):
+            read_clk_to_q(Library.read(CASE_LIBERTY), "cairn_tspcdff_1")
+
+    def test_flip_flop_on_clk_falling_fails(self):
+        report(f"reading a copy of {FLIP_FLOP_CASE_LIBERTY.name} whose arc is on CLK falling")
+        case = FLIP_FLOP_CASE_LIBERTY.read_text()
+        swapped = case.replace("timing_type : rising_edge;", "timing_type : falling_edge;")
+        self.assertNotEqual(swapped, case)
+        with self.assertRaisesRegex(CheckError, "of type rising_edge"):
+            read_clk_to_q(Library.parse(swapped, "swapped.lib"), "cairn_tspcdff_1")
+
     def test_liberty_without_the_cell_fails(self):
         report(f"reading the low latch's arc from {CASE_LIBERTY.name}, which holds only the high latch")
         with self.assertRaisesRegex(CheckError, "holds no cell cairn_tspclatl_1"):
@@ -184,7 +215,7 @@ class NgspiceOutputTest(unittest.TestCase):
         report("running with a missing netlist")
         with scratch_folder() as folder:
             with self.assertRaisesRegex(CheckError, "no extracted netlist"):
-                simulate(LATCHES["cairn_tspclath_1"][0], pathlib.Path(folder) / "absent.spice")
+                simulate(CELLS["cairn_tspclath_1"][0], pathlib.Path(folder) / "absent.spice")
 
 
 if __name__ == "__main__":

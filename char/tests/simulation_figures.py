@@ -15,21 +15,18 @@ from libertyfile import CONSTRAINT_VARIABLES, Library, LibertyError  # noqa: E40
 from scratch import scratch_file  # noqa: E402
 
 LEAKAGE_DECK = CASES / "leakage_tt.sp"
+FLIP_FLOP_LEAKAGE_DECK = CASES / "leakage_dff_tt.sp"
 CASE_LIBERTY = CASES / "cairn_tspclath_1_tt.lib"
 LOW_CASE_LIBERTY = CASES / "cairn_tspclatl_1_tt.lib"
+FLIP_FLOP_CASE_LIBERTY = CASES / "cairn_tspcdff_1_tt.lib"
 
 # A CLK slew point of both case Liberty files
 CASE_CLOCK_SLEW = 0.0966e-9
 
 CORNER = "tt"
 
-# Ports and held nets
+# Ports
 PORTS = ("D", "CLK", "Q", "VDD", "VSS")
-HELD_NETS = ("y", "stage2")
-HELD_CELL = "latch_nets"
-
-# Hold trial copies
-COPIES = ("table", "early")
 
 # Judging
 OUTPUT_SHARE = 0.1
@@ -53,19 +50,29 @@ QUARTER_TOLERANCE = 0.001
 STORAGE_HEADER = ["Corner", "Node", "Holding", "Allowed droop (V)", "Quarter (V)"]
 
 
-# Latches
+# Cells
 
-class Latch:
-    """What the checks of one latch need. CLK is at open_level while the latch is transparent."""
+class Checked:
+    """What the checks of one cell need, whatever its kind."""
 
-    def __init__(self, cell, open_level, hold_deck, data_edge, data_slew, clock_slew, floating):
+    def __init__(self, cell, hold_deck, floating, held_nets, held_cell, leakage_deck):
         self.cell = cell
         self.recipe = ROOT / "char" / "cells" / f"{cell}.toml"
         self.storage_report = ROOT / "lib" / f"{cell}.storage.md"
         self.netlist = EXTRACTED / f"{cell}.spice"
         self.hold_deck = hold_deck
-        self.data_slew, self.clock_slew = data_slew, clock_slew
         self.floating = floating
+
+        # storage nets that the leakage deck brings out as ports of its copy of the cell
+        self.held_nets, self.held_cell, self.leakage_deck = held_nets, held_cell, leakage_deck
+
+
+class Latch(Checked):
+    """A latch, transparent while CLK is at open_level. One copy starts each hold trial in the open state."""
+
+    def __init__(self, cell, open_level, hold_deck, data_edge, data_slew, clock_slew, floating):
+        super().__init__(cell, hold_deck, floating, ("y", "stage2"), "latch_nets", LEAKAGE_DECK)
+        self.data_slew, self.clock_slew = data_slew, clock_slew
 
         # hold arc against the closing edge
         self.hold_arc = "hold_falling" if open_level else "hold_rising"
@@ -73,8 +80,37 @@ class Latch:
 
         # trial walks
         moved = 1 if data_edge == "rise" else 0
-        self.start_walk = [f"CLK={open_level} D={1 - moved}"]
-        self.hold_walk = [*self.start_walk, f"CLK={1 - open_level}", f"D={moved}"]
+        start_walk = [f"CLK={open_level} D={1 - moved}"]
+        self.start_walks = {"table": start_walk, "early": start_walk}
+        self.hold_walk = [*start_walk, f"CLK={1 - open_level}", f"D={moved}"]
+
+    def hold_slews(self, table):
+        """D and CLK slews of the hold entry, which the latch fixes, whatever the table."""
+        return self.data_slew, self.clock_slew
+
+
+class FlipFlop(Checked):
+    """A flip-flop clocked on CLK rising. Its hold trials start from each stored value."""
+
+    def __init__(self, cell, hold_deck, entry, floating):
+        super().__init__(cell, hold_deck, floating, ("x", "y", "stage3"), "flip_flop_nets", FLIP_FLOP_LEAKAGE_DECK)
+        self.entry = entry
+
+        # hold arc of D rising against the active edge
+        self.hold_arc = "hold_rising"
+        self.hold_table = "rise_constraint"
+
+        # trial walks, each copy sampling D = 0 with 0 or 1 stored before
+        stored = {0: ["CLK=0 D=0", "CLK=1", "CLK=0"], 1: ["CLK=0 D=1", "CLK=1", "CLK=0", "D=0"]}
+        self.start_walks = {f"{copy}_{level}": walk for copy in ("table", "early") for level, walk in stored.items()}
+        self.hold_walk = ["CLK=0 D=0", "CLK=1", "D=1"]
+
+    def hold_slews(self, table):
+        """D and CLK slews at the entry's positions, since the CLK max_transition clips the CLK index."""
+        for number, (position, axis) in enumerate(zip(self.entry, table.index), 1):
+            if not 0 <= position < len(axis):
+                raise CheckError(f"{table.where}: index_{number} has no point {position}")
+        return table.index[0][self.entry[0]], table.index[1][self.entry[1]]
 
 
 # Hold table point
@@ -106,6 +142,21 @@ LOW = Latch("cairn_tspclatl_1", open_level=0, hold_deck=CASES / "hold_low_tt.sp"
 
 LATCHES = (HIGH, LOW)
 
+# The hold entry of the flip-flop is that of D rising just after CLK rises, which the reference shows must
+# wait until stage 2 has pulled y down (Dynamic flip-flops and clocking domino, section 6). While 1 is stored
+# the half latch fights that pull-down. It is taken at the sharpest D slew and the middle CLK slew.
+
+# While CLK is 0, stage 1 drives x, stage 2 precharges y, and stage3 floats. While CLK is 1, the rows of the
+# reference's table in section 6: x floats at 1 after a 0 is sampled, y floats at 0 once D rises after it,
+# the half latch holds y at 1 after a 1 is sampled, x floats at 0 once D falls after that, and x and y both
+# float at 0 after a pulse on D.
+FLIP_FLOP = FlipFlop("cairn_tspcdff_1", hold_deck=CASES / "hold_dff_tt.sp", entry=(0, 1),
+                     floating={"low_d0_q0": ("stage3",), "low_d1_q0": ("stage3",), "low_d1_q1": ("stage3",),
+                               "low_d0_q1": ("stage3",), "high_d0_q0": ("x",), "high_d1_q0": ("y",),
+                               "high_d1_q1": (), "high_d0_q1": ("x",), "high_d0_q0_pulsed": ("x", "y")})
+
+CHECKED = (HIGH, LOW, FLIP_FLOP)
+
 
 # Recipe
 
@@ -123,7 +174,7 @@ def read_levels(table, what):
     return dict(table)
 
 
-def read_recipe(path):
+def read_recipe(path, held_nets):
     require_file(path, "recipe")
     try:
         recipe = tomllib.loads(pathlib.Path(path).read_text())
@@ -132,8 +183,8 @@ def read_recipe(path):
 
     # storage nodes
     nodes = [entry.get("node") for entry in recipe.get("storage", [])]
-    if sorted(nodes) != sorted(HELD_NETS):
-        raise CheckError(f"recipe {path} stores {nodes}, and the decks watch {list(HELD_NETS)}")
+    if sorted(nodes) != sorted(held_nets):
+        raise CheckError(f"recipe {path} stores {nodes}, and the decks watch {list(held_nets)}")
 
     # states
     states = []
@@ -163,21 +214,21 @@ def state_of_walk(states, walk):
     return found[0]
 
 
-def floating_nets(latch, states):
-    """The latch's floating nets of each recipe state, which must name every state and no other."""
+def floating_nets(checked, states):
+    """The cell's floating nets of each recipe state, which must name every state and no other."""
     names = [state.name for state in states]
-    unknown = sorted(set(latch.floating) - set(names))
+    unknown = sorted(set(checked.floating) - set(names))
     if unknown:
         raise CheckError(f"the test gives floating nets of {', '.join(unknown)}, which the recipe of "
-                         f"{latch.cell} lacks")
+                         f"{checked.cell} lacks")
     for name in names:
-        if name not in latch.floating:
-            raise CheckError(f"the test knows no floating nets of state {name} of {latch.cell}")
-        strange = [net for net in latch.floating[name] if net not in HELD_NETS]
+        if name not in checked.floating:
+            raise CheckError(f"the test knows no floating nets of state {name} of {checked.cell}")
+        strange = [net for net in checked.floating[name] if net not in checked.held_nets]
         if strange:
-            raise CheckError(f"state {name} of {latch.cell} floats {', '.join(strange)}, "
-                             f"and the leakage deck holds only {' and '.join(HELD_NETS)}")
-    return latch.floating
+            raise CheckError(f"state {name} of {checked.cell} floats {', '.join(strange)}, "
+                             f"and the leakage deck holds only {' and '.join(checked.held_nets)}")
+    return checked.floating
 
 
 # Storage report
@@ -235,11 +286,25 @@ def index_position(axis, point, name, where):
     raise CheckError(f"{where}: {name} {point * 1e9:g} ns is not a point of its index ({points} ns)")
 
 
-def read_hold(library, latch, data_slew, clock_slew):
-    """Liberty nom_voltage and the latch's hold entry at the two slews."""
+def require_cell(library, cell):
+    """The library must hold the cell before any of its figures is read."""
+    if cell not in library.cell_names():
+        raise CheckError(f"{library.source} holds no cell {cell}; make lib and make views put it there")
+
+
+def hold_table(library, checked):
+    """The cell's hold table of its D edge against CLK."""
     try:
-        timing = library.cell(latch.cell).pin("D").timing("CLK", latch.hold_arc)
-        table = timing.table(latch.hold_table).require(CONSTRAINT_VARIABLES)
+        timing = library.cell(checked.cell).pin("D").timing("CLK", checked.hold_arc)
+        return timing.table(checked.hold_table).require(CONSTRAINT_VARIABLES)
+    except LibertyError as error:
+        raise CheckError(str(error)) from None
+
+
+def read_hold(library, checked, data_slew, clock_slew):
+    """Liberty nom_voltage and the cell's hold entry at the two slews."""
+    table = hold_table(library, checked)
+    try:
         voltage = library.number("nom_voltage")
     except LibertyError as error:
         raise CheckError(str(error)) from None
@@ -322,21 +387,22 @@ def read_netlist(path, cell):
     return lines, headers[0]
 
 
-def expose_nets(path, cell):
-    """A copy of the cell's extracted subcircuit, named HELD_CELL, with HELD_NETS as more ports."""
+def expose_nets(path, cell, held_nets, held_cell):
+    """A copy of the cell's extracted subcircuit, named held_cell, with held_nets as more ports."""
     lines, header = read_netlist(path, cell)
     ends = [number for number, line in enumerate(lines)
             if number > header and line.split()[:1] and line.split()[0].lower() == ".ends"]
     if not ends:
         raise CheckError(f"{path}: {cell} has no .ends")
     body = lines[header + 1:ends[0]]
-    terminals = {word for line in body if line.strip() and not line.lstrip().startswith("*")
+    # SPICE names are alike in either case
+    terminals = {word.lower() for line in body if line.strip() and not line.lstrip().startswith("*")
                  for word in line.split()[1:]}
-    missing = [net for net in HELD_NETS if net not in terminals]
+    missing = [net for net in held_nets if net.lower() not in terminals]
     if missing:
         raise CheckError(f"{path}: no device of {cell} touches {', '.join(missing)}")
-    header_line = " ".join([".subckt", HELD_CELL, *PORTS, *HELD_NETS])
-    return "\n".join([header_line, *body, f".ends {HELD_CELL}", ""])
+    header_line = " ".join([".subckt", held_cell, *PORTS, *held_nets])
+    return "\n".join([header_line, *body, f".ends {held_cell}", ""])
 
 
 # Judging
@@ -377,6 +443,19 @@ def judge(levels, state, nodes, droops, supply):
     return faults
 
 
+def hold_faults(judged, hold, margin, cell):
+    """Faults of the hold trials, from each copy's faults when judged: every copy named table must pass, and
+    one copy named early at least must fail, since the hold is the worst over the copies' start states."""
+    faults = [f"the Liberty hold {hold * 1e12:.2f} ps of {cell} fails in copy {copy}: {'; '.join(found)}"
+              for copy, found in judged.items() if copy.startswith("table") and found]
+    early = [copy for copy in judged if copy.startswith("early")]
+    if not early:
+        raise CheckError(f"the hold trials of {cell} have no copy named early")
+    if all(not judged[copy] for copy in early):
+        faults.append(f"a hold {margin * 1e12:.0f} ps short of the Liberty hold of {cell} still passes")
+    return faults
+
+
 def copy_levels(measured, nodes, copy, moment):
     return {net: measured[f"{net}_{copy}_{moment}"] for net in ["q", *nodes]}
 
@@ -394,54 +473,60 @@ class HoldTest(unittest.TestCase):
     def test_low_latch_hold_matches_liberty(self):
         self.check_hold(LOW)
 
-    def check_hold(self, latch):
-        try:
-            report(f"reading {latch.recipe}, {latch.storage_report} and {LIBERTY}")
-            nodes, states = read_recipe(latch.recipe)
-            start_state = state_of_walk(states, latch.start_walk)
-            final_state = state_of_walk(states, latch.hold_walk)
-            require_file(latch.storage_report, "storage report", "make lib")
-            droops = read_storage(latch.storage_report.read_text(), str(latch.storage_report))
-            voltage, hold = read_hold(read_library(LIBERTY), latch, latch.data_slew, latch.clock_slew)
-            report(f"{latch.cell} Liberty {latch.hold_arc} {latch.hold_table} at D slew "
-                   f"{latch.data_slew * 1e9:g} ns, CLK slew {latch.clock_slew * 1e9:g} ns: {hold * 1e12:.2f} ps")
-            read_netlist(latch.netlist, latch.cell)
+    def test_flip_flop_hold_matches_liberty(self):
+        self.check_hold(FLIP_FLOP)
 
+    def check_hold(self, checked):
+        try:
+            report(f"reading {LIBERTY}, {checked.recipe} and {checked.storage_report}")
+            library = read_library(LIBERTY)
+            require_cell(library, checked.cell)
+            data_slew, clock_slew = checked.hold_slews(hold_table(library, checked))
+            voltage, hold = read_hold(library, checked, data_slew, clock_slew)
+            report(f"{checked.cell} Liberty {checked.hold_arc} {checked.hold_table} at D slew "
+                   f"{data_slew * 1e9:g} ns, CLK slew {clock_slew * 1e9:g} ns: {hold * 1e12:.2f} ps")
+            nodes, states = read_recipe(checked.recipe, checked.held_nets)
+            start_states = {copy: state_of_walk(states, walk) for copy, walk in checked.start_walks.items()}
+            final_state = state_of_walk(states, checked.hold_walk)
+            require_file(checked.storage_report, "storage report", "make lib")
+            droops = read_storage(checked.storage_report.read_text(), str(checked.storage_report))
+            read_netlist(checked.netlist, checked.cell)
+
+            copies = list(checked.start_walks)
             names = ["supply_voltage", "early_margin", "clock_slew_simulated", "data_slew_simulated"]
-            names += [f"hold_{copy}" for copy in COPIES]
-            names += [f"{net}_{copy}_{moment}" for copy in COPIES for moment in ("start", "final")
+            names += [f"hold_{copy}" for copy in copies]
+            names += [f"{net}_{copy}_{moment}" for copy in copies for moment in ("start", "final")
                       for net in ["q", *nodes]]
             with scratch_folder() as folder:
                 parameters = pathlib.Path(folder) / "hold.param"
-                parameters.write_text(f".param data_slew={latch.data_slew!r} clock_slew={latch.clock_slew!r} "
-                                      f"hold={hold!r}\n")
-                report(f"running ngspice on {latch.hold_deck}")
-                measured, seconds = run_ngspice(latch.hold_deck, folder,
-                                                {"CAIRN_NETLIST": latch.netlist, "CAIRN_HOLD": parameters}, names)
+                parameters.write_text(f".param data_slew={data_slew!r} clock_slew={clock_slew!r} hold={hold!r}\n")
+                report(f"running ngspice on {checked.hold_deck}")
+                measured, seconds = run_ngspice(checked.hold_deck, folder,
+                                                {"CAIRN_NETLIST": checked.netlist, "CAIRN_HOLD": parameters}, names)
                 report(f"ngspice took {seconds:.1f} s")
 
             # corner and edges
             supply = measured["supply_voltage"]
             check_supply(supply, voltage)
-            check_edges(measured, {"clock_slew_simulated": latch.clock_slew, "data_slew_simulated": latch.data_slew,
-                                   "hold_table": hold, "hold_early": hold - measured["early_margin"]})
+            intended = {"clock_slew_simulated": clock_slew, "data_slew_simulated": data_slew}
+            for copy in copies:
+                intended[f"hold_{copy}"] = hold - (measured["early_margin"] if copy.startswith("early") else 0)
+            check_edges(measured, intended)
 
             # trials
-            for copy in COPIES:
+            judged = {}
+            for copy in copies:
                 start = copy_levels(measured, nodes, copy, "start")
                 final = copy_levels(measured, nodes, copy, "final")
                 report(f"copy {copy}, D {measured[f'hold_{copy}'] * 1e12:.2f} ps after CLK, "
                        f"at the start {describe(start)}")
                 report(f"copy {copy}, judged {describe(final)}")
-                faults = judge(start, start_state, nodes, droops, supply)
-                self.assertEqual(faults, [], f"copy {copy} does not start in state {start_state.name}")
-                faults = judge(final, final_state, nodes, droops, supply)
-                report(f"copy {copy}: " + ("; ".join(faults) if faults else "passes"))
-                if copy == "table":
-                    self.assertEqual(faults, [], f"the Liberty hold {hold * 1e12:.2f} ps of {latch.cell} fails")
-                else:
-                    self.assertNotEqual(faults, [], f"a hold {measured['early_margin'] * 1e12:.0f} ps short of "
-                                                    f"the Liberty hold of {latch.cell} still passes")
+                faults = judge(start, start_states[copy], nodes, droops, supply)
+                self.assertEqual(faults, [], f"copy {copy} does not start in state {start_states[copy].name}")
+                judged[copy] = judge(final, final_state, nodes, droops, supply)
+                report(f"copy {copy}: " + ("; ".join(judged[copy]) if judged[copy] else "passes"))
+            faults = hold_faults(judged, hold, measured["early_margin"], checked.cell)
+            self.assertEqual(faults, [], "; ".join(faults))
         except CheckError as error:
             raise self.failureException(str(error)) from None
 
@@ -453,47 +538,51 @@ class LeakageTest(unittest.TestCase):
     def test_low_latch_leakage_matches_liberty(self):
         self.check_leakage(LOW)
 
-    def check_leakage(self, latch):
-        names = ["supply_voltage", "supply_power", "clock_power", "data_power", "y_power", "stage2_power",
+    def test_flip_flop_leakage_matches_liberty(self):
+        self.check_leakage(FLIP_FLOP)
+
+    def check_leakage(self, checked):
+        held = checked.held_nets
+        names = ["supply_voltage", "supply_power", "clock_power", "data_power", *(f"{net}_power" for net in held),
                  "leakage_power", "q_voltage"]
         try:
-            report(f"reading {latch.recipe} and {LIBERTY}")
-            nodes, states = read_recipe(latch.recipe)
-            floating = floating_nets(latch, states)
+            report(f"reading {LIBERTY} and {checked.recipe}")
             library = read_library(LIBERTY)
-            whens = read_leakage(library, latch.cell)
+            require_cell(library, checked.cell)
+            whens = read_leakage(library, checked.cell)
             voltage = library.number("nom_voltage")
+            nodes, states = read_recipe(checked.recipe, held)
+            floating = floating_nets(checked, states)
 
             powers = {}
             with scratch_folder() as folder:
-                netlist = pathlib.Path(folder) / f"{HELD_CELL}.spice"
-                netlist.write_text(expose_nets(latch.netlist, latch.cell))
+                netlist = pathlib.Path(folder) / f"{checked.held_cell}.spice"
+                netlist.write_text(expose_nets(checked.netlist, checked.cell, held, checked.held_cell))
                 for state in states:
                     parameters = pathlib.Path(folder) / f"{state.name}.param"
-                    held = " ".join(f"{net}_level={state.nets[net]} {net}_held={int(net in floating[state.name])}"
-                                    for net in HELD_NETS)
+                    levels = " ".join(f"{net}_level={state.nets[net]} {net}_held={int(net in floating[state.name])}"
+                                      for net in held)
                     parameters.write_text(f".param clock_level={state.pins['CLK']} data_level={state.pins['D']} "
-                                          f"{held}\n")
-                    measured, seconds = run_ngspice(LEAKAGE_DECK, folder,
+                                          f"{levels}\n")
+                    measured, seconds = run_ngspice(checked.leakage_deck, folder,
                                                     {"CAIRN_NETLIST": netlist, "CAIRN_STATE": parameters}, names)
                     supply = measured["supply_voltage"]
                     check_supply(supply, voltage)
                     fault = output_fault(measured["q_voltage"], state.pins["Q"], supply)
                     if fault:
-                        raise CheckError(f"{latch.cell} state {state.name}: {fault} with its nets held")
+                        raise CheckError(f"{checked.cell} state {state.name}: {fault} with its nets held")
                     powers[state.name] = measured["leakage_power"]
-                    report(f"{latch.cell} state {state.name}: supply {measured['supply_power'] * 1e12:.3f} pW, "
+                    sources = ", ".join(f"{net} source {measured[f'{net}_power'] * 1e12:.3f} pW" for net in held)
+                    report(f"{checked.cell} state {state.name}: supply {measured['supply_power'] * 1e12:.3f} pW, "
                            f"CLK {measured['clock_power'] * 1e12:.3f} pW, D {measured['data_power'] * 1e12:.3f} pW, "
-                           f"y source {measured['y_power'] * 1e12:.3f} pW, "
-                           f"stage2 source {measured['stage2_power'] * 1e12:.3f} pW, "
-                           f"total {powers[state.name] * 1e12:.3f} pW ({seconds:.1f} s)")
+                           f"{sources}, total {powers[state.name] * 1e12:.3f} pW ({seconds:.1f} s)")
             pairs = match_leakage(whens, states, powers)
         except (CheckError, LibertyError) as error:
             raise self.failureException(str(error)) from None
 
         for when, expected, name, simulated in pairs:
-            with self.subTest(cell=latch.cell, when=when):
-                report(f"{latch.cell} when {when}: ngspice {simulated * 1e12:.3f} pW ({name}), "
+            with self.subTest(cell=checked.cell, when=when):
+                report(f"{checked.cell} when {when}: ngspice {simulated * 1e12:.3f} pW ({name}), "
                        f"Liberty {expected * 1e12:.3f} pW, ratio {simulated / expected:.3f}")
                 fault = leakage_fault(when, simulated, expected)
                 self.assertIsNone(fault, fault)
@@ -507,21 +596,29 @@ class InputTest(unittest.TestCase):
             with self.assertRaisesRegex(CheckError, "no extracted netlist"):
                 read_netlist(absent, HIGH.cell)
             with self.assertRaisesRegex(CheckError, "no extracted netlist"):
-                expose_nets(absent, HIGH.cell)
+                expose_nets(absent, HIGH.cell, HIGH.held_nets, HIGH.held_cell)
 
     def test_netlist_copy(self):
-        for latch in LATCHES:
-            with self.subTest(cell=latch.cell):
-                report(f"copying the extracted netlist of {latch.cell} with y and stage2 as ports")
+        for checked in CHECKED:
+            with self.subTest(cell=checked.cell):
+                report(f"copying the extracted netlist of {checked.cell} with {' and '.join(checked.held_nets)} as ports")
                 try:
-                    text = expose_nets(latch.netlist, latch.cell)
+                    text = expose_nets(checked.netlist, checked.cell, checked.held_nets, checked.held_cell)
                 except CheckError as error:
                     raise self.failureException(str(error)) from None
-                self.assertTrue(text.startswith(f".subckt {HELD_CELL} D CLK Q VDD VSS y stage2\n"))
-                self.assertTrue(text.endswith(f".ends {HELD_CELL}\n"))
+                self.assertTrue(text.startswith(f".subckt {checked.held_cell} D CLK Q VDD VSS {' '.join(checked.held_nets)}\n"))
+                self.assertTrue(text.endswith(f".ends {checked.held_cell}\n"))
         report("copying the high latch's subcircuit from the low latch's netlist")
         with self.assertRaisesRegex(CheckError, "defines subcircuit cairn_tspclath_1 0 times"):
-            expose_nets(LOW.netlist, HIGH.cell)
+            expose_nets(LOW.netlist, HIGH.cell, HIGH.held_nets, HIGH.held_cell)
+
+    def test_flip_flop_netlist_copy_on_the_schematic(self):
+        report("copying the schematic of cairn_tspcdff_1 with x, y and stage3 as ports, and with a net it lacks")
+        schematic = ROOT / "cells" / "cairn_tspcdff_1.spice"
+        text = expose_nets(schematic, FLIP_FLOP.cell, FLIP_FLOP.held_nets, FLIP_FLOP.held_cell)
+        self.assertTrue(text.startswith(".subckt flip_flop_nets D CLK Q VDD VSS x y stage3\n"))
+        with self.assertRaisesRegex(CheckError, "no device of cairn_tspcdff_1 touches stage2"):
+            expose_nets(schematic, FLIP_FLOP.cell, ("x", "stage2"), FLIP_FLOP.held_cell)
 
     def test_missing_liberty_entry_fails(self):
         report(f"reading the hold table of {CASE_LIBERTY}, which has no CLK slew point of {HIGH.clock_slew * 1e9:g} ns")
@@ -561,7 +658,7 @@ class InputTest(unittest.TestCase):
         report(f"matching the leakage of {LOW_CASE_LIBERTY.name}, and of a copy with CLK's sense swapped "
                f"in every when")
         try:
-            _, states = read_recipe(LOW.recipe)
+            _, states = read_recipe(LOW.recipe, LOW.held_nets)
         except CheckError as error:
             raise self.failureException(str(error)) from None
         case = LOW_CASE_LIBERTY.read_text()
@@ -619,15 +716,15 @@ class InputTest(unittest.TestCase):
                 report(f"reading a copy of {LOW.recipe.name}, {name}")
                 self.assertNotEqual(garbled, text)
                 with self.assertRaises(CheckError):
-                    read_recipe(scratch_file(self, "recipe.toml", garbled))
+                    read_recipe(scratch_file(self, "recipe.toml", garbled), LOW.held_nets)
         report("reading a missing recipe")
         with self.assertRaisesRegex(CheckError, "no recipe"):
-            read_recipe(LOW.recipe.with_name("absent.toml"))
+            read_recipe(LOW.recipe.with_name("absent.toml"), LOW.held_nets)
 
     def test_floating_table_must_match_the_recipe(self):
         report(f"checking floating-net tables against the states of {LOW.recipe.name}")
         try:
-            _, states = read_recipe(LOW.recipe)
+            _, states = read_recipe(LOW.recipe, LOW.held_nets)
             self.assertEqual(floating_nets(LOW, states), LOW.floating)
         except CheckError as error:
             raise self.failureException(str(error)) from None
@@ -641,6 +738,77 @@ class InputTest(unittest.TestCase):
                 latch = Latch(LOW.cell, 0, LOW.hold_deck, "rise", LOW.data_slew, LOW.clock_slew, table)
                 with self.assertRaises(CheckError):
                     floating_nets(latch, states)
+
+    def test_flip_flop_hold_entry(self):
+        report(f"reading the flip-flop's hold entry of {FLIP_FLOP_CASE_LIBERTY.name} at its first D and second CLK slew")
+        case = FLIP_FLOP_CASE_LIBERTY.read_text()
+        library = Library.parse(case, str(FLIP_FLOP_CASE_LIBERTY))
+        require_cell(library, FLIP_FLOP.cell)
+        data_slew, clock_slew = FLIP_FLOP.hold_slews(hold_table(library, FLIP_FLOP))
+        self.assertAlmostEqual(data_slew, 0.0186e-9, delta=1e-18)
+        self.assertAlmostEqual(clock_slew, 0.0966e-9, delta=1e-18)
+        self.assertAlmostEqual(read_hold(library, FLIP_FLOP, data_slew, clock_slew)[1], 0.0317e-9, delta=1e-18)
+
+        report("reading a Liberty text whose hold is taken against CLK falling")
+        swapped = Library.parse(case.replace("hold_rising", "hold_falling"), "hold on CLK falling")
+        with self.assertRaisesRegex(CheckError, "no timing group related to CLK of type hold_rising"):
+            hold_table(swapped, FLIP_FLOP)
+
+        report("reading a hold table with one CLK slew, which has no second point")
+        single = FlipFlop(FLIP_FLOP.cell, FLIP_FLOP.hold_deck, (0, 3), FLIP_FLOP.floating)
+        with self.assertRaisesRegex(CheckError, "index_2 has no point 3"):
+            single.hold_slews(hold_table(library, FLIP_FLOP))
+
+    def test_flip_flop_missing_from_the_library_fails(self):
+        report(f"asking {CASE_LIBERTY.name}, which holds only the high latch, for the flip-flop")
+        with self.assertRaisesRegex(CheckError, "holds no cell cairn_tspcdff_1; make lib and make views put it there"):
+            require_cell(Library.parse(CASE_LIBERTY.read_text(), str(CASE_LIBERTY)), FLIP_FLOP.cell)
+
+    def test_flip_flop_recipe_states(self):
+        report(f"matching the flip-flop's walks and floating nets to the states of {FLIP_FLOP.recipe.name}")
+        try:
+            nodes, states = read_recipe(FLIP_FLOP.recipe, FLIP_FLOP.held_nets)
+            self.assertEqual(floating_nets(FLIP_FLOP, states), FLIP_FLOP.floating)
+            starts = {copy: state_of_walk(states, walk).name for copy, walk in FLIP_FLOP.start_walks.items()}
+            final = state_of_walk(states, FLIP_FLOP.hold_walk)
+        except CheckError as error:
+            raise self.failureException(str(error)) from None
+        self.assertEqual(nodes, ["x", "y", "stage3"])
+        self.assertEqual(starts, {"table_0": "low_d0_q0", "table_1": "low_d0_q1",
+                                  "early_0": "low_d0_q0", "early_1": "low_d0_q1"})
+        self.assertEqual((final.name, final.nets), ("high_d1_q0", {"x": 0, "y": 0, "stage3": 1}))
+        with self.assertRaisesRegex(CheckError, "stores"):
+            read_recipe(FLIP_FLOP.recipe, LOW.held_nets)
+
+    def test_flip_flop_leakage_shares_pin_levels(self):
+        report(f"matching the leakage of {FLIP_FLOP_CASE_LIBERTY.name}, where two states share CLK&!D&!Q, "
+               "the greater given first and last")
+        try:
+            _, states = read_recipe(FLIP_FLOP.recipe, FLIP_FLOP.held_nets)
+        except CheckError as error:
+            raise self.failureException(str(error)) from None
+        whens = read_leakage(Library.parse(FLIP_FLOP_CASE_LIBERTY.read_text(), "case"), FLIP_FLOP.cell)
+        self.assertEqual(len(whens), 8)
+        powers = {state.name: watts for state in states for _, levels, watts in whens if levels == state.pins}
+        for greater, lesser in (("high_d0_q0", "high_d0_q0_pulsed"), ("high_d0_q0_pulsed", "high_d0_q0")):
+            with self.subTest(greater=greater):
+                powers[greater], powers[lesser] = 157e-12, 120e-12
+                pairs = {when: (name, simulated) for when, _, name, simulated in match_leakage(whens, states, powers)}
+                self.assertEqual(pairs["CLK&!D&!Q"], (greater, 157e-12))
+
+    def test_hold_verdict(self):
+        report("judging hold trials: each table copy must pass, and one early copy at least must fail")
+        self.assertEqual(hold_faults({"table_0": [], "table_1": [], "early_0": ["y off"], "early_1": []}, 1e-10, 12e-12, "c"), [])
+        self.assertEqual(hold_faults({"table_0": [], "table_1": [], "early_0": [], "early_1": ["y off"]}, 1e-10, 12e-12, "c"), [])
+        for table in ({"table_0": ["q off"], "table_1": []}, {"table_0": [], "table_1": ["q off"]}):
+            with self.subTest(table=table):
+                faults = hold_faults({**table, "early_0": ["y off"], "early_1": ["y off"]}, 1e-10, 12e-12, "c")
+                self.assertEqual(len(faults), 1)
+                self.assertIn("fails in copy", faults[0])
+        faults = hold_faults({"table": [], "early": []}, 1e-10, 12e-12, "c")
+        self.assertEqual(faults, ["a hold 12 ps short of the Liberty hold of c still passes"])
+        with self.assertRaisesRegex(CheckError, "no copy named early"):
+            hold_faults({"table": []}, 1e-10, 12e-12, "c")
 
     def test_garbled_storage_report_fails(self):
         for latch in LATCHES:

@@ -1,4 +1,4 @@
-"""Latch datasheet writer tests"""
+"""Latch and flip-flop datasheet writer tests"""
 
 import contextlib
 import io
@@ -17,6 +17,7 @@ from libertyfile import Library, LibertyError  # noqa: E402
 ROOT = Path(__file__).resolve().parents[2]
 CASE = ROOT / "tests" / "cases" / "char" / "cairn_tspclath_1_tt.lib"
 LOW_CASE = ROOT / "tests" / "cases" / "char" / "cairn_tspclatl_1_tt.lib"
+FLIP_FLOP_CASE = ROOT / "tests" / "cases" / "char" / "cairn_tspcdff_1_tt.lib"
 
 SLEW = datasheet.SLEW * 1e-9
 LOAD = datasheet.LOAD * 1e-12
@@ -116,6 +117,180 @@ class LowPage(unittest.TestCase):
         self.assertEqual(row(self.text, "Setup, D falling, before CLK rising")[2:], ["84.9", "44.7", "1.90"])
         self.assertEqual(row(self.text, "Hold, D rising, after CLK rising")[2:], ["-33.0", "-108.0", "n/a"])
         self.assertEqual(row(self.text, "Hold, D falling, after CLK rising")[2:], ["-56.3", "-35.6", "n/a"])
+
+
+class FlipFlopPage(unittest.TestCase):
+    """The tt page of the flip-flop's case beside the kit's two flip-flops."""
+
+    @classmethod
+    def setUpClass(cls):
+        print("\nwriting the tt datasheet of the flip-flop's case", flush=True)
+        cls.text = datasheet.render("cairn_tspcdff_1", [("tt", str(FLIP_FLOP_CASE))], kit(), "make lib", "abc1234")
+
+    def test_begins_with_the_design(self):
+        print("flip-flop page: D taken at CLK rising, beside sg13g2_dfrbpq_1 and sg13g2_dfrbp_1")
+        lines = self.text.splitlines()
+        self.assertEqual(lines[0], "# cairn_tspcdff_1")
+        self.assertEqual(lines[2], "cairn_tspcdff_1 is a flip-flop that takes D at each rising edge of CLK. Q gives the value "
+                                   "that D had at that edge until the next rising edge of CLK. This page sets it beside "
+                                   "the kit's sg13g2_dfrbpq_1 and sg13g2_dfrbp_1.")
+        self.assertEqual(row(self.text, "CLK"), ["CLK", "input", "clock, active on its rising edge"])
+
+    def test_says_where_the_kit_columns_come_from(self):
+        print("flip-flop page: the kit's columns come from its Liberty, with its reset released")
+        self.assertIn("The kit's columns come from the kit's own Liberty files, not from Cairn's characteriser, "
+                      "so they do not compare like for like with the cairn_tspcdff_1 column.", self.text)
+        self.assertIn("The kit's cells are read only in the states that hold RESET_B at 1, where their reset is "
+                      "released, as it is in normal operation.", self.text)
+        self.assertIn("The figures come from `make lib` at commit abc1234.", self.text)
+
+    def test_header_of_the_table(self):
+        self.assertIn("| Figure | Unit | cairn_tspcdff_1 | sg13g2_dfrbpq_1 | sg13g2_dfrbp_1 | Ratio to sg13g2_dfrbpq_1 "
+                      "| Ratio to sg13g2_dfrbp_1 |\n| --- | --- | --- | --- | --- | --- | --- |", self.text)
+
+    def test_clock_to_q_by_hand(self):
+        print("flip-flop page: CLK rising to Q of the case and of sg13g2_dfrbpq_1 worked by hand")
+        # The case's cell_rise at (0.0966 ns, 0.0234 pF) is its entry (1, 1), 0.1987 ns. sg13g2_dfrbpq_1's is
+        # 0.259633 ns in the kit's tt file, and sg13g2_dfrbp_1's 0.286571 ns.
+        self.assertEqual(row(self.text, "CLK rising to Q delay, Q rising")[1:], ["ps", "198.7", "259.6", "286.6", "0.77", "0.69"])
+        self.assertEqual(row(self.text, "CLK rising to Q delay, Q falling")[2], "170.3")
+
+    def test_constraints_at_the_same_slew(self):
+        print("flip-flop page: setup and hold interpolated at D and CLK both 0.0966 ns")
+        # The case's setup fall_constraint at (0.0966, 0.0966) is its entry (1, 1), 0.0882 ns
+        self.assertEqual(row(self.text, "Setup, D falling, before CLK rising")[2], "88.2")
+        self.assertEqual(row(self.text, "Setup, D rising, before CLK rising")[2], "72.4")
+        self.assertEqual(row(self.text, "Hold, D rising, after CLK rising")[2:], ["20.6", "-71.6", "-68.8", "n/a", "n/a"])
+        self.assertEqual(row(self.text, "Hold, D falling, after CLK rising")[2], "-19.7")
+
+    def test_pulse_widths_by_hand(self):
+        print("flip-flop page: CLK pulse widths, high and low apart, the kit's interpolated by hand")
+        # sg13g2_dfrbpq_1's high pulse runs from 0.0926208 ns at 0.0186 ns to 0.852051 ns at 0.51636 ns, so at
+        # 0.0966 ns it is 0.0926208 + (0.078 / 0.49776) * 0.7594302 = 0.211625 ns.
+        self.assertEqual(row(self.text, "CLK minimum pulse width, high")[2:4], ["131.7", "211.6"])
+        self.assertEqual(row(self.text, "CLK minimum pulse width, low")[2], "148.9")
+
+    def test_pins_energy_and_leakage(self):
+        print("flip-flop page: pin capacitances, worst CLK energy and the mean leakage with RESET_B at 1")
+        self.assertEqual(row(self.text, "D capacitance")[2:4], ["1.62", "1.42"])
+        self.assertEqual(row(self.text, "CLK capacitance")[2:4], ["2.97", "2.77"])
+        # The case's (!D * !Q) gives 0.00574 + 0.00705 pJ over (D * Q) with 0.00543 + 0.00679 pJ
+        self.assertEqual(row(self.text, "CLK energy, rise plus fall, worst state")[2], "12.79")
+        self.assertEqual(row(self.text, "CLK energy state")[2:5], ["`(!D * !Q)`", "`(!D * RESET_B * Q)`",
+                                                                  "`(!D * RESET_B * Q * !Q_N)`"])
+        # The case's eight states average 151 pW. sg13g2_dfrbpq_1's eight states with RESET_B at 1 sum to
+        # 4346.387 pW, 543.298 pW each, where its cell_leakage_power over all twelve is 510.517 pW.
+        self.assertEqual(row(self.text, "Leakage, mean of the states")[2:4], ["151.0", "543.3"])
+        self.assertEqual(row(self.text, "CLK max_transition")[2:4], ["329.4", "2507.4"])
+        self.assertEqual(row(self.text, "Area")[2:], ["36.29", "48.99", "52.62", "0.74", "0.69"])
+
+    def test_three_corners(self):
+        print("flip-flop page: a section for each corner, each beside the kit's file of that corner")
+        with tempfile.TemporaryDirectory() as folder:
+            corners = []
+            for corner, voltage, temperature in (("tt", "1.2", "25"), ("ss", "1.08", "125"), ("ff", "1.32", "-40")):
+                path = Path(folder) / f"{corner}.lib"
+                text = FLIP_FLOP_CASE.read_text().replace("nom_voltage : 1.2;", f"nom_voltage : {voltage};")
+                path.write_text(text.replace("nom_temperature : 25;", f"nom_temperature : {temperature};"))
+                corners.append((corner, str(path)))
+            text = datasheet.render("cairn_tspcdff_1", corners, kit(), "make lib", "abc1234")
+        for corner, name in (("tt", "typ_1p20V_25C"), ("ss", "slow_1p08V_125C"), ("ff", "fast_1p32V_m40C")):
+            self.assertIn(f"## {corner}\n", text)
+            self.assertIn(f"beside the kit's sg13g2_stdcell_{name}", text)
+        self.assertEqual(text.count("| CLK minimum pulse width, low |"), 3)
+
+
+class FlipFlopStates(unittest.TestCase):
+    """The worst CLK energy and the states left out while a reset is active, in both orders."""
+
+    RESET = """    ff (IQ,IQN) {
+      clocked_on : "CLK";
+      next_state : "D";
+      clear : "!RESET_B";
+    }"""
+
+    def cell(self, leakage, reset=True):
+        text = FLIP_FLOP_CASE.read_text()
+        start = text.index("    leakage_power () {")
+        end = text.index("    pin (Q) {")
+        text = text[:start] + leakage + text[end:]
+        if reset:
+            text = text.replace("    pin (Q) {", '    pin (RESET_B) {\n      direction : "input";\n      capacitance : 0.005;\n    }\n'
+                                "    pin (Q) {", 1)
+            text = text.replace("""    ff (IQ,IQN) {
+      clocked_on : "CLK";
+      next_state : "D";
+    }""", self.RESET)
+        return Library.parse(text, "states.lib").cell("cairn_tspcdff_1")
+
+    def leakage(self, *pairs):
+        return "".join(f'    leakage_power () {{\n      value : {value};\n      when : "{when}";\n    }}\n' for when, value in pairs)
+
+    def test_states_with_the_reset_active_are_left_out(self):
+        print("flip-flop states: leakage with RESET_B at 0 is left out, whichever comes first")
+        released = [("CLK&D&RESET_B&Q", 100), ("!CLK&!D&RESET_B&!Q", 200)]
+        active = [("CLK&D&!RESET_B&!Q", 900)]
+        for order in (released + active, active + released):
+            with self.subTest(first=order[0][0]):
+                result = datasheet.flip_flop_figures(self.cell(self.leakage(*order)), SLEW, LOAD)
+                self.assertAlmostEqual(result["leakage mean"], 150e-12, delta=1e-21)
+
+    def test_no_state_with_the_reset_released(self):
+        print("flip-flop states: a cell whose every leakage state holds its reset active")
+        with self.assertRaisesRegex(datasheet.DatasheetError, "no leakage_power group with its clear and preset idle"):
+            datasheet.flip_flop_figures(self.cell(self.leakage(("CLK&!RESET_B", 900))), SLEW, LOAD)
+
+    def test_worst_clock_energy_in_both_orders(self):
+        print("flip-flop states: the worst CLK energy state, given first and last")
+        text = FLIP_FLOP_CASE.read_text()
+        reordered = self.reorder(text)
+        clock = reordered.index("    pin (CLK) {")
+        self.assertLess(reordered.index('when : "(D * Q)"', clock), reordered.index('when : "(!D * !Q)"', clock))
+        for name, case in (("greater first", text), ("greater last", reordered)):
+            with self.subTest(case=name):
+                result = datasheet.flip_flop_figures(Library.parse(case, name).cell("cairn_tspcdff_1"), SLEW, LOAD)
+                self.assertEqual(result["clock energy state"], "(!D * !Q)")
+                self.assertAlmostEqual(result["clock energy"], (0.00574 + 0.00705) * 1e-12, delta=1e-18)
+
+    def reorder(self, text):
+        """The case with its two CLK internal_power groups in the other order."""
+        clock = text.index("    pin (CLK) {")
+        first = text.index("      internal_power () {", clock)
+        second = text.index("      internal_power () {", first + 1)
+        end = text.index("    }\n    ff (IQ,IQN)", second)
+        return text[:first] + text[second:end] + text[first:second] + text[end:]
+
+    def test_scalar_energy_table(self):
+        print("flip-flop states: a scalar energy table is one figure at every slew")
+        text = FLIP_FLOP_CASE.read_text().replace("""        rise_power (pin_energy_template) {
+          index_1 ("0.0186, 0.0966, 0.3294");
+          values ("0.00583, 0.00574, 0.00602");
+        }""", """        rise_power (scalar) {
+          values ("0.007");
+        }""", 1)
+        result = datasheet.flip_flop_figures(Library.parse(text, "scalar.lib").cell("cairn_tspcdff_1"), SLEW, LOAD)
+        self.assertAlmostEqual(result["clock energy"], (0.007 + 0.00705) * 1e-12, delta=1e-18)
+
+
+class FlipFlopRefused(unittest.TestCase):
+    """Flip-flop inputs that must not give a datasheet."""
+
+    def test_slew_past_the_clock_tables(self):
+        print("flip-flop refused: a slew past the case's CLK tables, which stop at 0.3294 ns")
+        with self.assertRaisesRegex(LibertyError, "extrapolation is refused"):
+            datasheet.render("cairn_tspcdff_1", [("tt", str(FLIP_FLOP_CASE))], kit(), "make lib", "abc1234", slew=0.33)
+
+    def test_garbled_ff_group(self):
+        print("flip-flop refused: an ff group without next_state")
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "garbled.lib"
+            path.write_text(FLIP_FLOP_CASE.read_text().replace('      next_state : "D";\n', "", 1))
+            with self.assertRaisesRegex(LibertyError, "has no next_state"):
+                datasheet.render("cairn_tspcdff_1", [("tt", str(path))], kit(), "make lib", "abc1234")
+
+    def test_cell_missing_from_the_library(self):
+        with self.assertRaisesRegex(LibertyError, "no cell cairn_tspcdff_1"):
+            datasheet.render("cairn_tspcdff_1", [("tt", str(CASE))], kit(), "make lib", "abc1234")
 
 
 class Cells(unittest.TestCase):

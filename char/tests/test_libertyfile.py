@@ -8,11 +8,12 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from libertyfile import DELAY_VARIABLES, LatchEdges, Library, LibertyError  # noqa: E402
+from libertyfile import DELAY_VARIABLES, LatchEdges, Library, LibertyError, when_levels  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
 CASE = ROOT / "tests" / "cases" / "char" / "cairn_tspclath_1_tt.lib"
 LOW_CASE = ROOT / "tests" / "cases" / "char" / "cairn_tspclatl_1_tt.lib"
+FLIP_FLOP_CASE = ROOT / "tests" / "cases" / "char" / "cairn_tspcdff_1_tt.lib"
 
 NANOSECOND = 1e-9
 PICOFARAD = 1e-12
@@ -212,6 +213,127 @@ class LowLatchCase(unittest.TestCase):
     def test_edges_of_a_level_past_0_and_1(self):
         with self.assertRaisesRegex(LibertyError, "enable level 2 is neither 0 nor 1"):
             LatchEdges(2)
+
+
+class KitFlipFlops(unittest.TestCase):
+    """sg13g2_dfrbpq_1 and sg13g2_dfrbp_1 in the kit's tt Liberty file."""
+
+    @classmethod
+    def setUpClass(cls):
+        print("\nreading the kit's tt Liberty file for its flip-flops", flush=True)
+        cls.library = Library.read(kit_liberty("sg13g2_stdcell_typ_1p20V_25C.lib"))
+
+    def test_pins_edge_and_reset(self):
+        print("kit flip-flops: D, CLK and Q, clocked on CLK rising, RESET_B idle at 1")
+        for name in ("sg13g2_dfrbpq_1", "sg13g2_dfrbp_1"):
+            with self.subTest(cell=name):
+                cell = self.library.cell(name)
+                flip_flop = cell.flip_flop()
+                self.assertEqual(cell.kind, "flip_flop")
+                self.assertEqual((flip_flop.pins, flip_flop.edge, flip_flop.idle), (("D", "CLK", "Q"), "rising", {"RESET_B": 1}))
+
+    def test_tables_of_the_edge(self):
+        print("kit flip-flops: sg13g2_dfrbpq_1 CLK to Q, hold and both pulse widths at hand-read entries")
+        flip_flop = self.library.cell("sg13g2_dfrbpq_1").flip_flop()
+        self.assertAlmostEqual(flip_flop.arc().table("cell_rise").entry(1, 1), 0.259633e-9, delta=1e-18)
+        self.assertAlmostEqual(flip_flop.constraint("hold").table("rise_constraint").entry(0, 0), -0.0586846e-9, delta=1e-18)
+        self.assertAlmostEqual(flip_flop.pulse_width("high").entry(0), 0.0926208e-9, delta=1e-18)
+        self.assertAlmostEqual(flip_flop.pulse_width("low").entry(0), 0.131073e-9, delta=1e-18)
+
+    def test_states_with_the_reset_idle(self):
+        print("kit flip-flops: a when is idle where it holds RESET_B at 1 or does not name it")
+        flip_flop = self.library.cell("sg13g2_dfrbp_1").flip_flop()
+        self.assertTrue(flip_flop.idle_when("(D * RESET_B * Q * !Q_N)"))
+        self.assertFalse(flip_flop.idle_when("!CLK&D&!RESET_B&!Q"))
+        self.assertTrue(flip_flop.idle_when("CLK&D"))
+        self.assertTrue(flip_flop.idle_when(None))
+
+
+class FlipFlopCase(unittest.TestCase):
+    """The case of a flip-flop clocked on CLK rising in tests/cases/char."""
+
+    @classmethod
+    def setUpClass(cls):
+        print("\nreading the flip-flop's case", flush=True)
+        cls.text = FLIP_FLOP_CASE.read_text()
+        cls.cell = Library.read(FLIP_FLOP_CASE).cell("cairn_tspcdff_1")
+
+    def garbled(self, old, new):
+        changed = self.text.replace(old, new, 1)
+        self.assertNotEqual(changed, self.text, f"the case holds no {old!r}")
+        return Library.parse(changed, "garbled.lib").cell("cairn_tspcdff_1")
+
+    def test_group_pins_and_edge(self):
+        print("flip-flop case: ff (IQ,IQN) on CLK rising, D to Q, no clear or preset")
+        flip_flop = self.cell.flip_flop()
+        self.assertEqual(self.cell.kind, "flip_flop")
+        self.assertEqual((flip_flop.pins, flip_flop.edge, flip_flop.state, flip_flop.idle),
+                         (("D", "CLK", "Q"), "rising", "IQ", {}))
+
+    def test_arc_constraints_and_widths(self):
+        print("flip-flop case: the rising_edge arc, setup and hold against CLK rising, and the high and low pulses")
+        flip_flop = self.cell.flip_flop()
+        self.assertAlmostEqual(flip_flop.arc().table("cell_rise").entry(1, 1), 0.1987e-9, delta=1e-18)
+        self.assertAlmostEqual(flip_flop.arc().table("cell_fall").entry(1, 1), 0.1703e-9, delta=1e-18)
+        self.assertAlmostEqual(flip_flop.constraint("setup").table("fall_constraint").entry(0, 0), 0.0731e-9, delta=1e-18)
+        self.assertAlmostEqual(flip_flop.constraint("hold").table("rise_constraint").entry(0, 0), 0.0243e-9, delta=1e-18)
+        self.assertAlmostEqual(flip_flop.pulse_width("high").entry(0), 0.0948e-9, delta=1e-18)
+        self.assertAlmostEqual(flip_flop.pulse_width("low").entry(0), 0.1126e-9, delta=1e-18)
+        with self.assertRaisesRegex(LibertyError, "'recovery' is neither setup nor hold"):
+            flip_flop.constraint("recovery")
+        with self.assertRaisesRegex(LibertyError, "pulse level 'wide' is neither high nor low"):
+            flip_flop.pulse_width("wide")
+
+    def test_missing_or_garbled_group_is_refused(self):
+        print("flip-flop case: garbled copies of the ff group, each refused")
+        cases = {
+            "no ff group": ('    ff (IQ,IQN) {\n      clocked_on : "CLK";\n      next_state : "D";\n    }\n', "", r"has no ff"),
+            "one state variable": ("ff (IQ,IQN)", "ff (IQ)", "does not name two state variables"),
+            "no clocked_on": ('      clocked_on : "CLK";\n', "", "has no clocked_on"),
+            "clocked_on of two pins": ('clocked_on : "CLK";', 'clocked_on : "CLK & D";', "'CLK & D' is not a plain pin name"),
+            "clocked_on twice inverted": ('clocked_on : "CLK";', 'clocked_on : "!!CLK";', "'!!CLK' is not a plain pin name"),
+            "clocked_on of no pin": ('clocked_on : "CLK";', 'clocked_on : "CK";', r"has no pin \(CK\)"),
+            "clock that is no clock pin": ("      clock : true;\n", "", "clocked_on pin CLK is not a clock pin"),
+            "no next_state": ('      next_state : "D";\n', "", "has no next_state"),
+            "inverted next_state": ('next_state : "D";', 'next_state : "!D";', "next_state '!D' is not a plain pin name"),
+            "next_state of an output": ('next_state : "D";', 'next_state : "Q";', "next_state pin Q is not an input"),
+            "no output of the state": ('function : "IQ";', 'function : "IQN";', "0 pins whose function is IQ"),
+            "clear of no pin": ('next_state : "D";', 'next_state : "D";\n      clear : "!RESET_B";', r"has no pin \(RESET_B\)"),
+        }
+        for name, (old, new, message) in cases.items():
+            with self.subTest(case=name):
+                with self.assertRaisesRegex(LibertyError, message):
+                    self.garbled(old, new).flip_flop()
+
+    def test_cell_of_two_storage_groups_or_none(self):
+        print("flip-flop case: a cell with a latch beside its ff group, or with neither, has no kind")
+        both = self.garbled("    ff (IQ,IQN) {", '    latch (IQ,IQN) {\n      data_in : "D";\n      enable : "CLK";\n    }\n    ff (IQ,IQN) {')
+        with self.assertRaisesRegex(LibertyError, "holds 2 latch and ff groups, not one"):
+            both.kind
+        with self.assertRaisesRegex(LibertyError, "has a latch group beside its ff group"):
+            both.flip_flop()
+        neither = self.garbled("ff (IQ,IQN)", "statetable (IQ,IQN)")
+        with self.assertRaisesRegex(LibertyError, "holds 0 latch and ff groups, not one"):
+            neither.kind
+        twice = self.garbled("    ff (IQ,IQN) {", '    ff (IQ,IQN) {\n      clocked_on : "CLK";\n      next_state : "D";\n    }\n    ff (IQ,IQN) {')
+        with self.assertRaisesRegex(LibertyError, "has 2 groups ff"):
+            twice.flip_flop()
+
+    def test_latch_is_no_flip_flop(self):
+        print("flip-flop case: the high latch's case has no ff group")
+        cell = Library.read(CASE).cell("cairn_tspclath_1")
+        self.assertEqual(cell.kind, "latch")
+        with self.assertRaisesRegex(LibertyError, "has no ff"):
+            cell.flip_flop()
+
+    def test_when_levels(self):
+        print("when: products of pins and complements, in both spellings, and garbled ones refused")
+        self.assertEqual(when_levels("!CLK&D&!Q", "case"), {"CLK": 0, "D": 1, "Q": 0})
+        self.assertEqual(when_levels("(D * !RESET_B * Q)", "case"), {"D": 1, "RESET_B": 0, "Q": 1})
+        for garbled in ("!CLK|D", "CLK&CLK", "", "CLK&(D", "!!CLK"):
+            with self.subTest(when=garbled):
+                with self.assertRaises(LibertyError):
+                    when_levels(garbled, "case")
 
 
 class SmallLibrary(unittest.TestCase):
