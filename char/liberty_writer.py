@@ -119,8 +119,7 @@ def write(path, library, corner, kit, cells, generator):
 
 
 def _cell(out, cell):
-    # A recipe without a kind is a latch's
-    kind = getattr(cell["recipe"], "kind", "latch")
+    kind = cell["recipe"].kind
     if kind == "latch":
         _latch(out, cell)
     elif kind == "flip_flop":
@@ -282,9 +281,14 @@ def _capacitance(out, farads):
 
 
 def _quiet_power(out, cell, pin, slews):
+    """Energy of each input edge that leaves the output where it is. Under some conditions only one edge of a
+    clock is quiet, as CLK rising with D&!Q, whose energy is the output arc's."""
     for when, energies in cell["quiet"][pin].items():
+        edges = [edge for edge in ("rise", "fall") if edge in energies]
+        if not edges:
+            raise ValueError(f"{cell['recipe'].cell}: pin {pin} has no quiet edge when {when}")
         out.open("internal_power ()")
         out.line(f'when : "{when}";')
-        for edge in ("rise", "fall"):
+        for edge in edges:
             out.table(f"{edge}_power", "passive_energy_template", slews, NANOSECOND, energies[edge], PICOJOULE)
         out.close()

@@ -108,8 +108,7 @@ def flip_flop_function(recipe, cell):
 
 def render(recipe, library, cell_name, liberty_path):
     """The Verilog model of the cell, a latch or a flip-flop as its recipe says."""
-    # A recipe without a kind is a latch's
-    kind = getattr(recipe, "kind", "latch")
+    kind = recipe.kind
     if kind == "latch":
         return render_latch(recipe, library, cell_name, liberty_path)
     if kind == "flip_flop":

@@ -29,7 +29,7 @@ The plan's design review found twelve faults, its second part nine more about st
      - sign-off's run in CI lists liberty and arcs items of cairn_tspclath_1 only at tt, ss and ff, the corners with a Liberty file, and logic items at all six corners (README, Characterisation)
    * - 7
      - a slow CLK edge corrupts the TSPC flip-flop
-     - the characteriser's CLK slew sweep at all six corners, which sets the CLK max_transition of cairn_tspclath_1 (``lib/cairn_tspclath_1.storage.md``), with the tests ``SlewSweep`` in ``char/tests/test_tables.py``. The TSPC flip-flop and the walks bench are pending (``plan:cell:cairn_tspcdff_1``, ``plan:bench:walks``)
+     - the characteriser's CLK slew sweep at all six corners, which walks the latches' hold cases and the four ``[[sweep]]`` walks of cairn_tspcdff_1 and sets each cell's CLK max_transition (``lib/CELL.storage.md``), with the tests ``SlewSweep`` and ``FlipFlopSweep`` in ``char/tests/test_tables.py``. The flip-flop's first failure at tt, ff and ff_hot is stage3 past a quarter of its allowed droop in ``low_d1_q0``, at the falling edge of the walk in which D rises after a 0 is taken. The walks bench is pending (``cairn:spec:tspcdff_walks``, ``plan:bench:walks``)
    * - 8
      - a reversed retention reducer passes the fmin row
      - pending: ``plan:tool:retention`` and ``plan:fault:least_hold_time_reducer``
@@ -53,7 +53,7 @@ The plan's design review found twelve faults, its second part nine more about st
      - the characteriser's trial judgement, tested in ``Judgement`` of ``char/tests/test_search.py`` just inside and just past a quarter on each rail, and a hold entry of each latch in the tt Liberty simulated again at its value and 12 ps short of it (``char/tests/simulation_figures.py``). Retention from three quarters of the droop is pending (``plan:tool:retention``)
    * - 15
      - the TSPC flip-flop pulses Q at every rising edge while it stores 0
-     - pending: ``cairn:spec:tspcdff_q_glitch`` and the other q_glitch rows, with ``plan:bench:walks``
+     - the CLK slew sweep's storing-0 walk of cairn_tspcdff_1, whose Q excursion at the sharpest swept slew and at the CLK max_transition, with 1 fF on Q, the storage report ``lib/cairn_tspcdff_1.storage.md`` gives at every corner. A Q pulse over 0.1 of VDD fails a slew (``test_q_pulse_just_past_the_limit_fails`` and ``test_q_pulse_just_inside_the_limit_passes`` in ``FlipFlopSweep``). Stage 2's clocked NFET next to Y and stage 3's narrow NFETs keep the pulse small (README, Width of cairn_tspcdff_1). The q_glitch row stays pending until the walks bench reports it (``cairn:spec:tspcdff_q_glitch``, ``plan:bench:walks``)
    * - 16
      - the race row passes while the slave node is a third of the way to the wrong level
      - pending: ``cairn:spec:tgdff_race``, with ``plan:bench:race``
@@ -65,10 +65,10 @@ The plan's design review found twelve faults, its second part nine more about st
      - pending: ``cairn:spec:tgdff_race`` and ``cairn:spec:tgdff_race_residue``, with ``plan:bench:race``
    * - 19
      - a CLK edge at half the failing slew leaves a node past a quarter of its allowed droop
-     - the CLK slew sweep fails a slew on a node past a quarter of its droop while Q is right, and on a Q pulse (``SlewSweep`` in ``char/tests/test_tables.py``), and max_transition is the largest slew below the first failure. The walks at max_transition are pending (``cairn:spec:tspclath_walks``)
+     - the CLK slew sweep fails a slew on a node past a quarter of its droop while Q is right, and on a Q pulse (``SlewSweep`` and ``FlipFlopSweep`` in ``char/tests/test_tables.py``), and max_transition is the largest slew below the first failure. The first failures of cairn_tspcdff_1 are of the first kind (row 7). The walks at max_transition are pending (``cairn:spec:tspclath_walks``, ``cairn:spec:tspclatl_walks``, ``cairn:spec:tspcdff_walks``)
    * - 20
      - a Q load of 5 fF hides the glitch that a one-gate load sees
-     - pending: the q_glitch rows, whose benches load Q with 1 fF (``plan:bench:walks``)
+     - every search trial and every walk of the CLK slew sweep loads Q with 1 fF, and so does the storing-0 excursion of cairn_tspcdff_1 (row 15). The q_glitch rows, whose benches load Q with 1 fF, are pending (``plan:bench:walks``)
    * - 21
      - one wire at one track phase understates the coupling, and the droop ratio lets a reversed reducer pass
      - pending: ``cairn:spec:storage_coupling`` and ``cairn:spec:retention_droop``, with ``plan:fault:least_hold_time_reducer``

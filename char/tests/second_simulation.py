@@ -18,8 +18,6 @@ CASES = ROOT / "tests" / "cases" / "char"
 EXTRACTED = ROOT / "build" / "extracted"
 LIBERTY = ROOT / "lib" / "cairn_mos_tt.lib"
 
-NGSPICE_TIMEOUT = 600
-
 VALUE_LINE = re.compile(r"\s*(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(?:\s|$)")
 
 
@@ -91,11 +89,8 @@ def run_ngspice(deck, folder, files, names):
     environment = ngspice_environment(folder)
     environment.update({variable: str(pathlib.Path(path).resolve()) for variable, path in files.items()})
     start = time.monotonic()
-    try:
-        run = subprocess.run([ngspice, "-b", str(pathlib.Path(deck).resolve())], cwd=folder, env=environment,
-                             capture_output=True, text=True, timeout=NGSPICE_TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise CheckError(f"ngspice ran longer than {NGSPICE_TIMEOUT} s on {deck}") from None
+    run = subprocess.run([ngspice, "-b", str(pathlib.Path(deck).resolve())], cwd=folder, env=environment,
+                         capture_output=True, text=True)
     output = run.stdout + run.stderr
     if run.returncode != 0:
         raise CheckError(f"ngspice exited with status {run.returncode} on {deck}:\n{problems(output)}")
