@@ -10,6 +10,10 @@ export SDC_FILE = $(CAIRN_HOME)/block/cairn_block.sdc
 
 # Cairn views
 CAIRN_CELLS = cairn_tspclath_1 cairn_tspclatl_1 cairn_tspcdff_1
+
+# The design names its Cairn cells. Without this, synthesis maps the kit flip-flops of the
+# launch and capture registers onto cairn_tspcdff_1, which is smaller.
+export DONT_USE_CELLS += cairn_tspcdff_1
 export ADDITIONAL_SITES = CairnSite
 export ADDITIONAL_LEFS = $(CAIRN_HOME)/lef/cairn_site.lef $(foreach cell,$(CAIRN_CELLS),$(CAIRN_HOME)/lef/$(cell).lef)
 export ADDITIONAL_LIBS = $(CAIRN_HOME)/lib/cairn_mos_tt.lib

@@ -307,8 +307,14 @@ def flip_flop_figures(cell, slew, load):
         result["pulse", level] = flip_flop.pulse_width(level).lookup(slew)
 
     # Clock energy
+    # A group with one edge's table only is a state whose other edge moves Q, whose energy is in Q's arcs.
+    cycles = [power for power in clock_pin.internal_powers() if flip_flop.idle_when(power.when)
+              and all(power.group.children(kind) for kind in ("rise_power", "fall_power"))]
+    if not cycles:
+        raise DatasheetError(f"{cell.name} pin {clock} has no internal_power group with both rise_power and "
+                             "fall_power and its clear and preset idle")
     energies = [(power.when, sum(pin_energy(power, kind, slew) for kind in ("rise_power", "fall_power")))
-                for power in clock_pin.internal_powers() if flip_flop.idle_when(power.when)]
+                for power in cycles]
     result["clock energy state"], result["clock energy"] = worst(energies)
 
     # Leakage
@@ -412,7 +418,7 @@ def render_flip_flop(cell_name, libraries, command, commit, slew, load):
         f"Setup and hold are read with {data} and {clock} both at that slew, and the minimum pulse widths "
         f"at that {clock} slew. "
         f"The {clock} energy is the rise_power plus the fall_power of the {clock} pin, "
-        "in the state of its internal_power groups where that sum is greatest, named by its `when`. "
+        "in the state of its internal_power groups that give both where that sum is greatest, named by its `when`. "
         "The leakage row is the mean of the cell's leakage_power groups. "
         + " ".join(released + counterpart) + (" " if released or counterpart else "")
         + f"Each ratio is {cell_name} over the kit cell named, given where both figures are positive.",

@@ -260,6 +260,25 @@ class FlipFlopStates(unittest.TestCase):
         end = text.index("    }\n    ff (IQ,IQN)", second)
         return text[:first] + text[second:end] + text[first:second] + text[end:]
 
+    def test_state_with_one_clock_edge_is_left_out(self):
+        print("flip-flop states: a CLK group with fall_power only is left out, and a cell with no full group fails")
+        text = FLIP_FLOP_CASE.read_text()
+        clock = text.index("    pin (CLK) {")
+        first = text.index("      internal_power () {", clock)
+        rise = text.index("        rise_power (", first)
+        fall = text.index("        fall_power (", rise)
+        single = text[:rise] + text[fall:]
+        cell = Library.parse(single, "single.lib").cell("cairn_tspcdff_1")
+        result = datasheet.flip_flop_figures(cell, SLEW, LOAD)
+        self.assertEqual(result["clock energy state"], "(D * Q)")
+
+        second = single.index("      internal_power () {", single.index("      internal_power () {", clock) + 1)
+        rise = single.index("        rise_power (", second)
+        fall = single.index("        fall_power (", rise)
+        neither = single[:rise] + single[fall:]
+        with self.assertRaisesRegex(datasheet.DatasheetError, "no internal_power group with both rise_power and fall_power"):
+            datasheet.flip_flop_figures(Library.parse(neither, "neither.lib").cell("cairn_tspcdff_1"), SLEW, LOAD)
+
     def test_scalar_energy_table(self):
         print("flip-flop states: a scalar energy table is one figure at every slew")
         text = FLIP_FLOP_CASE.read_text().replace("""        rise_power (pin_energy_template) {

@@ -126,6 +126,35 @@ def latch_from_liberty(cell, recipe):
             "pulse": cell.pin(enable).timing(enable, "min_pulse_width").table(edges.pulse).values}
 
 
+def flip_flop_from_liberty(cell, recipe):
+    """The cell dict of a flip-flop, read back from the Liberty cell that the writer made of it."""
+    data, clock, output = recipe.data, recipe.clock, recipe.output
+    flip_flop = cell.flip_flop()
+    arc = flip_flop.arc()
+    power = cell.pin(output).internal_powers(clock)[0]
+    arcs = {clock: {edge: {"delay": arc.table(f"cell_{edge}").values,
+                           "transition": arc.table(f"{edge}_transition").values,
+                           "energy": power.table(f"{edge}_power").values} for edge in ("rise", "fall")}}
+    constraints = {}
+    for kind in ("setup", "hold"):
+        constraints[kind, 1] = flip_flop.constraint(kind).table("rise_constraint").values
+        constraints[kind, 0] = flip_flop.constraint(kind).table("fall_constraint").values
+    indices = flip_flop.constraint("setup").table("rise_constraint").index
+    quiet = {pin: {power.when: {edge: power.table(f"{edge}_power").values for edge in ("rise", "fall")
+                                if power.group.children(f"{edge}_power")}
+                   for power in cell.pin(pin).internal_powers() if power.when}
+             for pin in (data, clock)}
+    data_slews = cell.pin(data).internal_powers()[0].table(next(
+        f"{edge}_power" for edge in ("rise", "fall") if cell.pin(data).internal_powers()[0].group.children(f"{edge}_power"))).index[0]
+    return {"recipe": recipe, "area": cell.area, "loads": arc.table("cell_rise").index[1],
+            "data_slews": data_slews, "clock_slews": arc.table("cell_rise").index[0],
+            "constraint_data_slews": indices[0], "constraint_clock_slews": indices[1],
+            "arcs": arcs, "quiet": quiet,
+            "capacitance": {pin: (cell.pin(pin).rise_capacitance, cell.pin(pin).fall_capacitance) for pin in (data, clock)},
+            "leakage": dict(cell.leakage_states()), "constraints": constraints,
+            "pulse": {level: flip_flop.pulse_width(level).values for level in ("high", "low")}}
+
+
 def sta_report(test, liberty, cells):
     """What OpenSTA prints when it reads a Liberty file and reports each cell of it."""
     sta = shutil.which("sta")
@@ -217,18 +246,19 @@ class LatchCell(unittest.TestCase):
         self.assertIn("(negedge CLK => (Q +: D)) = (0.2, 0.2);", text)
 
 
-class CommittedLatches(unittest.TestCase):
+class CommittedLibraries(unittest.TestCase):
     """Each committed Liberty file, written again from the figures that it holds."""
 
     def test_committed_libraries_are_written_again(self):
+        readers = {"latch": latch_from_liberty, "flip_flop": flip_flop_from_liberty}
         for corner, kit_file in KIT_FILES.items():
             with self.subTest(corner=corner):
                 committed = ROOT / "lib" / f"cairn_mos_{corner}.lib"
-                print(f"writer: {committed.relative_to(ROOT)} written again from its own latch figures")
+                print(f"writer: {committed.relative_to(ROOT)} written again from its own figures")
                 library = Library.read(committed)
-                cells = [latch_from_liberty(library.cell(name), recipes.Recipe(CELLS / f"{name}.toml"))
-                         for name in library.cell_names() if library.cell(name).kind == "latch"]
-                self.assertEqual(len(cells), 2, "the committed library holds the two latches")
+                cells = [readers[library.cell(name).kind](library.cell(name), recipes.Recipe(CELLS / f"{name}.toml"))
+                         for name in library.cell_names()]
+                self.assertEqual(len(cells), len(list(CELLS.glob("*.toml"))), "the committed library holds a cell of each recipe")
                 corner_object = ngspice.Corner(corner, corner, library.number("nom_voltage"), library.number("nom_temperature"))
                 path = scratch_file(self, "again.lib", "")
                 liberty_writer.write(path, library.name, corner_object, liberty_writer.KitLibrary(KIT_FOLDER / kit_file),

@@ -19,6 +19,7 @@ The packages that the build needs are installed by `.ci/run`, which then runs `m
 | --- | --- | --- | --- | --- | --- | --- |
 | cairn_tspclath_1 | `cells/tspc_lath.sym` | TSPC transparent-high latch with a weak PFET half latch on Y, two output inverters | D CLK Q | Y, stage2 | 8 | 29.03 um² |
 | cairn_tspclatl_1 | `cells/tspc_latl.sym` | TSPC transparent-low latch with a weak NFET half latch on Y, a stack of three minimum gates, two output inverters | D CLK Q | Y, stage2 | 9 | 32.66 um² |
+| cairn_tspcdff_1 | `cells/tspc_dff.sym` | TSPC flip-flop clocked on CLK rising, with a weak PFET half latch on Y and one output inverter | D CLK Q | X, Y, stage3 | 10 | 36.29 um² |
 
 Each cell passes sign-off's drc, lvs, pex, lef, abutment and original checks, its logic, liberty and arcs checks at the corners of its Liberty files, OpenROAD's pin-access and abutment fixtures, and the routed check of the block that uses it. The other cells of the plan, and everything not yet met, are listed in `signoff/pending`.
 
@@ -43,6 +44,26 @@ The transparent-low latch is the high latch's mirror, with clocked PMOS in both 
 The half latch is three minimum-width NMOS gates, 0.3 um long, in series on uncontacted diffusion, in the schematic as in the stick. An NMOS of that size fights two PMOS in series, so the gates were stacked until a DC trial of the schematic's devices at tt, with Y at VDD/2, put the half latch's current under the halflatch_ratio row's limit. That trial is not kept in the project. The stage-1 PMOS fill their row (1.12 um) for the same reason. The ratio is judged once the half-latch bench exists (`signoff/pending`).
 
 The top NMOS row then holds the NMOS of the output inverter and of stage 1 and the three gates of the half latch, which meet VSS three times. Its shortest order takes nine columns, so the cell is nine sites wide. `make search CELL=cairn_tspclatl_1` found the order of all four rows and the pin places (Searching a stick).
+
+### Width of cairn_tspcdff_1
+
+The flip-flop is the reference's TSPC flip-flop with a half latch on Y (*Dynamic flip-flops and clocking domino*, section 6). It is ten sites wide, the plan's aim. Its bottom half holds stage 1 and the precharged stage 2. Its top half holds the half latch, stage 3 and the output inverter that drives Q, which has the sizes of sg13g2_inv_1. Y and CLK cross the VDD rail on Metal2.
+
+| Part | Devices (width in um) |
+| --- | --- |
+| stage 1 | PMOS D 0.96 and CLK 0.96 in series, NMOS D 0.56 |
+| stage 2 | PMOS CLK 0.96, NMOS CLK 0.74 at Y over NMOS X 0.74 |
+| half latch | PMOS 0.15 with a 0.3 um gate from VDD to Y, gated by stage3 |
+| stage 3 | PMOS Y 0.96, NMOS CLK 0.42 at stage3 over NMOS Y 0.42 |
+| output inverter | PMOS 1.12, NMOS 0.74 |
+
+Stage 2 puts its clocked NFET next to Y, the reverse of the reference's order. With the X NFET next to Y, its drain falls at each rising edge that samples a 0 and pulls the floating X down through the gate overlap. In a sizing trial of the schematic at tt that drop was 0.42 to 0.75 of X's allowed droop in the state `high_d0_q0`, where the rule allows a quarter. With the clocked NFET next to Y, the node under it is already low whenever X is high.
+
+While the flip-flop stores 0, stage 3's two NFETs both conduct at each rising edge until stage 2 pulls Y down (finding 15 of the design review). A strong stage-2 pull-down and narrow stage-3 NFETs keep that dip of stage3 small, so Q moves by at most 0.027 of VDD at the sharpest CLK slew at any corner, against the limit of 0.1 (Results). The sizing trials are not kept in the project.
+
+The top PMOS row needs a diffusion break, because four of its nets each end an odd number of its devices. Its rows were found by routing every arrangement of the stick's devices lines at ten sites, with the pins at the stick's columns, in a scan that is not kept in the project. With the half latch in the top PMOS row, 952 arrangements placed and 14 routed. With it in the bottom PMOS row, 1152 placed and 1 routed. At nine sites none of the 168 and 228 arrangements that placed routed. Four of the 14 were judged by the steps of the search (Searching a stick). One failed the abutment fixture and two the pin-access screen, each with no access point for D, and the drawn one passed the abutment fixture, the screen and the pin-access fixture.
+
+D is the weak pin. The storage obstructions of X and Y leave it one access point at every placement (`doc/pin_access/cairn_tspcdff_1.md`), where each latch pin has at least three. In a block run whose launch registers synthesis had mapped onto cairn_tspcdff_1, `detailed_route` could not clear a Metal2 spacing fault between the wire to D and the corner of that obstruction, which `signoff/pending` lists (`miss:block:tspcdff-d-wire-spacing`).
 
 ## Cell template
 
@@ -179,6 +200,7 @@ The pin-access report gives, for each pin, the placements at which it has an acc
 | --- | --- | --- | --- |
 | pin access | cairn_tspclath_1 | D, CLK and Q each reached at all 224 placements, with at least 3 access points | `make fixtures` on the layout of commit b8a10a5, `doc/pin_access/cairn_tspclath_1.md` |
 | pin access | cairn_tspclatl_1 | D, CLK and Q each reached at all 224 placements, with at least 3 access points | `make fixtures` on the layout of commit b8a10a5, `doc/pin_access/cairn_tspclatl_1.md` |
+| pin access | cairn_tspcdff_1 | D, CLK and Q each reached at all 224 placements, D with exactly 1 access point at each, CLK and Q with at least 3 | `access/fixtures.py pin-access` as `make fixtures` runs it, on the layout of commit 9889ad3, `doc/pin_access/cairn_tspcdff_1.md` |
 | abutment | cairn_tspclath_1 | 152 nets routed, no violation left, every pin reached | `.ci/run` on commit d535f02 pinned to 2 cores, 26 s |
 | abutment | cairn_tspclatl_1 | 152 nets routed, no violation left, every pin reached | `.ci/run` on commit d535f02 pinned to 2 cores, 24 s |
 | both | the seven-site stick of `tests/cases/access/` | D has no access point at the one placement that the pin-access test tries, nor in the abutment fixture, so both fail | `make test-access` |
@@ -233,15 +255,15 @@ For the high latch, whose stick case puts the bottom NMOS row in one group, no a
 | --- | --- |
 | `make lib` | rebuilds the cells, extracts them, takes each area from the LEF just built, and writes `build/lib/cairn_mos_tt.lib`, `cairn_mos_ss.lib` and `cairn_mos_ff.lib`, the report `build/lib/CELL.storage.md` and the Verilog model `build/verilog/CELL.v` |
 | `make lib CORNERS="mos_tt mos_ss"` | the same at the corners named. The Verilog model takes its delays from mos_tt, so it is rebuilt only when mos_tt is named |
-| `make check-lib` | simulates a CLK to Q delay, a hold entry and the leakage of every state of each latch in the committed tt Liberty again, in decks written apart from the characteriser |
+| `make check-lib` | simulates a CLK to Q delay, a hold entry and the leakage of every state of each cell in the committed tt Liberty again, and the flip-flop's high pulse width in the ss Liberty, in decks written apart from the characteriser |
 | `make views` | copies the built Liberty files, storage reports and Verilog into `lib/` and `verilog/` |
-| `make datasheets` | writes `doc/datasheets/CELL.md` from the committed Liberty files, beside the kit's latch |
+| `make datasheets` | writes `doc/datasheets/CELL.md` from the committed Liberty files, a latch beside the kit's latch and a flip-flop beside the kit's flip-flops |
 
 A corner `mos_NAME` is the specification's corner NAME, with its supply and temperature. Sign-off reads the committed copies in `lib/` and `verilog/`, and its rebuilt check compares them with the ones that CI builds.
 
 ### The recipe
 
-A recipe gives the cell's function (a latch, with its enable, data and output pins), its storage nodes with the stage that reads each, and its states. You write the enable as Liberty does, `enable = "CLK"` for a latch transparent while CLK is 1 and `enable = "!CLK"` for one transparent while CLK is 0. A state names its pin levels, the input walk that reaches it from a DC operating point, and the level of each internal net. The hold states of cairn_tspclath_1 are the reference's cases a, b and c (*Dynamic flip-flops and clocking domino*, section 5), case c after D has fallen, and that state after D rises again. Those of cairn_tspclatl_1 are the same cases with every level turned over, under the same names, so that the CLK slew sweep walks the same cases on both latches.
+A recipe gives the cell's function, its storage nodes with the stage that reads each, and its states. A latch's function names its enable, data and output pins. You write the enable as Liberty does, `enable = "CLK"` for a latch transparent while CLK is 1 and `enable = "!CLK"` for one transparent while CLK is 0. A flip-flop's function has `kind = "flip_flop"` and names its clock, its active edge (`edge = "rising"`), its data and its output, and a recipe that names no edge fails. A state names its pin levels, the input walk that reaches it from a DC operating point, and the level of each internal net. The hold states of cairn_tspclath_1 are the reference's cases a, b and c (*Dynamic flip-flops and clocking domino*, section 5), case c after D has fallen, and that state after D rises again. Those of cairn_tspclatl_1 are the same cases with every level turned over, under the same names, so that the CLK slew sweep walks the same cases on both latches. The states of cairn_tspcdff_1 are the four pin levels with CLK at 0 and the rows of the reference's table with CLK at 1 (section 6). Its `[[sweep]]` entries name the walks of the CLK slew sweep, each a list of states one input edge apart: storing 0, storing 1, D falling after a 1 is taken and D rising after a 0 is taken.
 
 At each corner the characteriser first walks every state from a DC operating point and checks that its storage nodes and Q end where the recipe says. The voltages that the walk leaves on every net, including what a clock edge couples onto a floating node, are the `.ic` values from which every later copy of the cell starts. Several copies share one deck, each with its own load, slew or offset.
 
@@ -251,30 +273,36 @@ At each corner the characteriser first walks every state from a DC operating poi
 | --- | --- |
 | Allowed droop of a storage node | the move of the node toward the other rail that moves its reader's output by 10% of VDD, from the reader's DC transfer with CLK at the level that makes the latch transparent |
 | Delay and transition | input 50% to output 50%, and output 20% to 80%, with a straight input ramp lasting slew / 0.6, at the kit's 7 slews and 7 loads |
-| Setup, hold and CLK pulse width | bisections of D against the CLK edge that closes the latch, and of the CLK pulse that opens it, on 3 slews of each pin. For cairn_tspclath_1 that is CLK falling and a high pulse, given as the min_pulse_width rise_constraint, and for cairn_tspclatl_1 CLK rising and a low pulse, given as its fall_constraint. The other pulse writes nothing, so no width is given for it, as in the kit's latch. A trial passes only if, 0.5 ns after its last edge, Q is within 10% of VDD of its rail and every storage node is within a quarter of its allowed droop of the rail that it should hold, with 1 fF on Q. A node pushed past its own rail has lost nothing. The first entry is searched from -0.6 to 1.4 ns, and every other one about the entries beside it, each to 5 ps |
-| CLK max_transition | the walks of cases a, b and c at the kit's slews on CLK, at every corner of the specification, refined by bisection after the first failure. A slew fails if a stored level is lost, if a storage node ends more than a quarter of its allowed droop off its rail, or if Q moves by more than 0.1 of VDD at an edge where it must hold. The least over the corners clips every CLK table |
+| Setup, hold and CLK pulse width | bisections of D against the CLK edge that closes the latch or clocks the flip-flop, and of the CLK pulse, on 3 slews of each pin. For cairn_tspclath_1 that is CLK falling and a high pulse, given as the min_pulse_width rise_constraint, and for cairn_tspclatl_1 CLK rising and a low pulse, given as its fall_constraint. A latch's other pulse writes nothing, so no width is given for it, as in the kit's latch. cairn_tspcdff_1 is timed against CLK rising, and both of its pulses are given, since a short high pulse leaves stage3 half written and a short low pulse leaves Y or X short of the level that the next rising edge samples. Each of the flip-flop's trials starts with Q at the other level than the one that it must store, so that the edge writes a new value. A trial passes only if, at the end of its deck, which is at least 0.5 ns after its own last edge, Q is within 10% of VDD of its rail and every storage node is within a quarter of its allowed droop of the rail that it should hold, with 1 fF on Q. A node pushed past its own rail has lost nothing. The first entry is searched from -0.6 to 1.4 ns, and every other one about the entries beside it, each to 5 ps |
+| CLK to Q of the flip-flop | at each edge of Q, the slowest over the recipe's states with CLK at 0, D at the new level and Q at the old one |
+| CLK max_transition | the walks of cases a, b and c, or the flip-flop's `[[sweep]]` walks, at the kit's slews on CLK, at every corner of the specification, refined by bisection after the first failure. A slew fails if a stored level is lost, if a storage node ends more than a quarter of its allowed droop off its rail, or if Q moves by more than 0.1 of VDD at an edge where it must hold. The least over the corners clips every CLK table |
 | Pin capacitance | charge from the pin's source over the swing, at the sharpest slew |
 | Internal energy | the mean of the energy from VDD and the energy into VSS, less the current standing at the end of the window and half of C V² of the load |
 | Leakage | the power that the cell draws from VDD in the state, with a source holding each storage node at its level, over the second half of 1 ns started at the recipe's levels. It sums the power from VDD, from each input at 1 and from each source that holds a node at 1, since in use the clock recharges such a node from VDD. A node held at 0 adds nothing, because what flows into it has come from VDD. Where states share pin levels, the greatest is given |
 
 The report `lib/CELL.storage.md` gives the allowed droop of each node at each corner and the slew sweep's result.
 
-Sign-off's arcs check simulates every figure again but two, which the configuration marks as defined otherwise (`models.differs`). Sign-off would accept a hold at which Q is right although a storage node is left half written, and it takes leakage from a DC operating point at which a floating node has drifted to where its leakages balance. `make check-lib` simulates a hold entry and every state's leakage again instead. Without the two marks, sign-off's arcs check on commit 4215169 failed the hold of D falling at ff, where the table gives 68.13 ps and Q was right without push-out at -37.12 ps, and the leakage of `!CLK&!D&Q` at tt, ss and ff, which its DC operating point read as 3415 pW at tt.
+Sign-off's arcs check simulates every figure again but three, which the configuration marks as defined otherwise (`models.differs`). Sign-off would accept a hold or a CLK pulse at which Q is right although a storage node is left half written, and it takes leakage from a DC operating point at which a floating node has drifted to where its leakages balance. `make check-lib` simulates a hold entry of each cell, the flip-flop's high pulse at ss and every state's leakage again instead. Without the marks, sign-off's arcs check on commit 4215169 failed the hold of D falling at ff, where the table gives 68.13 ps and Q was right without push-out at -37.12 ps, and the leakage of `!CLK&!D&Q` at tt, ss and ff, which its DC operating point read as 3415 pW at tt. With the Liberty files of commit 9889ad3, before the pulse was marked, it failed the high pulse of cairn_tspcdff_1 at ss and the sharpest CLK slew, where the table gives 198.0 ps and Q was right at 138.6 ps. After a 138.6 ps pulse that writes 1, stage3 floats at 0.442 V, over three times the quarter of its allowed droop (`make check-lib`).
 
 ### Results
 
-The datasheets `doc/datasheets/cairn_tspclath_1.md` and `doc/datasheets/cairn_tspclatl_1.md` set the figures beside sg13g2_dlhq_1 at tt, ss and ff. The counts below are from `.ci/run` on a fresh clone of commit d535f02, pinned to 2 cores with `taskset`, for both latches, which made the same Liberty files as the committed ones.
+The datasheets in `doc/datasheets/` set each latch beside sg13g2_dlhq_1, and cairn_tspcdff_1 beside sg13g2_dfrbpq_1 and sg13g2_dfrbp_1, at tt, ss and ff. At tt the flip-flop takes 0.74 of the area of sg13g2_dfrbpq_1, 0.83 of its CLK to Q delay and 0.33 of its CLK energy, with a CLK pin 2.3 times as large. Its hold is positive, where the kit's is negative, because D must wait after CLK rises until stage 2 has pulled Y down (*Dynamic flip-flops and clocking domino*, section 6).
+
+The counts below are from `.ci/run` on a fresh clone of commit @@CI, pinned to 2 cores with `taskset`, for all three cells, which made the same Liberty files as the committed ones.
 
 | Corner | ngspice runs | Copy-nanoseconds |
 | --- | --- | --- |
-| tt | 152 | 5494 |
-| ss | 172 | 6027 |
-| ff | 152 | 5562 |
-| ff_hot, fs, sf, each | 18 | 445 |
+| tt | 224 | 7590 |
+| ss | 243 | 8038 |
+| ff | 225 | 7613 |
+| ff_hot | 32 | 708 |
+| fs, sf, each | 28 | 642 |
 
-The characterisation stage took 329 s of wall time on those 2 cores, of which the characteriser took 326 s, and `make check-lib` took 16 s more. The CLK slew sweep failed at no slew of the kit's index at any corner for either latch, so each CLK max_transition is the index's last slew. Ten cells that each cost what a latch costs would take about 29 minutes, against the plan's 22 minutes for ten cells on 2 cores, which `signoff/pending` keeps open (`plan:budget:characterisation`).
+@@TIMES
 
-The sign-off run in CI judged liberty and arcs items of both latches at tt, ss and ff only, and logic items at all six corners. `make check-lib` on commit ea0cef2 gave these.
+The CLK slew sweep failed at no slew of the kit's index at any corner for either latch, so each latch's CLK max_transition is the index's last slew. The flip-flop's sweep fails first at ff_hot, where stage3 ends 0.145 V off 1 at the falling edge of the walk in which D rises after a 0 is taken, so its CLK max_transition is 0.4754 ns (`lib/cairn_tspcdff_1.storage.md`). In the storing-0 walk Q moves furthest at ff_hot, by 0.027 of VDD at the sharpest slew and 0.055 at the CLK max_transition, with 1 fF on Q, against the limit of 0.1.
+
+The sign-off run in CI judged liberty and arcs items of every cell at tt, ss and ff only, and logic items at all six corners. `make check-lib` on commit @@CHECK gave these.
 
 | Figure | Liberty | Second simulation |
 | --- | --- | --- |
@@ -282,26 +310,33 @@ The sign-off run in CI judged liberty and arcs items of both latches at tt, ss a
 | cairn_tspclath_1, CLK rising to Q at 0.25 ns and 0.05 pF, Q falling | 0.3524 ns | 0.3511 ns |
 | cairn_tspclatl_1, CLK falling to Q at 0.25 ns and 0.05 pF, Q rising | 0.3775 ns | 0.3785 ns |
 | cairn_tspclatl_1, CLK falling to Q at 0.25 ns and 0.05 pF, Q falling | 0.3887 ns | 0.3899 ns |
+| cairn_tspcdff_1, CLK rising to Q at 0.05 ns and 0.05 pF, Q rising | 0.2699 ns | 0.2712 ns |
+| cairn_tspcdff_1, CLK rising to Q at 0.05 ns and 0.05 pF, Q falling | 0.2427 ns | 0.2424 ns |
 | cairn_tspclath_1, hold of D falling after CLK falling, D at 0.0186 ns, CLK at 1.263 ns | 12.32 ps | passes at 12.32 ps, fails 12 ps short |
 | cairn_tspclatl_1, hold of D rising after CLK rising, D at 0.0186 ns, CLK at 1.263 ns | 60.78 ps | passes at 60.78 ps, fails 12 ps short |
+| cairn_tspcdff_1, hold of D rising after CLK rising, D at 0.0186 ns, CLK at 0.247 ns | 153.71 ps | passes at 153.71 ps from both stored values, fails 12 ps short with 1 stored |
+| cairn_tspcdff_1 at ss, high CLK pulse at 0.0186 ns | 198.02 ps | leaves stage3 0.1345 V off 0 after writing 1, over the quarter of 0.1275 V, and fails 12 ps short |
 | cairn_tspclath_1, leakage of the six `when`s | 149.6 to 217.1 pW | 1.000 times the Liberty figure in each |
 | cairn_tspclatl_1, leakage of the six `when`s | 202.0 to 304.0 pW | 0.998 to 1.000 times the Liberty figure |
+| cairn_tspcdff_1, leakage of the eight `when`s | 156.2 to 240.1 pW | 1.000 to 1.002 times the Liberty figure |
+
+The CLK to Q entry of the flip-flop lies between the index points of its table, 0.0186 and 0.0966 ns of slew and 0.039 and 0.0648 pF of load. The high pulse at ss fails by a few millivolts, which `signoff/pending` lists as a miss (`miss:char:ss-high-pulse`), with what was found of its cause.
 
 The characteriser holds every storage node at its level with a source while it reads leakage, and counts the current of a source that holds a node at 1 as drawn from VDD, because the clock recharges that node from VDD. The second simulation holds only the nodes that float in each state, from an operating point, and sums the same sources. Before commit ea0cef2 the characteriser left the floating nodes free in its transient. Part of a node's leakage then flowed through its capacitance to CLK, D or VDD and back into that source, so it counted too little for a node floating at 0 and too much for one floating at 1. The low latch's `CLK&!D&!Q` read 157.7 pW that way, where 244.0 pW is drawn, and the second simulation failed it.
 
 ## Routed block
 
-`block/` holds `cairn_block`, a small design that places both Cairn latches among the kit's cells in an OpenROAD-flow-scripts run on the ihp-sg13g2 platform. Kit flip-flops launch eight bits on the rising edge of `clk`, kit logic mixes them, and eight cairn_tspclath_1 pass them while `clk` is high. Four of those feed cairn_tspclatl_1, which pass them while `clk` is low, so that each pair takes its bit on the falling edge. Kit flip-flops capture the sum of the latched bits and the launched bits. The clock period is 5 ns.
+`block/` holds `cairn_block`, a small design that places every Cairn cell among the kit's cells in an OpenROAD-flow-scripts run on the ihp-sg13g2 platform. Kit flip-flops launch eight bits on the rising edge of `clk`, kit logic mixes them, and eight cairn_tspclath_1 pass them while `clk` is high. Four of those feed cairn_tspclatl_1, which pass them while `clk` is low, so that each pair takes its bit on the falling edge. The sum of the latched bits and the launched bits is captured on the rising edge, its low four bits by cairn_tspcdff_1 and its high four by kit flip-flops. The clock period is 5 ns.
 
 | File | What it is |
 | --- | --- |
-| `block/cairn_block.v` | the design, which instantiates the Cairn latches by name |
+| `block/cairn_block.v` | the design, which instantiates the Cairn cells by name |
 | `block/cairn_block.sdc` | the clock and the port delays, 20% of the period each |
 | `block/config.mk` | the flow configuration, with `ADDITIONAL_SITES = CairnSite` and the project's LEF, Liberty and GDS |
 | `block/pdn.tcl` | the block's own power grid |
 | `block/post_pdn.tcl` | the steps after the power grid, which run the two files below |
 | `block/after_pdn.tcl` | the CairnSite rows, cut under the stripes, and the rail check |
-| `block/abutted.tcl` | four pairs of latches fixed abutted |
+| `block/abutted.tcl` | six pairs of Cairn cells fixed abutted |
 | `block/after_place.tcl` | the Metal2 clearance check, after detailed placement and after clock tree synthesis |
 | `block/checks.tcl` | the two checks, which `block/check.tcl` also runs on a database file |
 | `block/timing.tcl` | OpenSTA at tt, ss and ff |
@@ -322,7 +357,7 @@ The floorplanner makes the CairnSite rows before the CoreSite rows, and followpi
 | rail check | after the power grid | the Metal1 rails do not alternate VSS and VDD one CoreSite row height apart, miss a row edge or part of one, or disagree with a row: a CoreSite row in R0 wants VSS below and VDD above, in MX the other way round, and a CairnSite row wants VSS at both edges and VDD in the middle |
 | Metal2 clearance check | after detailed placement and after clock tree synthesis | any Metal2 of a Cairn cell, pin or obstruction, touches a power shape on Metal2 or comes nearer to it than the kit's Metal2 spacing table asks for their widths and run, or the block holds no Cairn cell |
 
-The block places its cells with no padding, as a user's block would, so Cairn cells abut each other and kit cells. `block/abutted.tcl` fixes four abutted pairs in the lowest CairnSite rows of orientation R0, so that every run routes abutted latches. They are cairn_tspclath_1 R0 beside R0 and R0 beside MY, cairn_tspclatl_1 R0 beside MY, and cairn_tspclath_1 MY beside cairn_tspclatl_1 R0.
+The block places its cells with no padding, as a user's block would, so Cairn cells abut each other and kit cells. `block/abutted.tcl` fixes six abutted pairs in the lowest CairnSite rows of orientation R0, so that every run routes abutted Cairn cells. They are cairn_tspclath_1 R0 beside R0 and R0 beside MY, cairn_tspclatl_1 R0 beside MY, cairn_tspcdff_1 R0 beside MY, cairn_tspclath_1 MY beside cairn_tspclatl_1 R0, and cairn_tspcdff_1 MY beside cairn_tspclath_1 R0.
 
 Either check stops the flow with its faults listed. To run one on a database yourself, type `CAIRN_CHECK=rails CAIRN_DB=FILE openroad -no_init -exit block/check.tcl` (or `CAIRN_CHECK=metal2`).
 

@@ -14,7 +14,7 @@ cairn_tspclath_1 is a latch that is transparent while CLK is high. While CLK is 
 
 You read every figure of both cells at an input slew of 0.0966 ns and a load of 0.0234 pF, interpolated between the entries of each Liberty table. Setup and hold are read with D and CLK both at that slew. The CLK energy is the rise_power plus the fall_power of the CLK pin, in the state of its internal_power groups where that sum is greatest, named by its `when`. The leakage rows read the cell's leakage_power groups. The ratio is cairn_tspclath_1 over sg13g2_dlhq_1, given where both figures are positive.
 
-The figures come from `make lib` at commit ea0cef2. char/datasheet.py writes this page from the Liberty files, so you regenerate it rather than edit it.
+The figures come from `make lib` at commit 9889ad3. char/datasheet.py writes this page from the Liberty files, so you regenerate it rather than edit it.
 
 ## tt
 

@@ -16,7 +16,7 @@ You read every figure of both cells at an input slew of 0.0966 ns and a load of 
 
 sg13g2_dlhq_1 is transparent while GATE is high, so you read its figures at its own edges. GATE rising opens it where CLK falling opens cairn_tspclatl_1, and GATE falling closes it where CLK rising closes cairn_tspclatl_1.
 
-The figures come from `make lib` at commit ea0cef2. char/datasheet.py writes this page from the Liberty files, so you regenerate it rather than edit it.
+The figures come from `make lib` at commit 9889ad3. char/datasheet.py writes this page from the Liberty files, so you regenerate it rather than edit it.
 
 ## tt
 
