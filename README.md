@@ -288,7 +288,7 @@ Sign-off's arcs check simulates every figure again but three, which the configur
 
 The datasheets in `doc/datasheets/` set each latch beside sg13g2_dlhq_1, and cairn_tspcdff_1 beside sg13g2_dfrbpq_1 and sg13g2_dfrbp_1, at tt, ss and ff. At tt the flip-flop takes 0.74 of the area of sg13g2_dfrbpq_1, 0.83 of its CLK to Q delay and 0.33 of its CLK energy, with a CLK pin 2.3 times as large. Its hold is positive, where the kit's is negative, because D must wait after CLK rises until stage 2 has pulled Y down (*Dynamic flip-flops and clocking domino*, section 6).
 
-The counts below are from `.ci/run` on a fresh clone of commit @@CI, pinned to 2 cores with `taskset`, for all three cells, which made the same Liberty files as the committed ones.
+The counts below are from `.ci/run` on a fresh clone of commit eca0bea, pinned to 2 cores with `taskset`, for all three cells, which made the same Liberty files as the committed ones.
 
 | Corner | ngspice runs | Copy-nanoseconds |
 | --- | --- | --- |
@@ -298,11 +298,11 @@ The counts below are from `.ci/run` on a fresh clone of commit @@CI, pinned to 2
 | ff_hot | 32 | 708 |
 | fs, sf, each | 28 | 642 |
 
-@@TIMES
+The characterisation stage took 539 s of wall time on those 2 cores, of which the characteriser took 534 s, and `make check-lib` took 49 s more.
 
 The CLK slew sweep failed at no slew of the kit's index at any corner for either latch, so each latch's CLK max_transition is the index's last slew. The flip-flop's sweep fails first at ff_hot, where stage3 ends 0.145 V off 1 at the falling edge of the walk in which D rises after a 0 is taken, so its CLK max_transition is 0.4754 ns (`lib/cairn_tspcdff_1.storage.md`). In the storing-0 walk Q moves furthest at ff_hot, by 0.027 of VDD at the sharpest slew and 0.055 at the CLK max_transition, with 1 fF on Q, against the limit of 0.1.
 
-The sign-off run in CI judged liberty and arcs items of every cell at tt, ss and ff only, and logic items at all six corners. `make check-lib` on commit @@CHECK gave these.
+The sign-off run in CI judged liberty and arcs items of every cell at tt, ss and ff only, and logic items at all six corners. `make check-lib` in that run gave these.
 
 | Figure | Liberty | Second simulation |
 | --- | --- | --- |
@@ -365,7 +365,7 @@ Either check stops the flow with its faults listed. To run one on a database you
 
 `block/timing.tcl` reads the kit's Liberty and Cairn's Liberty of each corner and the SPEF that the flow extracts. It judges setup at tt and ss and hold at tt, ss and ff, after `check_setup` finds every register clocked and every endpoint constrained. A negative slack fails the command. `block/timing.md` is the committed report, a copy of `build/block/timing/timing.md`, and it names the run that made it.
 
-In `.ci/run` on a fresh clone of commit d535f02 pinned to 2 cores, the routed block stage took 251 s, and with 6 cores 164 s. The flow reports 18% utilisation (cell area over core area). The routed block gave the slacks of `block/timing.md`.
+In `.ci/run` on a fresh clone of commit eca0bea pinned to 2 cores, the routed block stage took 353 s. The flow reports 18% utilisation (cell area over core area). The routed block gave the slacks of `block/timing.md`.
 
 ## Sign-off
 
@@ -373,19 +373,19 @@ The project needs the `signoff` command installed on the machine. `make signoff`
 
 ## CI and budgets
 
-`.ci/run` installs the packages, then runs `make test` with a job for each core of the machine, and prints each stage's wall time. The plan's budgets hold for a machine of 2 cores. The figures below are the stage times of `.ci/run` on a fresh clone of commit d535f02, with both latches, pinned to 2 cores of this 8-core machine with `taskset` while a second `.ci/run` used 6 others, beside the plan's rows. The pin-access fixture ran on its own.
+`.ci/run` installs the packages, then runs `make test` with a job for each core of the machine, and prints each stage's wall time. The plan's budgets hold for a machine of 2 cores. The figures below are the stage times of `.ci/run` on a fresh clone of commit eca0bea, with all three cells, pinned to 2 cores of this 8-core machine with `taskset` while other work used the other cores, beside the plan's rows. The pin-access fixture ran apart from CI.
 
 | Plan's row | Budget | Run on 2 cores |
 | --- | --- | --- |
-| install, tool build, unit and Python tests | 3 min | 152 s |
-| ten cells: layout, the abutment fixture and the pin-access reports' LEF check | 4 min | 51 s for two cells |
-| characterisation of ten cells at three corners, with the second simulations | 22 min | 345 s for two cells |
-| routed block | 4 min | 251 s |
-| sign-off, whole, with its fault runs | 15 min | 310 s |
-| pin-access fixture, one cell (`make fixtures`, outside CI) | 4 min on 2 cores | 4 min 56 s for cairn_tspclatl_1, pinned to 2 cores, on the layout of commit 38671bd |
-| CI, whole | 60 min on 2 cores | 18 min 28 s |
+| install, tool build, unit and Python tests | 3 min | 193 s |
+| ten cells: layout, the abutment fixture and the pin-access reports' LEF check | 4 min | 162 s for three cells |
+| characterisation of ten cells at three corners, with the second simulations | 22 min | 588 s for three cells |
+| routed block | 4 min | 353 s |
+| sign-off, whole, with its fault runs | 15 min | 329 s |
+| pin-access fixture, one cell (`make fixtures`, outside CI) | 4 min on 2 cores | 35 min 0 s for cairn_tspcdff_1, pinned to 2 cores, on the layout of commit 9889ad3 |
+| CI, whole | 60 min on 2 cores | 27 min 5 s |
 
-The run on 6 cores took 10 min 25 s in all. Ten cells of a latch's cost would overrun the rows of the cells (about 4.3 minutes) and of characterisation (about 29 minutes), and the routed block is 11 s over its row. The pin-access fixture is over its row too, and for cairn_tspclath_1 it took 7 min 18 s on 2 cores at commit bf3ed61. All four stay open in `signoff/pending` under `plan:budget:`. The gcd block and the upset study are not built yet, so their rows are not measured.
+Five rows are over. The install and test stages are 13 s over their row. Ten cells at the mean cost of these three would take about 9 minutes of layout and abutment and about 33 minutes of characterisation. The routed block, with the flip-flop, is 113 s over its row. The pin-access fixture of the flip-flop, whose D has one access point at each placement, takes seven times its row. All five stay open in `signoff/pending` under `plan:budget:`. The gcd block and the upset study are not built yet, so their rows are not measured.
 
 ## Test command
 
