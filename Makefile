@@ -123,6 +123,24 @@ lib: layout pex
 	  done; \
 	else echo "lib: Verilog takes its delays from mos_tt, which was not characterised, so it was not rebuilt"; fi
 
+# The kit's sg13g2_dfrbpq_1, extracted from the kit's GDS as sign-off extracts Cairn's cells and characterised
+# at tt, ss and ff, for the gcd comparison only. It runs outside CI. Its Liberty goes to block/kit/, not lib/.
+KIT_CELL := sg13g2_dfrbpq_1
+KIT_STDCELL = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+KIT_BUILD := $(BUILD)/kit
+.PHONY: kit-lib
+kit-lib:
+	rm -rf $(KIT_BUILD)
+	@mkdir -p $(KIT_BUILD)/extract block/kit
+	@cd $(KIT_BUILD)/extract && CAIRN_KIT_GDS=$(KIT_STDCELL)/gds/sg13g2_stdcell.gds CAIRN_KIT_CELL=$(KIT_CELL) \
+	  magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc $(CURDIR)/char/kit/extract.tcl \
+	  > extract.log 2>&1; status=$$?; grep '^extract:' extract.log; exit $$status
+	$(PYTHON) char/kit/netlist.py --extracted $(KIT_BUILD)/extract/$(KIT_CELL).spice \
+	  --schematic $(KIT_STDCELL)/spice/sg13g2_stdcell.spice --cell $(KIT_CELL) -o $(KIT_BUILD)/extracted/$(KIT_CELL).spice
+	$(PYTHON) char/characterise.py --recipes char/kit/$(KIT_CELL).toml --corners mos_tt mos_ss mos_ff --jobs $(JOBS) \
+	  --netlists $(KIT_BUILD)/extracted --out $(KIT_BUILD)/lib --work $(KIT_BUILD)/char --library $(KIT_CELL) --command "make kit-lib"
+	cp $(foreach corner,tt ss ff,$(KIT_BUILD)/lib/$(KIT_CELL)_mos_$(corner).lib) block/kit/
+
 # Figures of the committed tt Liberty against decks written apart from the characteriser: one CLK to Q
 # delay, one hold entry and the leakage of every state of each latch and of the flip-flop
 check-lib:

@@ -67,12 +67,19 @@ def three(index):
     raise ValueError("a constraint index needs two or more points to choose three from")
 
 
-def cell_area(path):
+def cell_area(path, cell=None):
+    """Area from the SIZE of a LEF, or of the macro named cell in a LEF of several."""
     if not path.exists():
         raise FileNotFoundError(f"no LEF {path}")
-    match = re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", path.read_text())
+    text = path.read_text()
+    if cell is not None:
+        macro = re.search(rf"(?ms)^\s*MACRO\s+{re.escape(cell)}\s*$(.*?)^\s*END\s+{re.escape(cell)}\s*$", text)
+        if not macro:
+            raise ValueError(f"{path} has no macro {cell}")
+        text = macro[1]
+    match = re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", text)
     if not match:
-        raise ValueError(f"{path} gives no SIZE")
+        raise ValueError(f"{path} gives no SIZE" + (f" for {cell}" if cell else ""))
     return float(match[1]) * float(match[2])
 
 
@@ -103,10 +110,15 @@ class Run:
         return result
 
     def storage(self, corners, slews):
-        """Allowed droop, state check and CLK slew sweep at every corner, with Q's excursions in each walk by slew."""
+        """Allowed droop, state check and CLK slew sweep at every corner, with Q's excursions in each walk by slew.
+
+        A recipe that gives sweep = false runs no sweep, and its limit is None.
+        """
         def job(characterisation):
             droop = characterisation.allowed_droop()
             starts = characterisation.check_states()
+            if not self.recipe.slew_sweep:
+                return (droop, starts), None, {}, {}
             limit, failures = characterisation.sweep(slews)
             return (droop, starts), limit, failures, characterisation.excursions
         futures = {corner.name: self.task(corner, "storage", None, job) for corner in corners}
@@ -157,10 +169,13 @@ class Run:
         quiet = {pin: self.task(corner, f"quiet_{pin}", known, lambda c, pin=pin, slews=slews: c.quiet_inputs(pin, slews))
                  for pin, slews in inputs}
         leakage = self.task(corner, "leakage", known, lambda c: c.leakage())
+        tied = {pin: self.task(corner, f"tied_{pin}", known, lambda c, pin=pin: c.tied_capacitance(pin, data_slews[0]))
+                for pin in recipe.tied}
         return lambda: self.gather(recipe, data_slews, clock_slews, loads, constraint_data, constraint_clock,
-                                   constraints, pulse, arcs, quiet, leakage)
+                                   constraints, pulse, arcs, quiet, leakage, tied)
 
-    def gather(self, recipe, data_slews, clock_slews, loads, constraint_data, constraint_clock, constraints, pulse, arcs, quiet, leakage):
+    def gather(self, recipe, data_slews, clock_slews, loads, constraint_data, constraint_clock, constraints, pulse, arcs, quiet, leakage,
+               tied=None):
         cell = {"recipe": recipe, "area": self.area, "loads": loads,
                 "data_slews": data_slews, "clock_slews": clock_slews,
                 "constraint_data_slews": constraint_data, "constraint_clock_slews": constraint_clock, "arcs": {}}
@@ -179,6 +194,9 @@ class Run:
             cell["quiet"][pin] = quiet_energy(found, pin, slews[pin])
             cell["capacitance"][pin] = pin_capacitance(found, pin)
         cell["leakage"] = leakage_by_when(recipe, self.collect(leakage))
+        cell["tied"] = sorted(tied or {})
+        for pin, future in (tied or {}).items():
+            cell["capacitance"][pin] = self.collect(future)
         cell["constraints"] = self.collect(constraints)
         cell["pulse"] = self.collect(pulse)
         return cell
@@ -224,13 +242,17 @@ def storage_report(path, cell, storage, corners, clock_limit, storing_zero=None)
         droop = storage[corner.name][0][0]
         for (node, level), volts in sorted(droop.items()):
             lines.append(f"| {corner.name} | {node} | {level} | {volts:.3f} | {volts / 4:.3f} |")
-    lines += ["", "| Corner | Largest passing CLK slew (ns) | First failure |", "| --- | --- | --- |"]
-    for corner in corners:
-        _, limit, failures, _ = storage[corner.name]
-        failing = sorted(slew for slew, why in failures.items() if why)
-        first = f"{failing[0] * 1e9:.4g} ns: {failures[failing[0]]}" if failing else "none up to the last swept slew"
-        lines.append(f"| {corner.name} | {limit * 1e9:.4g} | {first} |")
-    lines += ["", f"CLK max_transition, the least over corners: {clock_limit * 1e9:.4g} ns", ""]
+    if all(storage[corner.name][1] is None for corner in corners):
+        lines += ["", "The recipe gives sweep = false, so no CLK slew sweep ran, and CLK max_transition is the last slew",
+                  f"of the kit's index: {clock_limit * 1e9:.4g} ns", ""]
+    else:
+        lines += ["", "| Corner | Largest passing CLK slew (ns) | First failure |", "| --- | --- | --- |"]
+        for corner in corners:
+            _, limit, failures, _ = storage[corner.name]
+            failing = sorted(slew for slew, why in failures.items() if why)
+            first = f"{failing[0] * 1e9:.4g} ns: {failures[failing[0]]}" if failing else "none up to the last swept slew"
+            lines.append(f"| {corner.name} | {limit * 1e9:.4g} | {first} |")
+        lines += ["", f"CLK max_transition, the least over corners: {clock_limit * 1e9:.4g} ns", ""]
     if storing_zero is not None:
         sharpest = min(min(storage[corner.name][3]) for corner in corners)
         lines += ["Q's largest excursion from 0 at the clock edges of the storing-0 walk, which samples D at 0 while Q is 0,",
@@ -254,6 +276,8 @@ def main(arguments=None):
     parser.add_argument("--work", default="build/char")
     parser.add_argument("--lefs", help="folder of the LEF files just built, in place of each recipe's LEF")
     parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--library", default="cairn", help="the libraries' names before _mos_CORNER")
+    parser.add_argument("--command", default="make lib", help="the command that the Liberty header names")
     options = parser.parse_args(arguments)
     began = time.time()
 
@@ -271,17 +295,23 @@ def main(arguments=None):
             netlist = (pathlib.Path(options.netlists) / f"{recipe.cell}.spice").resolve()
             if not netlist.exists():
                 raise FileNotFoundError(f"no extracted netlist {netlist}; run signoff extract")
-            lef = pathlib.Path(recipe.lef)
+            lef = pathlib.Path(os.path.expandvars(recipe.lef))
             if options.lefs:
                 lef = pathlib.Path(options.lefs) / lef.name
-            area = cell_area(lef)
+            area = cell_area(lef, recipe.cell)
             print(f"char: {recipe.cell}: area {area:.4f} um2 from {lef}", flush=True)
             run = Run(recipe, netlist, work, pool, area)
-            print(f"char: {recipe.cell}: storage nodes and CLK slew sweep at {', '.join(corner.name for corner in corners)}", flush=True)
-            storage = run.storage(corners, sweep_slews)
-            clock_limit = search.worst([limit for _, limit, _, _ in storage.values()], key=lambda limit: limit, greatest=False)
-            storing_zero = run.storing_zero(corners, storage, clock_limit) if recipe.kind == "flip_flop" else None
-            storage_report(out / f"{recipe.cell}.storage.md", recipe.cell, storage, corners, clock_limit, storing_zero)
+            if recipe.slew_sweep:
+                print(f"char: {recipe.cell}: storage nodes and CLK slew sweep at {', '.join(corner.name for corner in corners)}", flush=True)
+                storage = run.storage(corners, sweep_slews)
+                clock_limit = search.worst([limit for _, limit, _, _ in storage.values()], key=lambda limit: limit, greatest=False)
+                storing_zero = run.storing_zero(corners, storage, clock_limit) if recipe.kind == "flip_flop" else None
+            else:
+                print(f"char: {recipe.cell}: storage nodes at {', '.join(corner.name for corner in wanted)}, "
+                      "and no CLK slew sweep, which the recipe turns off", flush=True)
+                storage, clock_limit, storing_zero = run.storage(wanted, sweep_slews), sweep_slews[-1], None
+            storage_report(out / f"{recipe.cell}.storage.md", recipe.cell, storage, corners if recipe.slew_sweep else wanted,
+                           clock_limit, storing_zero)
             print(f"char: {recipe.cell}: CLK max_transition {clock_limit * 1e9:.4g} ns", flush=True)
             searches = {corner.name: run.constraints(corner, storage[corner.name][0], kits[corner.name], clock_limit) for corner in wanted}
             gathers = {corner.name: run.corner(corner, storage[corner.name][0], kits[corner.name], clock_limit, searches[corner.name])
@@ -296,8 +326,9 @@ def main(arguments=None):
     print(f"char: {sum(total.runs.values())} ngspice runs, {sum(total.copy_ns.values()):.0f} copy-ns, "
           f"simulated in {time.time() - began:.0f} s on {options.jobs} workers", flush=True)
     for corner in wanted:
-        library = f"cairn_mos_{corner.name}"
-        liberty_writer.write(out / f"{library}.lib", library, corner, kits[corner.name], cells[corner.name], "char/characterise.py")
+        library = f"{options.library}_mos_{corner.name}"
+        liberty_writer.write(out / f"{library}.lib", library, corner, kits[corner.name], cells[corner.name], "char/characterise.py",
+                             options.command)
         print(f"char: wrote {out / library}.lib", flush=True)
     print(f"char: wall time {time.time() - began:.0f} s on {options.jobs} workers", flush=True)
 

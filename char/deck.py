@@ -64,7 +64,7 @@ class Bench:
         words = {word.lower() for line in text.splitlines() if line[:1].lower() in ("x", "c", "r")
                  for word in line.split()[1:3 if line[:1].lower() in ("c", "r") else 5]}
         self.nets = sorted(spelling.get(word, word) for word in words - {port.lower() for port in self.ports})
-        wanted = {*recipe.inputs, recipe.output, "VDD", "VSS"}
+        wanted = {*recipe.inputs, recipe.output, *recipe.tied, "VDD", "VSS"}
         if set(self.ports) != wanted:
             raise ngspice.SimulationError(f"{recipe.cell} has ports {self.ports}, not {sorted(wanted)}")
 
@@ -72,7 +72,9 @@ class Bench:
         """Simulate copies in one deck; returns, for each, {signal: values} with the time as 'time'.
 
         A copy starts from its start values where it has them, else from its state's levels. The current
-        into the source that holds a net is read as holding_current(net). every_net probes each internal
+        into the source that holds a net is read as holding_current(net). A tied pin is wired to the
+        copy's supply of its level, or, where the copy moves it, driven from that level by a source of
+        its own, whose current is read under the pin's name. every_net probes each internal
         net of the cell as well. tolerance is ngspice's reltol. A run that judges levels against a
         quarter of the allowed droop takes 1e-3, and a run that times an output edge takes 1e-4, since a
         fast output edge inside a slow input ramp needs it.
@@ -92,10 +94,13 @@ class Bench:
         probes = []
         for index, copy in enumerate(copies):
             nodes = {port: f"n{index}_{port.lower()}" for port in self.ports}
+            moved = [pin for pin in recipe.tied if any(edge[0] == pin for edge in copy.edges)]
+            nodes.update({pin: nodes["VDD" if level else "VSS"] for pin, level in recipe.tied.items() if pin not in moved})
             lines.append(f"x{index} {' '.join(nodes[port] for port in self.ports)} {recipe.cell}")
             lines += [f"v{index}_vdd {nodes['VDD']} 0 {vdd:g}", f"v{index}_vss {nodes['VSS']} 0 0"]
-            for pin in recipe.inputs:
-                lines.append(f"v{index}_{pin.lower()} {nodes[pin]} 0 pwl({source(copy.state.pins, copy.edges, pin, vdd)})")
+            levels = {**copy.state.pins, **recipe.tied}
+            for pin in [*recipe.inputs, *moved]:
+                lines.append(f"v{index}_{pin.lower()} {nodes[pin]} 0 pwl({source(levels, copy.edges, pin, vdd)})")
             lines.append(f"c{index}_load {nodes[recipe.output]} 0 {copy.load:.6g}")
             for net in copy.held:
                 lines.append(f"v{index}_hold_{net.lower()} x{index}.{net} 0 {copy.state.nets[net] * vdd:g}")
@@ -108,7 +113,7 @@ class Bench:
             probes.append({recipe.output: f"v({nodes[recipe.output]})",
                            **{net: f"v(x{index}.{net})" for net in watched},
                            "VDD": f"i(v{index}_vdd)", "VSS": f"i(v{index}_vss)",
-                           **{pin: f"i(v{index}_{pin.lower()})" for pin in recipe.inputs},
+                           **{pin: f"i(v{index}_{pin.lower()})" for pin in [*recipe.inputs, *moved]},
                            **{holding_current(net): f"i(v{index}_hold_{net.lower()})" for net in copy.held}})
         end = max(copy.end for copy in copies)
         vectors = [vector for probe in probes for vector in probe.values()]
@@ -135,6 +140,7 @@ class Bench:
         control = []
         for index, (node, reader, bias) in enumerate(recipe.storage):
             pins = {port: f"n{index}_{port.lower()}" for port in self.ports}
+            pins.update({pin: pins["VDD" if level else "VSS"] for pin, level in recipe.tied.items()})
             forced = [f"n{index}_force_{other}" if other == node else f"n{index}_free_{other}" for other in nodes]
             lines.append(f"x{index} {' '.join(pins[port] for port in self.ports)} {' '.join(forced)} {recipe.cell}_probe")
             lines += [f"v{index}_vdd {pins['VDD']} 0 {vdd:g}", f"v{index}_vss {pins['VSS']} 0 0",

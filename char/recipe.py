@@ -71,9 +71,26 @@ class Recipe:
             self.states[name] = State(name, pins, walk, nets)
             self._check_walk(self.states[name])
 
-        # Walks of the CLK slew sweep, given by a flip-flop's recipe and by tables.py for a latch
-        self.sweeps = {}
-        if self.kind == "flip_flop":
+        # Pins held at one level, each with the states in which its capacitance is read
+        self.tied, self.tied_states = {}, {}
+        for entry in self._need(data, "tied", list) if "tied" in data else []:
+            pin, names = self._need(entry, "pin", str), self._need(entry, "states", list)
+            self.tied.update(self._levels({pin: self._need(entry, "level", int)}, f"tied pin {pin}"))
+            if pin in (*self.inputs, self.output, "VDD", "VSS"):
+                raise RecipeError(f"{path}: tied pin {pin} is a supply or a pin of the function")
+            if pin in self.tied_states:
+                raise RecipeError(f"{path}: tied pin {pin} appears twice")
+            unknown = [name for name in names if name not in self.states]
+            if not names or unknown:
+                raise RecipeError(f"{path}: tied pin {pin} names " + (f"state {unknown[0]}, which the recipe lacks" if unknown else "no state"))
+            self.tied_states[pin] = [self.states[name] for name in names]
+
+        # Walks of the CLK slew sweep, given by a flip-flop's recipe and by tables.py for a latch.
+        # A flip-flop's recipe may give sweep = false instead, and then no sweep runs.
+        self.sweeps, self.slew_sweep = {}, True
+        if self.kind == "flip_flop" and data.get("sweep") is False:
+            self.slew_sweep = False
+        elif self.kind == "flip_flop":
             for entry in self._need(data, "sweep", list):
                 name, names = self._need(entry, "name", str), self._need(entry, "states", list)
                 if name in self.sweeps:

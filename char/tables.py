@@ -259,6 +259,34 @@ class Characterisation:
             found[key] = (abs(charge) / self.vdd, self._energy(wave, start, copy.end, 0.0))
         return found
 
+    def tied_capacitance(self, pin, slew):
+        """(rise, fall) capacitance of a tied pin, the mean over the recipe's states for it.
+
+        The pin leaves its level and comes back, one edge at a time. Q and every storage node must stay
+        where the state has them at the end of each edge's window, since a net that moved and came back
+        would add its own charge to the pin's.
+        """
+        recipe, level = self.recipe, self.recipe.tied[pin]
+        states, copies = recipe.tied_states[pin], []
+        for state in states:
+            leaving = LEAD + deck.ramp(slew) / 2
+            returning = leaving + deck.ramp(slew) + 0.6e-9
+            copies.append(self.copy(state, [(pin, leaving, slew), (pin, returning, slew)], 1e-15, returning + deck.ramp(slew) / 2 + 0.6e-9))
+        waves = self.bench.run(f"tied_{pin}", copies, tolerance=TIMED)
+        found = {"rise": [], "fall": []}
+        for state, copy, wave in zip(states, copies, waves):
+            time = wave["time"]
+            bounds = [edge_time - deck.ramp(slew) / 2 - 10e-12 for _, edge_time, _ in copy.edges] + [copy.end]
+            for begin, end, moved_to in ((bounds[0], bounds[1], 1 - level), (bounds[1], bounds[2], level)):
+                final = {net: waveform.value_at(time, values, end) for net, values in wave.items() if net != "time"}
+                passed, why = search.judge(final, {recipe.output: state.pins[recipe.output]}, recipe.storage_levels(state), self.vdd, self.droop)
+                if not passed:
+                    raise search.JudgementError(f"{pin} at {moved_to} moves the cell out of state {state.name}: {why}")
+                standing = waveform.value_at(time, wave[pin], end)
+                charge = waveform.integral(time, [current - standing for current in wave[pin]], begin, end)
+                found[edge_name(moved_to)].append(abs(charge) / self.vdd)
+        return tuple(sum(found[edge]) / len(found[edge]) for edge in ("rise", "fall"))
+
     # Leakage
 
     def leakage(self, window=1e-9):
