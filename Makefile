@@ -13,12 +13,26 @@ BLOCK_RESULTS := $(BLOCK)/results/ihp-sg13g2/cairn_block/base
 BLOCK_FLOW = $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk \
 	WORK_HOME=$(CURDIR)/$(BLOCK) NUM_CORES=$(JOBS)
 
+# The platform's gcd with the flip-flop named. A Cairn flip-flop's build goes to
+# build/gcd, which sign-off judges, and a kit flip-flop's to build/gcd_kit. The
+# Metal2 clearance check fails a block without a Cairn cell, so the kit build
+# runs without it.
+FLOP ?=
+KIT_LIBERTY = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
+GCD = $(BUILD)/$(if $(filter cairn_%,$(FLOP)),gcd,gcd_kit)
+GCD_RESULTS = $(GCD)/results/ihp-sg13g2/gcd/base
+GCD_FLOW = $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/gcd.mk \
+	WORK_HOME=$(CURDIR)/$(GCD) NUM_CORES=$(JOBS) CAIRN_FLOP=$(FLOP) \
+	$(if $(filter cairn_%,$(FLOP)),,POST_DETAIL_PLACE_TCL= POST_CTS_TCL=)
+CHARACTERISED ?= block/kit/$(FLOP)
+GCD_TIMING_COMMAND = make gcd-timing FLOP=$(FLOP)$(if $(filter command line,$(origin CHARACTERISED)), CHARACTERISED=$(CHARACTERISED))
+
 STICKS := $(wildcard cells/*.sym)
 CELL_NAMES = $(foreach stick,$(STICKS),$(shell awk '$$1 == "cell" { print $$2; exit }' $(stick)))
 ACCESS = $(PYTHON) access/fixtures.py
 
 .PHONY: all tool test-tool test-python test-block test-access layout cells fixtures lvs drc pex lef lib check-lib \
-	views datasheets block signoff pending test clean search
+	views datasheets block flop-named gcd gcd-timing gcd-report signoff signoff-gcd pending test clean search
 
 # Goals run one at a time in the order typed, so that make cells lvs drc pex
 # checks the cells it has just built. JOBS sets the compiler's parallelism.
@@ -148,11 +162,69 @@ block: layout
 	$(BLOCK_FLOW)
 	CAIRN_HOME=$(CURDIR) CAIRN_TIMING_DB=$(BLOCK_RESULTS)/6_final.odb CAIRN_TIMING_SDC=$(BLOCK_RESULTS)/6_final.sdc \
 	  CAIRN_TIMING_SPEF=$(BLOCK_RESULTS)/6_final.spef CAIRN_TIMING_OUT=$(BLOCK)/timing \
-	  CAIRN_TIMING_RUN="Made by make block at commit $$(git rev-parse --short HEAD)." \
+	  CAIRN_TIMING_RUN="Made by make block at commit $$(git describe --always --dirty)." \
 	  openroad -no_init -no_splash -exit block/timing.tcl
+
+# The flip-flop named, checked before a build folder is emptied
+flop-named:
+	@if [ -z "$(FLOP)" ]; then echo "gcd: name the flip-flop, as in make gcd FLOP=cairn_tspcdff_1"; exit 1; fi
+	@$(PYTHON) block/liberty.py flip-flops $(FLOW_HOME)/platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib \
+	  lib/cairn_mos_tt.lib | grep -qx '$(FLOP)' || { echo "gcd: $(FLOP) is no flip-flop of the kit's or Cairn's Liberty"; exit 1; }
+
+# gcd from clean, its registers checked after synthesis, then timed and powered
+gcd: flop-named layout
+	rm -rf $(GCD)
+	$(if $(filter cairn_%,$(FLOP)),,@echo "gcd: $(FLOP) is the kit's, and the block holds no Cairn cell, so the Metal2 clearance check is not run")
+	$(GCD_FLOW)
+	@echo "make gcd FLOP=$(FLOP) at commit $$(git describe --always --dirty)" > $(GCD)/flow_run.txt
+	@$(MAKE) --no-print-directory gcd-timing FLOP=$(FLOP) GCD_TIMED_BY_FLOW=1
+
+# The last gcd build of the flip-flop named, timed and powered. A kit flip-flop's
+# build is timed again with the flip-flop's Liberty from CHARACTERISED_mos_tt.lib,
+# _mos_ss.lib and _mos_ff.lib in place of the kit's. Negative slack in either
+# timing fails the goal once both have run.
+gcd-timing: flop-named
+	@if [ ! -f $(GCD)/flow_run.txt ]; then echo "gcd-timing: $(GCD) holds no finished build; run make gcd FLOP=$(FLOP)"; exit 1; fi
+	@set -e; status=0; commit=$$(git describe --always --dirty); \
+	flow=$$(cat $(GCD)/flow_run.txt); \
+	case "$$flow" in "make gcd FLOP=$(FLOP) "*) ;; \
+	  *) echo "gcd-timing: $(GCD) was made by $$flow, not for $(FLOP)"; exit 1;; esac; \
+	if [ -n "$(GCD_TIMED_BY_FLOW)" ]; then run="Made by $$flow."; \
+	else run="Timed by $(GCD_TIMING_COMMAND) at commit $$commit, on the build of $$flow."; fi; \
+	echo "gcd: timing with the kit's Liberty and Cairn's"; \
+	CAIRN_HOME=$(CURDIR) CAIRN_TIMING_DB=$(GCD_RESULTS)/6_final.odb CAIRN_TIMING_SDC=$(GCD_RESULTS)/6_final.sdc \
+	  CAIRN_TIMING_SPEF=$(GCD_RESULTS)/6_final.spef CAIRN_TIMING_OUT=$(GCD)/timing CAIRN_TIMING_RUN="$$run" \
+	  openroad -no_init -no_splash -exit block/timing.tcl || status=1; \
+	case "$(FLOP)" in cairn_*) exit $$status;; esac; \
+	echo "gcd: timing with $(FLOP) from $(CHARACTERISED)_mos_tt.lib, _mos_ss.lib and _mos_ff.lib"; \
+	liberty=""; \
+	for corner in tt:typ_1p20V_25C ss:slow_1p08V_125C ff:fast_1p32V_m40C; do \
+	  name=$${corner%%:*}; kit=$(KIT_LIBERTY)/sg13g2_stdcell_$${corner#*:}.lib; \
+	  copy=$(GCD)/liberty/sg13g2_stdcell_$${corner#*:}_without_$(FLOP).lib; \
+	  own=$(CHARACTERISED)_mos_$$name.lib; \
+	  if [ ! -f "$$own" ]; then echo "gcd: $$own does not exist, so the second timing cannot run"; exit 1; fi; \
+	  $(PYTHON) block/liberty.py without --cell $(FLOP) $$kit -o $$copy; \
+	  liberty="$$liberty $$name {$$copy $$(realpath $$own) $(CURDIR)/lib/cairn_mos_$$name.lib}"; \
+	done; \
+	source="$(FLOP) from $(CHARACTERISED)_mos_CORNER.lib"; \
+	if [ -n "$(GCD_TIMED_BY_FLOW)" ]; then run="Made by $$flow, with $$source."; \
+	else run="Timed by $(GCD_TIMING_COMMAND) at commit $$commit, with $$source, on the build of $$flow."; fi; \
+	CAIRN_HOME=$(CURDIR) CAIRN_TIMING_DB=$(GCD_RESULTS)/6_final.odb CAIRN_TIMING_SDC=$(GCD_RESULTS)/6_final.sdc \
+	  CAIRN_TIMING_SPEF=$(GCD_RESULTS)/6_final.spef CAIRN_TIMING_OUT=$(GCD)/timing_characterised \
+	  CAIRN_TIMING_LIBERTY="$$liberty" CAIRN_TIMING_RUN="$$run" \
+	  openroad -no_init -no_splash -exit block/timing.tcl || status=1; \
+	exit $$status
+
+# The comparison of the gcd builds, from their timing reports
+gcd-report:
+	$(PYTHON) block/gcd_report.py --cairn $(BUILD)/gcd/timing/timing.md --kit $(BUILD)/gcd_kit/timing/timing.md \
+	  --characterised $(BUILD)/gcd_kit/timing_characterised/timing.md -o block/gcd.md
 
 signoff:
 	signoff run signoff/cairn.toml
+
+signoff-gcd:
+	signoff run signoff/cairn.toml -D block=gcd --only routed
 
 pending:
 	@echo "== signoff/pending"
@@ -173,7 +245,9 @@ test:
 	$(call STAGE,2: characterisation of every cell,lib)
 	$(call STAGE,2: second simulations of Liberty figures,check-lib)
 	$(call STAGE,3: routed block,block)
+	$(call STAGE,3: gcd with cairn_tspcdff_1,gcd FLOP=cairn_tspcdff_1)
 	$(call STAGE,6: sign-off,signoff)
+	$(call STAGE,6: sign-off of the gcd block,signoff-gcd)
 	@$(MAKE) --no-print-directory pending
 
 clean:

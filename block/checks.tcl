@@ -229,6 +229,11 @@ proc cairn_metal2_faults { block } {
   set tech [[$block getDataBase] getTech]
   set metal2 [$tech findLayer Metal2]
   set power [cairn_supply_shapes $block $metal2]
+
+  # Farthest reach of the spacing table
+  # The table grows with width and run, so a shape at least this far away in x
+  # or in y cannot be too near, and its spacing is not looked up.
+  set reach [expr {max([$metal2 getSpacing], [$metal2 getSpacing 1000000000 1000000000])}]
   set cells 0
   foreach inst [cairn_cells $block] {
     set master [$inst getMaster]
@@ -255,16 +260,40 @@ proc cairn_metal2_faults { block } {
       }
     }
 
-    # Against every power shape
-    # The spacing wanted is the kit's spacing table at the wider shape's width
-    # and the two shapes' parallel run.
+    if { [llength $boxes] == 0 } {
+      continue
+    }
+
+    # Power shapes within reach of the cell's Metal2
+    set placed {}
     foreach item $boxes {
       lassign $item what box
-      lassign [cairn_placed_box $inst $box] xl yl xh yh
-      foreach shape $power {
+      lappend placed [list $what {*}[cairn_placed_box $inst $box]]
+    }
+    set left [tcl::mathfunc::min {*}[lmap item $placed {lindex $item 1}]]
+    set bottom [tcl::mathfunc::min {*}[lmap item $placed {lindex $item 2}]]
+    set right [tcl::mathfunc::max {*}[lmap item $placed {lindex $item 3}]]
+    set top [tcl::mathfunc::max {*}[lmap item $placed {lindex $item 4}]]
+    set near {}
+    foreach shape $power {
+      lassign $shape pxl pyl pxh pyh
+      if { $pxl - $right < $reach && $left - $pxh < $reach && $pyl - $top < $reach && $bottom - $pyh < $reach } {
+        lappend near $shape
+      }
+    }
+
+    # Against each of them
+    # The spacing wanted is the kit's spacing table at the wider shape's width
+    # and the two shapes' parallel run.
+    foreach item $placed {
+      lassign $item what xl yl xh yh
+      foreach shape $near {
         lassign $shape pxl pyl pxh pyh net
         set dx [expr {max(0, $pxl - $xh, $xl - $pxh)}]
         set dy [expr {max(0, $pyl - $yh, $yl - $pyh)}]
+        if { $dx >= $reach || $dy >= $reach } {
+          continue
+        }
         set width [expr {max(min($xh - $xl, $yh - $yl), min($pxh - $pxl, $pyh - $pyl))}]
         set run [expr {max(0, min($xh, $pxh) - max($xl, $pxl), min($yh, $pyh) - max($yl, $pyl))}]
         set wanted [$metal2 getSpacing $width $run]
@@ -284,6 +313,34 @@ proc cairn_metal2_faults { block } {
   }
   if { $cells == 0 } {
     lappend faults "no Cairn cell in the block"
+  }
+  return $faults
+}
+
+# Registers of the linked netlist, as sorted pairs of instance and cell
+proc cairn_registers {} {
+  set registers {}
+  foreach register [all_registers -cells] {
+    lappend registers [list [get_full_name $register] [get_property $register ref_name]]
+  }
+  return [lsort -index 0 $registers]
+}
+
+# Register check
+# Every register is the flip-flop named, and there is at least one.
+proc cairn_register_faults { registers flop } {
+  set faults {}
+  set count 0
+  foreach register $registers {
+    lassign $register name cell
+    if { $cell eq $flop } {
+      incr count
+    } else {
+      lappend faults "register $name is $cell, not $flop"
+    }
+  }
+  if { $count == 0 } {
+    lappend faults "no register is $flop"
   }
   return $faults
 }

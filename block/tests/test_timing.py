@@ -3,12 +3,18 @@
 import os
 import re
 import subprocess
+import sys
 import unittest
 from pathlib import Path
 
 from test_checks import ROOT, TIMEOUT, BlockFolder, build
 
 TIMING = ROOT / "block" / "timing.tcl"
+KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lib"
+CORNERS = {"tt": "sg13g2_stdcell_typ_1p20V_25C.lib", "ss": "sg13g2_stdcell_slow_1p08V_125C.lib",
+           "ff": "sg13g2_stdcell_fast_1p32V_m40C.lib"}
+STANDIN = ROOT / "tests" / "fixtures" / "block"
+CELL = "sg13g2_dfrbpq_1"
 STEP = 0.002  # ns past or short of the limit, above the report's 1 ps rounding
 
 
@@ -24,12 +30,15 @@ def sdc(folder, name, period, output_delay=True, data_in=0.5, data_out=0.5):
     return path
 
 
-def timing(database, constraints, folder):
-    """Exit status and output of block/timing.tcl."""
+def timing(database, constraints, folder, liberty=None):
+    """Exit status and output of block/timing.tcl, with the Liberty files of each corner if given."""
     environment = {name: value for name, value in os.environ.items() if not name.startswith("CAIRN_")}
     environment.update({"CAIRN_HOME": str(ROOT), "CAIRN_TIMING_DB": str(database),
                         "CAIRN_TIMING_SDC": str(constraints), "CAIRN_TIMING_OUT": str(folder),
                         "CAIRN_TIMING_RUN": "Made by the timing tests."})
+    if liberty is not None:
+        environment["CAIRN_TIMING_LIBERTY"] = " ".join(f"{corner} {{{' '.join(map(str, files))}}}"
+                                                       for corner, files in liberty.items())
     print(f"\ntiming {Path(database).name} with {Path(constraints).name}", flush=True)
     run = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(TIMING)], env=environment,
                          cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
@@ -67,6 +76,12 @@ class Timing(BlockFolder):
         self.assertIn("| ss | setup, flip-flops and outputs |", report)
         self.assertIn("| ff | hold |", report)
         self.assertNotIn("| ff | setup", report)
+        # The 120 um core, snapped to 249 sites of 0.48 um and 31 rows of 3.78 um
+        self.assertIn("| Core area | 14005.4 um² |", report)
+        self.assertIn("| Registers | 1 sg13g2_dfrbpq_1 |", report)
+        self.assertIn("| Register area | 49.0 um² |", report)
+        self.assertIn("| Register cells at tt | sg13g2_dfrbpq_1 from sg13g2_stdcell_typ_1p20V_25C |", report)
+        self.assertRegex(report, r"\| Power at tt \| \d+\.\d\d µW \|")
 
     def test_cairn_cells_are_counted(self):
         status, output = timing(self.placed["cairn_small"], sdc(self.folder, "cairn_5.sdc", 5.0),
@@ -123,6 +138,97 @@ class Timing(BlockFolder):
         status, output = timing(self.placed["kit_small"], garbled, self.folder / "garbled")
         self.assertNotEqual(status, 0, output)
         self.assertFalse((self.folder / "garbled" / "timing.md").exists())
+
+
+class Replacement(BlockFolder):
+    """The kit's flip-flop timed and powered from the stand-in for its Cairn-characterised Liberty."""
+
+    COUNT = 4  # flip-flops of flops_small
+    PERIOD = 5.0  # ns
+    TOLERANCE = 0.2  # of the hand calculation, well inside a factor of 2
+
+    @classmethod
+    def setUpClass(cls):
+        super().setUpClass()
+        floorplan, _ = cls.floorplan("flops_small_floorplan.odb", "flops_small", "none")
+        cls.placed = cls.folder / "flops_small_placed.odb"
+        build(f"{cls.placed.name}: flops_small legalised", "legalise.tcl", CAIRN_DB=floorplan, CAIRN_OUT=cls.placed)
+
+        # Kit Liberty without the flip-flop, and the stand-in in its place
+        cls.liberty = {}
+        cls.kit = {}
+        for corner, name in CORNERS.items():
+            cls.kit[corner] = KIT / name
+            copy = cls.folder / f"{corner}_without_{CELL}.lib"
+            print(f"\ncopying {name} without {CELL}", flush=True)
+            subprocess.run([sys.executable, str(ROOT / "block" / "liberty.py"), "without", "--cell", CELL,
+                            str(cls.kit[corner]), "-o", str(copy)], check=True, timeout=TIMEOUT)
+            cls.liberty[corner] = [copy, STANDIN / f"standin_dfrbpq_1_mos_{corner}.lib",
+                                   ROOT / "lib" / f"cairn_mos_{corner}.lib"]
+        cls.constraints = sdc(cls.folder, "flops_period_5.sdc", cls.PERIOD)
+
+    def register_power(self, report):
+        """The registers' power at tt from a timing report, in µW."""
+        return float(re.search(r"\| Power at tt, registers \| (\S+) µW \|", report)[1])
+
+    def test_register_power_follows_the_clk_energy_of_the_stand_in(self):
+        status, output = timing(self.placed, self.constraints, self.folder / "standin", self.liberty)
+        self.assertEqual(status, 0, output)
+        report = (self.folder / "standin" / "timing.md").read_text()
+        self.assertIn(f"| Register cells at tt | {CELL} from standin_dfrbpq_1_mos_tt |", report)
+        self.assertIn(f"| Registers | {self.COUNT} {CELL} |", report)
+
+        # Hand calculation: each flip-flop takes its CLK energy at both edges of every period
+        text = (STANDIN / "standin_dfrbpq_1_mos_tt.lib").read_text()
+        clk = text[text.index("pin (CLK)"):text.index("pin (D)")]
+        rise = {float(value) for table in re.findall(r"rise_power[^{]*\{[^}]*values \(([^)]*)\)", clk)
+                for value in re.findall(r"[-\d.]+", table)}
+        fall = {float(value) for table in re.findall(r"fall_power[^{]*\{[^}]*values \(([^)]*)\)", clk)
+                for value in re.findall(r"[-\d.]+", table)}
+        self.assertEqual((len(rise), len(fall)), (1, 1), "the stand-in's CLK energies are not one value each")
+        expected = self.COUNT * (rise.pop() + fall.pop()) * 1e-12 / (self.PERIOD * 1e-9) * 1e6
+        measured = self.register_power(report)
+        print(f"registers at tt: {measured:.2f} µW reported, {expected:.2f} µW by hand", flush=True)
+        self.assertAlmostEqual(measured / expected, 1.0, delta=self.TOLERANCE)
+
+    def test_kit_liberty_gives_other_register_power(self):
+        status, output = timing(self.placed, self.constraints, self.folder / "kit")
+        self.assertEqual(status, 0, output)
+        report = (self.folder / "kit" / "timing.md").read_text()
+        standin_status, standin_output = timing(self.placed, self.constraints, self.folder / "standin_again",
+                                                self.liberty)
+        self.assertEqual(standin_status, 0, standin_output)
+        kit = self.register_power(report)
+        standin = self.register_power((self.folder / "standin_again" / "timing.md").read_text())
+        print(f"registers at tt: {kit:.2f} µW with the kit's Liberty, {standin:.2f} µW with the stand-in",
+              flush=True)
+        self.assertGreater(standin / kit, 1.0 + 2 * self.TOLERANCE)
+
+    def test_cell_in_two_libraries_of_a_corner_fails(self):
+        both = {corner: [self.kit[corner], *files[1:]] for corner, files in self.liberty.items()}
+        status, output = timing(self.placed, self.constraints, self.folder / "both", both)
+        self.assertEqual(status, 1, output)
+        self.assertIn(f"timing: {CELL} is defined at tt by sg13g2_stdcell_typ_1p20V_25C and"
+                      " standin_dfrbpq_1_mos_tt, and OpenSTA would take one of them unseen", output)
+
+    def test_cell_in_no_library_fails(self):
+        none = {corner: [files[0], files[2]] for corner, files in self.liberty.items()}
+        status, output = timing(self.placed, self.constraints, self.folder / "none", none)
+        self.assertEqual(status, 1, output)
+        self.assertIn(f"timing: no Liberty file read at tt defines {CELL}", output)
+
+    def test_cell_missing_at_one_corner_fails(self):
+        missing = dict(self.liberty)
+        missing["ss"] = [self.liberty["ss"][0], self.liberty["ss"][2]]
+        status, output = timing(self.placed, self.constraints, self.folder / "missing_at_ss", missing)
+        self.assertEqual(status, 1, output)
+        self.assertRegex(output, rf"Liberty cell \S+/{CELL} for corner ss/\w+ not found")
+
+    def test_liberty_without_a_corner_fails(self):
+        status, output = timing(self.placed, self.constraints, self.folder / "two_corners",
+                                {"tt": self.liberty["tt"], "ss": self.liberty["ss"]})
+        self.assertEqual(status, 2, output)
+        self.assertIn("timing: CAIRN_TIMING_LIBERTY names ss tt, not tt, ss and ff", output)
 
 
 if __name__ == "__main__":

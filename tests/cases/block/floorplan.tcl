@@ -1,6 +1,6 @@
 # Block check test floorplan
 # Builds a small floorplan from the environment:
-#   CAIRN_TOP    cairn_small or kit_small, from cairn_small.v
+#   CAIRN_TOP    cairn_small, kit_small or flops_small, from cairn_small.v
 #   CAIRN_GRID   block (block/pdn.tcl, pdngen, block/after_pdn.tcl),
 #                platform (the platform's pdn.tcl with the CairnSite rows in
 #                place, and pdngen) or none
