@@ -165,12 +165,17 @@ views:
 	cp $(BUILD)/lib/*.lib $(BUILD)/lib/*.storage.md lib/
 	cp $(BUILD)/verilog/*.v verilog/
 
-# Datasheets from the committed Liberty files
+# Datasheets from the committed Liberty files. A flip-flop's also sets it beside the kit's sg13g2_dfrbpq_1
+# as make kit-lib characterises it, from block/kit/.
 datasheets:
-	@set -e; for recipe in $(RECIPES); do \
-	  cell=$$(basename $$recipe .toml); \
+	@set -e; flip_flops=$$($(PYTHON) block/liberty.py flip-flops lib/cairn_mos_tt.lib); \
+	for recipe in $(RECIPES); do \
+	  cell=$$(basename $$recipe .toml); characterised=""; \
+	  if echo "$$flip_flops" | grep -qx "$$cell"; then \
+	    characterised="$(foreach corner,tt ss ff,--characterised $(corner)=block/kit/$(KIT_CELL)_mos_$(corner).lib)"; fi; \
 	  $(PYTHON) char/datasheet.py --cell $$cell --corner tt=lib/cairn_mos_tt.lib --corner ss=lib/cairn_mos_ss.lib \
-	    --corner ff=lib/cairn_mos_ff.lib --command "make lib" --commit $$(git rev-parse --short HEAD) -o doc/datasheets/$$cell.md; \
+	    --corner ff=lib/cairn_mos_ff.lib $$characterised --command "make lib" --commit $$(git rev-parse --short HEAD) \
+	    -o doc/datasheets/$$cell.md; \
 	  echo "datasheets: wrote doc/datasheets/$$cell.md"; \
 	done
 
@@ -178,7 +183,7 @@ datasheets:
 block: layout
 	rm -rf $(BLOCK)
 	$(BLOCK_FLOW)
-	CAIRN_HOME=$(CURDIR) CAIRN_TIMING_DB=$(BLOCK_RESULTS)/6_final.odb CAIRN_TIMING_SDC=$(BLOCK_RESULTS)/6_final.sdc \
+	CAIRN_TIMING_PENDING=$(CURDIR)/signoff/pending CAIRN_HOME=$(CURDIR) CAIRN_TIMING_DB=$(BLOCK_RESULTS)/6_final.odb CAIRN_TIMING_SDC=$(BLOCK_RESULTS)/6_final.sdc \
 	  CAIRN_TIMING_SPEF=$(BLOCK_RESULTS)/6_final.spef CAIRN_TIMING_OUT=$(BLOCK)/timing \
 	  CAIRN_TIMING_RUN="Made by make block at commit $$(git describe --always --dirty)." \
 	  openroad -no_init -no_splash -exit block/timing.tcl
@@ -210,7 +215,7 @@ gcd-timing: flop-named
 	if [ -n "$(GCD_TIMED_BY_FLOW)" ]; then run="Made by $$flow."; \
 	else run="Timed by $(GCD_TIMING_COMMAND) at commit $$commit, on the build of $$flow."; fi; \
 	echo "gcd: timing with the kit's Liberty and Cairn's"; \
-	CAIRN_HOME=$(CURDIR) CAIRN_TIMING_DB=$(GCD_RESULTS)/6_final.odb CAIRN_TIMING_SDC=$(GCD_RESULTS)/6_final.sdc \
+	CAIRN_TIMING_PENDING=$(CURDIR)/signoff/pending CAIRN_HOME=$(CURDIR) CAIRN_TIMING_DB=$(GCD_RESULTS)/6_final.odb CAIRN_TIMING_SDC=$(GCD_RESULTS)/6_final.sdc \
 	  CAIRN_TIMING_SPEF=$(GCD_RESULTS)/6_final.spef CAIRN_TIMING_OUT=$(GCD)/timing CAIRN_TIMING_RUN="$$run" \
 	  openroad -no_init -no_splash -exit block/timing.tcl || status=1; \
 	case "$(FLOP)" in cairn_*) exit $$status;; esac; \
@@ -227,7 +232,7 @@ gcd-timing: flop-named
 	source="$(FLOP) from $(CHARACTERISED)_mos_CORNER.lib"; \
 	if [ -n "$(GCD_TIMED_BY_FLOW)" ]; then run="Made by $$flow, with $$source."; \
 	else run="Timed by $(GCD_TIMING_COMMAND) at commit $$commit, with $$source, on the build of $$flow."; fi; \
-	CAIRN_HOME=$(CURDIR) CAIRN_TIMING_DB=$(GCD_RESULTS)/6_final.odb CAIRN_TIMING_SDC=$(GCD_RESULTS)/6_final.sdc \
+	CAIRN_TIMING_PENDING=$(CURDIR)/signoff/pending CAIRN_HOME=$(CURDIR) CAIRN_TIMING_DB=$(GCD_RESULTS)/6_final.odb CAIRN_TIMING_SDC=$(GCD_RESULTS)/6_final.sdc \
 	  CAIRN_TIMING_SPEF=$(GCD_RESULTS)/6_final.spef CAIRN_TIMING_OUT=$(GCD)/timing_characterised \
 	  CAIRN_TIMING_LIBERTY="$$liberty" CAIRN_TIMING_RUN="$$run" \
 	  openroad -no_init -no_splash -exit block/timing.tcl || status=1; \

@@ -151,7 +151,8 @@ def compare(reports):
             continue
         missed = True
         where = "every column" if len(titles) == len(COLUMNS) else " and ".join(titles)
-        lines.append(f"The {check} slack at {corner} is negative in {where}, and a negative slack fails its run.")
+        lines.append(f"The {check} slack at {corner} is negative in {where}. A negative slack fails its run unless "
+                     f"signoff/pending holds the row timing:gcd:{corner}:{check}, which then names it open.")
     if not missed:
         lines.append("No run has negative slack.")
     return "\n".join(lines) + "\n"

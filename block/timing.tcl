@@ -8,6 +8,10 @@
 #   [CAIRN_TIMING_LIBERTY="tt {FILE...} ss {FILE...} ff {FILE...}"]
 #   CAIRN_TIMING_OUT=FOLDER CAIRN_TIMING_RUN="TEXT" openroad -no_init -exit block/timing.tcl
 #
+# With CAIRN_TIMING_PENDING=FILE, a check with negative slack whose row
+# timing:DESIGN:CORNER:CHECK stands in that pending list is reported as open and
+# does not fail the script, and such a row whose check passes fails it.
+#
 # Without CAIRN_TIMING_LIBERTY each corner reads the kit's Liberty and Cairn's.
 # OpenSTA links a cell to the first library that defines it, while a later
 # library of the same corner takes over its power, so a list that replaces a
@@ -134,7 +138,7 @@ if { ![check_setup -verbose -no_clock -unconstrained_endpoints -loops -generated
 
 # Checks
 set rows {}
-set negative 0
+set negative [dict create]
 dict for {corner checks} $corners {
   foreach check $checks {
     set delay [expr {$check eq "setup" ? "max" : "min"}]
@@ -149,7 +153,7 @@ dict for {corner checks} $corners {
     lappend rows [list $corner $check $slack_ns [format %.3f $total] $pin]
     puts "timing: $corner $check worst slack $slack_ns ns at $pin"
     if { $slack < 0 } {
-      incr negative
+      dict set negative "$corner:$check" 1
     }
 
     # Setup at the flip-flops and outputs, which latch borrowing does not hide
@@ -161,7 +165,7 @@ dict for {corner checks} $corners {
       lappend rows [list $corner "setup, flip-flops and outputs" [format %.3f $slack] "" $pin]
       puts "timing: $corner setup at flip-flops and outputs worst slack [format %.3f $slack] ns at $pin"
       if { $slack < 0 } {
-        incr negative
+        dict set negative "$corner:$check" 1
       }
     }
   }
@@ -266,8 +270,52 @@ puts $report "A Cairn latch that borrows time shows zero setup slack at its D pi
 puts $report "The power is OpenSTA's report_power at tt, in the run's folder with the paths behind each row, one file for each corner and check."
 close $report
 puts "timing: wrote $out/timing.md"
-if { $negative > 0 } {
-  puts "timing: $negative checks with negative slack"
+# Open rows of the pending list
+set open [dict create]
+if { [info exists ::env(CAIRN_TIMING_PENDING)] && $::env(CAIRN_TIMING_PENDING) ne "" } {
+  set pending_path $::env(CAIRN_TIMING_PENDING)
+  if { [catch {open $pending_path} pending_file] } {
+    puts "timing: cannot read the pending list $pending_path"
+    exit 1
+  }
+  set number 0
+  foreach line [split [read $pending_file] "\n"] {
+    incr number
+    if { ![regexp {^timing:} $line] } {
+      continue
+    }
+    if { ![regexp {^timing:([^:\s]+):(tt|ss|ff):(setup|hold)\s+\S} $line -> row_design row_corner row_check] } {
+      puts "timing: $pending_path:$number is a timing row that names no design, corner, setup or hold and reason"
+      exit 1
+    }
+    if { $row_design eq $design } {
+      dict set open "$row_corner:$row_check" $number
+    }
+  }
+  close $pending_file
+}
+
+# Verdict
+set failed 0
+dict for {key number} $open {
+  if { ![dict exists $negative $key] } {
+    puts "timing: $pending_path holds timing:$design:$key at line $number, and that check passes, so the row must go"
+    incr failed
+  }
+}
+set unlisted 0
+dict for {key _} $negative {
+  if { [dict exists $open $key] } {
+    puts "timing: $key has negative slack, open in the pending list as timing:$design:$key"
+  } else {
+    incr unlisted
+  }
+}
+if { $unlisted > 0 } {
+  puts "timing: $unlisted checks with negative slack"
+  incr failed
+}
+if { $failed > 0 } {
   exit 1
 }
 exit 0

@@ -6,13 +6,17 @@ import re
 import sys
 
 from libertyfile import (CONSTRAINT_VARIABLES, DELAY_VARIABLES, PIN_ENERGY_VARIABLES, Library,
-                         LibertyError)
+                         LibertyError, when_levels)
 from outputs import write_atomically
 
 KIT = "ihp-sg13g2"
 KIT_LIBERTY_FOLDER = ("libs.ref", "sg13g2_stdcell", "lib")
 REFERENCE_CELL = "sg13g2_dlhq_1"
 FLIP_FLOP_REFERENCES = ("sg13g2_dfrbpq_1", "sg13g2_dfrbp_1")
+
+# The kit flip-flop that make kit-lib characterises with Cairn's characteriser
+CHARACTERISED_REFERENCE = "sg13g2_dfrbpq_1"
+CHARACTERISED_COMMAND = "make kit-lib"
 
 # The kit's Liberty file of each corner
 KIT_LIBERTY = {
@@ -27,6 +31,9 @@ LOAD = 0.0234
 
 # Corners whose voltage or temperature differ by more than this are not compared
 CONDITION_TOLERANCE = 1e-6
+
+# Slews in seconds closer than this are the same slew
+SLEW_TOLERANCE = 1e-15
 
 NANOSECOND = 1e-9
 PICOFARAD = 1e-12
@@ -192,8 +199,12 @@ def corner_section(corner, cell_name, ours, ours_path, kit_library, slew, load):
     return lines
 
 
-def render(cell_name, corners, kit, command, commit, slew=SLEW, load=LOAD):
-    """Markdown datasheet from (corner, Liberty path) pairs; slew in ns and load in pF."""
+def render(cell_name, corners, kit, command, commit, slew=SLEW, load=LOAD, characterised=()):
+    """Markdown datasheet from (corner, Liberty path) pairs; slew in ns and load in pF.
+
+    characterised holds (corner, Liberty path) pairs of Cairn's characterisation of sg13g2_dfrbpq_1, one for
+    each corner, which a flip-flop's page sets beside the kit's Liberty of that cell.
+    """
     if not corners:
         raise DatasheetError("no corner given")
     if not command.strip():
@@ -204,14 +215,33 @@ def render(cell_name, corners, kit, command, commit, slew=SLEW, load=LOAD):
     if len(set(names)) != len(names):
         raise DatasheetError(f"a corner is given twice in {', '.join(names)}")
 
+    # Characterised corners, the same as the cell's
+    given = [corner for corner, _ in characterised]
+    if len(set(given)) != len(given):
+        raise DatasheetError(f"a characterised corner is given twice in {', '.join(given)}")
+    if characterised:
+        for corner in names:
+            if corner not in given:
+                raise DatasheetError(f"corner {corner} has a Liberty file of {cell_name} but no characterised "
+                                     f"Liberty file of {CHARACTERISED_REFERENCE}")
+        for corner in given:
+            if corner not in names:
+                raise DatasheetError(f"characterised corner {corner} has no Liberty file of {cell_name}")
+    characterised_paths = dict(characterised)
+
     # Libraries, all read before anything is written
     libraries = []
     for corner, path in corners:
         kit_path = kit_liberty_path(kit, corner)
-        libraries.append((corner, path, Library.read(path), Library.read(kit_path)))
+        characterisation = None
+        if characterised:
+            characterisation = (characterised_paths[corner], Library.read(characterised_paths[corner]))
+        libraries.append((corner, path, Library.read(path), Library.read(kit_path), characterisation))
 
     if libraries[0][2].cell(cell_name).kind == "flip_flop":
         return render_flip_flop(cell_name, libraries, command, commit, slew, load)
+    if characterised:
+        raise DatasheetError(f"{cell_name} is a latch, and only a flip-flop's page takes characterised Liberty files")
     return render_latch(cell_name, libraries, command, commit, slew, load)
 
 
@@ -268,7 +298,7 @@ def render_latch(cell_name, libraries, command, commit, slew, load):
         "char/datasheet.py writes this page from the Liberty files, so you regenerate it rather than edit it.",
         "",
     ]
-    for corner, path, ours, kit_library in libraries:
+    for corner, path, ours, kit_library, _ in libraries:
         lines.extend(corner_section(corner, cell_name, ours, path, kit_library, slew_seconds, load_farads))
     return "\n".join(lines)
 
@@ -348,27 +378,67 @@ def flip_flop_rows(pins, edge):
     ]
 
 
-def flip_flop_section(corner, cell_name, ours, ours_path, kit_library, slew, load):
+def held_levels(tied):
+    """Words for the pins that a characterisation held and their levels."""
+    return " and ".join(f"{pin} at {level}" for pin, level in tied.items()) or "no pin"
+
+
+def tied_pins(cell, kit_flip_flop):
+    """{pin: level} of the kit cell's clear and preset pins that a characterised cell's ff group leaves out.
+
+    Cairn's characteriser writes a pin that its recipe holds at one level as an input with a capacitance only,
+    named by no state. The Liberty does not record the level, so it is taken as the one at which the kit's cell
+    leaves its state alone, the level that make kit-lib's recipe holds.
+    """
+    named = cell.flip_flop().idle
+    where = f"{cell.library.source}: {cell.name}"
+    tied = {}
+    for name, level in kit_flip_flop.idle.items():
+        if name in named:
+            continue
+        pin = cell.pin(name)
+        if pin.direction != "input" or pin.group.children("timing") or pin.group.children("internal_power"):
+            raise DatasheetError(f"{where} pin {name} is left out of its ff group but is not an input "
+                                 "with a capacitance only, as a held pin is")
+        for when, _ in cell.leakage_states():
+            if when is not None and name in when_levels(when, where):
+                raise DatasheetError(f"{where} pin {name} is left out of its ff group but its leakage state "
+                                     f"{when!r} names it")
+        tied[name] = level
+    return tied
+
+
+def flip_flop_section(corner, cell_name, ours, ours_path, kit_library, characterisation, slew, load):
     voltage, temperature = same_conditions(corner, ours, ours_path, kit_library)
     cell = ours.cell(cell_name)
     flip_flop = cell.flip_flop()
     own = flip_flop_figures(cell, slew, load)
-    theirs = [flip_flop_figures(kit_library.cell(name), slew, load) for name in FLIP_FLOP_REFERENCES]
+    columns = [(f"{name} (kit)", flip_flop_figures(kit_library.cell(name), slew, load))
+               for name in FLIP_FLOP_REFERENCES]
 
-    references = " | ".join(FLIP_FLOP_REFERENCES)
-    ratios = " | ".join(f"Ratio to {name}" for name in FLIP_FLOP_REFERENCES)
+    # Cairn's characterisation, beside the kit's Liberty of the same cell
+    sources, together = f"the kit's {kit_library.name}", "both"
+    if characterisation is not None:
+        path, library = characterisation
+        same_conditions(corner, library, path, kit_library)
+        reference = flip_flop_figures(library.cell(CHARACTERISED_REFERENCE), slew, load)
+        position = FLIP_FLOP_REFERENCES.index(CHARACTERISED_REFERENCE) + 1
+        columns.insert(position, (f"{CHARACTERISED_REFERENCE} (characterised)", reference))
+        sources, together = f"{sources} and Cairn's {library.name} (`{path}`)", "all"
+
+    names = " | ".join(name for name, _ in columns)
+    ratios = " | ".join(f"Ratio to {name}" for name, _ in columns)
     lines = [
         f"## {corner}",
         "",
-        f"{ours.name} (`{ours_path}`) beside the kit's {kit_library.name}, "
-        f"both at {voltage:g} V and {temperature:g} °C.",
+        f"{ours.name} (`{ours_path}`) beside {sources}, {together} at {voltage:g} V and {temperature:g} °C.",
         "",
-        f"| Figure | Unit | {cell_name} | {references} | {ratios} |",
-        "| --- | --- | --- |" + " --- |" * 2 * len(FLIP_FLOP_REFERENCES),
+        f"| Figure | Unit | {cell_name} | {names} | {ratios} |",
+        "| --- | --- | --- |" + " --- |" * 2 * len(columns),
     ]
     for label, unit, key in flip_flop_rows(flip_flop.pins, flip_flop.edge):
-        figures = " | ".join(shown(kit[key], unit) for kit in theirs)
-        shares = " | ".join(ratio(own[key], kit[key], unit) for kit in theirs)
+        figures = " | ".join(shown(other[key], unit) for _, other in columns)
+        shares = " | ".join(ratio(own[key], other[key], unit) for _, other in columns)
         lines.append(f"| {label} | {unit} | {shown(own[key], unit)} | {figures} | {shares} |")
     lines.append("")
     return lines
@@ -382,6 +452,8 @@ def render_flip_flop(cell_name, libraries, command, commit, slew, load):
     edge = flip_flop.edge
     kit_cells = [libraries[0][3].cell(name).flip_flop() for name in FLIP_FLOP_REFERENCES]
     names = " and ".join(FLIP_FLOP_REFERENCES)
+    characterised = libraries[0][4] is not None
+    reference = f"{CHARACTERISED_REFERENCE} (characterised)"
 
     # Kit cells clocked on the other edge are read at their own edge
     counterpart = [
@@ -396,12 +468,66 @@ def render_flip_flop(cell_name, libraries, command, commit, slew, load):
         released = [f"The kit's cells are read only in the states that hold {' and '.join(dict.fromkeys(idle))}, "
                     "where their reset is released, as it is in normal operation."]
 
+    # Kit pins that Cairn's characterisation held idle, the same at every corner
+    if characterised:
+        kit_reference = kit_cells[FLIP_FLOP_REFERENCES.index(CHARACTERISED_REFERENCE)]
+        held = [(corner, tied_pins(characterisation[1].cell(CHARACTERISED_REFERENCE), kit_reference))
+                for corner, _, _, _, characterisation in libraries]
+        for corner, tied in held[1:]:
+            if tied != held[0][1]:
+                raise DatasheetError(f"corner {corner}: the characterised {CHARACTERISED_REFERENCE} holds "
+                                     f"{held_levels(tied)}, and at corner {held[0][0]} {held_levels(held[0][1])}")
+        tied = held[0][1]
+        if tied:
+            pins = " and ".join(tied)
+            released.append(f"Cairn's characterisation of {CHARACTERISED_REFERENCE} holds {held_levels(tied)} throughout, "
+                            f"so its Liberty gives {pins} a capacitance only and none of its states names {pins}. "
+                            "You read all of its states.")
+
+    # A characterised CLK max_transition at the kit's last slew, which no sweep set
+    unswept = []
+    if characterised and all(
+            abs(characterisation[1].cell(CHARACTERISED_REFERENCE).clock_pin().max_transition
+                - kit_library.cell(CHARACTERISED_REFERENCE).flip_flop().arc().table("cell_rise").index[0][-1])
+            < SLEW_TOLERANCE
+            for _, _, _, kit_library, characterisation in libraries):
+        unswept = [f"`{CHARACTERISED_COMMAND}` runs no {clock} slew sweep on that static cell, so its {clock} "
+                   "max_transition is the kit's last slew rather than a limit that a trial found."]
+
+    # Clock energy states of Cairn's characteriser
+    characterised_cells = cell_name + (f" and of {reference}" if characterised else "")
+    energy = (f"Cairn's characteriser gives both only in the states where {clock} {edge} leaves {output} as it is, "
+              f"with {data} equal to {output}, and puts the energy of an edge that moves {output} in "
+              f"{output}'s internal_power. So the {clock} energy of {characterised_cells} comes from those states. "
+              "The kit's Liberty gives both in every state, so a kit column's worst state may be one where "
+              f"{clock} {edge} moves {output}.")
+
+    # Where each column comes from
+    sources = [
+        "The columns marked (kit) come from the kit's own Liberty files, not from Cairn's characteriser, "
+        f"so they do not compare like for like with the {cell_name} column."]
+    if characterised:
+        sources.append(
+            f"The column marked (characterised) is the kit's {CHARACTERISED_REFERENCE} extracted by Magic from the "
+            f"kit's GDS and characterised by `{CHARACTERISED_COMMAND}`, with the same characteriser, trial rules and "
+            f"extraction flow as {cell_name}. It is the like-for-like comparison.")
+        sources.extend(unswept)
+        sources.append(f"Cairn has not characterised {FLIP_FLOP_REFERENCES[1]}, so it has a kit column only.")
+    made = f"The figures come from `{command}` at commit {commit}."
+    if characterised:
+        made = (f"The figures of {cell_name} come from `{command}` and those of {reference} from "
+                f"`{CHARACTERISED_COMMAND}`, at commit {commit}.")
+    company = f"This page sets it beside the kit's {names}."
+    if characterised:
+        company = (f"This page sets it beside the kit's {names}, "
+                   f"and beside {CHARACTERISED_REFERENCE} as Cairn's characteriser gives it.")
+
     lines = [
         f"# {cell_name}",
         "",
         f"{cell_name} is a flip-flop that takes {data} at each {edge} edge of {clock}. "
         f"{output} gives the value that {data} had at that edge until the next {edge} edge of {clock}. "
-        f"This page sets it beside the kit's {names}.",
+        + company,
         "",
         "## Pins",
         "",
@@ -413,25 +539,27 @@ def render_flip_flop(cell_name, libraries, command, commit, slew, load):
         "",
         "## Reading the figures",
         "",
-        f"You read every figure of all three cells at an input slew of {slew:g} ns and a load of {load:g} pF, "
+        f"You read every figure of every column at an input slew of {slew:g} ns and a load of {load:g} pF, "
         "interpolated between the entries of each Liberty table. "
         f"Setup and hold are read with {data} and {clock} both at that slew, and the minimum pulse widths "
         f"at that {clock} slew. "
+        f"Each ratio is {cell_name} over the column named, given where both figures are positive.",
+        "",
         f"The {clock} energy is the rise_power plus the fall_power of the {clock} pin, "
         "in the state of its internal_power groups that give both where that sum is greatest, named by its `when`. "
-        "The leakage row is the mean of the cell's leakage_power groups. "
-        + " ".join(released + counterpart) + (" " if released or counterpart else "")
-        + f"Each ratio is {cell_name} over the kit cell named, given where both figures are positive.",
+        + energy,
         "",
-        f"The kit's columns come from the kit's own Liberty files, not from Cairn's characteriser, "
-        f"so they do not compare like for like with the {cell_name} column.",
+        " ".join(["The leakage row is the mean of the cell's leakage_power groups."] + released + counterpart),
         "",
-        f"The figures come from `{command}` at commit {commit}. "
+        " ".join(sources),
+        "",
+        f"{made} "
         "char/datasheet.py writes this page from the Liberty files, so you regenerate it rather than edit it.",
         "",
     ]
-    for corner, path, ours, kit_library in libraries:
-        lines.extend(flip_flop_section(corner, cell_name, ours, path, kit_library, slew_seconds, load_farads))
+    for corner, path, ours, kit_library, characterisation in libraries:
+        lines.extend(flip_flop_section(corner, cell_name, ours, path, kit_library, characterisation,
+                                       slew_seconds, load_farads))
     return "\n".join(lines)
 
 
@@ -444,10 +572,15 @@ def corner_argument(text):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="Write a latch datasheet beside the kit's sg13g2_dlhq_1, "
-                                                 "or a flip-flop datasheet beside its sg13g2_dfrbpq_1 and sg13g2_dfrbp_1.")
+                                                 "or a flip-flop datasheet beside its sg13g2_dfrbpq_1 and sg13g2_dfrbp_1 "
+                                                 "and beside Cairn's characterisation of sg13g2_dfrbpq_1.")
     parser.add_argument("--cell", required=True, help="cell name")
     parser.add_argument("--corner", type=corner_argument, action="append", required=True,
                         metavar="CORNER=LIBERTY", help="a corner (tt, ss or ff) and its Liberty file")
+    parser.add_argument("--characterised", type=corner_argument, action="append", default=[],
+                        metavar="CORNER=LIBERTY",
+                        help=f"a corner and the Liberty file of {CHARACTERISED_REFERENCE} that {CHARACTERISED_COMMAND} "
+                             "characterises, given for every corner of a flip-flop's page or for none")
     parser.add_argument("--kit", help=f"the kit's {KIT} folder, $PDK_ROOT/{KIT} unless given")
     parser.add_argument("--command", required=True, help="command that made the Liberty files")
     parser.add_argument("--commit", required=True, help="git commit that made the Liberty files")
@@ -465,12 +598,13 @@ def main(arguments=None):
 
     try:
         text = render(options.cell, options.corner, kit, options.command, options.commit,
-                      options.slew, options.load)
+                      options.slew, options.load, options.characterised)
         write_atomically(options.output, text)
     except (LibertyError, DatasheetError, OSError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
-    print(f"datasheet: wrote {options.output} for corners {', '.join(c for c, _ in options.corner)}")
+    beside = f", beside Cairn's {CHARACTERISED_REFERENCE}" if options.characterised else ""
+    print(f"datasheet: wrote {options.output} for corners {', '.join(c for c, _ in options.corner)}{beside}")
     return 0
 
 

@@ -80,10 +80,10 @@ The plan's design review found twelve faults, its second part nine more about st
      - the pin-access fixture places the cell at 7 x phases, 8 y phases and 4 orientations, which ``Placements`` in ``access/tests/test_fixtures.py`` checks against phases worked out by hand. Its report ``doc/pin_access/CELL.md`` gives each pin's least count of access points over the 224 placements and where. The coupling bench's y phases are pending (``plan:bench:coupling``)
    * - 24
      - once a second Cairn flip-flop exists, Yosys moves every gcd register to the smaller one
-     - pending: the gcd block, which names its flip-flop and marks every other one don't-use (``plan:gcd``)
+     - each gcd build names its flip-flop, and the fragment ``block/cairn.mk`` marks every other flip-flop of the kit's and Cairn's Liberty don't-use. The register check after synthesis (``block/after_synth.tcl``) names the cell of every register and stops the flow when one is another cell or none is the one named, with its tests in ``block/tests/test_registers.py``. cairn_block names sg13g2_dfrbpq_1 for its inferred registers, since its launch registers had moved to cairn_tspcdff_1 (README, Routed block)
    * - 25
      - the kit-flop gcd would be timed from the kit's Liberty, which is faster than its extraction
-     - pending: the kit build timed with sg13g2_dfrbpq_1 characterised on its Magic extraction (``plan:gcd``)
+     - the kit build of gcd is timed and powered twice, with the kit's Liberty and with sg13g2_dfrbpq_1 extracted by Magic and characterised by Cairn's characteriser (``make kit-lib``, ``block/kit/``), and ``block/gcd.md`` gives both. That extraction, with ``pre_layout=0`` as in Cairn's netlists, is 1 to 14% faster from CLK to Q than the kit's Liberty at tt (README, The kit flip-flop in Cairn's flow)
    * - 26
      - the CI budget rows did not add up to the whole run
-     - ``.ci/run`` gives the build a job per core and prints each stage's wall time. The README's Budgets table sets the stages of a run pinned to 2 cores beside the plan's rows. Characterisation over its row is pending (``plan:budget:characterisation``), and so is the gcd build (``plan:gcd``)
+     - ``.ci/run`` gives the build a job per core and prints each stage's wall time, the gcd build among them. The README's budget table sets the stages of a run pinned to 2 cores beside the plan's rows, and the rows over budget are pending (``plan:budget:*``)

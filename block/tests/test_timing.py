@@ -30,12 +30,14 @@ def sdc(folder, name, period, output_delay=True, data_in=0.5, data_out=0.5):
     return path
 
 
-def timing(database, constraints, folder, liberty=None):
-    """Exit status and output of block/timing.tcl, with the Liberty files of each corner if given."""
+def timing(database, constraints, folder, liberty=None, pending=None):
+    """Exit status and output of block/timing.tcl, with the Liberty files of each corner and a pending list if given."""
     environment = {name: value for name, value in os.environ.items() if not name.startswith("CAIRN_")}
     environment.update({"CAIRN_HOME": str(ROOT), "CAIRN_TIMING_DB": str(database),
                         "CAIRN_TIMING_SDC": str(constraints), "CAIRN_TIMING_OUT": str(folder),
                         "CAIRN_TIMING_RUN": "Made by the timing tests."})
+    if pending is not None:
+        environment["CAIRN_TIMING_PENDING"] = str(pending)
     if liberty is not None:
         environment["CAIRN_TIMING_LIBERTY"] = " ".join(f"{corner} {{{' '.join(map(str, files))}}}"
                                                        for corner, files in liberty.items())
@@ -101,6 +103,47 @@ class Timing(BlockFolder):
         self.assertEqual(status, 1, output)
         self.assertIn("checks with negative slack", output)
         self.assertAlmostEqual(min(setup_slacks(output).values()), -STEP, delta=0.0015)
+
+    def test_negative_slack_open_in_the_pending_list(self):
+        worst = min(setup_slacks(self.output).values())
+        period = 5.0 - (worst + STEP)
+        constraints = sdc(self.folder, "open.sdc", period)
+        status, output = timing(self.placed["kit_small"], constraints, self.folder / "open_unlisted")
+        self.assertEqual(status, 1, output)
+        corners = sorted({corner for (corner, _), slack in setup_slacks(output).items() if slack < 0})
+        self.assertTrue(corners, output)
+        rows = "".join(f"timing:kit_small:{corner}:setup   misses by a step, a test row\n" for corner in corners)
+
+        print("timing: the negative setup slack listed as open passes", flush=True)
+        pending = self.folder / "pending_open"
+        pending.write_text("# Sign-off items\nkit:other   another row\n" + rows)
+        status, output = timing(self.placed["kit_small"], constraints, self.folder / "open_listed", pending=pending)
+        self.assertEqual(status, 0, output)
+        self.assertIn(f"{corners[0]}:setup has negative slack, open in the pending list", output)
+
+        print("timing: a row of another design leaves the slack unlisted", flush=True)
+        other = self.folder / "pending_other"
+        other.write_text(rows.replace("timing:kit_small:", "timing:cairn_small:"))
+        status, output = timing(self.placed["kit_small"], constraints, self.folder / "open_other", pending=other)
+        self.assertEqual(status, 1, output)
+
+        print("timing: a row of a check that passes fails", flush=True)
+        stale = self.folder / "pending_stale"
+        stale.write_text(rows + "timing:kit_small:ff:hold   a row whose check passes\n")
+        status, output = timing(self.placed["kit_small"], constraints, self.folder / "open_stale", pending=stale)
+        self.assertEqual(status, 1, output)
+        self.assertIn("ff:hold at line", output)
+
+        print("timing: a garbled timing row and a missing list fail", flush=True)
+        garbled = self.folder / "pending_garbled"
+        garbled.write_text(rows + "timing:kit_small:ss\n")
+        status, output = timing(self.placed["kit_small"], constraints, self.folder / "open_garbled", pending=garbled)
+        self.assertEqual(status, 1, output)
+        self.assertIn("names no design, corner, setup or hold and reason", output)
+        status, output = timing(self.placed["kit_small"], constraints, self.folder / "open_missing",
+                                pending=self.folder / "absent")
+        self.assertEqual(status, 1, output)
+        self.assertIn("cannot read the pending list", output)
 
     def test_slack_just_above_zero_passes(self):
         worst = min(setup_slacks(self.output).values())

@@ -18,6 +18,7 @@ ROOT = Path(__file__).resolve().parents[2]
 CASE = ROOT / "tests" / "cases" / "char" / "cairn_tspclath_1_tt.lib"
 LOW_CASE = ROOT / "tests" / "cases" / "char" / "cairn_tspclatl_1_tt.lib"
 FLIP_FLOP_CASE = ROOT / "tests" / "cases" / "char" / "cairn_tspcdff_1_tt.lib"
+CHARACTERISED_CASE = ROOT / "tests" / "cases" / "char" / "sg13g2_dfrbpq_1_characterised_tt.lib"
 
 SLEW = datasheet.SLEW * 1e-9
 LOAD = datasheet.LOAD * 1e-12
@@ -138,15 +139,17 @@ class FlipFlopPage(unittest.TestCase):
 
     def test_says_where_the_kit_columns_come_from(self):
         print("flip-flop page: the kit's columns come from its Liberty, with its reset released")
-        self.assertIn("The kit's columns come from the kit's own Liberty files, not from Cairn's characteriser, "
+        self.assertIn("The columns marked (kit) come from the kit's own Liberty files, not from Cairn's characteriser, "
                       "so they do not compare like for like with the cairn_tspcdff_1 column.", self.text)
+        self.assertNotIn("(characterised)", self.text)
         self.assertIn("The kit's cells are read only in the states that hold RESET_B at 1, where their reset is "
                       "released, as it is in normal operation.", self.text)
         self.assertIn("The figures come from `make lib` at commit abc1234.", self.text)
 
     def test_header_of_the_table(self):
-        self.assertIn("| Figure | Unit | cairn_tspcdff_1 | sg13g2_dfrbpq_1 | sg13g2_dfrbp_1 | Ratio to sg13g2_dfrbpq_1 "
-                      "| Ratio to sg13g2_dfrbp_1 |\n| --- | --- | --- | --- | --- | --- | --- |", self.text)
+        self.assertIn("| Figure | Unit | cairn_tspcdff_1 | sg13g2_dfrbpq_1 (kit) | sg13g2_dfrbp_1 (kit) "
+                      "| Ratio to sg13g2_dfrbpq_1 (kit) | Ratio to sg13g2_dfrbp_1 (kit) |\n"
+                      "| --- | --- | --- | --- | --- | --- | --- |", self.text)
 
     def test_clock_to_q_by_hand(self):
         print("flip-flop page: CLK rising to Q of the case and of sg13g2_dfrbpq_1 worked by hand")
@@ -198,6 +201,114 @@ class FlipFlopPage(unittest.TestCase):
             self.assertIn(f"## {corner}\n", text)
             self.assertIn(f"beside the kit's sg13g2_stdcell_{name}", text)
         self.assertEqual(text.count("| CLK minimum pulse width, low |"), 3)
+
+
+class CharacterisedPage(unittest.TestCase):
+    """The tt page of the flip-flop's case beside the kit's Liberty and Cairn's characterisation of sg13g2_dfrbpq_1."""
+
+    @classmethod
+    def setUpClass(cls):
+        print("\nwriting the tt datasheet of the flip-flop's case with the characterised sg13g2_dfrbpq_1", flush=True)
+        cls.text = datasheet.render("cairn_tspcdff_1", [("tt", str(FLIP_FLOP_CASE))], kit(), "make lib", "abc1234",
+                                    characterised=[("tt", str(CHARACTERISED_CASE))])
+
+    def test_header_of_the_table(self):
+        print("characterised page: sg13g2_dfrbpq_1 twice, from the kit's Liberty and from Cairn's characteriser")
+        self.assertIn("| Figure | Unit | cairn_tspcdff_1 | sg13g2_dfrbpq_1 (kit) | sg13g2_dfrbpq_1 (characterised) "
+                      "| sg13g2_dfrbp_1 (kit) | Ratio to sg13g2_dfrbpq_1 (kit) | Ratio to sg13g2_dfrbpq_1 (characterised) "
+                      "| Ratio to sg13g2_dfrbp_1 (kit) |\n"
+                      "| --- | --- | --- | --- | --- | --- | --- | --- | --- |", self.text)
+
+    def test_clock_to_q_by_hand(self):
+        print("characterised page: CLK rising to Q of the characterised case worked by hand")
+        # The characterised case's cell_rise at (0.0966 ns, 0.0234 pF) is its entry (1, 1), 0.231917 ns. The
+        # flip-flop's case gives 0.1987 ns, and 0.1987 / 0.231917 = 0.857.
+        self.assertEqual(row(self.text, "CLK rising to Q delay, Q rising")[1:],
+                         ["ps", "198.7", "259.6", "231.9", "286.6", "0.77", "0.86", "0.69"])
+
+    def test_says_which_column_is_which(self):
+        print("characterised page: the characterised column is the like-for-like comparison")
+        self.assertIn("The column marked (characterised) is the kit's sg13g2_dfrbpq_1 extracted by Magic from the "
+                      "kit's GDS and characterised by `make kit-lib`, with the same characteriser, trial rules and "
+                      "extraction flow as cairn_tspcdff_1. It is the like-for-like comparison.", self.text)
+        self.assertIn("Cairn has not characterised sg13g2_dfrbp_1, so it has a kit column only.", self.text)
+        self.assertIn("cairn_case_dff_tt (`" + str(FLIP_FLOP_CASE) + "`) beside the kit's sg13g2_stdcell_typ_1p20V_25C "
+                      "and Cairn's sg13g2_dfrbpq_1_mos_tt (`" + str(CHARACTERISED_CASE) + "`), all at 1.2 V and 25 °C.",
+                      self.text)
+        self.assertIn("The figures of cairn_tspcdff_1 come from `make lib` and those of sg13g2_dfrbpq_1 (characterised) "
+                      "from `make kit-lib`, at commit abc1234.", self.text)
+
+    def test_reset_held_and_clock_energy_states(self):
+        print("characterised page: RESET_B held at 1, and the CLK energy from the states where Q holds")
+        self.assertIn("Cairn's characterisation of sg13g2_dfrbpq_1 holds RESET_B at 1 throughout, so its Liberty gives "
+                      "RESET_B a capacitance only and none of its states names RESET_B. You read all of its states.",
+                      self.text)
+        self.assertIn("So the CLK energy of cairn_tspcdff_1 and of sg13g2_dfrbpq_1 (characterised) comes from those "
+                      "states.", self.text)
+        # D&Q gives 0.0104191 + 0.0109966 = 0.0214157 pJ over !D&!Q with 0.0104845 + 0.010871 pJ. D&!Q gives
+        # fall_power alone, 0.0234997 pJ, and is left out.
+        self.assertEqual(row(self.text, "CLK energy, rise plus fall, worst state")[4], "21.42")
+        self.assertEqual(row(self.text, "CLK energy state")[4], "`D&Q`")
+        # The eight states sum to 3900.637 pW, 487.580 pW each
+        self.assertEqual(row(self.text, "Leakage, mean of the states")[4], "487.6")
+
+    def test_unswept_max_transition(self):
+        print("characterised page: a CLK max_transition at the kit's last slew is named as no limit")
+        self.assertEqual(row(self.text, "CLK max_transition")[2:5], ["329.4", "2507.4", "2507.4"])
+        self.assertIn("`make kit-lib` runs no CLK slew sweep on that static cell, so its CLK max_transition is the "
+                      "kit's last slew rather than a limit that a trial found.", self.text)
+
+
+class CharacterisedRefused(unittest.TestCase):
+    """Characterised Liberty files that must not give a datasheet."""
+
+    def run_main(self, arguments):
+        errors = io.StringIO()
+        with contextlib.redirect_stderr(errors), contextlib.redirect_stdout(io.StringIO()):
+            code = datasheet.main(arguments)
+        return code, errors.getvalue()
+
+    def test_corner_missing_from_the_characterised(self):
+        print("characterised refused: ss given for the cell but not characterised")
+        with tempfile.TemporaryDirectory() as folder:
+            output = Path(folder) / "cairn_tspcdff_1.md"
+            code, errors = self.run_main([
+                "--cell", "cairn_tspcdff_1", "--kit", kit(), "--corner", f"tt={FLIP_FLOP_CASE}",
+                "--corner", f"ss={FLIP_FLOP_CASE}", "--characterised", f"tt={CHARACTERISED_CASE}",
+                "--command", "make lib", "--commit", "abc1234", "-o", str(output)])
+            self.assertEqual(code, 1)
+            self.assertIn("corner ss has a Liberty file of cairn_tspcdff_1 but no characterised Liberty file "
+                          "of sg13g2_dfrbpq_1", errors)
+            self.assertFalse(output.exists())
+
+    def test_corner_missing_from_the_cell(self):
+        print("characterised refused: ff characterised but not given for the cell")
+        with self.assertRaisesRegex(datasheet.DatasheetError, "characterised corner ff has no Liberty file of cairn_tspcdff_1"):
+            datasheet.render("cairn_tspcdff_1", [("tt", str(FLIP_FLOP_CASE))], kit(), "make lib", "abc1234",
+                             characterised=[("tt", str(CHARACTERISED_CASE)), ("ff", str(CHARACTERISED_CASE))])
+
+    def test_file_without_the_cell(self):
+        print("characterised refused: a characterised file that holds no sg13g2_dfrbpq_1")
+        with tempfile.TemporaryDirectory() as folder:
+            output = Path(folder) / "cairn_tspcdff_1.md"
+            code, errors = self.run_main([
+                "--cell", "cairn_tspcdff_1", "--kit", kit(), "--corner", f"tt={FLIP_FLOP_CASE}",
+                "--characterised", f"tt={FLIP_FLOP_CASE}", "--command", "make lib", "--commit", "abc1234",
+                "-o", str(output)])
+            self.assertEqual(code, 1)
+            self.assertRegex(errors, "cairn_tspcdff_1_tt.lib: no cell sg13g2_dfrbpq_1 in library cairn_case_dff_tt")
+            self.assertFalse(output.exists())
+
+    def test_corner_given_twice(self):
+        with self.assertRaisesRegex(datasheet.DatasheetError, "a characterised corner is given twice"):
+            datasheet.render("cairn_tspcdff_1", [("tt", str(FLIP_FLOP_CASE))], kit(), "make lib", "abc1234",
+                             characterised=[("tt", str(CHARACTERISED_CASE)), ("tt", str(CHARACTERISED_CASE))])
+
+    def test_latch(self):
+        print("characterised refused: a latch's page, which stays beside sg13g2_dlhq_1 alone")
+        with self.assertRaisesRegex(datasheet.DatasheetError, "cairn_tspclath_1 is a latch"):
+            datasheet.render("cairn_tspclath_1", [("tt", str(CASE))], kit(), "make lib", "abc1234",
+                             characterised=[("tt", str(CHARACTERISED_CASE))])
 
 
 class FlipFlopStates(unittest.TestCase):
@@ -278,6 +389,26 @@ class FlipFlopStates(unittest.TestCase):
         neither = single[:rise] + single[fall:]
         with self.assertRaisesRegex(datasheet.DatasheetError, "no internal_power group with both rise_power and fall_power"):
             datasheet.flip_flop_figures(Library.parse(neither, "neither.lib").cell("cairn_tspcdff_1"), SLEW, LOAD)
+
+    def test_characterised_states(self):
+        print("flip-flop states: the characterised sg13g2_dfrbpq_1, whose ff names no clear and whose states no RESET_B")
+        cell = Library.read(CHARACTERISED_CASE).cell("sg13g2_dfrbpq_1")
+        self.assertEqual(cell.flip_flop().idle, {})
+        result = datasheet.flip_flop_figures(cell, SLEW, LOAD)
+        self.assertAlmostEqual(result["leakage mean"], 3900.637e-12 / 8, delta=1e-18)
+        self.assertEqual(result["clock energy state"], "D&Q")
+        kit_cell = Library.read(datasheet.kit_liberty_path(kit(), "tt")).cell("sg13g2_dfrbpq_1")
+        self.assertEqual(datasheet.tied_pins(cell, kit_cell.flip_flop()), {"RESET_B": 1})
+
+    def test_held_pin_named_by_a_state(self):
+        print("flip-flop states: a characterised state that names the held RESET_B is refused")
+        text = CHARACTERISED_CASE.read_text()
+        named = text.replace('when : "!CLK&!D&!Q";', 'when : "!CLK&!D&!RESET_B&!Q";', 1)
+        self.assertNotEqual(named, text)
+        cell = Library.parse(named, "named.lib").cell("sg13g2_dfrbpq_1")
+        kit_cell = Library.read(datasheet.kit_liberty_path(kit(), "tt")).cell("sg13g2_dfrbpq_1")
+        with self.assertRaisesRegex(datasheet.DatasheetError, "pin RESET_B is left out of its ff group but its leakage state"):
+            datasheet.tied_pins(cell, kit_cell.flip_flop())
 
     def test_scalar_energy_table(self):
         print("flip-flop states: a scalar energy table is one figure at every slew")

@@ -122,11 +122,12 @@ A unit test fails when this table differs from the output of `cairn template`. A
 | `tool/` | `cairn` sources, CMake build and unit tests |
 | `cells/` | stick descriptions (`NAME.sym`) and schematics (`NAME.spice`) |
 | `lef/` | committed LEF, written by `cairn` and compared with the rebuilt copy |
-| `char/` | characteriser, recipes (`cells/`), Verilog and datasheet writers, and their tests |
+| `char/` | characteriser, recipes (`cells/`), the kit flip-flop's extraction and recipe (`kit/`), Verilog and datasheet writers, and their tests |
 | `access/` | the pin-access and abutment fixtures and their tests |
 | `lib/`, `verilog/` | committed Liberty files, storage reports and Verilog models, compared with the rebuilt copies |
 | `signoff/` | sign-off configuration, the locked specification and the pending list |
 | `tests/` | test inputs (`cases/`) and planted faults (`faults/`) |
+| `block/` | the routed block, the Cairn fragment for flow designs, the gcd block's configuration and report, and the kit flip-flop's Liberty for the comparison (`kit/`) |
 | `doc/` | cell template notes, the design review table, the datasheets (`datasheets/`) and the pin-access reports (`pin_access/`) |
 
 ## Building
@@ -153,10 +154,13 @@ You need cmake, g++, Boost Graph, LEMON, KLayout, Magic, netgen, ngspice, Icarus
 | `make drc` | runs `signoff run signoff/cairn.toml --only drc` |
 | `make pex` | runs `signoff extract signoff/cairn.toml`, which writes `build/extracted/CELL.spice` |
 | `make lef` | rebuilds every cell and copies its LEF into `lef/` after a layout change |
+| `make block` | the routed block, timed by OpenSTA (Routed block) |
+| `make gcd FLOP=cairn_tspcdff_1` | the platform's gcd with every register the flip-flop named, timed and compared with its kit build (The gcd block) |
+| `make kit-lib` | the kit's sg13g2_dfrbpq_1 extracted and characterised by Cairn, for the gcd comparison (The kit flip-flop in Cairn's flow) |
 | `make signoff` | runs the whole sign-off |
 | `make clean` | removes `build/` |
 
-The plan's `make upset` comes with the upset study, which is on the pending list. `make lib` and its companions are described under Characterisation, and `make block` under Routed block.
+The plan's `make upset` comes with the upset study, which is on the pending list. `make lib` and its companions are described under Characterisation.
 
 ## Running cairn
 
@@ -286,7 +290,7 @@ Sign-off's arcs check simulates every figure again but three, which the configur
 
 ### Results
 
-The datasheets in `doc/datasheets/` set each latch beside sg13g2_dlhq_1, and cairn_tspcdff_1 beside sg13g2_dfrbpq_1 and sg13g2_dfrbp_1, at tt, ss and ff. At tt the flip-flop takes 0.74 of the area of sg13g2_dfrbpq_1, 0.83 of its CLK to Q delay and 0.33 of its CLK energy, with a CLK pin 2.3 times as large. Its hold is positive, where the kit's is negative, because D must wait after CLK rises until stage 2 has pulled Y down (*Dynamic flip-flops and clocking domino*, section 6).
+The datasheets in `doc/datasheets/` set each latch beside sg13g2_dlhq_1, and cairn_tspcdff_1 beside sg13g2_dfrbpq_1 and sg13g2_dfrbp_1, at tt, ss and ff. The flip-flop's page gives sg13g2_dfrbpq_1 twice, from the kit's Liberty and from Cairn's characterisation of its extraction (The kit flip-flop in Cairn's flow), which is the like-for-like column. Beside that column at tt, the flip-flop takes 0.74 of the area, 0.93 and 0.88 of the CLK to Q delay for Q rising and falling, and 0.54 of the CLK energy, with a CLK pin 1.9 times as large. Its hold is positive, where the kit's is negative, because D must wait after CLK rises until stage 2 has pulled Y down (*Dynamic flip-flops and clocking domino*, section 6).
 
 The counts below are from `.ci/run` on a fresh clone of commit eca0bea, pinned to 2 cores with `taskset`, for all three cells, which made the same Liberty files as the committed ones.
 
@@ -326,25 +330,27 @@ The characteriser holds every storage node at its level with a source while it r
 
 ## Routed block
 
-`block/` holds `cairn_block`, a small design that places every Cairn cell among the kit's cells in an OpenROAD-flow-scripts run on the ihp-sg13g2 platform. Kit flip-flops launch eight bits on the rising edge of `clk`, kit logic mixes them, and eight cairn_tspclath_1 pass them while `clk` is high. Four of those feed cairn_tspclatl_1, which pass them while `clk` is low, so that each pair takes its bit on the falling edge. The sum of the latched bits and the launched bits is captured on the rising edge, its low four bits by cairn_tspcdff_1 and its high four by kit flip-flops. The clock period is 5 ns.
+`block/` holds `cairn_block`, a small design that places every Cairn cell among the kit's cells in an OpenROAD-flow-scripts run on the ihp-sg13g2 platform. Kit flip-flops launch eight bits on the rising edge of `clk`, kit logic mixes them, and eight cairn_tspclath_1 pass them while `clk` is high. Four of those feed cairn_tspclatl_1, which pass them while `clk` is low, so that each pair takes its bit on the falling edge. The sum of the latched bits and the launched bits is captured on the rising edge, its low four bits by cairn_tspcdff_1, instantiated by name, and its high four by kit flip-flops. The clock period is 5 ns. The configuration names sg13g2_dfrbpq_1 as the flip-flop for the registers that synthesis infers, because synthesis would otherwise map them all onto cairn_tspcdff_1, the smaller cell.
 
 | File | What it is |
 | --- | --- |
 | `block/cairn_block.v` | the design, which instantiates the Cairn cells by name |
 | `block/cairn_block.sdc` | the clock and the port delays, 20% of the period each |
-| `block/config.mk` | the flow configuration, with `ADDITIONAL_SITES = CairnSite` and the project's LEF, Liberty and GDS |
+| `block/config.mk` | cairn_block's configuration, which includes `block/cairn.mk` and names sg13g2_dfrbpq_1 for the registers that synthesis infers |
+| `block/cairn.mk` | the fragment that brings Cairn into a flow design (Cairn in your design) |
 | `block/pdn.tcl` | the block's own power grid |
-| `block/post_pdn.tcl` | the steps after the power grid, which run the two files below |
+| `block/post_pdn.tcl` | cairn_block's steps after the power grid, which run the two files below |
 | `block/after_pdn.tcl` | the CairnSite rows, cut under the stripes, and the rail check |
 | `block/abutted.tcl` | six pairs of Cairn cells fixed abutted |
 | `block/after_place.tcl` | the Metal2 clearance check, after detailed placement and after clock tree synthesis |
 | `block/checks.tcl` | the two checks, which `block/check.tcl` also runs on a database file |
-| `block/timing.tcl` | OpenSTA at tt, ss and ff |
+| `block/timing.tcl` | OpenSTA at tt, ss and ff, the power at tt, the core area and the registers' area |
+| `block/gcd.mk`, `block/after_synth.tcl`, `block/liberty.py`, `block/gcd_report.py` | the gcd block's configuration, its register check, the Liberty helper that lists flip-flops, and the comparison report's writer (The gcd block) |
 
 | Command | What it does |
 | --- | --- |
 | `make block` | runs the flow from clean, with both checks, and times the routed block |
-| `make test-block` | runs the tests of the two checks and of the timing report on small databases that the tests build |
+| `make test-block` | runs the tests of the checks, the timing report, the Liberty helper and the comparison report, on small databases and files that the tests build |
 
 The flow writes under `build/block/`, and the timing report and the paths behind it under `build/block/timing/`. `JOBS` sets the flow's cores. Sign-off's routed check judges the final database and GDS, `build/block/results/ihp-sg13g2/cairn_block/base/6_final.odb` and `6_final.gds`, through `[routed]` in `signoff/cairn.toml`. The flow's own LVS step is not used.
 
@@ -363,13 +369,84 @@ Either check stops the flow with its faults listed. To run one on a database you
 
 ### Timing
 
-`block/timing.tcl` reads the kit's Liberty and Cairn's Liberty of each corner and the SPEF that the flow extracts. It judges setup at tt and ss and hold at tt, ss and ff, after `check_setup` finds every register clocked and every endpoint constrained. A negative slack fails the command. `block/timing.md` is the committed report, a copy of `build/block/timing/timing.md`, and it names the run that made it.
+`block/timing.tcl` reads the kit's Liberty and Cairn's Liberty of each corner and the SPEF that the flow extracts. It judges setup at tt and ss and hold at tt, ss and ff, after `check_setup` finds every register clocked and every endpoint constrained. A negative slack fails the command, unless `signoff/pending` holds the row `timing:DESIGN:CORNER:CHECK` for it, as `timing:gcd:ss:setup`. Then the command prints the check as open and goes on. A row whose check passes fails the command, so that no row outlives its fault. `block/timing.md` is the committed report, a copy of `build/block/timing/timing.md`, and it names the run that made it.
 
 In `.ci/run` on a fresh clone of commit eca0bea pinned to 2 cores, the routed block stage took 353 s. The flow reports 18% utilisation (cell area over core area). The routed block gave the slacks of `block/timing.md`.
+
+## Cairn in your design
+
+You take Cairn into an OpenROAD-flow-scripts design on ihp-sg13g2 by naming the flip-flop that synthesis may use and adding one include line at the end of its `config.mk`. Run `make` in your Cairn clone first, because the fragment takes the cells' GDS from its `build/gds/`.
+
+```
+export CAIRN_FLOP = cairn_tspcdff_1
+include /path/to/cairn/block/cairn.mk
+```
+
+| The fragment sets | To |
+| --- | --- |
+| `ADDITIONAL_SITES` | CairnSite |
+| `ADDITIONAL_LEFS`, `ADDITIONAL_GDS` | the site LEF and each cell's LEF and GDS |
+| `ADDITIONAL_LIBS`, `ADDITIONAL_TYP_LIBS`, `ADDITIONAL_SLOW_LIBS`, `ADDITIONAL_FAST_LIBS` | `lib/cairn_mos_tt.lib`, `cairn_mos_ss.lib` and `cairn_mos_ff.lib` |
+| `DONT_USE_CELLS` | every flip-flop of the kit's typical Liberty and of `lib/cairn_mos_tt.lib` but `CAIRN_FLOP`, added to the platform's list |
+| `PDN_TCL`, `POST_PDN_TCL` | `block/pdn.tcl`, `block/after_pdn.tcl` |
+| `POST_DETAIL_PLACE_TCL`, `POST_CTS_TCL` | `block/after_place.tcl` |
+
+Yosys maps every register of one type to one cell, so the fragment stops the flow when `CAIRN_FLOP` is unset or names no flip-flop. If your design has its own steps after the power grid, set `POST_PDN_TCL` after the include line to a script that sources `block/after_pdn.tcl` first, as `block/post_pdn.tcl` does. The Metal2 clearance check fails a block that holds no Cairn cell.
+
+## The gcd block
+
+The second block is the gcd that OpenROAD-flow-scripts ships for ihp-sg13g2, which no one here wrote. `block/gcd.mk` reads its Verilog, its constraints and its `config.mk` from `$FLOW_HOME/designs` and copies none of them. That gives 20% core utilisation, a place density of 0.88 and a 2.8 ns clock. All of gcd's registers are rising-edge flip-flops, so each build names one flip-flop, and the fragment marks every other flip-flop, the kit's and Cairn's, don't-use.
+
+| Command | What it does |
+| --- | --- |
+| `make gcd FLOP=cairn_tspcdff_1` | builds gcd from clean in `build/gcd/` with every register cairn_tspcdff_1, checks the registers after synthesis, then times and powers the routed block |
+| `make gcd FLOP=sg13g2_dfrbpq_1` | the same flow and settings in `build/gcd_kit/`, timed and powered once with the kit's Liberty and once with sg13g2_dfrbpq_1 characterised by Cairn (The kit flip-flop in Cairn's flow). It runs outside CI |
+| `make gcd-timing FLOP=NAME` | times and powers the last build of that flip-flop again without rebuilding it, and `CHARACTERISED=PREFIX` takes `PREFIX_mos_tt.lib` and its companions in place of `block/kit/` |
+| `make gcd-report` | writes `block/gcd.md` from the three timing reports |
+| `make signoff-gcd` | runs `signoff run signoff/cairn.toml -D block=gcd --only routed` |
+
+The register check after synthesis names the cell of every register of the synthesised netlist, in the log and in `build/gcd/reports/ihp-sg13g2/gcd/base/registers.txt`. It stops the flow when a register is another cell or when no register is the flip-flop named. You can run it on a netlist with `CAIRN_CHECK=registers CAIRN_NETLIST=FILE CAIRN_TOP=MODULE CAIRN_FLOP=CELL openroad -no_init -exit block/check.tcl`.
+
+`block/timing.tcl` reports the power that OpenSTA gives at tt with an input activity of 0.1 per clock period on every input but the clock, the core area and the total LEF area of the registers. For the kit build's second timing, the flow writes copies of the kit's Liberty without sg13g2_dfrbpq_1 under `build/gcd_kit/liberty/`, because OpenSTA takes a cell from the first library that defines it and its power from a later one. The timing fails when a cell is defined twice at one corner, or at none. The kit build holds no Cairn cell, so it runs without the Metal2 clearance check.
+
+### Comparison
+
+`block/gcd.md` sets the three timings side by side and names the run behind each column.
+
+The figures below are from `block/gcd.md`, whose runs were `make gcd FLOP=cairn_tspcdff_1` and `make gcd FLOP=sg13g2_dfrbpq_1` at the commit that it names. Each ratio is the Cairn build over the kit build timed with the Cairn-characterised Liberty, the like-for-like column.
+
+| Figure | Ratio |
+| --- | --- |
+| Register area, 35 registers | 0.74 |
+| Core area | 0.90 |
+| Worst setup slack at tt | 1.09 |
+| Worst setup slack at ss, both negative | 0.89 |
+| Power at tt | 0.88 |
+| Power of the registers at tt | 0.40 |
+
+Both builds miss setup at ss by about 1 ns, because the flow repairs the logic at tt alone, and `signoff/pending` keeps that open as `timing:gcd:ss:setup`. Against the kit's own Liberty the Cairn build's power at tt is 0.70 of the kit build's. OpenSTA adds the kit Liberty's unconditional CLK power group to its six conditional ones, so that column overstates the kit flip-flop's clock power.
+
+### The kit flip-flop in Cairn's flow
+
+The like-for-like column times the kit build with sg13g2_dfrbpq_1 characterised by Cairn's own characteriser on its Magic extraction (finding 25 of the design review). You build it with `make kit-lib`, outside CI. `char/kit/extract.tcl` extracts the cell from the kit's GDS with the Magic settings that `signoff extract` uses for Cairn's cells, and `char/kit/netlist.py` gives the netlist the kit schematic's port order and net names. The characteriser then runs `char/kit/sg13g2_dfrbpq_1.toml` at tt, ss and ff, and the goal writes `block/kit/sg13g2_dfrbpq_1_mos_tt.lib`, `_mos_ss.lib` and `_mos_ff.lib`. These files are not library views, and neither `lib/` nor sign-off reads them. The datasheet of cairn_tspcdff_1 and the gcd comparison do.
+
+RESET_B is tied to VDD in every deck, so the files give it a capacitance and no arcs. The storage nodes are the two nets of each loop, net6 and net4 in the master and net5 and net2 in the slave. The recipe gives `sweep = false`, so CLK's tables reach the last slew of the kit's index. The Liberty's leakage states name no RESET_B.
+
+Pinned to 2 cores, `make kit-lib` took 504 s, in 188 ngspice runs of 6922 copy-nanoseconds.
+
+| Figure at tt | Cairn's characterisation | Kit's Liberty |
+| --- | --- | --- |
+| CLK to Q, Q rising, 0.0186 ns and 0.001 pF | 0.1347 ns | 0.1563 ns |
+| setup of D rising, D and CLK at 0.0186 ns | 0.1148 ns | 0.1125 ns |
+| hold of D falling, D and CLK at 0.0186 ns | -0.0844 ns | -0.0342 ns |
+
+Cairn's hold trial passes while the cell stores the right level at the end of its deck, however late Q settles. At the kit's own hold figures the same simulation stores the right level with CLK to Q 10 to 19% late, which suggests that the kit's hold bounds the push-out of CLK to Q. Cairn's bounds none. `signoff/pending` lists that as a miss of the characteriser (`miss:char:hold-push-out`). The extraction, with `pre_layout=0` on each device as in Cairn's netlists, is 1 to 14% faster from CLK to Q than the kit's Liberty.
 
 ## Sign-off
 
 The project needs the `signoff` command installed on the machine. `make signoff` runs `signoff run signoff/cairn.toml`, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list. `make lvs` and `make drc` run one check each, and a passing run of one check ends in `SIGNOFF PARTIAL`. The specification is the locked `signoff/cairn.limits.toml`, copied from the shared lock.
+
+`signoff/cairn.toml` names the routed block by its folder under `build/`, through the `[vars]` entry `block`, which is `block` unless you give another. `make signoff-gcd` runs `signoff run signoff/cairn.toml -D block=gcd --only routed`, which judges the gcd block. The configuration's name carries the folder, so the library's run reports as cairn-block and the gcd run as cairn-gcd, each in its own folder under `build/signoff/`. The routed check asks for every cell of the library in the block, and gcd holds no latch, so `signoff/pending` lists its two latch items as `tool:` rows. There the register check after synthesis and the routed check of cairn_block stand in.
 
 ## CI and budgets
 

@@ -6,22 +6,22 @@ You compare here the platform's gcd, built with every register a Cairn flip-flop
 
 | Column | Run | Timing report |
 | --- | --- | --- |
-| Cairn build | Timed by make gcd-timing FLOP=cairn_tspcdff_1 at commit 9889ad3-dirty, on the build of make gcd FLOP=cairn_tspcdff_1 at commit 9889ad3-dirty. | `build/gcd/timing/timing.md` |
-| Kit build with the kit's Liberty | Timed by make gcd-timing FLOP=sg13g2_dfrbpq_1 CHARACTERISED=tests/fixtures/block/standin_dfrbpq_1 at commit 9889ad3-dirty, on the build of make gcd FLOP=sg13g2_dfrbpq_1 at commit 9889ad3-dirty. | `build/gcd_kit/timing/timing.md` |
-| Kit build with the Cairn-characterised Liberty | Timed by make gcd-timing FLOP=sg13g2_dfrbpq_1 CHARACTERISED=tests/fixtures/block/standin_dfrbpq_1 at commit 9889ad3-dirty, with sg13g2_dfrbpq_1 from tests/fixtures/block/standin_dfrbpq_1_mos_CORNER.lib, on the build of make gcd FLOP=sg13g2_dfrbpq_1 at commit 9889ad3-dirty. | `build/gcd_kit/timing_characterised/timing.md` |
+| Cairn build | Made by make gcd FLOP=cairn_tspcdff_1 at commit c45de66-dirty. | `build/gcd/timing/timing.md` |
+| Kit build with the kit's Liberty | Made by make gcd FLOP=sg13g2_dfrbpq_1 at commit c45de66-dirty. | `build/gcd_kit/timing/timing.md` |
+| Kit build with the Cairn-characterised Liberty | Made by make gcd FLOP=sg13g2_dfrbpq_1 at commit c45de66-dirty, with sg13g2_dfrbpq_1 from block/kit/sg13g2_dfrbpq_1_mos_CORNER.lib. | `build/gcd_kit/timing_characterised/timing.md` |
 
 | Figure | Cairn build | Kit build with the kit's Liberty | Kit build with the Cairn-characterised Liberty |
 | --- | --- | --- | --- |
 | Registers | 35 cairn_tspcdff_1 | 35 sg13g2_dfrbpq_1 | 35 sg13g2_dfrbpq_1 |
-| Register cells at tt | cairn_tspcdff_1 from cairn_mos_tt | sg13g2_dfrbpq_1 from sg13g2_stdcell_typ_1p20V_25C | sg13g2_dfrbpq_1 from standin_dfrbpq_1_mos_tt |
+| Register cells at tt | cairn_tspcdff_1 from cairn_mos_tt | sg13g2_dfrbpq_1 from sg13g2_stdcell_typ_1p20V_25C | sg13g2_dfrbpq_1 from sg13g2_dfrbpq_1_mos_tt |
 | Core area (um²) | 20005.6 | 22219.1 | 22219.1 |
 | Register area (um²) | 1270.1 | 1714.6 | 1714.6 |
-| Worst setup slack at tt (ns) | 0.452 | 0.410 | 0.327 |
-| Worst setup slack at ss (ns) | -0.993 | -1.101 | -1.234 |
-| Worst hold slack at tt (ns) | 0.211 | 0.295 | 0.349 |
-| Worst hold slack at ss (ns) | 0.352 | 0.471 | 0.513 |
-| Worst hold slack at ff (ns) | 0.135 | 0.197 | 0.232 |
-| Power at tt (µW) | 1222.80 | 1754.55 | 2239.43 |
+| Worst setup slack at tt (ns) | 0.452 | 0.410 | 0.413 |
+| Worst setup slack at ss (ns) | -0.993 | -1.101 | -1.110 |
+| Worst hold slack at tt (ns) | 0.211 | 0.295 | 0.340 |
+| Worst hold slack at ss (ns) | 0.352 | 0.471 | 0.551 |
+| Worst hold slack at ff (ns) | 0.135 | 0.197 | 0.218 |
+| Power at tt (µW) | 1222.80 | 1754.55 | 1393.55 |
 
 Every run has a clock period of 2.800 ns, and the power is OpenSTA's at tt with an input activity of 0.1 per clock period on every input but the clock.
 The setup slack at ss is negative in every column, and a negative slack fails its run.
