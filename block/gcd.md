@@ -6,9 +6,9 @@ You compare here the platform's gcd, built with every register a Cairn flip-flop
 
 | Column | Run | Timing report |
 | --- | --- | --- |
-| Cairn build | Made by make gcd FLOP=cairn_tspcdff_1 at commit c45de66-dirty. | `build/gcd/timing/timing.md` |
-| Kit build with the kit's Liberty | Made by make gcd FLOP=sg13g2_dfrbpq_1 at commit c45de66-dirty. | `build/gcd_kit/timing/timing.md` |
-| Kit build with the Cairn-characterised Liberty | Made by make gcd FLOP=sg13g2_dfrbpq_1 at commit c45de66-dirty, with sg13g2_dfrbpq_1 from block/kit/sg13g2_dfrbpq_1_mos_CORNER.lib. | `build/gcd_kit/timing_characterised/timing.md` |
+| Cairn build | Made by make gcd FLOP=cairn_tspcdff_1 at commit df1da5a. | `build/gcd/timing/timing.md` |
+| Kit build with the kit's Liberty | Made by make gcd FLOP=sg13g2_dfrbpq_1 at commit df1da5a. | `build/gcd_kit/timing/timing.md` |
+| Kit build with the Cairn-characterised Liberty | Made by make gcd FLOP=sg13g2_dfrbpq_1 at commit df1da5a, with sg13g2_dfrbpq_1 from block/kit/sg13g2_dfrbpq_1_mos_CORNER.lib. | `build/gcd_kit/timing_characterised/timing.md` |
 
 | Figure | Cairn build | Kit build with the kit's Liberty | Kit build with the Cairn-characterised Liberty |
 | --- | --- | --- | --- |
@@ -24,4 +24,4 @@ You compare here the platform's gcd, built with every register a Cairn flip-flop
 | Power at tt (µW) | 1222.80 | 1754.55 | 1393.55 |
 
 Every run has a clock period of 2.800 ns, and the power is OpenSTA's at tt with an input activity of 0.1 per clock period on every input but the clock.
-The setup slack at ss is negative in every column, and a negative slack fails its run.
+The setup slack at ss is negative in every column. A negative slack fails its run unless signoff/pending holds the row timing:gcd:ss:setup, which then names it open.
