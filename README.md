@@ -61,7 +61,7 @@ Stage 2 puts its clocked NFET next to Y, the reverse of the reference's order. W
 
 While the flip-flop stores 0, stage 3's two NFETs both conduct at each rising edge until stage 2 pulls Y down (finding 15 of the design review). A strong stage-2 pull-down and narrow stage-3 NFETs keep that dip of stage3 small, so Q moves by at most 0.027 of VDD at the sharpest CLK slew at any corner, against the limit of 0.1 (Results). The sizing trials are not kept in the project.
 
-The top PMOS row needs a diffusion break, because four of its nets each end an odd number of its devices. Its rows were found by routing every arrangement of the stick's devices lines at ten sites, with the pins at the stick's columns, in a scan that is not kept in the project. With the half latch in the top PMOS row, 952 arrangements placed and 14 routed. With it in the bottom PMOS row, 1152 placed and 1 routed. At nine sites none of the 168 and 228 arrangements that placed routed. Four of the 14 were judged by the steps of the search (Searching a stick). One failed the abutment fixture and two the pin-access screen, each with no access point for D, and the drawn one passed the abutment fixture, the screen and the pin-access fixture.
+The top PMOS row needs a diffusion break, because four of its nets each end an odd number of its devices. Its rows were found by routing every arrangement of the stick's devices lines at ten sites, with the pins at the stick's columns, in a scan that is not kept in the project. With the half latch in the top PMOS row, 952 arrangements placed and 14 routed. With it in the bottom PMOS row, 1152 placed and 1 routed. At nine sites none of the 168 and 228 arrangements that placed routed. Four of the 14 were judged by the steps of the search (Searching a stick). One failed the abutment fixture and two the pin-access screen, each with no access point for D, and the drawn one passed the abutment fixture, the screen and the pin-access fixture. At commit 7014af3, `make search CELL=cairn_tspcdff_1 FROM=10 TO=10 JOBS=6` kept the stick as drawn, its first of 22601 candidates at ten sites, where 952 of the 8000 arrangements of rows place. It took 15 min 27 s on 6 cores, most of it in the pin-access fixture. No search from an open stick was run for the flip-flop.
 
 D is the weak pin. The storage obstructions of X and Y leave it one access point at every placement (`doc/pin_access/cairn_tspcdff_1.md`), where each latch pin has at least three. In a block run whose launch registers synthesis had mapped onto cairn_tspcdff_1, `detailed_route` could not clear a Metal2 spacing fault between the wire to D and the corner of that obstruction, which `signoff/pending` lists (`miss:block:tspcdff-d-wire-spacing`).
 
@@ -207,6 +207,7 @@ The pin-access report gives, for each pin, the placements at which it has an acc
 | pin access | cairn_tspcdff_1 | D, CLK and Q each reached at all 224 placements, D with exactly 1 access point at each, CLK and Q with at least 3 | `access/fixtures.py pin-access` as `make fixtures` runs it, on the layout of commit 9889ad3, `doc/pin_access/cairn_tspcdff_1.md` |
 | abutment | cairn_tspclath_1 | 152 nets routed, no violation left, every pin reached | `.ci/run` on commit d535f02 pinned to 2 cores, 26 s |
 | abutment | cairn_tspclatl_1 | 152 nets routed, no violation left, every pin reached | `.ci/run` on commit d535f02 pinned to 2 cores, 24 s |
+| abutment | cairn_tspcdff_1 | 152 nets routed, no violation left, every pin reached | `.ci/run` on commit 7014af3 pinned to 2 cores |
 | both | the seven-site stick of `tests/cases/access/` | D has no access point at the one placement that the pin-access test tries, nor in the abutment fixture, so both fail | `make test-access` |
 
 `pin_access` judges an access via against the pin's own cell only, so only the abutment fixture sees a neighbour. `detailed_route` judges the shapes that it routes, and not the fixed metal of two abutted cells against each other, which sign-off's abutment check judges. The tool no longer counts landings of its own. A pin that OpenROAD cannot reach fails the fixtures, and nothing in `cairn` passes a cell on pin access.
@@ -292,7 +293,7 @@ Sign-off's arcs check simulates every figure again but three, which the configur
 
 The datasheets in `doc/datasheets/` set each latch beside sg13g2_dlhq_1, and cairn_tspcdff_1 beside sg13g2_dfrbpq_1 and sg13g2_dfrbp_1, at tt, ss and ff. The flip-flop's page gives sg13g2_dfrbpq_1 twice, from the kit's Liberty and from Cairn's characterisation of its extraction (The kit flip-flop in Cairn's flow), which is the like-for-like column. Beside that column at tt, the flip-flop takes 0.74 of the area, 0.93 and 0.88 of the CLK to Q delay for Q rising and falling, and 0.54 of the CLK energy, with a CLK pin 1.9 times as large. Its hold is positive, where the kit's is negative, because D must wait after CLK rises until stage 2 has pulled Y down (*Dynamic flip-flops and clocking domino*, section 6).
 
-The counts below are from `.ci/run` on a fresh clone of commit eca0bea, pinned to 2 cores with `taskset`, for all three cells, which made the same Liberty files as the committed ones.
+The counts below are from `.ci/run` on a fresh clone of commit 7014af3, pinned to 2 cores with `taskset`, for all three cells, which made the same Liberty files as the committed ones.
 
 | Corner | ngspice runs | Copy-nanoseconds |
 | --- | --- | --- |
@@ -302,7 +303,7 @@ The counts below are from `.ci/run` on a fresh clone of commit eca0bea, pinned t
 | ff_hot | 32 | 708 |
 | fs, sf, each | 28 | 642 |
 
-The characterisation stage took 539 s of wall time on those 2 cores, of which the characteriser took 534 s, and `make check-lib` took 49 s more.
+The characterisation stage took 413 s of wall time on those 2 cores, of which the characteriser took 409 s, and `make check-lib` took 41 s more. In the same run at commit eca0bea, with more load on the machine's other cores, the stage took 539 s.
 
 The CLK slew sweep failed at no slew of the kit's index at any corner for either latch, so each latch's CLK max_transition is the index's last slew. The flip-flop's sweep fails first at ff_hot, where stage3 ends 0.145 V off 1 at the falling edge of the walk in which D rises after a 0 is taken, so its CLK max_transition is 0.4754 ns (`lib/cairn_tspcdff_1.storage.md`). In the storing-0 walk Q moves furthest at ff_hot, by 0.027 of VDD at the sharpest slew and 0.055 at the CLK max_transition, with 1 fF on Q, against the limit of 0.1.
 
@@ -371,7 +372,7 @@ Either check stops the flow with its faults listed. To run one on a database you
 
 `block/timing.tcl` reads the kit's Liberty and Cairn's Liberty of each corner and the SPEF that the flow extracts. It judges setup at tt and ss and hold at tt, ss and ff, after `check_setup` finds every register clocked and every endpoint constrained. A negative slack fails the command, unless `signoff/pending` holds the row `timing:DESIGN:CORNER:CHECK` for it, as `timing:gcd:ss:setup`. Then the command prints the check as open and goes on. A row whose check passes fails the command, so that no row outlives its fault. `block/timing.md` is the committed report, a copy of `build/block/timing/timing.md`, and it names the run that made it.
 
-In `.ci/run` on a fresh clone of commit eca0bea pinned to 2 cores, the routed block stage took 353 s. The flow reports 18% utilisation (cell area over core area). The routed block gave the slacks of `block/timing.md`.
+In `.ci/run` on a fresh clone of commit 7014af3 pinned to 2 cores, the routed block stage took 324 s. The flow reports 18% utilisation (cell area over core area). The routed block gave the slacks of `block/timing.md`.
 
 ## Cairn in your design
 
@@ -450,19 +451,20 @@ The project needs the `signoff` command installed on the machine. `make signoff`
 
 ## CI and budgets
 
-`.ci/run` installs the packages, then runs `make test` with a job for each core of the machine, and prints each stage's wall time. The plan's budgets hold for a machine of 2 cores. The figures below are the stage times of `.ci/run` on a fresh clone of commit eca0bea, with all three cells, pinned to 2 cores of this 8-core machine with `taskset` while other work used the other cores, beside the plan's rows. The pin-access fixture ran apart from CI.
+`.ci/run` installs the packages, then runs `make test` with a job for each core of the machine, and prints each stage's wall time. The plan's budgets hold for a machine of 2 cores. The figures below are the stage times of `.ci/run` on a fresh clone of commit 7014af3, with all three cells and both blocks, pinned to 2 cores of this 8-core machine with `taskset` while other work used the other cores, beside the plan's rows. The pin-access fixture ran apart from CI.
 
 | Plan's row | Budget | Run on 2 cores |
 | --- | --- | --- |
-| install, tool build, unit and Python tests | 3 min | 193 s |
-| ten cells: layout, the abutment fixture and the pin-access reports' LEF check | 4 min | 162 s for three cells |
-| characterisation of ten cells at three corners, with the second simulations | 22 min | 588 s for three cells |
-| routed block | 4 min | 353 s |
-| sign-off, whole, with its fault runs | 15 min | 329 s |
+| install, tool build, unit and Python tests | 3 min | 197 s |
+| ten cells: layout, the abutment fixture and the pin-access reports' LEF check | 4 min | 143 s for three cells |
+| characterisation of ten cells at three corners, with the second simulations | 22 min | 454 s for three cells |
+| routed block | 4 min | 324 s |
+| gcd with cairn_tspcdff_1 | 5 min | 696 s |
+| sign-off, whole, with its fault runs | 15 min | 285 s, and 42 s for the gcd block's routed check |
 | pin-access fixture, one cell (`make fixtures`, outside CI) | 4 min on 2 cores | 35 min 0 s for cairn_tspcdff_1, pinned to 2 cores, on the layout of commit 9889ad3 |
-| CI, whole | 60 min on 2 cores | 27 min 5 s |
+| CI, whole | 60 min on 2 cores | 35 min 41 s |
 
-Five rows are over. The install and test stages are 13 s over their row. Ten cells at the mean cost of these three would take about 9 minutes of layout and abutment and about 33 minutes of characterisation. The routed block, with the flip-flop, is 113 s over its row. The pin-access fixture of the flip-flop, whose D has one access point at each placement, takes seven times its row. All five stay open in `signoff/pending` under `plan:budget:`. The gcd block and the upset study are not built yet, so their rows are not measured.
+Six rows are over. The install and test stages are 17 s over their row. Ten cells at the mean cost of these three would take about 8 minutes of layout and abutment and about 25 minutes of characterisation. The routed block is 84 s over its row and the gcd build 396 s over its own, most of it in pin access, which the global and detailed routers each run. The pin-access fixture of the flip-flop, whose D has one access point at each placement, takes about nine times its row. All six stay open in `signoff/pending` under `plan:budget:`. The upset study is not built yet, so its row is not measured.
 
 ## Test command
 
