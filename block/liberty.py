@@ -1,46 +1,25 @@
 """Liberty cell groups"""
 
 import argparse
-import re
 import sys
 from pathlib import Path
 
-# A comment, a quoted string, a group's head or a brace
-TOKEN = re.compile(r'/\*.*?\*/|"(?:\\.|[^"\\])*"|(\w+)\s*\(([^()]*)\)\s*\{|[{}]', re.S)
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "char"))
 
-
-class LibertyError(Exception):
-    pass
+from libertyfile import LibertyError, Parser, tokenize  # noqa: E402
 
 
 def cells(text, path="Liberty"):
-    """Each cell group as its name, its first and last character and the names of the groups inside it."""
-    found = []
-    stack = []
-    for match in TOKEN.finditer(text):
-        token = match[0]
-        if token.startswith(("/*", '"')):
-            continue
-        if match[1]:
-            stack.append((match[1], match[2].strip().strip('"'), match.start()))
-            if len(stack) > 2 and stack[1][0] == "cell":
-                found[-1][3].add(match[1])
-            elif len(stack) == 2 and match[1] == "cell":
-                found.append([stack[1][1], match.start(), None, set()])
-            continue
-        if token == "{":
-            stack.append(("", "", match.start()))
-            continue
-        if not stack:
-            raise LibertyError(f"{path}: a closing brace at character {match.start()} closes no group")
-        group = stack.pop()
-        if len(stack) == 1 and group[0] == "cell":
-            found[-1][2] = match.end()
-    if stack:
-        raise LibertyError(f"{path}: the group {stack[-1][0]} ({stack[-1][1]}) is not closed")
-    if len(found) == 0:
+    """Each cell group as its name, its first and last line and the kinds of the groups inside it."""
+    top = Parser(tokenize(text, str(path)), str(path)).parse_file()
+    libraries = top.children("library")
+    if len(libraries) != 1:
+        raise LibertyError(f"{path}: {len(libraries)} library groups, and one is needed")
+    found = [(group.name, group.line, group.end, {child.kind for child in group.groups})
+             for group in libraries[0].children("cell")]
+    if not found:
         raise LibertyError(f"{path}: no cell group")
-    return [(name, start, end, inner) for name, start, end, inner in found]
+    return found
 
 
 def flip_flops(text, path="Liberty"):
@@ -49,19 +28,20 @@ def flip_flops(text, path="Liberty"):
 
 
 def without(text, names, path="Liberty"):
-    """The text with the cell groups named taken out, each of which must be there once."""
+    """The text with the lines of the cell groups named taken out, each of which must be there once and
+    stand on lines of its own."""
     groups = cells(text, path)
-    kept = text
+    lines = text.splitlines(keepends=True)
+    dropped = set()
     for name in names:
-        spans = [(start, end) for cell, start, end, _ in groups if cell == name]
+        spans = [(first, last) for cell, first, last, _ in groups if cell == name]
         if len(spans) != 1:
             raise LibertyError(f"{path}: {len(spans)} cell groups named {name}, and one is needed")
-    for cell, start, end, _ in sorted(groups, key=lambda group: group[1], reverse=True):
-        if cell in names:
-            line_start = kept.rfind("\n", 0, start) + 1
-            line_end = kept.find("\n", end)
-            kept = kept[:line_start] + kept[line_end + 1 if line_end >= 0 else end:]
-    return kept
+        first, last = spans[0]
+        if not lines[first - 1].lstrip().startswith("cell") or lines[last - 1].strip() != "}":
+            raise LibertyError(f"{path}:{first}: cell {name} shares a line with another statement")
+        dropped.update(range(first, last + 1))
+    return "".join(line for number, line in enumerate(lines, 1) if number not in dropped)
 
 
 def main():

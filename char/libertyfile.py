@@ -73,6 +73,7 @@ class Group:
         self.names = names
         self.line = line
         self.source = source
+        self.end = None
         self.attributes = {}
         self.complex = []
         self.groups = []
@@ -155,6 +156,7 @@ class Parser:
                 raise LibertyError(f"{group.where()} is never closed (file ends at line {self.end_line()})")
             if token[0] == "punctuation" and token[1] == "}":
                 self.take()
+                group.end = token[2]
                 return
             self.statement(group)
 
