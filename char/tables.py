@@ -388,17 +388,27 @@ class Characterisation:
 
     def _evaluate(self, name, made):
         """Run trials given as (copy, state it must end in); one verdict each."""
+        return [passed for passed, _ in self._judged(name, made)]
+
+    def _judged(self, name, made):
+        """Run trials given as (copy, state it must end in); (passed, what failed first or None) of each."""
         copies = [copy for copy, _ in made]
         if not copies:
             return []
         waves = self.bench.run(name, copies)
-        verdicts = []
+        judged = []
         for (copy, finish), wave in zip(made, waves):
             final = {net: values[-1] for net, values in wave.items()}
-            passed, _ = search.judge(final, {self.recipe.output: finish.pins[self.recipe.output]},
-                                     self.recipe.storage_levels(finish), self.vdd, self.droop)
-            verdicts.append(passed)
-        return verdicts
+            judged.append(search.judge(final, {self.recipe.output: finish.pins[self.recipe.output]},
+                                       self.recipe.storage_levels(finish), self.vdd, self.droop))
+        return judged
+
+    def constraint_trials(self, trials):
+        """(passed, what failed first or None) of setup and hold trials, each (kind, level, D slew, CLK slew, value).
+
+        Each trial is the one that the constraint searches run, judged by the same rule.
+        """
+        return self._judged("constraint_trials", [self._race(*trial) for trial in trials])
 
     def constraints(self, data_slews, clock_slews):
         """Setup and hold tables [data slew][clock slew] for each level of D, by bisection.
