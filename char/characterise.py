@@ -142,23 +142,27 @@ class Run:
 
     @staticmethod
     def indices(kit, clock_limit):
-        """Slews, loads and constraint slews of one corner, the CLK ones clipped to its max_transition."""
+        """Slews, loads and pulse-width slews of one corner, the CLK ones clipped to its max_transition.
+
+        Setup and hold take the slews of the delay tables on both pins. Setup bends so sharply between
+        the points of the kit's constraint index that OpenSTA's straight line between them falls short
+        of what a cell needs.
+        """
         data_slews = kit.index("TIMING_DELAY_7x7ds1", 0, liberty_writer.NANOSECOND)
         loads = kit.index("TIMING_DELAY_7x7ds1", 1, liberty_writer.PICOFARAD)
-        constraint_data = three(kit.index("CONSTRAINT_4x4", 0, liberty_writer.NANOSECOND))
-        constraint_clock = three(clipped(kit.index("CONSTRAINT_4x4", 1, liberty_writer.NANOSECOND), clock_limit))
-        return data_slews, clipped(data_slews, clock_limit), loads, constraint_data, constraint_clock
+        pulse_clock = three(clipped(kit.index("CONSTRAINT_4x4", 1, liberty_writer.NANOSECOND), clock_limit))
+        return data_slews, clipped(data_slews, clock_limit), loads, pulse_clock
 
     def constraints(self, corner, known, kit, clock_limit):
         """Start the constraint searches of one corner, the longest task, before the others."""
-        _, _, _, constraint_data, constraint_clock = self.indices(kit, clock_limit)
-        return self.task(corner, "constraints", known, lambda c: c.constraints(constraint_data, constraint_clock))
+        data_slews, clock_slews, _, _ = self.indices(kit, clock_limit)
+        return self.task(corner, "constraints", known, lambda c: c.constraints(data_slews, clock_slews))
 
     def corner(self, corner, known, kit, clock_limit, constraints):
         """Start every other table of one Liberty corner; returns a function that gathers them all."""
         recipe = self.recipe
-        data_slews, clock_slews, loads, constraint_data, constraint_clock = self.indices(kit, clock_limit)
-        pulse = self.task(corner, "pulse", known, lambda c: c.pulse_widths(constraint_clock))
+        data_slews, clock_slews, loads, pulse_clock = self.indices(kit, clock_limit)
+        pulse = self.task(corner, "pulse", known, lambda c: c.pulse_widths(pulse_clock))
 
         # A flip-flop's output moves only at the clock's active edge, so D has no arc
         inputs = ((recipe.data, data_slews), (recipe.clock_input, clock_slews))
@@ -171,14 +175,13 @@ class Run:
         leakage = self.task(corner, "leakage", known, lambda c: c.leakage())
         tied = {pin: self.task(corner, f"tied_{pin}", known, lambda c, pin=pin: c.tied_capacitance(pin, data_slews[0]))
                 for pin in recipe.tied}
-        return lambda: self.gather(recipe, data_slews, clock_slews, loads, constraint_data, constraint_clock,
-                                   constraints, pulse, arcs, quiet, leakage, tied)
+        return lambda: self.gather(recipe, data_slews, clock_slews, loads, pulse_clock, constraints, pulse, arcs, quiet, leakage, tied)
 
-    def gather(self, recipe, data_slews, clock_slews, loads, constraint_data, constraint_clock, constraints, pulse, arcs, quiet, leakage,
-               tied=None):
+    def gather(self, recipe, data_slews, clock_slews, loads, pulse_clock, constraints, pulse, arcs, quiet, leakage, tied=None):
         cell = {"recipe": recipe, "area": self.area, "loads": loads,
                 "data_slews": data_slews, "clock_slews": clock_slews,
-                "constraint_data_slews": constraint_data, "constraint_clock_slews": constraint_clock, "arcs": {}}
+                "constraint_data_slews": data_slews, "constraint_clock_slews": clock_slews, "pulse_clock_slews": pulse_clock,
+                "arcs": {}}
         for pin, rows in arcs.items():
             merged = {}
             for future in rows:

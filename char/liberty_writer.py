@@ -99,7 +99,7 @@ def write(path, library, corner, kit, cells, generator, command="make lib"):
                  ("power_lut_template", "energy_template", "input_transition_time", "total_output_net_capacitance", "data_slews", "loads"),
                  ("lu_table_template", "constraint_template", "constrained_pin_transition", "related_pin_transition",
                   "constraint_data_slews", "constraint_clock_slews"),
-                 ("lu_table_template", "pulse_template", "constrained_pin_transition", None, "constraint_clock_slews", None),
+                 ("lu_table_template", "pulse_template", "constrained_pin_transition", None, "pulse_clock_slews", None),
                  ("power_lut_template", "passive_energy_template", "input_transition_time", None, "data_slews", None))
     for group, name, first_variable, second_variable, first_index, second_index in templates:
         out.open(f"{group} ({name})")
@@ -165,7 +165,7 @@ def _latch(out, cell):
     out.open("timing ()")
     out.line(f'related_pin : "{enable}";')
     out.line("timing_type : min_pulse_width;")
-    out.table(edges.pulse, "pulse_template", cell["constraint_clock_slews"], NANOSECOND, cell["pulse"], NANOSECOND)
+    out.table(edges.pulse, "pulse_template", cell["pulse_clock_slews"], NANOSECOND, cell["pulse"], NANOSECOND)
     out.close()
     _quiet_power(out, cell, enable, cell["clock_slews"])
     out.close()
@@ -218,7 +218,7 @@ def _flip_flop(out, cell):
     out.line(f'related_pin : "{clock}";')
     out.line("timing_type : min_pulse_width;")
     for level in ("high", "low"):
-        out.table(PULSE_TABLES[level], "pulse_template", cell["constraint_clock_slews"], NANOSECOND,
+        out.table(PULSE_TABLES[level], "pulse_template", cell["pulse_clock_slews"], NANOSECOND,
                   cell["pulse"][level], NANOSECOND)
     out.close()
     _quiet_power(out, cell, clock, cell["clock_slews"])

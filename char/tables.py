@@ -16,6 +16,18 @@ SWEEP_STEPS = 5
 SETTLE_ATTEMPTS = 3
 TIMED = 1e-4
 
+# A node's end level against its quarter moves by about 1 mV per ps of setup or hold, and steps of up
+# to 100 ps moved a limit by as much as 10 ps.
+TRIAL_STEP = 10e-12
+
+# Trials in one deck when a table is tried between its slews
+MIDPOINT_TRIALS = 48
+
+# What OpenSTA reads between the slews of a setup or hold table may fall short of what the cell needs by
+# 5% or 2 ps, whichever is greater.
+ALLOWED_SHARE = 0.05
+ALLOWED_FLOOR = 2e-12
+
 
 def steps(width):
     """Halvings that bring a bracket of this width to the resolution."""
@@ -37,6 +49,11 @@ def slowest(edges):
 
 def edge_name(level):
     return "rise" if level else "fall"
+
+
+def allowance(value):
+    """How far a setup or hold read between table slews may fall short of the cell's need."""
+    return max(ALLOWED_SHARE * abs(value), ALLOWED_FLOOR)
 
 
 def at_level(pin, level):
@@ -386,19 +403,23 @@ class Characterisation:
         end = opening + value + deck.ramp(clock_slew) / 2 + AFTER
         return self.copy(start, [(clock, opening, clock_slew), (clock, opening + value, clock_slew)], 1e-15, end), finish
 
-    def _evaluate(self, name, made):
+    def _evaluate(self, name, made, **options):
         """Run trials given as (copy, state it must end in); one verdict each."""
-        return [passed for passed, _ in self._judged(name, made)]
+        return [passed for passed, _ in self._judged(name, made, **options)]
 
-    def _judged(self, name, made):
-        """Run trials given as (copy, state it must end in); (passed, what failed first or None) of each."""
+    def _judged(self, name, made, **options):
+        """Run trials given as (copy, state it must end in); (passed, what failed first or None) of each.
+
+        Each copy is judged at its own end, AFTER past its last edge. A copy that shares its deck with a
+        slower one would otherwise be judged later, where a late Q or a node that settles slowly may pass.
+        """
         copies = [copy for copy, _ in made]
         if not copies:
             return []
-        waves = self.bench.run(name, copies)
+        waves = self.bench.run(name, copies, **options)
         judged = []
         for (copy, finish), wave in zip(made, waves):
-            final = {net: values[-1] for net, values in wave.items()}
+            final = {net: waveform.value_at(wave["time"], values, copy.end) for net, values in wave.items() if net != "time"}
             judged.append(search.judge(final, {self.recipe.output: finish.pins[self.recipe.output]},
                                        self.recipe.storage_levels(finish), self.vdd, self.droop))
         return judged
@@ -408,7 +429,7 @@ class Characterisation:
 
         Each trial is the one that the constraint searches run, judged by the same rule.
         """
-        return self._judged("constraint_trials", [self._race(*trial) for trial in trials])
+        return self._judged("constraint_trials", [self._race(*trial) for trial in trials], step=TRIAL_STEP)
 
     def constraints(self, data_slews, clock_slews):
         """Setup and hold tables [data slew][clock slew] for each level of D, by bisection.
@@ -424,7 +445,7 @@ class Characterisation:
         def evaluate(trials):
             runs[0] += 1
             made = [self._race(kind, level, data_slews[row], clock_slews[column], value) for (kind, level, row, column), value in trials]
-            return self._evaluate(f"constraint_{runs[0]}", made)
+            return self._evaluate(f"constraint_{runs[0]}", made, step=TRIAL_STEP)
 
         for wave in sorted({row + column for row, column in entries}):
             searches = {}
@@ -437,7 +458,71 @@ class Characterisation:
                     searches[kind, level, row, column] = search.bracketed(centre, half, steps(2 * half), WIDENINGS)
             for (kind, level, row, column), value in search.drive(searches, evaluate).items():
                 found[kind, level][row][column] = value
+        self._cover(found, data_slews, clock_slews)
         return found
+
+    @staticmethod
+    def midpoints(rows, columns):
+        """Each point halfway between neighbouring slews of a table, with the entries that it is read from.
+
+        A point is (row, column) in half steps of the index, so that (1, 0) lies between the first two
+        data slews at the first clock slew. A point between two slews of one pin is read from two entries,
+        and the centre of a cell from four.
+        """
+        points = []
+        for row in range(2 * rows - 1):
+            for column in range(2 * columns - 1):
+                if row % 2 or column % 2:
+                    entries = [(near_row, near_column) for near_row in sorted({row // 2, (row + 1) // 2})
+                               for near_column in sorted({column // 2, (column + 1) // 2})]
+                    points.append(((row, column), entries))
+        return points
+
+    def _cover(self, found, data_slews, clock_slews):
+        """Raise entries where OpenSTA, reading the tables between their slews, would ask less than the cell needs.
+
+        Every midpoint of the tables is tried at the mean of the entries that it is read from, which is what
+        a straight line gives there, and the allowance. Where that trial fails, the least passing value is
+        searched, and each of those entries is raised by the shortfall, the greatest over the points read
+        from it. A raised entry only raises what is read elsewhere. Returns the count of points that fell short.
+        """
+        def slew(slews, half):
+            return (slews[half // 2] + slews[(half + 1) // 2]) / 2
+
+        # Points of like slews share a deck, so that sharp edges are not simulated for as long as slow ones.
+        points = [(key, row, column, entries, sum(found[key][near_row][near_column] for near_row, near_column in entries) / len(entries))
+                  for key in found for (row, column), entries in self.midpoints(len(data_slews), len(clock_slews))]
+        points.sort(key=lambda point: max(slew(data_slews, point[1]), slew(clock_slews, point[2])))
+
+        def made(point, value):
+            (kind, level), row, column, _, _ = point
+            return self._race(kind, level, slew(data_slews, row), slew(clock_slews, column), value)
+
+        verdicts = []
+        for first in range(0, len(points), MIDPOINT_TRIALS):
+            verdicts += self._evaluate(f"midpoints_{first // MIDPOINT_TRIALS}",
+                                       [made(point, point[4] + allowance(point[4])) for point in points[first:first + MIDPOINT_TRIALS]],
+                                       step=TRIAL_STEP)
+        short = [point for point, passed in zip(points, verdicts) if not passed]
+
+        # The least passing value of each point that fell short, searched upward from what it reads and the allowance
+        runs = [0]
+
+        def evaluate(trials):
+            runs[0] += 1
+            return self._evaluate(f"midpoint_search_{runs[0]}", [made(short[index], value) for index, value in trials], step=TRIAL_STEP)
+
+        searches = {index: search.bracketed(point[4] + allowance(point[4]) + NEIGHBOUR_HALF_WIDTH, NEIGHBOUR_HALF_WIDTH,
+                                            steps(2 * NEIGHBOUR_HALF_WIDTH), WIDENINGS)
+                    for index, point in enumerate(short)}
+        needs = search.drive(searches, evaluate)
+        raises = {}
+        for index, (key, _, _, entries, read) in enumerate(short):
+            for entry in entries:
+                raises[key, entry] = max(raises.get((key, entry), 0.0), needs[index] - read)
+        for (key, (row, column)), rise in raises.items():
+            found[key][row][column] += rise
+        return len(short)
 
     @staticmethod
     def _predict(table, row, column, data_slews, clock_slews):

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan's design review found twelve faults, its second part nine more about storage nodes, and its third part five about pin access, abutment and the gcd block. This table gives, for each, the test or run in this project that covers it, or the pending row that holds it open.
+The plan's design review found twelve faults, its second part nine more about storage nodes, and its third part five about pin access, abutment and the gcd block. This table gives, for each, the test or run in this project that covers it, or the pending row that holds it open. A second table gives the faults found in the built cells.
 
 .. list-table::
    :header-rows: 1
@@ -41,7 +41,7 @@ The plan's design review found twelve faults, its second part nine more about st
      - the router tests ``router/vias_of_two_nets_on_adjacent_points_of_one_metal2_track`` and ``router/adjacent_vias_in_an_edge_column_route_legally_or_fail``, which hold the result to M2.b, and the kit's DRC on cairn_tspclath_1 in sign-off. The kit's DRC deck is not run on the router case's own result (``plan:test:router-case-drc``).
    * - 11
      - characterisation overruns the CI budget
-     - 3 by 3 constraint tables, each search bracketed about the entries beside it, and copies that start from ``.ic`` values. ``make lib`` for cairn_tspclath_1 on 2 cores and its copy-nanoseconds are in the README (Characterisation). Ten cells of its cost would overrun the 30 minute budget (``plan:budget:characterisation``), and sign-off's own simulations are not counted (``plan:ci:copy-nanoseconds``)
+     - each constraint search bracketed about the entries beside it, and copies that start from ``.ic`` values. Setup and hold tables are 7 by 7, 7 by 5 for the flip-flop, since 3 by 3 fell short between the slews (Faults found in use). ``make lib`` for cairn_tspclath_1 on 2 cores and its copy-nanoseconds are in the README (Characterisation). Ten cells of its cost would overrun the 30 minute budget (``plan:budget:characterisation``), and sign-off's own simulations are not counted (``plan:ci:copy-nanoseconds``)
    * - 12
      - the first step was too large
      - this step builds the tool and cairn_tspclath_1's layout only
@@ -87,3 +87,14 @@ The plan's design review found twelve faults, its second part nine more about st
    * - 26
      - the CI budget rows did not add up to the whole run
      - ``.ci/run`` gives the build a job per core and prints each stage's wall time, the gcd build among them. The README's budget table sets the stages of a run pinned to 2 cores beside the plan's rows, and the rows over budget are pending (``plan:budget:*``)
+
+Faults found in use
+-------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Covered by
+   * - setup and hold read between three constraint slews fell up to a third short
+     - seven slews on each pin, 10 ps steps, trials judged at their own end, entries raised where a midpoint needs more, and ``BetweenSlews`` in ``char/tests/simulation_constraints.py``

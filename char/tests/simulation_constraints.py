@@ -24,10 +24,6 @@ CELLS = ("cairn_tspclath_1", "cairn_tspclatl_1", "cairn_tspcdff_1")
 # The kit's second slew, at which the datasheets read every figure
 SLEW = 0.0966e-9
 
-# What OpenSTA interpolates may fall short of what the cell needs by 5% or 2 ps, whichever is greater.
-SHARE = 0.05
-FLOOR = 2e-12
-
 # Tables of D rising and D falling
 TABLES = {1: "rise_constraint", 0: "fall_constraint"}
 CHECKS = ("setup", "hold")
@@ -54,15 +50,14 @@ def constraint_tables(library, cell):
 
 
 def points(table):
-    """The D and CLK slews tried: the kit's second slew on both pins, and the centre of each diagonal cell of the table."""
+    """The D and CLK slews tried: the kit's second slew on both pins, and a quarter and three quarters of the way across
+    each diagonal cell of the table, where the characteriser tries no point of its own."""
     data, clock = table.index
-    centres = [((data[index] + data[index + 1]) / 2, (clock[index] + clock[index + 1]) / 2)
-               for index in range(min(len(data), len(clock)) - 1)]
-    return [(SLEW, SLEW), *centres]
-
-
-def allowance(value):
-    return max(SHARE * abs(value), FLOOR)
+    found = [(SLEW, SLEW)]
+    for index in range(min(len(data), len(clock)) - 1):
+        for share in (0.25, 0.75):
+            found.append((data[index] + share * (data[index + 1] - data[index]), clock[index] + share * (clock[index + 1] - clock[index])))
+    return found
 
 
 def trials(library, cell):
@@ -74,7 +69,7 @@ def trials(library, cell):
                 value = table.lookup(data_slew, clock_slew)
             except LibertyError as error:
                 raise CheckError(str(error)) from None
-            found.append((check, level, data_slew, clock_slew, value, value + allowance(value)))
+            found.append((check, level, data_slew, clock_slew, value, value + tables.allowance(value)))
     return found
 
 
@@ -116,7 +111,7 @@ def describe(cell, corner, trial):
 class BetweenSlews(unittest.TestCase):
     """Every cell at tt, ss and ff, simulated once in a pool of CAIRN_JOBS workers and judged by the tests below.
 
-    A run that cannot finish stops the class with an error, which no expected failure covers.
+    A run that cannot finish stops the class with an error.
     """
 
     results = {}
@@ -139,16 +134,12 @@ class BetweenSlews(unittest.TestCase):
                     faults.append(describe(cell, corner, trial))
         self.assertEqual(faults, [], "\n".join(faults))
 
-    # Listed miss until the constraint slews are close enough
-    @unittest.expectedFailure
     def test_high_latch(self):
         self.check_cell("cairn_tspclath_1")
 
-    @unittest.expectedFailure
     def test_low_latch(self):
         self.check_cell("cairn_tspclatl_1")
 
-    @unittest.expectedFailure
     def test_flip_flop(self):
         self.check_cell("cairn_tspcdff_1")
 
@@ -157,29 +148,22 @@ class Reading(unittest.TestCase):
     CASE = CASES / "cairn_tspclath_1_tt.lib"
     FLIP_FLOP_CASE = CASES / "cairn_tspcdff_1_tt.lib"
 
-    def test_allowance_either_side_of_40_ps(self):
-        report("allowances of 39 ps, 40 ps, 41 ps and -41 ps")
-        self.assertAlmostEqual(allowance(39e-12), 2e-12, delta=1e-18)
-        self.assertAlmostEqual(allowance(40e-12), 2e-12, delta=1e-18)
-        self.assertAlmostEqual(allowance(41e-12), 2.05e-12, delta=1e-18)
-        self.assertAlmostEqual(allowance(-41e-12), 2.05e-12, delta=1e-18)
-
     def test_latch_trials_read_the_closing_edge(self):
         report(f"reading the trials of {self.CASE.name}")
         found = trials(Library.read(self.CASE), "cairn_tspclath_1")
-        self.assertEqual(len(found), 4 * 3)
+        self.assertEqual(len(found), 4 * 5)
 
         # The setup of D rising at the kit's second slew is an index point, 0.0961 ns.
         setup = [trial for trial in found if trial[:2] == ("setup", 1) and trial[2] == SLEW][0]
         self.assertAlmostEqual(setup[4], 0.0961e-9, delta=1e-18)
         self.assertAlmostEqual(setup[5], 0.0961e-9 + 0.05 * 0.0961e-9, delta=1e-18)
 
-        # Between 0.0186 and 0.0966 ns on both pins the hold of D falling is the mean of -0.0188, -0.0121,
-        # -0.0342 and -0.0277 ns, -0.0232 ns, tried 2 ps later.
-        hold = [trial for trial in found if trial[:2] == ("hold", 0) and abs(trial[2] - 0.0576e-9) < 1e-15][0]
-        self.assertAlmostEqual(hold[3], 0.0576e-9, delta=1e-15)
-        self.assertAlmostEqual(hold[4], -0.0232e-9, delta=1e-15)
-        self.assertAlmostEqual(hold[5], -0.0212e-9, delta=1e-15)
+        # A quarter of the way from 0.0186 to 0.0966 ns on both pins, 0.0381 ns, the hold of D falling is
+        # 0.5625 * -0.0188 + 0.1875 * -0.0121 + 0.1875 * -0.0342 + 0.0625 * -0.0277 = -0.0209875 ns, tried 2 ps later.
+        hold = [trial for trial in found if trial[:2] == ("hold", 0) and abs(trial[2] - 0.0381e-9) < 1e-15][0]
+        self.assertAlmostEqual(hold[3], 0.0381e-9, delta=1e-15)
+        self.assertAlmostEqual(hold[4], -0.0209875e-9, delta=1e-15)
+        self.assertAlmostEqual(hold[5], -0.0189875e-9, delta=1e-15)
 
     def test_flip_flop_trials_read_the_active_edge(self):
         report(f"reading the trials of {self.FLIP_FLOP_CASE.name}")

@@ -148,7 +148,7 @@ LATCHES = (HIGH, LOW)
 
 # The hold entry of the flip-flop is that of D rising just after CLK rises, which the reference shows must
 # wait until stage 2 has pulled y down (Dynamic flip-flops and clocking domino, section 6). While 1 is stored
-# the half latch fights that pull-down. It is taken at the sharpest D slew and the middle CLK slew.
+# the half latch fights that pull-down. It is taken at the sharpest D slew and the second CLK slew.
 
 # While CLK is 0, stage 1 drives x, stage 2 precharges y, and stage3 floats. While CLK is 1, the rows of the
 # reference's table in section 6: x floats at 1 after a 0 is sampled, y floats at 0 once D rises after it,

@@ -296,7 +296,7 @@ class NoSweep(unittest.TestCase):
         for pin, when, state in tables.Characterisation(stand_in).quiet_cases():
             found[pin, when, tables.edge_name(1 - state.pins[pin]), slews[0]] = (2e-15, 1e-15)
         quiet = {pin: self.done({key: value for key, value in found.items() if key[0] == pin}) for pin in ("D", "CLK")}
-        cell = run.gather(recipe, slews, slews, [1e-15], slews, slews, self.done({}), self.done({}), {"CLK": [self.done(arc)]}, quiet,
+        cell = run.gather(recipe, slews, slews, [1e-15], slews, self.done({}), self.done({}), {"CLK": [self.done(arc)]}, quiet,
                           self.done({name: 1e-10 for name in recipe.states}), {"RESET_B": self.done((5.1e-15, 5.3e-15))})
         self.assertEqual(cell["tied"], ["RESET_B"])
         self.assertEqual(cell["capacitance"]["RESET_B"], (5.1e-15, 5.3e-15))

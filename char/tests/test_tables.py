@@ -398,6 +398,17 @@ class Corners(unittest.TestCase):
         with self.assertRaises(ValueError):
             characterise.three([0.1])
 
+    def test_indices(self):
+        print("indices: setup and hold on the delay tables' slews, CLK's clipped at 0.4754 ns, and pulses on three of the constraint index")
+        kit = {"TIMING_DELAY_7x7ds1": ([0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074], [0.001, 0.0234, 0.039]),
+               "CONSTRAINT_4x4": ([0.0186, 0.51636, 1.263, 2.5074], [0.0186, 0.51636, 1.263, 2.5074])}
+        stand_in = types.SimpleNamespace(index=lambda template, axis, scale: [point * scale for point in kit[template][axis]])
+        data, clock, loads, pulse = characterise.Run.indices(stand_in, 0.4754e-9)
+        self.assertEqual([round(slew * 1e9, 6) for slew in data], kit["TIMING_DELAY_7x7ds1"][0])
+        self.assertEqual([round(slew * 1e9, 6) for slew in clock], [0.0186, 0.0966, 0.174, 0.3294, 0.4754])
+        self.assertEqual([round(load * 1e12, 6) for load in loads], [0.001, 0.0234, 0.039])
+        self.assertEqual([round(slew * 1e9, 6) for slew in pulse], [0.0186, 0.247, 0.4754])
+
     def test_worst_leakage_of_states_with_the_same_pins(self):
         print("leakage: hold_c and hold_e share CLK&D&Q, the greater is kept, in both orders")
         recipe = recipes.Recipe(RECIPE)
@@ -584,6 +595,43 @@ class FlipFlopRuns(unittest.TestCase):
         self.assertTrue(self.setup_verdict(0, VDD - 0.139))
         self.assertFalse(self.setup_verdict(0, VDD - 0.141))
 
+    def test_each_trial_is_judged_at_its_own_end(self):
+        print("races: a copy whose stage3 is 0.2 V off its rail at its own end fails, though it is back on the rail when a "
+              "slower copy of its deck ends, in either order")
+        def run(name, copies, **options):
+            end = max(copy.end for copy in copies)
+            waves = []
+            for copy, finish in zip(copies, run.finishes):
+                final = {**{net: volts * VDD for net, volts in finish.nets.items()}, "Q": finish.pins["Q"] * VDD}
+                wave = {"time": [0.0, copy.end, end], **{net: [volts] * 3 for net, volts in final.items()}}
+                if copy is run.late:
+                    wave["stage3"] = [VDD, VDD - 0.2, VDD]
+                waves.append(wave)
+            return waves
+        trial = flip_flop(run=run)
+        quick = trial._race("setup", 0, 0.0186e-9, 0.0186e-9, 80e-12)
+        slow = trial._race("setup", 0, 2.5074e-9, 0.0186e-9, 80e-12)
+        self.assertLess(quick[0].end, slow[0].end)
+        for made in ([quick, slow], [slow, quick]):
+            with self.subTest(first=made[0] is quick):
+                run.finishes, run.late = [finish for _, finish in made], quick[0]
+                verdicts = dict(zip(("quick", "slow") if made[0] is quick else ("slow", "quick"), trial._evaluate("setup", made)))
+                self.assertEqual(verdicts, {"quick": False, "slow": True})
+
+    def test_setup_and_hold_trials_step_finely(self):
+        print("races: setup and hold trials run with a maximum step of 10 ps, and each gives what failed first")
+        def run(name, copies, **options):
+            run.options = options
+            finish = run.finish
+            final = {**{net: volts * VDD for net, volts in finish.nets.items()}, "Q": 0.5 * VDD}
+            return [{"time": [0.0, copies[0].end], **{net: [volts, volts] for net, volts in final.items()}}]
+        trial = flip_flop(run=run)
+        run.finish = trial._race("hold", 1, 0.1e-9, 0.1e-9, 50e-12)[1]
+        (verdict,) = trial.constraint_trials([("hold", 1, 0.1e-9, 0.1e-9, 50e-12)])
+        self.assertEqual(run.options, {"step": 10e-12})
+        self.assertEqual(verdict[0], False)
+        self.assertIn("Q ends at 0.600 V", verdict[1])
+
     def test_pulses(self):
         print("pulse: a high pulse writes from CLK at 0, and a low pulse precharges and samples again from CLK at 1")
         run = flip_flop()
@@ -612,6 +660,70 @@ class FlipFlopRuns(unittest.TestCase):
                     for width in found[phase]:
                         self.assertGreaterEqual(width, wanted)
                         self.assertLess(width - wanted, tables.RESOLUTION)
+
+
+class Midpoints(unittest.TestCase):
+    """Constraint tables tried halfway between their slews, on stand-in trials whose need is given at each point."""
+
+    DATA, CLOCK = [0.0, 2e-10], [0.0, 2e-10, 4e-10]
+
+    def test_points_of_a_two_by_three_table(self):
+        print("midpoints: a 2 by 3 table has 9, each read from the two or four entries about it")
+        points = dict(tables.Characterisation.midpoints(2, 3))
+        self.assertEqual(len(points), 9)
+        self.assertEqual(points[1, 0], [(0, 0), (1, 0)])
+        self.assertEqual(points[0, 3], [(0, 1), (0, 2)])
+        self.assertEqual(points[1, 3], [(0, 1), (0, 2), (1, 1), (1, 2)])
+        self.assertNotIn((0, 2), points)
+
+    def cover(self, needs):
+        """The table of one key after _cover, with needs {(data slew, clock slew): seconds} and every other point passing."""
+        run = flip_flop()
+        options = []
+
+        def race(kind, level, data_slew, clock_slew, value):
+            return types.SimpleNamespace(point=(round(data_slew * 1e12), round(clock_slew * 1e12)), value=value), None
+
+        def evaluate(name, made, **given):
+            options.append(given)
+            return [copy.value >= needs.get(copy.point, -1.0) for copy, _ in made]
+
+        run._race, run._evaluate = race, evaluate
+        found = {("setup", 1): [[100e-12, 100e-12, 100e-12], [100e-12, 100e-12, 100e-12]]}
+        short = run._cover(found, self.DATA, self.CLOCK)
+        self.assertEqual({tuple(sorted(given.items())) for given in options}, {(("step", tables.TRIAL_STEP),)})
+        return short, found["setup", 1]
+
+    def test_shared_entry_takes_the_greater_shortfall_in_both_orders(self):
+        print("midpoints: two points short by 10 and 20 ps share the first entry, which rises by the greater, in both orders")
+        for between_rows, between_columns in ((110e-12, 120e-12), (120e-12, 110e-12)):
+            with self.subTest(between_rows=between_rows):
+                short, table = self.cover({(100, 0): between_rows, (0, 100): between_columns})
+                self.assertEqual(short, 2)
+                rises = [[entry - 100e-12 for entry in row] for row in table]
+                for (row, column), wanted in (((0, 0), 20e-12), ((1, 0), between_rows - 100e-12), ((0, 1), between_columns - 100e-12)):
+                    self.assertGreaterEqual(rises[row][column], wanted - 1e-18)
+                    self.assertLess(rises[row][column], wanted + tables.RESOLUTION)
+                self.assertEqual([rises[0][2], rises[1][1], rises[1][2]], [0.0, 0.0, 0.0])
+
+    def test_point_just_within_and_just_past_its_allowance(self):
+        print("midpoints: a centre that reads 100 ps and needs 105 ps raises nothing, and one that needs 1 fs more raises its four "
+              "entries by what it needs")
+        short, table = self.cover({(100, 300): 105e-12})
+        self.assertEqual((short, table), (0, [[100e-12] * 3] * 2))
+        short, table = self.cover({(100, 300): 105e-12 + 1e-15})
+        self.assertEqual(short, 1)
+        for row, column in ((0, 1), (0, 2), (1, 1), (1, 2)):
+            self.assertGreaterEqual(table[row][column], 105e-12 + 1e-15)
+            self.assertLess(table[row][column], 105e-12 + 1e-15 + tables.RESOLUTION)
+        self.assertEqual([table[0][0], table[1][0]], [100e-12, 100e-12])
+
+    def test_allowance_either_side_of_40_ps(self):
+        print("allowance: 2 ps up to 40 ps, and 5% beyond, of either sign")
+        self.assertAlmostEqual(tables.allowance(39e-12), 2e-12, delta=1e-18)
+        self.assertAlmostEqual(tables.allowance(40e-12), 2e-12, delta=1e-18)
+        self.assertAlmostEqual(tables.allowance(41e-12), 2.05e-12, delta=1e-18)
+        self.assertAlmostEqual(tables.allowance(-41e-12), 2.05e-12, delta=1e-18)
 
 
 class FlipFlopSweep(unittest.TestCase):
@@ -712,7 +824,7 @@ class FlipFlopCell(unittest.TestCase):
                 found[pin, when, tables.edge_name(1 - state.pins[pin]), slew] = (2e-15, 1e-15)
         pulse = {"high": [8e-11, 9e-11], "low": [1e-10, 1.1e-10]}
         constraints = {(kind, level): table for kind in ("setup", "hold") for level in (1, 0)}
-        cell = run.gather(recipe, slews, slews, loads, slews, slews, self.done(constraints), self.done(pulse),
+        cell = run.gather(recipe, slews, slews, loads, slews, self.done(constraints), self.done(pulse),
                                       {"CLK": [self.done(arc), self.done(arc)]},
                                       {pin: self.done({key: value for key, value in found.items() if key[0] == pin}) for pin in ("D", "CLK")},
                                       self.done({name: 1e-10 for name in recipe.states}))

@@ -48,7 +48,7 @@ def made_cell(recipe):
     quiet = {pin: {when: {"rise": [2e-15, 3e-15], "fall": [4e-15, 5e-15]} for moved, when, _ in run.quiet_cases() if moved == pin}
              for pin in recipe.inputs}
     return {"recipe": recipe, "area": 29.0304, "loads": loads, "data_slews": slews, "clock_slews": slews,
-            "constraint_data_slews": slews, "constraint_clock_slews": slews, "arcs": arcs, "quiet": quiet,
+            "constraint_data_slews": slews, "constraint_clock_slews": slews, "pulse_clock_slews": slews, "arcs": arcs, "quiet": quiet,
             "capacitance": {pin: (2e-15, 3e-15) for pin in recipe.inputs},
             "leakage": characterise.leakage_by_when(recipe, {name: 100e-12 for name in recipe.states}),
             "constraints": {("setup", 1): table(0.08e-9), ("setup", 0): table(0.06e-9),
@@ -76,7 +76,7 @@ def made_flip_flop(recipe):
     leakage = {f"{'' if clock else '!'}CLK&{'' if data else '!'}D&{'' if stored else '!'}Q": (130 + 7 * number) * 1e-12
                for number, (clock, data, stored) in enumerate(levels)}
     return {"recipe": recipe, "area": 36.288, "loads": loads, "data_slews": slews, "clock_slews": slews,
-            "constraint_data_slews": slews, "constraint_clock_slews": slews, "arcs": {recipe.clock: edges},
+            "constraint_data_slews": slews, "constraint_clock_slews": slews, "pulse_clock_slews": slews, "arcs": {recipe.clock: edges},
             "quiet": {"D": {"!CLK&Q": {"rise": [2e-15, 3e-15], "fall": [4e-15, 5e-15]},
                             "!CLK&!Q": {"rise": [2.5e-15, 3.5e-15], "fall": [4.5e-15, 5.5e-15]}},
                       "CLK": {"!D&!Q": {"rise": [6e-15, 7e-15], "fall": [8e-15, 9e-15]},
@@ -120,6 +120,7 @@ def latch_from_liberty(cell, recipe):
     return {"recipe": recipe, "area": cell.area, "loads": through.index[1],
             "data_slews": through.index[0], "clock_slews": opening.index[0],
             "constraint_data_slews": indices[0], "constraint_clock_slews": indices[1],
+            "pulse_clock_slews": cell.pin(enable).timing(enable, "min_pulse_width").table(edges.pulse).index[0],
             "arcs": arcs, "quiet": quiet,
             "capacitance": {pin: (cell.pin(pin).rise_capacitance, cell.pin(pin).fall_capacitance) for pin in (data, enable)},
             "leakage": dict(cell.leakage_states()), "constraints": constraints,
@@ -149,6 +150,7 @@ def flip_flop_from_liberty(cell, recipe):
     return {"recipe": recipe, "area": cell.area, "loads": arc.table("cell_rise").index[1],
             "data_slews": data_slews, "clock_slews": arc.table("cell_rise").index[0],
             "constraint_data_slews": indices[0], "constraint_clock_slews": indices[1],
+            "pulse_clock_slews": flip_flop.pulse_width("high").index[0],
             "arcs": arcs, "quiet": quiet,
             "capacitance": {pin: (cell.pin(pin).rise_capacitance, cell.pin(pin).fall_capacitance) for pin in (data, clock)},
             "leakage": dict(cell.leakage_states()), "constraints": constraints,

@@ -260,7 +260,7 @@ For the high latch, whose stick case puts the bottom NMOS row in one group, no a
 | --- | --- |
 | `make lib` | rebuilds the cells, extracts them, takes each area from the LEF just built, and writes `build/lib/cairn_mos_tt.lib`, `cairn_mos_ss.lib` and `cairn_mos_ff.lib`, the report `build/lib/CELL.storage.md` and the Verilog model `build/verilog/CELL.v` |
 | `make lib CORNERS="mos_tt mos_ss"` | the same at the corners named. The Verilog model takes its delays from mos_tt, so it is rebuilt only when mos_tt is named |
-| `make check-lib` | simulates a CLK to Q delay, a hold entry and the leakage of every state of each cell in the committed tt Liberty again, and the flip-flop's high pulse width in the ss Liberty, in decks written apart from the characteriser |
+| `make check-lib` | simulates a CLK to Q delay, a hold entry and the leakage of every state of each cell in the committed tt Liberty again, and the flip-flop's high pulse width in the ss Liberty, in decks written apart from the characteriser. It then tries each cell's setup and hold where OpenSTA reads them between the constraint slews, at tt, ss and ff (Setup and hold between the slews) |
 | `make views` | copies the built Liberty files, storage reports and Verilog into `lib/` and `verilog/` |
 | `make datasheets` | writes `doc/datasheets/CELL.md` from the committed Liberty files, a latch beside the kit's latch and a flip-flop beside the kit's flip-flops |
 
@@ -278,7 +278,7 @@ At each corner the characteriser first walks every state from a DC operating poi
 | --- | --- |
 | Allowed droop of a storage node | the move of the node toward the other rail that moves its reader's output by 10% of VDD, from the reader's DC transfer with CLK at the level that makes the latch transparent |
 | Delay and transition | input 50% to output 50%, and output 20% to 80%, with a straight input ramp lasting slew / 0.6, at the kit's 7 slews and 7 loads |
-| Setup, hold and CLK pulse width | bisections of D against the CLK edge that closes the latch or clocks the flip-flop, and of the CLK pulse, on 3 slews of each pin. For cairn_tspclath_1 that is CLK falling and a high pulse, given as the min_pulse_width rise_constraint, and for cairn_tspclatl_1 CLK rising and a low pulse, given as its fall_constraint. A latch's other pulse writes nothing, so no width is given for it, as in the kit's latch. cairn_tspcdff_1 is timed against CLK rising, and both of its pulses are given, since a short high pulse leaves stage3 half written and a short low pulse leaves Y or X short of the level that the next rising edge samples. Each of the flip-flop's trials starts with Q at the other level than the one that it must store, so that the edge writes a new value. A trial passes only if, at the end of its deck, which is at least 0.5 ns after its own last edge, Q is within 10% of VDD of its rail and every storage node is within a quarter of its allowed droop of the rail that it should hold, with 1 fF on Q. A node pushed past its own rail has lost nothing. The first entry is searched from -0.6 to 1.4 ns, and every other one about the entries beside it, each to 5 ps |
+| Setup, hold and CLK pulse width | bisections of D against the CLK edge that closes the latch or clocks the flip-flop, on the kit's 7 slews of each pin, and of the CLK pulse, on 3 slews. For cairn_tspclath_1 that is CLK falling and a high pulse, given as the min_pulse_width rise_constraint, and for cairn_tspclatl_1 CLK rising and a low pulse, given as its fall_constraint. A latch's other pulse writes nothing, so no width is given for it, as in the kit's latch. cairn_tspcdff_1 is timed against CLK rising, and both of its pulses are given, since a short high pulse leaves stage3 half written and a short low pulse leaves Y or X short of the level that the next rising edge samples. Each of the flip-flop's trials starts with Q at the other level than the one that it must store, so that the edge writes a new value. A trial passes only if, 0.5 ns after its own last edge, Q is within 10% of VDD of its rail and every storage node is within a quarter of its allowed droop of the rail that it should hold, with 1 fF on Q. A node pushed past its own rail has lost nothing. The first entry is searched from -0.6 to 1.4 ns, and every other one about the entries beside it, each to 5 ps |
 | CLK to Q of the flip-flop | at each edge of Q, the slowest over the recipe's states with CLK at 0, D at the new level and Q at the old one |
 | CLK max_transition | the walks of cases a, b and c, or the flip-flop's `[[sweep]]` walks, at the kit's slews on CLK, at every corner of the specification, refined by bisection after the first failure. A slew fails if a stored level is lost, if a storage node ends more than a quarter of its allowed droop off its rail, or if Q moves by more than 0.1 of VDD at an edge where it must hold. The least over the corners clips every CLK table |
 | Pin capacitance | charge from the pin's source over the swing, at the sharpest slew |
@@ -288,6 +288,16 @@ At each corner the characteriser first walks every state from a DC operating poi
 The report `lib/CELL.storage.md` gives the allowed droop of each node at each corner and the slew sweep's result.
 
 Sign-off's arcs check simulates every figure again but three, which the configuration marks as defined otherwise (`models.differs`). Sign-off would accept a hold or a CLK pulse at which Q is right although a storage node is left half written, and it takes leakage from a DC operating point at which a floating node has drifted to where its leakages balance. `make check-lib` simulates a hold entry of each cell, the flip-flop's high pulse at ss and every state's leakage again instead. Without the marks, sign-off's arcs check on commit 4215169 failed the hold of D falling at ff, where the table gives 68.13 ps and Q was right without push-out at -37.12 ps, and the leakage of `!CLK&!D&Q` at tt, ss and ff, which its DC operating point read as 3415 pW at tt. With the Liberty files of commit 9889ad3, before the pulse was marked, it failed the high pulse of cairn_tspcdff_1 at ss and the sharpest CLK slew, where the table gives 198.0 ps and Q was right at 138.6 ps. After a 138.6 ps pulse that writes 1, stage3 floats at 0.442 V, over three times the quarter of its allowed droop (`make check-lib`).
+
+### Setup and hold between the slews
+
+OpenSTA reads a setup or hold between the points of a table by straight lines. Setup bends sharply at small slews, so the characteriser searches setup and hold at each of the kit's 7 slews of its delay tables, on D and on CLK, with CLK's clipped at its max_transition. The pulse widths keep 3 slews of CLK.
+
+The characteriser then tries each table halfway between its slews, at the middle of every span along either pin and at the centre of every cell. The trial takes the mean of the entries that OpenSTA reads there and 5% or 2 ps more, whichever is greater, the shortfall that the requirements allow. Where that trial fails, the characteriser searches the least passing value at that point and raises each of those entries by its difference from the mean. A raised entry asks a few picoseconds more than the cell needs at its own slews.
+
+Setup and hold trials step at most 10 ps. A storage node's end level moves by about 1 mV for each picosecond of setup or hold, and steps of up to 100 ps moved a limit by as much as 10 ps.
+
+`make check-lib` tries what OpenSTA interpolates, with the characteriser's own trial and rule, in `char/tests/simulation_constraints.py`. For each cell at tt, ss and ff, and for setup and hold of each D edge, it reads the committed table at D and CLK slews of 0.0966 ns, and a quarter and three quarters of the way across each cell on the table's diagonal, where the characteriser tries no point. It adds 5% or 2 ps, whichever is greater, and the trial must pass there.
 
 ### Results
 
@@ -307,7 +317,7 @@ The characterisation stage took 413 s of wall time on those 2 cores, of which th
 
 The CLK slew sweep failed at no slew of the kit's index at any corner for either latch, so each latch's CLK max_transition is the index's last slew. The flip-flop's sweep fails first at ff_hot, where stage3 ends 0.145 V off 1 at the falling edge of the walk in which D rises after a 0 is taken, so its CLK max_transition is 0.4754 ns (`lib/cairn_tspcdff_1.storage.md`). In the storing-0 walk Q moves furthest at ff_hot, by 0.027 of VDD at the sharpest slew and 0.055 at the CLK max_transition, with 1 fF on Q, against the limit of 0.1.
 
-The sign-off run in CI judged liberty and arcs items of every cell at tt, ss and ff only, and logic items at all six corners. `make check-lib` in that run gave these.
+The sign-off run in CI judged liberty and arcs items of every cell at tt, ss and ff only, and logic items at all six corners. `make check-lib` on the committed Liberty files gave these.
 
 | Figure | Liberty | Second simulation |
 | --- | --- | --- |
@@ -317,9 +327,9 @@ The sign-off run in CI judged liberty and arcs items of every cell at tt, ss and
 | cairn_tspclatl_1, CLK falling to Q at 0.25 ns and 0.05 pF, Q falling | 0.3887 ns | 0.3899 ns |
 | cairn_tspcdff_1, CLK rising to Q at 0.05 ns and 0.05 pF, Q rising | 0.2699 ns | 0.2712 ns |
 | cairn_tspcdff_1, CLK rising to Q at 0.05 ns and 0.05 pF, Q falling | 0.2427 ns | 0.2424 ns |
-| cairn_tspclath_1, hold of D falling after CLK falling, D at 0.0186 ns, CLK at 1.263 ns | 12.32 ps | passes at 12.32 ps, fails 12 ps short |
-| cairn_tspclatl_1, hold of D rising after CLK rising, D at 0.0186 ns, CLK at 1.263 ns | 60.78 ps | passes at 60.78 ps, fails 12 ps short |
-| cairn_tspcdff_1, hold of D rising after CLK rising, D at 0.0186 ns, CLK at 0.247 ns | 153.71 ps | passes at 153.71 ps from both stored values, fails 12 ps short with 1 stored |
+| cairn_tspclath_1, hold of D falling after CLK falling, D at 0.0186 ns, CLK at 1.263 ns | 11.73 ps | passes at 11.73 ps, fails 12 ps short |
+| cairn_tspclatl_1, hold of D rising after CLK rising, D at 0.0186 ns, CLK at 1.263 ns | 61.39 ps | passes at 61.39 ps, fails 12 ps short |
+| cairn_tspcdff_1, hold of D rising after CLK rising, D at 0.0186 ns, CLK at 0.0966 ns | 88.59 ps | passes at 88.59 ps from both stored values, fails 12 ps short with 1 stored |
 | cairn_tspcdff_1 at ss, high CLK pulse at 0.0186 ns | 198.02 ps | leaves stage3 0.1345 V off 0 after writing 1, over the quarter of 0.1275 V, and fails 12 ps short |
 | cairn_tspclath_1, leakage of the six `when`s | 149.6 to 217.1 pW | 1.000 times the Liberty figure in each |
 | cairn_tspclatl_1, leakage of the six `when`s | 202.0 to 304.0 pW | 0.998 to 1.000 times the Liberty figure |
