@@ -424,18 +424,18 @@ The register check after synthesis names the cell of every register of the synth
 
 `block/gcd.md` sets the three timings side by side and names the run behind each column.
 
-The figures below are from `block/gcd.md`, whose runs were `make gcd FLOP=cairn_tspcdff_1` and `make gcd FLOP=sg13g2_dfrbpq_1` at the commit that it names. Each ratio is the Cairn build over the kit build timed with the Cairn-characterised Liberty, the like-for-like column.
+The figures below are from `block/gcd.md`, whose runs were `make gcd FLOP=cairn_tspcdff_1` and `make gcd FLOP=sg13g2_dfrbpq_1` at the commits that it names. Each ratio is the Cairn build over the kit build timed with the Cairn-characterised Liberty, the like-for-like column.
 
 | Figure | Ratio |
 | --- | --- |
 | Register area, 35 registers | 0.74 |
 | Core area | 0.90 |
-| Worst setup slack at tt | 1.09 |
-| Worst setup slack at ss, both negative | 0.89 |
-| Power at tt | 0.88 |
+| Worst setup slack at tt | 1.16 |
+| Worst setup slack at ss, both negative | 0.88 |
+| Power at tt | 0.87 |
 | Power of the registers at tt | 0.40 |
 
-Both builds miss setup at ss by about 1 ns, because the flow repairs the logic at tt alone, and `signoff/pending` keeps that open as `timing:gcd:ss:setup`. Against the kit's own Liberty the Cairn build's power at tt is 0.70 of the kit build's. OpenSTA adds the kit Liberty's unconditional CLK power group to its six conditional ones, so that column overstates the kit flip-flop's clock power.
+Both builds miss setup at ss by about 1 ns, because the flow repairs the logic at tt alone, and `signoff/pending` keeps that open as `timing:gcd:ss:setup`. Against the kit's own Liberty the Cairn build's power at tt is 0.69 of the kit build's. OpenSTA adds the kit Liberty's unconditional CLK power group to its six conditional ones, so that column overstates the kit flip-flop's clock power.
 
 ### The kit flip-flop in Cairn's flow
 
@@ -443,7 +443,7 @@ The like-for-like column times the kit build with sg13g2_dfrbpq_1 characterised 
 
 RESET_B is tied to VDD in every deck, so the files give it a capacitance and no arcs. The storage nodes are the two nets of each loop, net6 and net4 in the master and net5 and net2 in the slave. The recipe gives `sweep = false`, so CLK's tables reach the last slew of the kit's index. The Liberty's leakage states name no RESET_B.
 
-Pinned to 2 cores, `make kit-lib` took 504 s, in 188 ngspice runs of 6922 copy-nanoseconds.
+At commit a65e142, on 3 workers of this 8-core machine while other runs used its other cores, `make kit-lib` took 977 s, in 357 ngspice runs of 20135 copy-nanoseconds. Most of it went to the setup and hold tables, whose CLK slews reach 2.5074 ns.
 
 | Figure at tt | Cairn's characterisation | Kit's Liberty |
 | --- | --- | --- |

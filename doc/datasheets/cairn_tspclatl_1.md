@@ -16,7 +16,7 @@ You read every figure of both cells at an input slew of 0.0966 ns and a load of 
 
 sg13g2_dlhq_1 is transparent while GATE is high, so you read its figures at its own edges. GATE rising opens it where CLK falling opens cairn_tspclatl_1, and GATE falling closes it where CLK rising closes cairn_tspclatl_1.
 
-The figures come from `make lib` at commit 9889ad3. char/datasheet.py writes this page from the Liberty files, so you regenerate it rather than edit it.
+The figures come from `make lib` at commit 3ac6edd. char/datasheet.py writes this page from the Liberty files, so you regenerate it rather than edit it.
 
 ## tt
 
@@ -29,10 +29,10 @@ cairn_mos_tt (`lib/cairn_mos_tt.lib`) beside the kit's sg13g2_stdcell_typ_1p20V_
 | D to Q delay, Q falling | ps | 275.0 | 246.2 | 1.12 |
 | CLK falling to Q delay, Q rising | ps | 253.9 | 250.9 | 1.01 |
 | CLK falling to Q delay, Q falling | ps | 275.6 | 251.6 | 1.10 |
-| Setup, D rising, before CLK rising | ps | 180.8 | 117.6 | 1.54 |
-| Setup, D falling, before CLK rising | ps | 139.7 | 44.7 | 3.12 |
-| Hold, D rising, after CLK rising | ps | -63.4 | -108.0 | n/a |
-| Hold, D falling, after CLK rising | ps | -94.0 | -35.6 | n/a |
+| Setup, D rising, before CLK rising | ps | 213.4 | 117.6 | 1.81 |
+| Setup, D falling, before CLK rising | ps | 157.5 | 44.7 | 3.52 |
+| Hold, D rising, after CLK rising | ps | -97.3 | -108.0 | n/a |
+| Hold, D falling, after CLK rising | ps | -124.4 | -35.6 | n/a |
 | CLK capacitance | fF | 3.79 | 2.28 | 1.66 |
 | CLK energy, rise plus fall, worst state | fJ | -0.06 | 22.93 | n/a |
 | CLK energy state | when | `!D&!Q` | `(!D * !Q)` |  |
@@ -52,10 +52,10 @@ cairn_mos_ss (`lib/cairn_mos_ss.lib`) beside the kit's sg13g2_stdcell_slow_1p08V
 | D to Q delay, Q falling | ps | 425.6 | 373.1 | 1.14 |
 | CLK falling to Q delay, Q rising | ps | 386.1 | 377.3 | 1.02 |
 | CLK falling to Q delay, Q falling | ps | 423.7 | 384.5 | 1.10 |
-| Setup, D rising, before CLK rising | ps | 274.4 | 178.9 | 1.53 |
-| Setup, D falling, before CLK rising | ps | 195.5 | 74.3 | 2.63 |
-| Hold, D rising, after CLK rising | ps | -101.0 | -164.0 | n/a |
-| Hold, D falling, after CLK rising | ps | -125.2 | -60.2 | n/a |
+| Setup, D rising, before CLK rising | ps | 295.5 | 178.9 | 1.65 |
+| Setup, D falling, before CLK rising | ps | 208.9 | 74.3 | 2.81 |
+| Hold, D rising, after CLK rising | ps | -133.8 | -164.0 | n/a |
+| Hold, D falling, after CLK rising | ps | -156.7 | -60.2 | n/a |
 | CLK capacitance | fF | 3.73 | 2.13 | 1.75 |
 | CLK energy, rise plus fall, worst state | fJ | 0.00 | 19.03 | 0.00 |
 | CLK energy state | when | `!D&!Q` | `(!D * !Q)` |  |
@@ -75,10 +75,10 @@ cairn_mos_ff (`lib/cairn_mos_ff.lib`) beside the kit's sg13g2_stdcell_fast_1p32V
 | D to Q delay, Q falling | ps | 184.4 | 169.8 | 1.09 |
 | CLK falling to Q delay, Q rising | ps | 170.9 | 170.4 | 1.00 |
 | CLK falling to Q delay, Q falling | ps | 187.6 | 174.1 | 1.08 |
-| Setup, D rising, before CLK rising | ps | 120.8 | 80.4 | 1.50 |
-| Setup, D falling, before CLK rising | ps | 96.6 | 29.9 | 3.23 |
-| Hold, D rising, after CLK rising | ps | -32.4 | -73.3 | n/a |
-| Hold, D falling, after CLK rising | ps | -62.6 | -25.0 | n/a |
+| Setup, D rising, before CLK rising | ps | 157.5 | 80.4 | 1.96 |
+| Setup, D falling, before CLK rising | ps | 121.7 | 29.9 | 4.07 |
+| Hold, D rising, after CLK rising | ps | -69.2 | -73.3 | n/a |
+| Hold, D falling, after CLK rising | ps | -91.3 | -25.0 | n/a |
 | CLK capacitance | fF | 3.87 | 2.48 | 1.56 |
 | CLK energy, rise plus fall, worst state | fJ | -0.08 | 28.46 | n/a |
 | CLK energy state | when | `!D&!Q` | `(!D * !Q)` |  |
