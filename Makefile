@@ -156,8 +156,9 @@ kit-lib:
 	cp $(foreach corner,tt ss ff,$(KIT_BUILD)/lib/$(KIT_CELL)_mos_$(corner).lib) block/kit/
 
 # Figures of the committed tt Liberty against decks written apart from the characteriser: one CLK to Q
-# delay, one hold entry and the leakage of every state of each latch and of the flip-flop. Then the setup
-# and hold that OpenSTA reads between the constraint slews at tt, ss and ff, tried by the characteriser's rule.
+# delay, one hold entry and the leakage of every state of each latch and of the flip-flop, and each latch's
+# CLK to Q at ff and its largest CLK slew. Then the setup and hold that OpenSTA reads between the constraint
+# slews at tt, ss and ff, tried by the characteriser's rule.
 check-lib:
 	CAIRN_JOBS=$(JOBS) $(PYTHON) -m unittest char/tests/simulation_clk_to_q.py char/tests/simulation_figures.py \
 	  char/tests/simulation_constraints.py -v

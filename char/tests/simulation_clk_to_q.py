@@ -1,13 +1,14 @@
 # Second simulation of CLK to Q
 
 import pathlib
+import re
 import sys
 import unittest
 
 # second_simulation puts char/ on the path as well, for libertyfile.
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
-from second_simulation import (CASES, EXTRACTED, LIBERTY, CheckError, read_library,  # noqa: E402
+from second_simulation import (CASES, EXTRACTED, LIBERTY, ROOT, CheckError, read_library,  # noqa: E402
                                read_values, report, require_file, run_ngspice, scratch_folder)
 from libertyfile import DELAY_VARIABLES, Library, LibertyError  # noqa: E402
 
@@ -31,6 +32,36 @@ MEASUREMENTS = (
     "q_rise_stored", "q_fall_stored",
     "clk_to_q_rise", "clk_to_q_fall",
     "q_rise_final", "q_fall_final",
+)
+
+# The latches at ff and the largest CLK slew of their tables, after a sharp D edge, from the starts that two clock
+# histories reach: every CLK edge at that slew, and the edges before the measured one at the sharpest slew. A delay
+# must be that of the slowest start, so each entry is held to the slower. Each deck is written for one latch,
+# apart from the characteriser.
+SLOW_CELLS = {
+    "cairn_tspclath_1": CASES / "clk_to_q_slow_ff.sp",
+    "cairn_tspclatl_1": CASES / "clk_to_q_slow_low_ff.sp",
+}
+SLOW_LIBERTY = ROOT / "lib" / "cairn_mos_ff.lib"
+
+# D moves at the sharpest slew of the tables, and Q carries the first and second loads.
+SLOW_LOADS = (0, 1)
+
+# A delay re-simulates within 5% or 2 ps, whichever is greater.
+SHARE = 0.05
+FLOOR = 2e-12
+
+# The deck's own edges, read back at its 1 ps step
+SLEW_TOLERANCE = 1e-12
+
+HISTORIES = {"slow": "", "sharp": "_sharp"}
+SLOW_COPIES = [f"{edge}_{load}{suffix}" for edge in ("rise", "fall") for load in ("small", "large") for suffix in HISTORIES.values()]
+SLOW_MEASUREMENTS = (
+    "supply_voltage", "small_load", "large_load", "clock_slew_simulated", "sharp_slew_simulated", "sharp_clock_slew_simulated",
+    "data_slew_simulated",
+    *(f"q_{copy}_{moment}" for copy in SLOW_COPIES for moment in ("stored", "final")),
+    *(f"stage2_{edge}{suffix}_stored" for edge in ("rise", "fall") for suffix in HISTORIES.values()),
+    *(f"clk_to_q_{copy}" for copy in SLOW_COPIES),
 )
 
 
@@ -58,6 +89,24 @@ def read_clk_to_q(library, cell):
     except LibertyError as error:
         raise CheckError(str(error)) from None
     return voltage, tables
+
+
+def slow_entries(tables):
+    """The largest CLK slew, the sharpest slew and the loads of SLOW_LOADS, with the entries there of each Q edge."""
+    slews, loads = tables["rise"].index
+    if len(loads) <= max(SLOW_LOADS):
+        raise CheckError(f"{tables['rise'].where}: the load index has {len(loads)} points, fewer than {max(SLOW_LOADS) + 1}")
+    chosen = [loads[position] for position in SLOW_LOADS]
+    for edge, table in tables.items():
+        if table.index != [slews, loads]:
+            raise CheckError(f"{table.where}: the cell_{edge} index differs from the cell_rise index")
+    entries = {(edge, load): tables[edge].entry(len(slews) - 1, position)
+               for edge in tables for load, position in zip(("small", "large"), SLOW_LOADS)}
+    return slews[-1], slews[0], chosen, entries
+
+
+def allowed(expected):
+    return max(SHARE * abs(expected), FLOOR)
 
 
 # ngspice run
@@ -121,6 +170,70 @@ class SecondSimulationTest(unittest.TestCase):
                 self.assertLessEqual(abs(difference), TOLERANCE,
                                      f"CLK to Q {edge} of {cell} differs from the Liberty cell_{edge} by more than "
                                      f"{100 * TOLERANCE:g} %")
+
+
+class LargestSlewTest(unittest.TestCase):
+    # Listed miss until the arc runs step finely from a start reached as in use
+    @unittest.expectedFailure
+    def test_high_latch_at_its_largest_clk_slew(self):
+        self.check_cell("cairn_tspclath_1")
+
+    @unittest.expectedFailure
+    def test_low_latch_at_its_largest_clk_slew(self):
+        self.check_cell("cairn_tspclatl_1")
+
+    def check_cell(self, cell):
+        deck = SLOW_CELLS[cell]
+        netlist = EXTRACTED / f"{cell}.spice"
+        try:
+            report(f"reading the CLK to Q arc of {cell} in {SLOW_LIBERTY}")
+            voltage, tables = read_clk_to_q(read_library(SLOW_LIBERTY), cell)
+            clock_slew, data_slew, loads, entries = slow_entries(tables)
+            require_file(netlist, "extracted netlist", "make pex")
+            with scratch_folder() as folder:
+                parameters = pathlib.Path(folder) / "arc.param"
+                parameters.write_text(f".param clock_slew={clock_slew!r} data_slew={data_slew!r} "
+                                      f"small={loads[0]!r} large={loads[1]!r}\n")
+                report(f"running ngspice on {deck} with the measured CLK edge at {clock_slew * 1e9:g} ns and D at {data_slew * 1e9:g} ns")
+                measured, seconds = run_ngspice(deck, folder, {"CAIRN_NETLIST": netlist, "CAIRN_ARC": parameters},
+                                                SLOW_MEASUREMENTS)
+                report(f"ngspice took {seconds:.1f} s")
+        except CheckError as error:
+            raise self.failureException(str(error)) from None
+
+        # corner, edges and loads
+        supply = measured["supply_voltage"]
+        self.assertAlmostEqual(supply, voltage, places=6,
+                               msg=f"deck supply {supply:g} V differs from Liberty nom_voltage {voltage:g} V")
+        for name, slew in (("clock_slew_simulated", clock_slew), ("sharp_clock_slew_simulated", clock_slew),
+                           ("sharp_slew_simulated", data_slew), ("data_slew_simulated", data_slew)):
+            self.assertAlmostEqual(measured[name], slew, delta=SLEW_TOLERANCE, msg=f"{name} is {measured[name]:g} s, not {slew:g} s")
+        self.assertEqual((measured["small_load"], measured["large_load"]), tuple(loads))
+
+        # states
+        low, high = 0.1 * supply, 0.9 * supply
+        for copy in SLOW_COPIES:
+            rising = copy.startswith("rise")
+            stored, final = measured[f"q_{copy}_stored"], measured[f"q_{copy}_final"]
+            self.assertTrue(stored < low if rising else stored > high, f"the walk of copy {copy} did not store Q = {0 if rising else 1} in {cell}")
+            self.assertTrue(final > high if rising else final < low, f"Q of copy {copy} of {cell} did not reach {1 if rising else 0}")
+        for history, suffix in HISTORIES.items():
+            report(f"{cell}, {history} CLK history, stage2 as the measured edge starts: "
+                   f"{measured[f'stage2_rise{suffix}_stored']:.3f} V before Q rises, {measured[f'stage2_fall{suffix}_stored']:.3f} V before Q falls")
+
+        # delays, each the slower of the two histories
+        faults = []
+        for (edge, load), expected in entries.items():
+            delays = {history: measured[f"clk_to_q_{edge}_{load}{suffix}"] for history, suffix in HISTORIES.items()}
+            simulated = max(delays.values())
+            load_farads = loads[0] if load == "small" else loads[1]
+            line = (f"{cell} clk_to_q_{edge} at {clock_slew * 1e9:g} ns, {load_farads * 1e12:g} pF: ngspice "
+                    + ", ".join(f"{delay * 1e12:.1f} ps after {history} CLK edges" for history, delay in delays.items())
+                    + f", Liberty {expected * 1e12:.1f} ps, allowed {allowed(expected) * 1e12:.1f} ps")
+            report(line)
+            if abs(simulated - expected) > allowed(expected):
+                faults.append(line)
+        self.assertEqual(faults, [], "\n".join(faults))
 
 
 class LibertyTableTest(unittest.TestCase):
@@ -195,6 +308,37 @@ class LibertyTableTest(unittest.TestCase):
                 self.assertNotEqual(text, case)
                 with self.assertRaises(CheckError):
                     read_clk_to_q(Library.parse(text, name), "cairn_tspclath_1")
+
+    def test_slow_entries_of_the_case(self):
+        report(f"reading the entries at the largest CLK slew of {CASE_LIBERTY.name}")
+        _, tables = read_clk_to_q(Library.read(CASE_LIBERTY), "cairn_tspclath_1")
+        clock_slew, data_slew, loads, entries = slow_entries(tables)
+        self.assertAlmostEqual(clock_slew, 0.3294e-9, delta=1e-18)
+        self.assertAlmostEqual(data_slew, 0.0186e-9, delta=1e-18)
+        self.assertEqual([round(load * 1e12, 6) for load in loads], [0.001, 0.0234])
+        self.assertEqual(sorted(entries), [("fall", "large"), ("fall", "small"), ("rise", "large"), ("rise", "small")])
+        self.assertAlmostEqual(entries["rise", "small"], tables["rise"].entry(2, 0), delta=1e-18)
+        self.assertAlmostEqual(entries["fall", "large"], tables["fall"].entry(2, 1), delta=1e-18)
+
+    def test_slow_entries_with_one_load_fail(self):
+        report(f"reading a copy of {CASE_LIBERTY.name} whose opening arc has one load")
+        case = CASE_LIBERTY.read_text()
+        arc = case.index("timing_type : rising_edge;")
+        end = case.index("internal_power", arc)
+        tables_text = case[arc:end].replace('index_2 ("0.001, 0.0234, 0.0648");', 'index_2 ("0.001");')
+        tables_text = re.sub(r'(?m)^(\s*)"([-0-9.]+), [-0-9.]+, [-0-9.]+"', r'\1"\2"', tables_text)
+        one = case[:arc] + tables_text + case[end:]
+        self.assertNotEqual(one, case)
+        _, tables = read_clk_to_q(Library.parse(one, "one load"), "cairn_tspclath_1")
+        with self.assertRaisesRegex(CheckError, "has 1 points, fewer than 2"):
+            slow_entries(tables)
+
+    def test_allowed_either_side_of_40_ps(self):
+        report("allowances of 39, 40, 41 and -41 ps")
+        self.assertAlmostEqual(allowed(39e-12), 2e-12, delta=1e-18)
+        self.assertAlmostEqual(allowed(40e-12), 2e-12, delta=1e-18)
+        self.assertAlmostEqual(allowed(41e-12), 2.05e-12, delta=1e-18)
+        self.assertAlmostEqual(allowed(-41e-12), 2.05e-12, delta=1e-18)
 
 
 class NgspiceOutputTest(unittest.TestCase):

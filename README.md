@@ -260,7 +260,7 @@ For the high latch, whose stick case puts the bottom NMOS row in one group, no a
 | --- | --- |
 | `make lib` | rebuilds the cells, extracts them, takes each area from the LEF just built, and writes `build/lib/cairn_mos_tt.lib`, `cairn_mos_ss.lib` and `cairn_mos_ff.lib`, the report `build/lib/CELL.storage.md` and the Verilog model `build/verilog/CELL.v` |
 | `make lib CORNERS="mos_tt mos_ss"` | the same at the corners named. The Verilog model takes its delays from mos_tt, so it is rebuilt only when mos_tt is named |
-| `make check-lib` | simulates a CLK to Q delay, a hold entry and the leakage of every state of each cell in the committed tt Liberty again, and the flip-flop's high pulse width in the ss Liberty, in decks written apart from the characteriser. It then tries each cell's setup and hold where OpenSTA reads them between the constraint slews, at tt, ss and ff (Setup and hold between the slews) |
+| `make check-lib` | simulates a CLK to Q delay, a hold entry and the leakage of every state of each cell in the committed tt Liberty again, each latch's CLK to Q in the ff Liberty at its largest CLK slew, and the flip-flop's high pulse width in the ss Liberty, in decks written apart from the characteriser. It then tries each cell's setup and hold where OpenSTA reads them between the constraint slews, at tt, ss and ff (Setup and hold between the slews) |
 | `make views` | copies the built Liberty files, storage reports and Verilog into `lib/` and `verilog/` |
 | `make datasheets` | writes `doc/datasheets/CELL.md` from the committed Liberty files, a latch beside the kit's latch and a flip-flop beside the kit's flip-flops |
 
