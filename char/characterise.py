@@ -167,7 +167,7 @@ class Run:
         # A flip-flop's output moves only at the clock's active edge, so D has no arc
         inputs = ((recipe.data, data_slews), (recipe.clock_input, clock_slews))
         timing = inputs[1:] if recipe.kind == "flip_flop" else inputs
-        arcs = {pin: [self.task(corner, f"arc_{pin}_{row}", known, lambda c, pin=pin, slew=slew: c.arc(pin, [slew], loads))
+        arcs = {pin: [self.task(corner, f"arc_{pin}_{row}", known, lambda c, pin=pin, slew=slew: c.arc(pin, [slew], loads, data_slews[0]))
                       for row, slew in enumerate(slews)]
                 for pin, slews in timing}
         quiet = {pin: self.task(corner, f"quiet_{pin}", known, lambda c, pin=pin, slews=slews: c.quiet_inputs(pin, slews))
@@ -259,7 +259,8 @@ def storage_report(path, cell, storage, corners, clock_limit, storing_zero=None)
     if storing_zero is not None:
         sharpest = min(min(storage[corner.name][3]) for corner in corners)
         lines += ["Q's largest excursion from 0 at the clock edges of the storing-0 walk, which samples D at 0 while Q is 0,",
-                  "with 1 fF on Q, at the sharpest swept CLK slew and at the CLK max_transition.", "",
+                  "with 1 fF on Q, at the sharpest swept CLK slew and at the CLK max_transition. At each slew the walk starts",
+                  "from its first state as walked from a DC operating point with CLK edges of that slew.", "",
                   f"| Corner | At {sharpest * 1e9:.4g} ns (share of VDD) | At {clock_limit * 1e9:.4g} ns (share of VDD) |",
                   "| --- | --- | --- |"]
         for corner in corners:

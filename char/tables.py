@@ -16,6 +16,18 @@ SWEEP_STEPS = 5
 SETTLE_ATTEMPTS = 3
 TIMED = 1e-4
 
+# Walks to a state pause this long after each step's edges, and step at most WALK_STEP.
+PAUSE = 2e-9
+WALK_STEP = 20e-12
+
+# At a CLK slew of 2.5 ns, steps of up to 100 ps put a CLK to Q delay 2.4 ps early, and 5 ps steps agreed
+# with 1 ps steps within 0.4 ps.
+ARC_STEP = 5e-12
+
+# Q's excursion in a walk is a peak. At 0.4364 ns and ff_hot, steps of up to 100 ps read it as 0.098 of VDD
+# where 5 ps steps read 0.103 and 1 ps steps 0.106.
+SWEEP_STEP = 5e-12
+
 # A node's end level against its quarter moves by about 1 mV per ps of setup or hold, and steps of up
 # to 100 ps moved a limit by as much as 10 ps.
 TRIAL_STEP = 10e-12
@@ -84,43 +96,77 @@ class Characterisation:
 
     # States
 
-    def check_states(self, pause=2e-9):
-        """Walk to every state of the recipe from a DC operating point, compare its levels and keep its net voltages.
+    def walked(self, state, slews):
+        """(start state, edges, end) of a copy that walks to state from a DC operating point at its walk's first step.
 
-        The walked voltages, with what clock edges leave on floating nodes, are the .ic values from
-        which every later copy starts.
+        slews gives each input's edges their slew. Each step's edges start PAUSE after the last step's
+        have ended, and the copy ends PAUSE after its last edge.
         """
-        recipe, copies = self.recipe, []
-        for state in recipe.states.values():
-            moves = [dict(word.split("=") for word in step.split()) for step in state.walk]
-            levels = {pin: int(level) for pin, level in moves[0].items()}
-            if recipe.kind == "flip_flop":
-                # Q is unknown until the first active edge. The copy starts in the state with the clock
-                # inactive and Q already at the D that the first edge samples, so that it starts at rest on
-                # the recipe's levels and the first edge writes no new level into the floating stage-3 output.
-                if set(levels) != set(recipe.inputs) or levels[recipe.clock] != recipe.inactive_level:
-                    raise search.JudgementError(f"state {state.name} walk does not start with the clock inactive and every input set")
-            elif set(levels) != set(recipe.inputs) or levels[recipe.enable] != recipe.active_level:
-                raise search.JudgementError(f"state {state.name} walk does not start transparent with every input set")
-            begin = recipe.state(**{**levels, recipe.output: levels[recipe.data]})
-            edges, time = [], LEAD + pause
-            for move in moves[1:]:
-                for pin, level in move.items():
-                    if int(level) != levels[pin]:
-                        edges.append((pin, time, QUICK))
-                        levels[pin] = int(level)
-                time += pause
-            copies.append(deck.Copy(begin, edges, 1e-15, time))
-        waves = self.bench.run("states", copies, step=20e-12, every_net=True)
-        starts = {}
-        for state, wave in zip(recipe.states.values(), waves):
-            final = {net: values[-1] for net, values in wave.items() if net != "time"}
+        recipe = self.recipe
+        moves = [dict(word.split("=") for word in step.split()) for step in state.walk]
+        levels = {pin: int(level) for pin, level in moves[0].items()}
+        if recipe.kind == "flip_flop":
+            # Q is unknown until the first active edge. The copy starts in the state with the clock
+            # inactive and Q already at the D that the first edge samples, so that it starts at rest on
+            # the recipe's levels and the first edge writes no new level into the floating stage-3 output.
+            if set(levels) != set(recipe.inputs) or levels[recipe.clock] != recipe.inactive_level:
+                raise search.JudgementError(f"state {state.name} walk does not start with the clock inactive and every input set")
+        elif set(levels) != set(recipe.inputs) or levels[recipe.enable] != recipe.active_level:
+            raise search.JudgementError(f"state {state.name} walk does not start transparent with every input set")
+        begin = recipe.state(**{**levels, recipe.output: levels[recipe.data]})
+        edges, time = [], LEAD + PAUSE
+        for move in moves[1:]:
+            moved = [pin for pin, level in move.items() if int(level) != levels[pin]]
+            for pin in moved:
+                edges.append((pin, time + deck.ramp(slews[pin]) / 2, slews[pin]))
+                levels[pin] = 1 - levels[pin]
+            time += max((deck.ramp(slews[pin]) for pin in moved), default=0.0) + PAUSE
+        return begin, edges, time
+
+    def reached(self, states, copies, waves):
+        """Net voltages at the end of each walk, which must end in its state."""
+        recipe, found = self.recipe, []
+        for state, copy, wave in zip(states, copies, waves):
+            final = {net: waveform.value_at(wave["time"], values, copy.end) for net, values in wave.items() if net != "time"}
             passed, why = search.judge(final, {recipe.output: state.pins[recipe.output]}, recipe.storage_levels(state), self.vdd, self.droop)
             if not passed:
                 raise search.JudgementError(f"state {state.name}: its walk ends with {why}")
-            starts[state.name] = {net: volts for net, volts in final.items() if net not in ("VDD", "VSS", *recipe.inputs)}
-        self.starts = starts
-        return starts
+            found.append({net: volts for net, volts in final.items() if net not in ("VDD", "VSS", *recipe.inputs)})
+        return found
+
+    def check_states(self):
+        """Walk to every state of the recipe from a DC operating point, compare its levels and keep its net voltages.
+
+        The walked voltages, with what clock edges leave on floating nodes, are the .ic values from
+        which every later copy starts, but those of the arcs and the CLK slew sweep, which walk again.
+        """
+        states, quick, copies = list(self.recipe.states.values()), {pin: QUICK for pin in self.recipe.inputs}, []
+        for state in states:
+            begin, edges, end = self.walked(state, quick)
+            copies.append(deck.Copy(begin, edges, 1e-15, end))
+        waves = self.bench.run("states", copies, step=WALK_STEP, every_net=True)
+        self.starts = {state.name: volts for state, volts in zip(states, self.reached(states, copies, waves))}
+        return self.starts
+
+    def history_starts(self, name, states, pin, slew, sharpest):
+        """Walked net voltages of each state before an edge of pin at slew, as {(state name, history): volts}.
+
+        In the sharp history every edge of the walk takes the sharpest slew. In the other the walk's edges
+        of pin take slew, as one clock or data net gives them all in use. A walk with no edge of pin, or a
+        slew that is the sharpest, has the sharp history alone.
+        """
+        sharp = {input_pin: sharpest for input_pin in self.recipe.inputs}
+        keys, copies = [], []
+        for state in states:
+            for history, slews in (("sharp", sharp), ("slew", {**sharp, pin: slew})):
+                begin, edges, end = self.walked(state, slews)
+                if history == "slew" and (slew == sharpest or not any(edge[0] == pin for edge in edges)):
+                    continue
+                keys.append((state, history))
+                copies.append(deck.Copy(begin, edges, 1e-15, end))
+        waves = self.bench.run(name, copies, step=WALK_STEP, every_net=True)
+        found = self.reached([state for state, _ in keys], copies, waves)
+        return {(state.name, history): volts for (state, history), volts in zip(keys, found)}
 
     # Delay, transition and energy
 
@@ -146,39 +192,44 @@ class Characterisation:
                                         f"and {recipe.output} at {1 - level}")
         return starts
 
-    def arc(self, pin, slews, loads):
+    def arc(self, pin, slews, loads, sharpest):
         """Delay, transition and internal energy of the output for each output edge, slew and load.
 
-        Where an edge has several start states, each entry is the slowest of them, with the transition
-        and energy of the same run.
+        Each start state is walked again before each slew, in the histories of history_starts. Each entry
+        is the slowest over the start states and their histories, with the transition and energy of the
+        same run.
         """
         tables = {}
         for level in (1, 0):
             tables[edge_name(level)] = {"starts": self.arc_starts(pin, level), "delay": [], "transition": [], "energy": []}
+        states = list({state.name: state for table in tables.values() for state in table["starts"]}.values())
         for row, slew in enumerate(slews):
+            starts = self.history_starts(f"arc_start_{pin}_{row}", states, pin, slew, sharpest)
             time = LEAD + deck.ramp(slew) / 2
-            found, waiting = {}, [(name, start, load) for name in tables for start in tables[name]["starts"] for load in loads]
+            found, waiting = {}, [(name, state, history, load) for name in tables for state in tables[name]["starts"]
+                                  for state_name, history in starts if state_name == state.name for load in loads]
 
             # An output that has not settled is run again alone, with twice the time
             for attempt in range(SETTLE_ATTEMPTS):
                 if not waiting:
                     break
-                copies = [self.copy(start, [(pin, time, slew)], load, time + deck.ramp(slew) / 2 + settle(load) * 2 ** attempt)
-                          for name, start, load in waiting]
-                waves = self.bench.run(f"arc_{pin}_{row}_{attempt}", copies, tolerance=TIMED)
+                copies = [deck.Copy(state, [(pin, time, slew)], load, time + deck.ramp(slew) / 2 + settle(load) * 2 ** attempt,
+                                    starts[state.name, history])
+                          for name, state, history, load in waiting]
+                waves = self.bench.run(f"arc_{pin}_{row}_{attempt}", copies, step=ARC_STEP, tolerance=TIMED)
                 still = []
-                for (name, start, load), copy, wave in zip(waiting, copies, waves):
+                for (name, state, history, load), copy, wave in zip(waiting, copies, waves):
                     try:
-                        found[name, start.name, load] = self._edge(copy, wave, name)
+                        found[name, state.name, history, load] = self._edge(copy, wave, name)
                     except search.JudgementError:
-                        still.append((name, start, load))
+                        still.append((name, state, history, load))
                 waiting = still
             if waiting:
-                name, start, load = waiting[0]
-                raise search.JudgementError(f"the output of {pin} {name} from {start.name} at {load * 1e12:.4g} pF "
+                name, state, history, load = waiting[0]
+                raise search.JudgementError(f"the output of {pin} {name} from {state.name} at {load * 1e12:.4g} pF "
                                             f"has not settled after {SETTLE_ATTEMPTS} runs")
             for name, table in tables.items():
-                picked = [slowest([found[name, start.name, load] for start in table["starts"]]) for load in loads]
+                picked = [slowest([entry for (edge, _, _, at), entry in found.items() if edge == name and at == load]) for load in loads]
                 for index, kind in enumerate(("delay", "transition", "energy")):
                     table[kind].append([entry[index] for entry in picked])
         return tables
@@ -629,10 +680,15 @@ class Characterisation:
         return states
 
     def _walk(self, name, slew):
-        """A copy for one walk with clock edges of this slew; returns it with its checks."""
+        """A copy for one walk with clock edges of this slew; returns it with its checks.
+
+        The copy first walks to the walk's first state from a DC operating point, with its clock edges at
+        the same slew, so that what they leave on a floating node is there when the walk begins.
+        """
         recipe = self.recipe
         first, *states = self.walk_states(name)
-        state, time, edges, checks = first, LEAD, [], []
+        begin, edges, time = self.walked(first, {recipe.clock_input: slew, recipe.data: QUICK})
+        state, checks = first, []
         for following in states:
             moved = [pin for pin in recipe.inputs if following.pins[pin] != state.pins[pin]]
             if len(moved) != 1:
@@ -645,7 +701,7 @@ class Characterisation:
             time = centre + deck.ramp(used) / 2 + 0.6e-9
             checks.append((centre - deck.ramp(used) / 2, time, holds, following))
             state = following
-        return self.copy(first, edges, 1e-15, time), checks
+        return deck.Copy(begin, edges, 1e-15, time), checks
 
     def walk_failure(self, wave, checks):
         """What first goes wrong in a walk, or None."""
@@ -679,7 +735,7 @@ class Characterisation:
         if name in self.excursions.get(slew, {}):
             return self.excursions[slew][name]
         copy, checks = self._walk(name, slew)
-        (wave,) = self.bench.run(f"excursion_{name}", [copy])
+        (wave,) = self.bench.run(f"excursion_{name}", [copy], step=SWEEP_STEP)
         return self.q_excursion(wave, checks)
 
     def sweep(self, slews):
@@ -709,7 +765,7 @@ class Characterisation:
         for index, slew in enumerate(slews):
             names = self.walk_names()
             made = [self._walk(walk, slew) for walk in names]
-            waves = self.bench.run(f"{name}_{index}", [copy for copy, _ in made])
+            waves = self.bench.run(f"{name}_{index}", [copy for copy, _ in made], step=SWEEP_STEP)
             failures[slew] = None
             for walk, (_, checks), wave in zip(names, made, waves):
                 failures[slew] = failures[slew] or self.walk_failure(wave, checks)

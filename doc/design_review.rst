@@ -29,7 +29,7 @@ The plan's design review found twelve faults, its second part nine more about st
      - sign-off's run in CI lists liberty and arcs items of cairn_tspclath_1 only at tt, ss and ff, the corners with a Liberty file, and logic items at all six corners (README, Characterisation)
    * - 7
      - a slow CLK edge corrupts the TSPC flip-flop
-     - the characteriser's CLK slew sweep at all six corners, which walks the latches' hold cases and the four ``[[sweep]]`` walks of cairn_tspcdff_1 and sets each cell's CLK max_transition (``lib/CELL.storage.md``), with the tests ``SlewSweep`` and ``FlipFlopSweep`` in ``char/tests/test_tables.py``. The flip-flop's first failure at tt, ff and ff_hot is stage3 past a quarter of its allowed droop in ``low_d1_q0``, at the falling edge of the walk in which D rises after a 0 is taken. The walks bench is pending (``cairn:spec:tspcdff_walks``, ``plan:bench:walks``)
+     - the characteriser's CLK slew sweep at all six corners, which walks the latches' hold cases and the four ``[[sweep]]`` walks of cairn_tspcdff_1 and sets each cell's CLK max_transition (``lib/CELL.storage.md``), with the tests ``SlewSweep`` and ``FlipFlopSweep`` in ``char/tests/test_tables.py``. The flip-flop's first failure at tt, ff and ff_hot is Q moving more than 0.1 of VDD at the rising edge of the storing-0 walk. The walks bench is pending (``cairn:spec:tspcdff_walks``, ``plan:bench:walks``)
    * - 8
      - a reversed retention reducer passes the fmin row
      - pending: ``plan:tool:retention`` and ``plan:fault:least_hold_time_reducer``
@@ -65,7 +65,7 @@ The plan's design review found twelve faults, its second part nine more about st
      - pending: ``cairn:spec:tgdff_race`` and ``cairn:spec:tgdff_race_residue``, with ``plan:bench:race``
    * - 19
      - a CLK edge at half the failing slew leaves a node past a quarter of its allowed droop
-     - the CLK slew sweep fails a slew on a node past a quarter of its droop while Q is right, and on a Q pulse (``SlewSweep`` and ``FlipFlopSweep`` in ``char/tests/test_tables.py``), and max_transition is the largest slew below the first failure. The first failures of cairn_tspcdff_1 are of the first kind (row 7). The walks at max_transition are pending (``cairn:spec:tspclath_walks``, ``cairn:spec:tspclatl_walks``, ``cairn:spec:tspcdff_walks``)
+     - the CLK slew sweep fails a slew on a node past a quarter of its droop while Q is right, and on a Q pulse (``SlewSweep`` and ``FlipFlopSweep`` in ``char/tests/test_tables.py``), and max_transition is the largest slew below the first failure. The first failures of cairn_tspcdff_1 are of the second kind (row 7). The walks at max_transition are pending (``cairn:spec:tspclath_walks``, ``cairn:spec:tspclatl_walks``, ``cairn:spec:tspcdff_walks``)
    * - 20
      - a Q load of 5 fF hides the glitch that a one-gate load sees
      - every search trial and every walk of the CLK slew sweep loads Q with 1 fF, and so does the storing-0 excursion of cairn_tspcdff_1 (row 15). The q_glitch rows, whose benches load Q with 1 fF, are pending (``plan:bench:walks``)
@@ -98,3 +98,5 @@ Faults found in use
      - Covered by
    * - setup and hold read between three constraint slews fell up to a third short
      - seven slews on each pin, 10 ps steps, trials judged at their own end, entries raised where a midpoint needs more, and ``BetweenSlews`` in ``char/tests/simulation_constraints.py``
+   * - CLK to Q at ff and the largest CLK slew read 7 ps short
+     - arcs take the slower of two walked starts, sweep walks start through edges at their slew, both step at most 5 ps, and ``LargestSlewTest`` in ``char/tests/simulation_clk_to_q.py``

@@ -33,7 +33,7 @@ module cairn_tspcdff_1 (Q, D, CLK);
   // Timing in ns from cairn_mos_tt
   specify
     // cell_rise and cell_fall at CLK slew 0.0186 ns, load 0.0234 pF
-    (posedge CLK => (Q +: D)) = (0.180686, 0.170444);
+    (posedge CLK => (Q +: D)) = (0.181543, 0.170843);
     // The worse of rise_constraint and fall_constraint at D slew 0.0186 ns, CLK slew 0.0186 ns
     $setuphold(posedge CLK, D, 0.0679687, 0.0523437, notifier);
     // min_pulse_width rise_constraint and fall_constraint at CLK slew 0.0186 ns

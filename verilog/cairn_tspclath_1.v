@@ -26,9 +26,9 @@ module cairn_tspclath_1 (Q, D, CLK);
   // Timing in ns from cairn_mos_tt
   specify
     // cell_rise and cell_fall at D slew 0.0186 ns, load 0.0234 pF
-    (D => Q) = (0.251508, 0.238137);
+    (D => Q) = (0.251473, 0.238127);
     // cell_rise and cell_fall at CLK slew 0.0186 ns, load 0.0234 pF
-    (posedge CLK => (Q +: D)) = (0.2497, 0.207079);
+    (posedge CLK => (Q +: D)) = (0.250417, 0.208115);
     // The worse of rise_constraint and fall_constraint at D slew 0.0186 ns, CLK slew 0.0186 ns
     $setuphold(negedge CLK, D, 0.138281, -0.053125);
     // min_pulse_width rise_constraint at CLK slew 0.0186 ns

@@ -26,9 +26,9 @@ module cairn_tspclatl_1 (Q, D, CLK);
   // Timing in ns from cairn_mos_tt
   specify
     // cell_rise and cell_fall at D slew 0.0186 ns, load 0.0234 pF
-    (D => Q) = (0.257346, 0.248719);
+    (D => Q) = (0.257326, 0.24872);
     // cell_rise and cell_fall at CLK slew 0.0186 ns, load 0.0234 pF
-    (negedge CLK => (Q +: D)) = (0.22541, 0.248069);
+    (negedge CLK => (Q +: D)) = (0.225846, 0.248741);
     // The worse of rise_constraint and fall_constraint at D slew 0.0186 ns, CLK slew 0.0186 ns
     $setuphold(posedge CLK, D, 0.15, -0.0570313);
     // min_pulse_width fall_constraint at CLK slew 0.0186 ns

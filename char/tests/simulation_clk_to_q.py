@@ -173,12 +173,9 @@ class SecondSimulationTest(unittest.TestCase):
 
 
 class LargestSlewTest(unittest.TestCase):
-    # Listed miss until the arc runs step finely from a start reached as in use
-    @unittest.expectedFailure
     def test_high_latch_at_its_largest_clk_slew(self):
         self.check_cell("cairn_tspclath_1")
 
-    @unittest.expectedFailure
     def test_low_latch_at_its_largest_clk_slew(self):
         self.check_cell("cairn_tspclatl_1")
 

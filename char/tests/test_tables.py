@@ -36,6 +36,12 @@ def characterisation(path=RECIPE):
     return tables.Characterisation(bench, DROOP)
 
 
+def characterisation_on(run, path=RECIPE):
+    """The high latch's runs on a stand-in bench whose run is given."""
+    bench = types.SimpleNamespace(recipe=recipes.Recipe(path), corner=types.SimpleNamespace(name="tt", vdd=VDD), run=run)
+    return tables.Characterisation(bench, DROOP)
+
+
 def flip_flop(path=FLIP_FLOP, run=None):
     """The flip-flop's runs on a stand-in bench, whose run is given where the test simulates."""
     bench = types.SimpleNamespace(recipe=recipes.Recipe(path), corner=types.SimpleNamespace(name="tt", vdd=VDD), run=run)
@@ -449,11 +455,18 @@ class FlipFlopArcs(unittest.TestCase):
 
     LOAD = 1e-15
 
-    def arc(self, shapes, path=None):
+    def arc(self, shapes, path=None, histories=("sharp",)):
+        """The arc on stand-in waves, shapes keyed by start state, or by start state and history where histories are several."""
         def run(name, copies, **options):
-            return [ramp_wave(copy, *shapes[copy.state.name]) for copy in copies]
+            run.options = options
+            return [ramp_wave(copy, *shapes[copy.state.name if len(histories) == 1 else (copy.state.name, copy.start["history"])])
+                    for copy in copies]
         self.run = flip_flop(path or flip_flop_with(self, LATE_STATE), run)
-        return self.run.arc("CLK", [0.0186e-9], [self.LOAD])
+        self.run.history_starts = lambda name, states, pin, slew, sharpest: {
+            (state.name, history): {"history": history} for state in states for history in histories}
+        found = self.run.arc("CLK", [0.0186e-9], [self.LOAD], 0.0186e-9)
+        self.assertEqual(run.options, {"step": tables.ARC_STEP, "tolerance": tables.TIMED})
+        return found
 
     def energy(self, current):
         return VDD * current * 100e-12 / 2 - self.LOAD * VDD ** 2 / 2
@@ -477,6 +490,18 @@ class FlipFlopArcs(unittest.TestCase):
                 self.assertAlmostEqual(found["rise"]["energy"][0][0], self.energy(10e-6), delta=1e-18)
                 self.assertAlmostEqual(found["fall"]["delay"][0][0], 50e-12, delta=0.5e-12)
 
+    def test_slowest_history_in_both_orders(self):
+        print("arcs: a start walked with sharp edges gives 90 ps and one walked at the slew 70 ps, and 90 ps is kept, in both orders")
+        slow, fast = (90e-12, 20e-12, 10e-6), (70e-12, 30e-12, 20e-6)
+        for sharp, at_slew in ((slow, fast), (fast, slow)):
+            with self.subTest(sharp=sharp[0]):
+                shapes = {("low_d1_q0", "sharp"): sharp, ("low_d1_q0", "slew"): at_slew,
+                          ("low_d0_q1", "sharp"): (50e-12, 25e-12, 15e-6), ("low_d0_q1", "slew"): (55e-12, 25e-12, 15e-6)}
+                found = self.arc(shapes, flip_flop_with(self, ""), ("sharp", "slew"))
+                self.assertAlmostEqual(found["rise"]["delay"][0][0], 90e-12, delta=0.5e-12)
+                self.assertAlmostEqual(found["rise"]["transition"][0][0], 20e-12, delta=0.5e-12)
+                self.assertAlmostEqual(found["fall"]["delay"][0][0], 55e-12, delta=0.5e-12)
+
     def test_slowest_of_equal_and_none(self):
         print("arcs: the slowest of (delay, transition, energy) entries in both orders, and of none")
         for edges in ([(6e-11, 3e-11, 1e-15), (8e-11, 2e-11, 2e-15)], [(8e-11, 2e-11, 2e-15), (6e-11, 3e-11, 1e-15)]):
@@ -490,6 +515,57 @@ class FlipFlopArcs(unittest.TestCase):
         del run.recipe.states["low_d0_q1"]
         with self.assertRaisesRegex(search.JudgementError, "no state of cairn_tspcdff_1 has CLK inactive, D at 0 and Q at 1"):
             run.arc_starts("CLK", 0)
+
+
+class Histories(unittest.TestCase):
+    """The walks before an arc's edge, on a stand-in bench that ends each walk on its state's levels."""
+
+    def starts(self, run_of, pin, slew, names):
+        copies = []
+
+        def run(name, made, **options):
+            copies.extend(made)
+            waves = []
+            for copy in made:
+                state = run.states.pop(0)
+                final = {**{net: level * VDD for net, level in state.nets.items()}, "Q": state.pins["Q"] * VDD}
+                waves.append({"time": [0.0, copy.end], **{net: [volts, volts] for net, volts in final.items()}})
+            return waves
+        characterised = run_of(run)
+        states = [characterised.recipe.states[name] for name in names]
+        run.states = [state for state in states for _ in ("sharp", "slew")]
+        found = characterised.history_starts("starts", states, pin, slew, 0.0186e-9)
+        return found, copies
+
+    def test_flip_flop_clock_edges_at_the_slew(self):
+        print("histories: low_d1_q0 is walked with every edge at 0.0186 ns, and again with its CLK edges at 0.4754 ns and D at 0.0186 ns")
+        found, copies = self.starts(lambda run: flip_flop(run=run), "CLK", 0.4754e-9, ["low_d1_q0"])
+        self.assertEqual(sorted(found), [("low_d1_q0", "sharp"), ("low_d1_q0", "slew")])
+        self.assertEqual([[(pin, slew) for pin, _, slew in copy.edges] for copy in copies],
+                         [[("CLK", 0.0186e-9), ("CLK", 0.0186e-9), ("D", 0.0186e-9)], [("CLK", 0.4754e-9), ("CLK", 0.4754e-9), ("D", 0.0186e-9)]])
+
+        # Each step starts when the last one's edges have ended and the pause has passed.
+        slow = copies[1].edges
+        self.assertAlmostEqual(slow[1][1] - slow[0][1], deck.ramp(0.4754e-9) + tables.PAUSE, delta=1e-18)
+        self.assertAlmostEqual(slow[2][1] - slow[1][1], deck.ramp(0.4754e-9) / 2 + deck.ramp(0.0186e-9) / 2 + tables.PAUSE, delta=1e-18)
+        self.assertAlmostEqual(copies[1].end - slow[2][1], deck.ramp(0.0186e-9) / 2 + tables.PAUSE, delta=1e-18)
+
+    def test_sharpest_slew_or_no_edge_of_the_pin_has_one_history(self):
+        print("histories: at the sharpest slew, and for the open latch whose walk moves no pin, the sharp walk alone")
+        found, _ = self.starts(lambda run: flip_flop(run=run), "CLK", 0.0186e-9, ["low_d1_q0"])
+        self.assertEqual(sorted(found), [("low_d1_q0", "sharp")])
+        found, copies = self.starts(lambda run: characterisation_on(run), "D", 0.3294e-9, ["open_0"])
+        self.assertEqual((sorted(found), copies[0].edges), ([("open_0", "sharp")], []))
+
+    def test_latch_walk_that_misses_its_state_fails(self):
+        print("histories: a walk to hold_d of the high latch that ends with stage2 at 0.7 V")
+        def run(name, made, **options):
+            state = characterised.recipe.states["hold_d"]
+            final = {**{net: level * VDD for net, level in state.nets.items()}, "Q": VDD, "stage2": 0.7}
+            return [{"time": [0.0, copy.end], **{net: [volts, volts] for net, volts in final.items()}} for copy in made]
+        characterised = characterisation_on(run)
+        with self.assertRaisesRegex(search.JudgementError, "state hold_d: its walk ends with stage2 ends 0.500 V off 1"):
+            characterised.history_starts("starts", [characterised.recipe.states["hold_d"]], "CLK", 2.5074e-9, 0.0186e-9)
 
 
 class FlipFlopStates(unittest.TestCase):
@@ -730,13 +806,25 @@ class FlipFlopSweep(unittest.TestCase):
     def test_walks(self):
         print("sweep: Q holds at both CLK edges while storing, and at CLK falling after D has moved")
         run = flip_flop()
-        self.assertEqual(walk_outline(run, "storing_0"), ("low_d0_q0", ["CLK rises", "CLK falls"], [("high_d0_q0", True), ("low_d0_q0", True)]))
-        self.assertEqual(walk_outline(run, "storing_1"), ("low_d1_q1", ["CLK rises", "CLK falls"], [("high_d1_q1", True), ("low_d1_q1", True)]))
-        self.assertEqual(walk_outline(run, "d_falls_after_1"), ("low_d1_q0", ["CLK rises", "D falls", "CLK falls"],
+        # Each copy first walks to the walk's first state from the state with Q at the first D sampled.
+        self.assertEqual(walk_outline(run, "storing_0"), ("low_d0_q0", ["CLK rises", "CLK falls"] * 2, [("high_d0_q0", True), ("low_d0_q0", True)]))
+        self.assertEqual(walk_outline(run, "storing_1"), ("low_d1_q1", ["CLK rises", "CLK falls"] * 2, [("high_d1_q1", True), ("low_d1_q1", True)]))
+        self.assertEqual(walk_outline(run, "d_falls_after_1"), ("low_d0_q0", ["CLK rises", "CLK falls", "D rises", "CLK rises", "D falls", "CLK falls"],
                                                                 [("high_d1_q1", False), ("high_d0_q1", False), ("low_d0_q1", True)]))
-        self.assertEqual(walk_outline(run, "d_rises_after_0"), ("low_d0_q1", ["CLK rises", "D rises", "CLK falls"],
+        self.assertEqual(walk_outline(run, "d_rises_after_0"), ("low_d1_q1", ["CLK rises", "CLK falls", "D falls", "CLK rises", "D rises", "CLK falls"],
                                                                 [("high_d0_q0", False), ("high_d1_q0", False), ("low_d1_q0", True)]))
         self.assertEqual(run.walk_names(), ["d_falls_after_1", "d_rises_after_0", "storing_0", "storing_1"])
+
+    def test_walk_starts_through_clock_edges_of_its_slew(self):
+        print("sweep: at 0.4754 ns the storing-0 copy reaches low_d0_q0 through CLK edges of 0.4754 ns, and only the walk's own edges are judged")
+        copy, checks = flip_flop()._walk("storing_0", 0.4754e-9)
+        self.assertEqual([slew for _, _, slew in copy.edges], [0.4754e-9] * 4)
+        self.assertIsNone(copy.start)
+        self.assertEqual(len(checks), 2)
+        self.assertGreater(checks[0][0], copy.edges[1][1] + deck.ramp(0.4754e-9) / 2)
+        self.assertAlmostEqual(checks[0][0], copy.edges[2][1] - deck.ramp(0.4754e-9) / 2, delta=1e-18)
+        copy, _ = flip_flop()._walk("d_rises_after_0", 0.4754e-9)
+        self.assertEqual([(pin, slew) for pin, _, slew in copy.edges][:3], [("CLK", 0.4754e-9), ("CLK", 0.4754e-9), ("D", tables.QUICK)])
 
     def storing_zero(self, pulse):
         """The storing-0 walk over 0 to 1 ns (CLK rising) and 1 to 2 ns (CLK falling), Q pulsing at 0.4 ns, every node on its rail."""
@@ -780,11 +868,12 @@ class FlipFlopSweep(unittest.TestCase):
 
     def test_sweep_keeps_excursions_by_slew_and_walk(self):
         print("sweep: waves in which Q never moves lose the 1 written in d_falls_after_1, each walk's excursion is kept, "
-              "and a slew not swept is run alone")
+              "a slew not swept is run alone, and every run steps at most 5 ps")
         copies = []
 
         def run(name, made, **options):
             copies.append((name, len(made)))
+            self.assertEqual(options, {"step": tables.SWEEP_STEP})
             waves = []
             for copy in made:
                 time = [0.0, copy.end / 2, copy.end]

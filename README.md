@@ -59,7 +59,7 @@ The flip-flop is the reference's TSPC flip-flop with a half latch on Y (*Dynamic
 
 Stage 2 puts its clocked NFET next to Y, the reverse of the reference's order. With the X NFET next to Y, its drain falls at each rising edge that samples a 0 and pulls the floating X down through the gate overlap. In a sizing trial of the schematic at tt that drop was 0.42 to 0.75 of X's allowed droop in the state `high_d0_q0`, where the rule allows a quarter. With the clocked NFET next to Y, the node under it is already low whenever X is high.
 
-While the flip-flop stores 0, stage 3's two NFETs both conduct at each rising edge until stage 2 pulls Y down (finding 15 of the design review). A strong stage-2 pull-down and narrow stage-3 NFETs keep that dip of stage3 small, so Q moves by at most 0.027 of VDD at the sharpest CLK slew at any corner, against the limit of 0.1 (Results). The sizing trials are not kept in the project.
+While the flip-flop stores 0, stage 3's two NFETs both conduct at each rising edge until stage 2 pulls Y down (finding 15 of the design review). A strong stage-2 pull-down and narrow stage-3 NFETs keep that dip of stage3 small, so Q moves by at most 0.026 of VDD at the sharpest CLK slew at any corner, against the limit of 0.1 (Results). The sizing trials are not kept in the project.
 
 The top PMOS row needs a diffusion break, because four of its nets each end an odd number of its devices. Its rows were found by routing every arrangement of the stick's devices lines at ten sites, with the pins at the stick's columns, in a scan that is not kept in the project. With the half latch in the top PMOS row, 952 arrangements placed and 14 routed. With it in the bottom PMOS row, 1152 placed and 1 routed. At nine sites none of the 168 and 228 arrangements that placed routed. Four of the 14 were judged by the steps of the search (Searching a stick). One failed the abutment fixture and two the pin-access screen, each with no access point for D, and the drawn one passed the abutment fixture, the screen and the pin-access fixture. At commit 7014af3, `make search CELL=cairn_tspcdff_1 FROM=10 TO=10 JOBS=6` kept the stick as drawn, its first of 22601 candidates at ten sites, where 952 of the 8000 arrangements of rows place. It took 15 min 27 s on 6 cores, most of it in the pin-access fixture. No search from an open stick was run for the flip-flop.
 
@@ -270,17 +270,17 @@ A corner `mos_NAME` is the specification's corner NAME, with its supply and temp
 
 A recipe gives the cell's function, its storage nodes with the stage that reads each, and its states. A latch's function names its enable, data and output pins. You write the enable as Liberty does, `enable = "CLK"` for a latch transparent while CLK is 1 and `enable = "!CLK"` for one transparent while CLK is 0. A flip-flop's function has `kind = "flip_flop"` and names its clock, its active edge (`edge = "rising"`), its data and its output, and a recipe that names no edge fails. A state names its pin levels, the input walk that reaches it from a DC operating point, and the level of each internal net. The hold states of cairn_tspclath_1 are the reference's cases a, b and c (*Dynamic flip-flops and clocking domino*, section 5), case c after D has fallen, and that state after D rises again. Those of cairn_tspclatl_1 are the same cases with every level turned over, under the same names, so that the CLK slew sweep walks the same cases on both latches. The states of cairn_tspcdff_1 are the four pin levels with CLK at 0 and the rows of the reference's table with CLK at 1 (section 6). Its `[[sweep]]` entries name the walks of the CLK slew sweep, each a list of states one input edge apart: storing 0, storing 1, D falling after a 1 is taken and D rising after a 0 is taken.
 
-At each corner the characteriser first walks every state from a DC operating point and checks that its storage nodes and Q end where the recipe says. The voltages that the walk leaves on every net, including what a clock edge couples onto a floating node, are the `.ic` values from which every later copy of the cell starts. Several copies share one deck, each with its own load, slew or offset.
+At each corner the characteriser first walks every state from a DC operating point and checks that its storage nodes and Q end where the recipe says. The voltages that the walk leaves on every net, including what a clock edge couples onto a floating node, are the `.ic` values from which every later copy of the cell starts. The arcs and the CLK slew sweep walk again at each slew, because what an edge leaves on a floating node depends on its slew. Several copies share one deck, each with its own load, slew or offset.
 
 ### What each figure is
 
 | Figure | How it is found |
 | --- | --- |
 | Allowed droop of a storage node | the move of the node toward the other rail that moves its reader's output by 10% of VDD, from the reader's DC transfer with CLK at the level that makes the latch transparent |
-| Delay and transition | input 50% to output 50%, and output 20% to 80%, with a straight input ramp lasting slew / 0.6, at the kit's 7 slews and 7 loads |
+| Delay and transition | input 50% to output 50%, and output 20% to 80%, with a straight input ramp lasting slew / 0.6, at the kit's 7 slews and 7 loads, in steps of at most 5 ps. Before each slew the start state is walked again from a DC operating point twice, once with every edge at the sharpest slew and once with the measured pin's edges at that slew, and the slower of the two is given |
 | Setup, hold and CLK pulse width | bisections of D against the CLK edge that closes the latch or clocks the flip-flop, on the kit's 7 slews of each pin, and of the CLK pulse, on 3 slews. For cairn_tspclath_1 that is CLK falling and a high pulse, given as the min_pulse_width rise_constraint, and for cairn_tspclatl_1 CLK rising and a low pulse, given as its fall_constraint. A latch's other pulse writes nothing, so no width is given for it, as in the kit's latch. cairn_tspcdff_1 is timed against CLK rising, and both of its pulses are given, since a short high pulse leaves stage3 half written and a short low pulse leaves Y or X short of the level that the next rising edge samples. Each of the flip-flop's trials starts with Q at the other level than the one that it must store, so that the edge writes a new value. A trial passes only if, 0.5 ns after its own last edge, Q is within 10% of VDD of its rail and every storage node is within a quarter of its allowed droop of the rail that it should hold, with 1 fF on Q. A node pushed past its own rail has lost nothing. The first entry is searched from -0.6 to 1.4 ns, and every other one about the entries beside it, each to 5 ps |
-| CLK to Q of the flip-flop | at each edge of Q, the slowest over the recipe's states with CLK at 0, D at the new level and Q at the old one |
-| CLK max_transition | the walks of cases a, b and c, or the flip-flop's `[[sweep]]` walks, at the kit's slews on CLK, at every corner of the specification, refined by bisection after the first failure. A slew fails if a stored level is lost, if a storage node ends more than a quarter of its allowed droop off its rail, or if Q moves by more than 0.1 of VDD at an edge where it must hold. The least over the corners clips every CLK table |
+| CLK to Q of the flip-flop | at each edge of Q, the slowest over the recipe's states with CLK at 0, D at the new level and Q at the old one, each walked both ways |
+| CLK max_transition | the walks of cases a, b and c, or the flip-flop's `[[sweep]]` walks, at the kit's slews on CLK, at every corner of the specification, refined by bisection after the first failure. Each walk first walks to its first state from a DC operating point with its CLK edges at the slew swept, and every walk steps at most 5 ps. A slew fails if a stored level is lost, if a storage node ends more than a quarter of its allowed droop off its rail, or if Q moves by more than 0.1 of VDD at an edge where it must hold. The least over the corners clips every CLK table |
 | Pin capacitance | charge from the pin's source over the swing, at the sharpest slew |
 | Internal energy | the mean of the energy from VDD and the energy into VSS, less the current standing at the end of the window and half of C V² of the load |
 | Leakage | the power that the cell draws from VDD in the state, with a source holding each storage node at its level, over the second half of 1 ns started at the recipe's levels. It sums the power from VDD, from each input at 1 and from each source that holds a node at 1, since in use the clock recharges such a node from VDD. A node held at 0 adds nothing, because what flows into it has come from VDD. Where states share pin levels, the greatest is given |
@@ -315,22 +315,24 @@ The counts below are from `.ci/run` on a fresh clone of commit 7014af3, pinned t
 
 The characterisation stage took 413 s of wall time on those 2 cores, of which the characteriser took 409 s, and `make check-lib` took 41 s more. In the same run at commit eca0bea, with more load on the machine's other cores, the stage took 539 s.
 
-The CLK slew sweep failed at no slew of the kit's index at any corner for either latch, so each latch's CLK max_transition is the index's last slew. The flip-flop's sweep fails first at ff_hot, where stage3 ends 0.145 V off 1 at the falling edge of the walk in which D rises after a 0 is taken, so its CLK max_transition is 0.4754 ns (`lib/cairn_tspcdff_1.storage.md`). In the storing-0 walk Q moves furthest at ff_hot, by 0.027 of VDD at the sharpest slew and 0.055 at the CLK max_transition, with 1 fF on Q, against the limit of 0.1.
+The CLK slew sweep failed at no slew of the kit's index at any corner for either latch, so each latch's CLK max_transition is the index's last slew. The flip-flop's sweep fails first at ff_hot, where Q moves more than 0.1 of VDD at the rising edge of the storing-0 walk at 0.4364 ns, so its CLK max_transition is 0.4267 ns (`lib/cairn_tspcdff_1.storage.md`). In the storing-0 walk Q moves furthest at ff_hot, by 0.026 of VDD at the sharpest slew and 0.094 at the CLK max_transition, with 1 fF on Q, against the limit of 0.1.
 
 The sign-off run in CI judged liberty and arcs items of every cell at tt, ss and ff only, and logic items at all six corners. `make check-lib` on the committed Liberty files gave these.
 
 | Figure | Liberty | Second simulation |
 | --- | --- | --- |
-| cairn_tspclath_1, CLK rising to Q at 0.25 ns and 0.05 pF, Q rising | 0.4114 ns | 0.4123 ns |
-| cairn_tspclath_1, CLK rising to Q at 0.25 ns and 0.05 pF, Q falling | 0.3524 ns | 0.3511 ns |
-| cairn_tspclatl_1, CLK falling to Q at 0.25 ns and 0.05 pF, Q rising | 0.3775 ns | 0.3785 ns |
-| cairn_tspclatl_1, CLK falling to Q at 0.25 ns and 0.05 pF, Q falling | 0.3887 ns | 0.3899 ns |
-| cairn_tspcdff_1, CLK rising to Q at 0.05 ns and 0.05 pF, Q rising | 0.2699 ns | 0.2712 ns |
-| cairn_tspcdff_1, CLK rising to Q at 0.05 ns and 0.05 pF, Q falling | 0.2427 ns | 0.2424 ns |
+| cairn_tspclath_1, CLK rising to Q at 0.25 ns and 0.05 pF, Q rising | 0.4124 ns | 0.4123 ns |
+| cairn_tspclath_1, CLK rising to Q at 0.25 ns and 0.05 pF, Q falling | 0.3540 ns | 0.3511 ns |
+| cairn_tspclatl_1, CLK falling to Q at 0.25 ns and 0.05 pF, Q rising | 0.3785 ns | 0.3785 ns |
+| cairn_tspclatl_1, CLK falling to Q at 0.25 ns and 0.05 pF, Q falling | 0.3892 ns | 0.3899 ns |
+| cairn_tspcdff_1, CLK rising to Q at 0.05 ns and 0.05 pF, Q rising | 0.2709 ns | 0.2712 ns |
+| cairn_tspcdff_1, CLK rising to Q at 0.05 ns and 0.05 pF, Q falling | 0.2431 ns | 0.2424 ns |
 | cairn_tspclath_1, hold of D falling after CLK falling, D at 0.0186 ns, CLK at 1.263 ns | 11.73 ps | passes at 11.73 ps, fails 12 ps short |
 | cairn_tspclatl_1, hold of D rising after CLK rising, D at 0.0186 ns, CLK at 1.263 ns | 61.39 ps | passes at 61.39 ps, fails 12 ps short |
 | cairn_tspcdff_1, hold of D rising after CLK rising, D at 0.0186 ns, CLK at 0.0966 ns | 88.59 ps | passes at 88.59 ps from both stored values, fails 12 ps short with 1 stored |
 | cairn_tspcdff_1 at ss, high CLK pulse at 0.0186 ns | 198.02 ps | leaves stage3 0.1345 V off 0 after writing 1, over the quarter of 0.1275 V, and fails 12 ps short |
+| cairn_tspclath_1 at ff, CLK rising to Q at 2.5074 ns, 1 fF and 23.4 fF, Q falling | 105.5 and 149.9 ps | 105.5 and 149.9 ps after sharp CLK edges, 102.2 and 146.6 ps after CLK edges of 2.5074 ns |
+| cairn_tspclatl_1 at ff, CLK falling to Q at 2.5074 ns, 1 fF and 23.4 fF, Q rising | -25.9 and 23.0 ps | -27.5 and 21.4 ps after sharp CLK edges, -28.2 and 20.8 ps after CLK edges of 2.5074 ns |
 | cairn_tspclath_1, leakage of the six `when`s | 149.6 to 217.1 pW | 1.000 times the Liberty figure in each |
 | cairn_tspclatl_1, leakage of the six `when`s | 202.0 to 304.0 pW | 0.998 to 1.000 times the Liberty figure |
 | cairn_tspcdff_1, leakage of the eight `when`s | 156.2 to 240.1 pW | 1.000 to 1.002 times the Liberty figure |

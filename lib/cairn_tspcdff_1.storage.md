@@ -44,23 +44,24 @@ and a search trial passes only while each node is within a quarter of it.
 
 | Corner | Largest passing CLK slew (ns) | First failure |
 | --- | --- | --- |
-| tt | 2.352 | 2.391 ns: stage3 ends 0.141 V off 1, over a quarter of its allowed droop 0.557 V in low_d1_q0 |
+| tt | 2.157 | 2.196 ns: Q moves 0.11 of VDD at an edge where it must hold (high_d0_q0) |
 | ss | 2.507 | none up to the last swept slew |
-| ff | 0.9713 | 0.9908 ns: stage3 ends 0.158 V off 1, over a quarter of its allowed droop 0.606 V in low_d1_q0 |
-| ff_hot | 0.4754 | 0.4851 ns: stage3 ends 0.145 V off 1, over a quarter of its allowed droop 0.580 V in low_d1_q0 |
+| ff | 0.8547 | 0.8741 ns: Q moves 0.11 of VDD at an edge where it must hold (high_d0_q0) |
+| ff_hot | 0.4267 | 0.4364 ns: Q moves 0.10 of VDD at an edge where it must hold (high_d0_q0) |
 | fs | 2.507 | none up to the last swept slew |
 | sf | 2.507 | none up to the last swept slew |
 
-CLK max_transition, the least over corners: 0.4754 ns
+CLK max_transition, the least over corners: 0.4267 ns
 
 Q's largest excursion from 0 at the clock edges of the storing-0 walk, which samples D at 0 while Q is 0,
-with 1 fF on Q, at the sharpest swept CLK slew and at the CLK max_transition.
+with 1 fF on Q, at the sharpest swept CLK slew and at the CLK max_transition. At each slew the walk starts
+from its first state as walked from a DC operating point with CLK edges of that slew.
 
-| Corner | At 0.0186 ns (share of VDD) | At 0.4754 ns (share of VDD) |
+| Corner | At 0.0186 ns (share of VDD) | At 0.4267 ns (share of VDD) |
 | --- | --- | --- |
-| tt | 0.020 | 0.004 |
-| ss | 0.018 | 0.004 |
-| ff | 0.023 | 0.007 |
-| ff_hot | 0.027 | 0.055 |
-| fs | 0.018 | 0.004 |
-| sf | 0.016 | 0.003 |
+| tt | 0.020 | 0.005 |
+| ss | 0.018 | 0.006 |
+| ff | 0.022 | 0.009 |
+| ff_hot | 0.026 | 0.094 |
+| fs | 0.018 | 0.005 |
+| sf | 0.015 | 0.005 |
