@@ -301,7 +301,7 @@ Setup and hold trials step at most 10 ps. A storage node's end level moves by ab
 
 ### Results
 
-The datasheets in `doc/datasheets/` set each latch beside sg13g2_dlhq_1, and cairn_tspcdff_1 beside sg13g2_dfrbpq_1 and sg13g2_dfrbp_1, at tt, ss and ff. The flip-flop's page gives sg13g2_dfrbpq_1 twice, from the kit's Liberty and from Cairn's characterisation of its extraction (The kit flip-flop in Cairn's flow), which is the like-for-like column. Beside that column at tt, the flip-flop takes 0.74 of the area, 0.93 and 0.88 of the CLK to Q delay for Q rising and falling, and 0.54 of the CLK energy, with a CLK pin 1.9 times as large. Its hold is positive, where the kit's is negative, because D must wait after CLK rises until stage 2 has pulled Y down (*Dynamic flip-flops and clocking domino*, section 6).
+The datasheets in `doc/datasheets/` set each latch beside sg13g2_dlhq_1, and cairn_tspcdff_1 beside sg13g2_dfrbpq_1 and sg13g2_dfrbp_1, at tt, ss and ff. The flip-flop's page gives sg13g2_dfrbpq_1 twice, from the kit's Liberty and from Cairn's characterisation of its extraction (The kit flip-flop in Cairn's flow), which is the like-for-like column. Beside that column at tt, the flip-flop takes 0.74 of the area, 0.94 and 0.88 of the CLK to Q delay for Q rising and falling, and 0.54 of the CLK energy, with a CLK pin 1.9 times as large. Its hold is positive, where the kit's is negative, because D must wait after CLK rises until stage 2 has pulled Y down (*Dynamic flip-flops and clocking domino*, section 6).
 
 The counts below are from `.ci/run` on a fresh clone of commit 7014af3, pinned to 2 cores with `taskset`, for all three cells, which made the same Liberty files as the committed ones.
 
@@ -432,12 +432,12 @@ The figures below are from `block/gcd.md`, whose runs were `make gcd FLOP=cairn_
 | --- | --- |
 | Register area, 35 registers | 0.74 |
 | Core area | 0.90 |
-| Worst setup slack at tt | 1.16 |
-| Worst setup slack at ss, both negative | 0.88 |
-| Power at tt | 0.87 |
+| Worst setup slack at tt | 1.09 |
+| Worst setup slack at ss, both negative | 0.86 |
+| Power at tt | 0.88 |
 | Power of the registers at tt | 0.40 |
 
-Both builds miss setup at ss by about 1 ns, because the flow repairs the logic at tt alone, and `signoff/pending` keeps that open as `timing:gcd:ss:setup`. Against the kit's own Liberty the Cairn build's power at tt is 0.69 of the kit build's. OpenSTA adds the kit Liberty's unconditional CLK power group to its six conditional ones, so that column overstates the kit flip-flop's clock power.
+Both builds miss setup at ss by about 1 ns, because the flow repairs the logic at tt alone, and `signoff/pending` keeps that open as `timing:gcd:ss:setup`. Against the kit's own Liberty the Cairn build's power at tt is 0.70 of the kit build's. OpenSTA adds the kit Liberty's unconditional CLK power group to its six conditional ones, so that column overstates the kit flip-flop's clock power.
 
 ### The kit flip-flop in Cairn's flow
 
@@ -445,7 +445,7 @@ The like-for-like column times the kit build with sg13g2_dfrbpq_1 characterised 
 
 RESET_B is tied to VDD in every deck, so the files give it a capacitance and no arcs. The storage nodes are the two nets of each loop, net6 and net4 in the master and net5 and net2 in the slave. The recipe gives `sweep = false`, so CLK's tables reach the last slew of the kit's index. The Liberty's leakage states name no RESET_B.
 
-At commit a65e142, on 3 workers of this 8-core machine while other runs used its other cores, `make kit-lib` took 977 s, in 357 ngspice runs of 20135 copy-nanoseconds. Most of it went to the setup and hold tables, whose CLK slews reach 2.5074 ns.
+At commit bb205d3, on 4 workers of this 8-core machine while other runs used its other cores, `make kit-lib` took 796 s, in 378 ngspice runs of 22412 copy-nanoseconds. Most of it went to the setup and hold tables, whose CLK slews reach 2.5074 ns.
 
 | Figure at tt | Cairn's characterisation | Kit's Liberty |
 | --- | --- | --- |

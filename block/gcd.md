@@ -6,9 +6,9 @@ You compare here the platform's gcd, built with every register a Cairn flip-flop
 
 | Column | Run | Timing report |
 | --- | --- | --- |
-| Cairn build | Made by make gcd FLOP=cairn_tspcdff_1 at commit a65e142. | `build/gcd/timing/timing.md` |
-| Kit build with the kit's Liberty | Made by make gcd FLOP=sg13g2_dfrbpq_1 at commit 3ac6edd. | `build/gcd_kit/timing/timing.md` |
-| Kit build with the Cairn-characterised Liberty | Made by make gcd FLOP=sg13g2_dfrbpq_1 at commit 3ac6edd, with sg13g2_dfrbpq_1 from block/kit/sg13g2_dfrbpq_1_mos_CORNER.lib. | `build/gcd_kit/timing_characterised/timing.md` |
+| Cairn build | Made by make gcd FLOP=cairn_tspcdff_1 at commit bb205d3. | `build/gcd/timing/timing.md` |
+| Kit build with the kit's Liberty | Timed by make gcd-timing FLOP=sg13g2_dfrbpq_1 at commit 59b47ee, on the build of make gcd FLOP=sg13g2_dfrbpq_1 at commit 3ac6edd. | `build/gcd_kit/timing/timing.md` |
+| Kit build with the Cairn-characterised Liberty | Timed by make gcd-timing FLOP=sg13g2_dfrbpq_1 at commit 59b47ee, with sg13g2_dfrbpq_1 from block/kit/sg13g2_dfrbpq_1_mos_CORNER.lib, on the build of make gcd FLOP=sg13g2_dfrbpq_1 at commit 3ac6edd. | `build/gcd_kit/timing_characterised/timing.md` |
 
 | Figure | Cairn build | Kit build with the kit's Liberty | Kit build with the Cairn-characterised Liberty |
 | --- | --- | --- | --- |
@@ -16,12 +16,12 @@ You compare here the platform's gcd, built with every register a Cairn flip-flop
 | Register cells at tt | cairn_tspcdff_1 from cairn_mos_tt | sg13g2_dfrbpq_1 from sg13g2_stdcell_typ_1p20V_25C | sg13g2_dfrbpq_1 from sg13g2_dfrbpq_1_mos_tt |
 | Core area (um²) | 20005.6 | 22219.1 | 22219.1 |
 | Register area (um²) | 1270.1 | 1714.6 | 1714.6 |
-| Worst setup slack at tt (ns) | 0.478 | 0.410 | 0.411 |
-| Worst setup slack at ss (ns) | -0.983 | -1.101 | -1.111 |
-| Worst hold slack at tt (ns) | 0.210 | 0.295 | 0.339 |
-| Worst hold slack at ss (ns) | 0.357 | 0.471 | 0.544 |
-| Worst hold slack at ff (ns) | 0.133 | 0.197 | 0.217 |
-| Power at tt (µW) | 1217.59 | 1754.55 | 1393.55 |
+| Worst setup slack at tt (ns) | 0.450 | 0.410 | 0.412 |
+| Worst setup slack at ss (ns) | -0.960 | -1.101 | -1.111 |
+| Worst hold slack at tt (ns) | 0.200 | 0.295 | 0.339 |
+| Worst hold slack at ss (ns) | 0.338 | 0.471 | 0.544 |
+| Worst hold slack at ff (ns) | 0.127 | 0.197 | 0.217 |
+| Power at tt (µW) | 1220.57 | 1754.55 | 1393.54 |
 
 Every run has a clock period of 2.800 ns, and the power is OpenSTA's at tt with an input activity of 0.1 per clock period on every input but the clock.
 The setup slack at ss is negative in every column. A negative slack fails its run unless signoff/pending holds the row timing:gcd:ss:setup, which then names it open.

@@ -20,7 +20,7 @@ The leakage row is the mean of the cell's leakage_power groups. The kit's cells 
 
 The columns marked (kit) come from the kit's own Liberty files, not from Cairn's characteriser, so they do not compare like for like with the cairn_tspcdff_1 column. The column marked (characterised) is the kit's sg13g2_dfrbpq_1 extracted by Magic from the kit's GDS and characterised by `make kit-lib`, with the same characteriser, trial rules and extraction flow as cairn_tspcdff_1. It is the like-for-like comparison. `make kit-lib` runs no CLK slew sweep on that static cell, so its CLK max_transition is the kit's last slew rather than a limit that a trial found. Cairn has not characterised sg13g2_dfrbp_1, so it has a kit column only.
 
-The figures of cairn_tspcdff_1 come from `make lib` and those of sg13g2_dfrbpq_1 (characterised) from `make kit-lib`, at commit 3ac6edd. char/datasheet.py writes this page from the Liberty files, so you regenerate it rather than edit it.
+The figures of cairn_tspcdff_1 come from `make lib` and those of sg13g2_dfrbpq_1 (characterised) from `make kit-lib`, at commit 59b47ee. char/datasheet.py writes this page from the Liberty files, so you regenerate it rather than edit it.
 
 ## tt
 
@@ -29,20 +29,20 @@ cairn_mos_tt (`lib/cairn_mos_tt.lib`) beside the kit's sg13g2_stdcell_typ_1p20V_
 | Figure | Unit | cairn_tspcdff_1 | sg13g2_dfrbpq_1 (kit) | sg13g2_dfrbpq_1 (characterised) | sg13g2_dfrbp_1 (kit) | Ratio to sg13g2_dfrbpq_1 (kit) | Ratio to sg13g2_dfrbpq_1 (characterised) | Ratio to sg13g2_dfrbp_1 (kit) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | Area | um² | 36.29 | 48.99 | 48.99 | 52.62 | 0.74 | 0.74 | 0.69 |
-| CLK rising to Q delay, Q rising | ps | 216.2 | 259.6 | 231.9 | 286.6 | 0.83 | 0.93 | 0.75 |
-| CLK rising to Q delay, Q falling | ps | 204.0 | 246.8 | 232.6 | 261.6 | 0.83 | 0.88 | 0.78 |
+| CLK rising to Q delay, Q rising | ps | 217.3 | 259.6 | 232.0 | 286.6 | 0.84 | 0.94 | 0.76 |
+| CLK rising to Q delay, Q falling | ps | 204.4 | 246.8 | 232.7 | 261.6 | 0.83 | 0.88 | 0.78 |
 | Setup, D rising, before CLK rising | ps | 10.0 | 126.1 | 123.9 | 125.8 | 0.08 | 0.08 | 0.08 |
 | Setup, D falling, before CLK rising | ps | 122.8 | 120.7 | 118.3 | 123.2 | 1.02 | 1.04 | 1.00 |
 | Hold, D rising, after CLK rising | ps | 65.9 | -71.6 | -98.0 | -68.8 | n/a | n/a | n/a |
 | Hold, D falling, after CLK rising | ps | 10.0 | -42.8 | -88.4 | -40.8 | n/a | n/a | n/a |
 | D capacitance | fF | 2.94 | 1.42 | 2.05 | 1.55 | 2.07 | 1.43 | 1.90 |
-| CLK capacitance | fF | 6.33 | 2.77 | 3.32 | 2.80 | 2.29 | 1.91 | 2.27 |
-| CLK energy, rise plus fall, worst state | fJ | 11.64 | 35.33 | 21.42 | 39.16 | 0.33 | 0.54 | 0.30 |
+| CLK capacitance | fF | 6.34 | 2.77 | 3.32 | 2.80 | 2.29 | 1.91 | 2.27 |
+| CLK energy, rise plus fall, worst state | fJ | 11.63 | 35.33 | 21.42 | 39.16 | 0.33 | 0.54 | 0.30 |
 | CLK energy state | when | `!D&!Q` | `(!D * RESET_B * Q)` | `D&Q` | `(!D * RESET_B * Q * !Q_N)` |  |  |  |
 | Leakage, mean of the states | pW | 193.3 | 543.3 | 487.6 | 606.3 | 0.36 | 0.40 | 0.32 |
-| CLK max_transition | ps | 475.4 | 2507.4 | 2507.4 | 2507.4 | 0.19 | 0.19 | 0.19 |
-| CLK minimum pulse width, high | ps | 222.9 | 211.6 | 207.8 | 227.8 | 1.05 | 1.07 | 0.98 |
-| CLK minimum pulse width, low | ps | 186.2 | 244.1 | 257.3 | 244.1 | 0.76 | 0.72 | 0.76 |
+| CLK max_transition | ps | 426.7 | 2507.4 | 2507.4 | 2507.4 | 0.17 | 0.17 | 0.17 |
+| CLK minimum pulse width, high | ps | 219.1 | 211.6 | 207.8 | 227.8 | 1.04 | 1.05 | 0.96 |
+| CLK minimum pulse width, low | ps | 184.7 | 244.1 | 257.3 | 244.1 | 0.76 | 0.72 | 0.76 |
 
 ## ss
 
@@ -51,20 +51,20 @@ cairn_mos_ss (`lib/cairn_mos_ss.lib`) beside the kit's sg13g2_stdcell_slow_1p08V
 | Figure | Unit | cairn_tspcdff_1 | sg13g2_dfrbpq_1 (kit) | sg13g2_dfrbpq_1 (characterised) | sg13g2_dfrbp_1 (kit) | Ratio to sg13g2_dfrbpq_1 (kit) | Ratio to sg13g2_dfrbpq_1 (characterised) | Ratio to sg13g2_dfrbp_1 (kit) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | Area | um² | 36.29 | 48.99 | 48.99 | 52.62 | 0.74 | 0.74 | 0.69 |
-| CLK rising to Q delay, Q rising | ps | 331.1 | 387.9 | 348.7 | 429.1 | 0.85 | 0.95 | 0.77 |
-| CLK rising to Q delay, Q falling | ps | 307.8 | 374.9 | 356.9 | 398.3 | 0.82 | 0.86 | 0.77 |
+| CLK rising to Q delay, Q rising | ps | 332.0 | 387.9 | 348.9 | 429.1 | 0.86 | 0.95 | 0.77 |
+| CLK rising to Q delay, Q falling | ps | 308.2 | 374.9 | 357.1 | 398.3 | 0.82 | 0.86 | 0.77 |
 | Setup, D rising, before CLK rising | ps | 35.2 | 207.0 | 200.8 | 205.2 | 0.17 | 0.18 | 0.17 |
 | Setup, D falling, before CLK rising | ps | 158.1 | 187.1 | 196.3 | 191.3 | 0.85 | 0.81 | 0.83 |
 | Hold, D rising, after CLK rising | ps | 88.1 | -114.3 | -148.1 | -109.0 | n/a | n/a | n/a |
 | Hold, D falling, after CLK rising | ps | 9.8 | -57.9 | -126.9 | -55.3 | n/a | n/a | n/a |
 | D capacitance | fF | 2.85 | 1.35 | 1.99 | 1.46 | 2.12 | 1.43 | 1.95 |
 | CLK capacitance | fF | 6.20 | 2.59 | 3.20 | 2.61 | 2.40 | 1.94 | 2.37 |
-| CLK energy, rise plus fall, worst state | fJ | 9.50 | 29.35 | 17.31 | 25.94 | 0.32 | 0.55 | 0.37 |
+| CLK energy, rise plus fall, worst state | fJ | 9.48 | 29.35 | 17.31 | 25.94 | 0.32 | 0.55 | 0.37 |
 | CLK energy state | when | `!D&!Q` | `(D * RESET_B * Q)` | `D&Q` | `(D * RESET_B * Q * !Q_N)` |  |  |  |
 | Leakage, mean of the states | pW | 1031.4 | 2516.2 | 2479.1 | 2822.7 | 0.41 | 0.42 | 0.37 |
-| CLK max_transition | ps | 475.4 | 2507.4 | 2507.4 | 2507.4 | 0.19 | 0.19 | 0.19 |
-| CLK minimum pulse width, high | ps | 271.1 | 254.9 | 254.5 | 281.9 | 1.06 | 1.07 | 0.96 |
-| CLK minimum pulse width, low | ps | 207.5 | 314.3 | 339.7 | 314.3 | 0.66 | 0.61 | 0.66 |
+| CLK max_transition | ps | 426.7 | 2507.4 | 2507.4 | 2507.4 | 0.17 | 0.17 | 0.17 |
+| CLK minimum pulse width, high | ps | 268.8 | 254.9 | 254.5 | 281.9 | 1.05 | 1.06 | 0.95 |
+| CLK minimum pulse width, low | ps | 204.6 | 314.3 | 339.7 | 314.3 | 0.65 | 0.60 | 0.65 |
 
 ## ff
 
@@ -73,17 +73,17 @@ cairn_mos_ff (`lib/cairn_mos_ff.lib`) beside the kit's sg13g2_stdcell_fast_1p32V
 | Figure | Unit | cairn_tspcdff_1 | sg13g2_dfrbpq_1 (kit) | sg13g2_dfrbpq_1 (characterised) | sg13g2_dfrbp_1 (kit) | Ratio to sg13g2_dfrbpq_1 (kit) | Ratio to sg13g2_dfrbpq_1 (characterised) | Ratio to sg13g2_dfrbp_1 (kit) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | Area | um² | 36.29 | 48.99 | 48.99 | 52.62 | 0.74 | 0.74 | 0.69 |
-| CLK rising to Q delay, Q rising | ps | 151.8 | 177.5 | 158.6 | 194.9 | 0.86 | 0.96 | 0.78 |
-| CLK rising to Q delay, Q falling | ps | 146.1 | 172.0 | 161.6 | 182.4 | 0.85 | 0.90 | 0.80 |
+| CLK rising to Q delay, Q rising | ps | 153.0 | 177.5 | 158.7 | 194.9 | 0.86 | 0.96 | 0.79 |
+| CLK rising to Q delay, Q falling | ps | 146.4 | 172.0 | 161.7 | 182.4 | 0.85 | 0.91 | 0.80 |
 | Setup, D rising, before CLK rising | ps | 1.1 | 85.8 | 89.4 | 84.0 | 0.01 | 0.01 | 0.01 |
 | Setup, D falling, before CLK rising | ps | 84.4 | 74.8 | 76.4 | 74.9 | 1.13 | 1.10 | 1.13 |
 | Hold, D rising, after CLK rising | ps | 59.4 | -51.2 | -70.6 | -48.7 | n/a | n/a | n/a |
 | Hold, D falling, after CLK rising | ps | 10.0 | -27.8 | -58.3 | -27.4 | n/a | n/a | n/a |
-| D capacitance | fF | 3.05 | 1.51 | 2.11 | 1.65 | 2.02 | 1.44 | 1.84 |
+| D capacitance | fF | 3.04 | 1.51 | 2.11 | 1.65 | 2.02 | 1.44 | 1.84 |
 | CLK capacitance | fF | 6.47 | 2.99 | 3.44 | 3.02 | 2.16 | 1.88 | 2.14 |
-| CLK energy, rise plus fall, worst state | fJ | 14.90 | 44.80 | 26.76 | 49.66 | 0.33 | 0.56 | 0.30 |
+| CLK energy, rise plus fall, worst state | fJ | 14.88 | 44.80 | 26.76 | 49.66 | 0.33 | 0.56 | 0.30 |
 | CLK energy state | when | `!D&!Q` | `(!D * RESET_B * Q)` | `D&Q` | `(!D * RESET_B * Q * !Q_N)` |  |  |  |
 | Leakage, mean of the states | pW | 393.8 | 1107.4 | 1006.9 | 1225.8 | 0.36 | 0.39 | 0.32 |
-| CLK max_transition | ps | 475.4 | 2507.4 | 2507.4 | 2507.4 | 0.19 | 0.19 | 0.19 |
-| CLK minimum pulse width, high | ps | 199.7 | 187.3 | 183.1 | 198.1 | 1.07 | 1.09 | 1.01 |
-| CLK minimum pulse width, low | ps | 170.8 | 206.2 | 210.6 | 206.2 | 0.83 | 0.81 | 0.83 |
+| CLK max_transition | ps | 426.7 | 2507.4 | 2507.4 | 2507.4 | 0.17 | 0.17 | 0.17 |
+| CLK minimum pulse width, high | ps | 197.4 | 187.3 | 183.1 | 198.1 | 1.05 | 1.08 | 1.00 |
+| CLK minimum pulse width, low | ps | 170.2 | 206.2 | 210.6 | 206.2 | 0.83 | 0.81 | 0.83 |
