@@ -100,3 +100,5 @@ Faults found in use
      - seven slews on each pin, 10 ps steps, trials judged at their own end, entries raised where a midpoint needs more, and ``BetweenSlews`` in ``char/tests/simulation_constraints.py``
    * - CLK to Q at ff and the largest CLK slew read 7 ps short
      - arcs take the slower of two walked starts, sweep walks start through edges at their slew, both step at most 5 ps, and ``LargestSlewTest`` in ``char/tests/simulation_clk_to_q.py``
+   * - the README gave Q's excursion at the CLK max_transition after sharp edges only, and no word that CLK must keep running
+     - the README's Results and Cairn in your design, the storage report's sentence above its excursion table, and ``cairn:spec:tspcdff_q_glitch``

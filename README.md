@@ -315,7 +315,7 @@ The counts below are from `.ci/run` on a fresh clone of commit 7014af3, pinned t
 
 The characterisation stage took 413 s of wall time on those 2 cores, of which the characteriser took 409 s, and `make check-lib` took 41 s more. In the same run at commit eca0bea, with more load on the machine's other cores, the stage took 539 s.
 
-The CLK slew sweep failed at no slew of the kit's index at any corner for either latch, so each latch's CLK max_transition is the index's last slew. The flip-flop's sweep fails first at ff_hot, where Q moves more than 0.1 of VDD at the rising edge of the storing-0 walk at 0.4364 ns, so its CLK max_transition is 0.4267 ns (`lib/cairn_tspcdff_1.storage.md`). In the storing-0 walk Q moves furthest at ff_hot, by 0.026 of VDD at the sharpest slew and 0.094 at the CLK max_transition, with 1 fF on Q, against the limit of 0.1.
+The CLK slew sweep failed at no slew of the kit's index at any corner for either latch, so each latch's CLK max_transition is the index's last slew. The flip-flop's sweep fails first at ff_hot, where Q moves more than 0.1 of VDD at the rising edge of the storing-0 walk at 0.4364 ns, so its CLK max_transition is 0.4267 ns (`lib/cairn_tspcdff_1.storage.md`). In the storing-0 walk, whose start is reached through CLK edges of the same slew, Q moves furthest at ff_hot, by 0.026 of VDD at the sharpest slew and 0.094 at the CLK max_transition, with 1 fF on Q, against the limit of 0.1.
 
 The sign-off run in CI judged liberty and arcs items of every cell at tt, ss and ff only, and logic items at all six corners. `make check-lib` on the committed Liberty files gave these.
 
@@ -389,6 +389,8 @@ In `.ci/run` on a fresh clone of commit 7014af3 pinned to 2 cores, the routed bl
 ## Cairn in your design
 
 You take Cairn into an OpenROAD-flow-scripts design on ihp-sg13g2 by naming the flip-flop that synthesis may use and adding one include line at the end of its `config.mk`. Run `make` in your Cairn clone first, because the fragment takes the cells' GDS from its `build/gds/`.
+
+Every Cairn cell is dynamic and holds its level on floating nodes, so its CLK must keep toggling. A clock that stops, or that you gate as you might gate the kit's static cells, loses the stored level. The minimum clock frequency is not computed yet (`cairn:spec:fmin` in `signoff/pending`).
 
 ```
 export CAIRN_FLOP = cairn_tspcdff_1
