@@ -35,8 +35,7 @@ TRIAL_STEP = 10e-12
 # Trials in one deck when a table is tried between its slews
 MIDPOINT_TRIALS = 48
 
-# What OpenSTA reads between the slews of a setup or hold table may fall short of what the cell needs by
-# 5% or 2 ps, whichever is greater.
+# A Liberty figure may differ from what the cell does by 5% or 2 ps, whichever is greater.
 ALLOWED_SHARE = 0.05
 ALLOWED_FLOOR = 2e-12
 
@@ -64,7 +63,7 @@ def edge_name(level):
 
 
 def allowance(value):
-    """How far a setup or hold read between table slews may fall short of the cell's need."""
+    """How far a Liberty figure of this value may differ from what the cell does."""
     return max(ALLOWED_SHARE * abs(value), ALLOWED_FLOOR)
 
 
@@ -461,7 +460,7 @@ class Characterisation:
     def _judged(self, name, made, **options):
         """Run trials given as (copy, state it must end in); (passed, what failed first or None) of each.
 
-        Each copy is judged at its own end, AFTER past its last edge. A copy that shares its deck with a
+        Each copy is judged at its own end, AFTER beyond its last edge. A copy that shares its deck with a
         slower one would otherwise be judged later, where a late Q or a node that settles slowly may pass.
         """
         copies = [copy for copy, _ in made]

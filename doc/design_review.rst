@@ -41,7 +41,7 @@ The plan's design review found twelve faults, its second part nine more about st
      - the router tests ``router/vias_of_two_nets_on_adjacent_points_of_one_metal2_track`` and ``router/adjacent_vias_in_an_edge_column_route_legally_or_fail``, which hold the result to M2.b, and the kit's DRC on cairn_tspclath_1 in sign-off. The kit's DRC deck is not run on the router case's own result (``plan:test:router-case-drc``).
    * - 11
      - characterisation overruns the CI budget
-     - each constraint search bracketed about the entries beside it, and copies that start from ``.ic`` values. Setup and hold tables are 7 by 7, 7 by 5 for the flip-flop, since 3 by 3 fell short between the slews (Faults found in use). ``make lib`` for cairn_tspclath_1 on 2 cores and its copy-nanoseconds are in the README (Characterisation). Ten cells of its cost would overrun the 30 minute budget (``plan:budget:characterisation``), and sign-off's own simulations are not counted (``plan:ci:copy-nanoseconds``)
+     - each constraint search bracketed about the entries beside it, and copies that start from ``.ic`` values. Setup and hold tables are 7 by 7, 7 by 5 for the flip-flop, since 3 by 3 fell short between the slews (Faults found in use). ``make lib`` for the three drawn cells on 2 cores and its copy-nanoseconds are in the README (Characterisation). Ten cells of their cost would overrun the 25 minute row (``plan:budget:characterisation``), and sign-off's own simulations are not counted (``plan:ci:copy-nanoseconds``)
    * - 12
      - the first step was too large
      - this step builds the tool and cairn_tspclath_1's layout only

@@ -11,6 +11,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 from second_simulation import (CASES, EXTRACTED, LIBERTY, ROOT, CheckError, read_library,  # noqa: E402
                                read_values, report, require_file, run_ngspice, scratch_folder)
 from libertyfile import DELAY_VARIABLES, Library, LibertyError  # noqa: E402
+from tables import allowance  # noqa: E402
 
 CASE_LIBERTY = CASES / "cairn_tspclath_1_tt.lib"
 LOW_CASE_LIBERTY = CASES / "cairn_tspclatl_1_tt.lib"
@@ -46,10 +47,6 @@ SLOW_LIBERTY = ROOT / "lib" / "cairn_mos_ff.lib"
 
 # D moves at the sharpest slew of the tables, and Q carries the first and second loads.
 SLOW_LOADS = (0, 1)
-
-# A delay re-simulates within 5% or 2 ps, whichever is greater.
-SHARE = 0.05
-FLOOR = 2e-12
 
 # The deck's own edges, read back at its 1 ps step
 SLEW_TOLERANCE = 1e-12
@@ -103,10 +100,6 @@ def slow_entries(tables):
     entries = {(edge, load): tables[edge].entry(len(slews) - 1, position)
                for edge in tables for load, position in zip(("small", "large"), SLOW_LOADS)}
     return slews[-1], slews[0], chosen, entries
-
-
-def allowed(expected):
-    return max(SHARE * abs(expected), FLOOR)
 
 
 # ngspice run
@@ -226,9 +219,9 @@ class LargestSlewTest(unittest.TestCase):
             load_farads = loads[0] if load == "small" else loads[1]
             line = (f"{cell} clk_to_q_{edge} at {clock_slew * 1e9:g} ns, {load_farads * 1e12:g} pF: ngspice "
                     + ", ".join(f"{delay * 1e12:.1f} ps after {history} CLK edges" for history, delay in delays.items())
-                    + f", Liberty {expected * 1e12:.1f} ps, allowed {allowed(expected) * 1e12:.1f} ps")
+                    + f", Liberty {expected * 1e12:.1f} ps, allowed {allowance(expected) * 1e12:.1f} ps")
             report(line)
-            if abs(simulated - expected) > allowed(expected):
+            if abs(simulated - expected) > allowance(expected):
                 faults.append(line)
         self.assertEqual(faults, [], "\n".join(faults))
 
@@ -330,12 +323,16 @@ class LibertyTableTest(unittest.TestCase):
         with self.assertRaisesRegex(CheckError, "has 1 points, fewer than 2"):
             slow_entries(tables)
 
-    def test_allowed_either_side_of_40_ps(self):
-        report("allowances of 39, 40, 41 and -41 ps")
-        self.assertAlmostEqual(allowed(39e-12), 2e-12, delta=1e-18)
-        self.assertAlmostEqual(allowed(40e-12), 2e-12, delta=1e-18)
-        self.assertAlmostEqual(allowed(41e-12), 2.05e-12, delta=1e-18)
-        self.assertAlmostEqual(allowed(-41e-12), 2.05e-12, delta=1e-18)
+    def test_slow_entries_with_unlike_indices_fail(self):
+        report(f"reading a copy of {CASE_LIBERTY.name} whose opening arc's cell_fall has another slew index than its cell_rise")
+        case = CASE_LIBERTY.read_text()
+        arc = case.index("timing_type : rising_edge;")
+        fall = case.index("cell_fall", arc)
+        unlike = case[:fall] + case[fall:].replace('index_1 ("0.0186, 0.0966, 0.3294");', 'index_1 ("0.0186, 0.0966, 0.2");', 1)
+        self.assertNotEqual(unlike, case)
+        _, tables = read_clk_to_q(Library.parse(unlike, "unlike"), "cairn_tspclath_1")
+        with self.assertRaisesRegex(CheckError, "the cell_fall index differs from the cell_rise index"):
+            slow_entries(tables)
 
 
 class NgspiceOutputTest(unittest.TestCase):

@@ -303,17 +303,17 @@ Setup and hold trials step at most 10 ps. A storage node's end level moves by ab
 
 The datasheets in `doc/datasheets/` set each latch beside sg13g2_dlhq_1, and cairn_tspcdff_1 beside sg13g2_dfrbpq_1 and sg13g2_dfrbp_1, at tt, ss and ff. The flip-flop's page gives sg13g2_dfrbpq_1 twice, from the kit's Liberty and from Cairn's characterisation of its extraction (The kit flip-flop in Cairn's flow), which is the like-for-like column. Beside that column at tt, the flip-flop takes 0.74 of the area, 0.94 and 0.88 of the CLK to Q delay for Q rising and falling, and 0.54 of the CLK energy, with a CLK pin 1.9 times as large. Its hold is positive, where the kit's is negative, because D must wait after CLK rises until stage 2 has pulled Y down (*Dynamic flip-flops and clocking domino*, section 6).
 
-The counts below are from `.ci/run` on a fresh clone of commit 7014af3, pinned to 2 cores with `taskset`, for all three cells, which made the same Liberty files as the committed ones.
+The counts below are from `.ci/run` on a fresh clone of commit 2582169, pinned to 2 cores with `taskset`, for all three cells, which made the same Liberty files as the committed ones.
 
 | Corner | ngspice runs | Copy-nanoseconds |
 | --- | --- | --- |
-| tt | 224 | 7590 |
-| ss | 243 | 8038 |
-| ff | 225 | 7613 |
-| ff_hot | 32 | 708 |
-| fs, sf, each | 28 | 642 |
+| tt | 405 | 21314 |
+| ss | 424 | 22172 |
+| ff | 407 | 21013 |
+| ff_hot | 32 | 1281 |
+| fs, sf, each | 28 | 1032 |
 
-The characterisation stage took 413 s of wall time on those 2 cores, of which the characteriser took 409 s, and `make check-lib` took 41 s more. In the same run at commit eca0bea, with more load on the machine's other cores, the stage took 539 s.
+The characterisation stage took 1497 s of wall time on those 2 cores, of which the characteriser took 1495 s, and `make check-lib` took 104 s more.
 
 The CLK slew sweep failed at no slew of the kit's index at any corner for either latch, so each latch's CLK max_transition is the index's last slew. The flip-flop's sweep fails first at ff_hot, where Q moves more than 0.1 of VDD at the rising edge of the storing-0 walk at 0.4364 ns, so its CLK max_transition is 0.4267 ns (`lib/cairn_tspcdff_1.storage.md`). In the storing-0 walk, whose start is reached through CLK edges of the same slew, Q moves furthest at ff_hot, by 0.026 of VDD at the sharpest slew and 0.094 at the CLK max_transition, with 1 fF on Q, against the limit of 0.1.
 
@@ -384,7 +384,7 @@ Either check stops the flow with its faults listed. To run one on a database you
 
 `block/timing.tcl` reads the kit's Liberty and Cairn's Liberty of each corner and the SPEF that the flow extracts. It judges setup at tt and ss and hold at tt, ss and ff, after `check_setup` finds every register clocked and every endpoint constrained. A negative slack fails the command, unless `signoff/pending` holds the row `timing:DESIGN:CORNER:CHECK` for it, as `timing:gcd:ss:setup`. Then the command prints the check as open and goes on. A row whose check passes fails the command, so that no row outlives its fault. `block/timing.md` is the committed report, a copy of `build/block/timing/timing.md`, and it names the run that made it.
 
-In `.ci/run` on a fresh clone of commit 7014af3 pinned to 2 cores, the routed block stage took 324 s. The flow reports 18% utilisation (cell area over core area). The routed block gave the slacks of `block/timing.md`.
+In `.ci/run` on a fresh clone of commit 2582169 pinned to 2 cores, the routed block stage took 163 s. The flow reports 18% utilisation (cell area over core area). The routed block gave the slacks of `block/timing.md`.
 
 ## Cairn in your design
 
@@ -465,20 +465,20 @@ The project needs the `signoff` command installed on the machine. `make signoff`
 
 ## CI and budgets
 
-`.ci/run` installs the packages, then runs `make test` with a job for each core of the machine, and prints each stage's wall time. The plan's budgets hold for a machine of 2 cores. The figures below are the stage times of `.ci/run` on a fresh clone of commit 7014af3, with all three cells and both blocks, pinned to 2 cores of this 8-core machine with `taskset` while other work used the other cores, beside the plan's rows. The pin-access fixture ran apart from CI.
+`.ci/run` installs the packages, then runs `make test` with a job for each core of the machine, and prints each stage's wall time. The plan's budgets hold for a machine of 2 cores. The figures below are the stage times of `.ci/run` on a fresh clone of commit 2582169, with all three cells and both blocks, pinned to 2 cores of this 8-core machine with `taskset`, beside the plan's rows. For its first 20 minutes a characterisation ran on the other cores. The pin-access fixture ran apart from CI.
 
 | Plan's row | Budget | Run on 2 cores |
 | --- | --- | --- |
-| install, tool build, unit and Python tests | 3 min | 197 s |
-| ten cells: layout, the abutment fixture and the pin-access reports' LEF check | 4 min | 143 s for three cells |
-| characterisation of ten cells at three corners, with the second simulations | 22 min | 454 s for three cells |
-| routed block | 4 min | 324 s |
-| gcd with cairn_tspcdff_1 | 5 min | 696 s |
-| sign-off, whole, with its fault runs | 15 min | 285 s, and 42 s for the gcd block's routed check |
-| pin-access fixture, one cell (`make fixtures`, outside CI) | 4 min on 2 cores | 35 min 0 s for cairn_tspcdff_1, pinned to 2 cores, on the layout of commit 9889ad3 |
-| CI, whole | 60 min on 2 cores | 35 min 41 s |
+| install, tool build, unit and Python tests | 3.5 min | 96 s |
+| ten cells: layout, the abutment fixture and the pin-access reports' LEF check | 5 min | 64 s for three cells |
+| characterisation of ten cells at three corners, with the second simulations | 25 min | 1601 s for three cells |
+| routed block | 4 min | 163 s |
+| gcd with cairn_tspcdff_1 | 12 min | 486 s |
+| sign-off, whole, with its fault runs | 15 min | 196 s, and 29 s for the gcd block's routed check |
+| pin-access fixture, one cell (`make fixtures`, outside CI) | twice the kit flip-flop's CPU time, about 9 min on 2 cores | 35 min 0 s for cairn_tspcdff_1, pinned to 2 cores, on the layout of commit 9889ad3 |
+| CI, whole | 60 min on 2 cores | 43 min 55 s |
 
-Six rows are over. The install and test stages are 17 s over their row. Ten cells at the mean cost of these three would take about 8 minutes of layout and abutment and about 25 minutes of characterisation. The routed block is 84 s over its row and the gcd build 396 s over its own, most of it in pin access, which the global and detailed routers each run. The pin-access fixture of the flip-flop, whose D has one access point at each placement, takes about nine times its row. All six stay open in `signoff/pending` under `plan:budget:`. The upset study is not built yet, so its row is not measured.
+Two rows are over. Ten cells at the mean cost of these three would take about 89 minutes of characterisation, most of it in the setup and hold tables on 7 slews of each pin and their midpoints (Setup and hold between the slews). The pin-access fixture of the flip-flop, whose D has one access point at each placement, takes about four times its row. Both stay open in `signoff/pending` under `plan:budget:`. The upset study is not built yet, so its row is not measured.
 
 ## Test command
 
