@@ -277,7 +277,7 @@ At each corner the characteriser first walks every state from a DC operating poi
 | Figure | How it is found |
 | --- | --- |
 | Allowed droop of a storage node | the move of the node toward the other rail that moves its reader's output by 10% of VDD, from the reader's DC transfer with CLK at the level that makes the latch transparent |
-| Delay and transition | input 50% to output 50%, and output 20% to 80%, with a straight input ramp lasting slew / 0.6, at the kit's 7 slews and 7 loads, in steps of at most 5 ps. Before each slew the start state is walked again from a DC operating point twice, once with every edge at the sharpest slew and once with the measured pin's edges at that slew, and the slower of the two is given |
+| Delay and transition | input 50% to output 50%, and output 20% to 80%, with a straight input ramp lasting slew / 0.6, at the kit's 7 slews and 7 loads, in steps of at most 5 ps. Before each slew the start state is walked again from a DC operating point with every edge at the sharpest slew, and again with the measured pin's edges at that slew where its walk moves that pin, and the slower start is given |
 | Setup, hold and CLK pulse width | bisections of D against the CLK edge that closes the latch or clocks the flip-flop, on the kit's 7 slews of each pin, and of the CLK pulse, on 3 slews. For cairn_tspclath_1 that is CLK falling and a high pulse, given as the min_pulse_width rise_constraint, and for cairn_tspclatl_1 CLK rising and a low pulse, given as its fall_constraint. A latch's other pulse writes nothing, so no width is given for it, as in the kit's latch. cairn_tspcdff_1 is timed against CLK rising, and both of its pulses are given, since a short high pulse leaves stage3 half written and a short low pulse leaves Y or X short of the level that the next rising edge samples. Each of the flip-flop's trials starts with Q at the other level than the one that it must store, so that the edge writes a new value. A trial passes only if, 0.5 ns after its own last edge, Q is within 10% of VDD of its rail and every storage node is within a quarter of its allowed droop of the rail that it should hold, with 1 fF on Q. A node pushed past its own rail has lost nothing. The first entry is searched from -0.6 to 1.4 ns, and every other one about the entries beside it, each to 5 ps |
 | CLK to Q of the flip-flop | at each edge of Q, the slowest over the recipe's states with CLK at 0, D at the new level and Q at the old one, each walked both ways |
 | CLK max_transition | the walks of cases a, b and c, or the flip-flop's `[[sweep]]` walks, at the kit's slews on CLK, at every corner of the specification, refined by bisection after the first failure. Each walk first walks to its first state from a DC operating point with its CLK edges at the slew swept, and every walk steps at most 5 ps. A slew fails if a stored level is lost, if a storage node ends more than a quarter of its allowed droop off its rail, or if Q moves by more than 0.1 of VDD at an edge where it must hold. The least over the corners clips every CLK table |
